@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------------
+# nester.tcl    package loader and subcommand dispatch
+# ---------------------------------------------------------------------------
+
+namespace eval nester {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable root   [file dirname [file dirname $libdir]]
+}
+
+foreach part {util spice gmid size xschem layout} {
+    set path [file join $nester::libdir $part.tcl]
+    if {[file exists $path]} { source $path }
+}
+
+# ---------------------------------------------------------------------------
+# Dispatch
+# ---------------------------------------------------------------------------
+
+proc nester::usage {} {
+    return "usage: laz-nester tables|size|schematic|layout ARGS"
+}
+
+proc nester::main {argv} {
+    set argv [lassign $argv command]
+    set commands {tables size schematic layout}
+    if {$command ni $commands} {
+        puts stderr [usage]
+        return 2
+    }
+    if {[info commands ::nester::cmd_$command] eq ""} {
+        puts stderr "laz-nester: $command is not built yet"
+        return 2
+    }
+    if {[catch {cmd_$command {*}$argv} message options]} {
+        puts stderr "laz-nester $command: $message"
+        return 1
+    }
+    return 0
+}
+
+package provide nester 0.1
