@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# size.tcl    device sizing of hnmc_opamp cells from gm/ID tables
+# ---------------------------------------------------------------------------
+
+namespace eval nester::size {
+    variable grid 0.01
+}
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+proc nester::size::round_up {value step} {
+    return [expr {$step * ceil($value / $step - 1e-9)}]
+}
+
+proc nester::size::fmt {value} {
+    return [format %.4g $value]
+}
+
+# Corner figures of one device, at the width and current found at tt: the
+# table is read by ID/W at each corner's process and temperature.
+proc nester::size::corner_figures {model id width l vds corners} {
+    set figures {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set point [nester::gmid::lookup $model [dict get $corner process] \
+            [dict get $corner temp] $l $vds idw [expr {$id / $width}]]
+        dict set figures $name [dict create \
+            vgs   [fmt [dict get $point vgs]] \
+            vdsat [fmt [dict get $point vdsat]] \
+            gmid  [fmt [dict get $point gmid]] \
+            gm    [fmt [expr {[dict get $point gmid] * $id}]]]
+    }
+    return $figures
+}
+
+proc nester::size::device {model nets units w l id point role corners vds} {
+    set width [expr {$units * $w}]
+    set device [dict create model $model]
+    foreach {terminal net} $nets { dict set device $terminal $net }
+    dict set device units $units
+    dict set device w [fmt $w]
+    dict set device l $l
+    dict set device id [fmt $id]
+    dict set device gmid [fmt [dict get $point gmid]]
+    dict set device gm [fmt [expr {[dict get $point gmid] * $id}]]
+    dict set device gds [fmt [expr {[dict get $point gdsid] * $id}]]
+    dict set device vgs [fmt [dict get $point vgs]]
+    dict set device vdsat [fmt [dict get $point vdsat]]
+    dict set device role $role
+    dict set device corners [corner_figures $model $id $width $l $vds $corners]
+    return $device
+}
+
+# ---------------------------------------------------------------------------
+# Input pair
+# ---------------------------------------------------------------------------
+
+# The pair sits deep in weak inversion for the input headroom at ss_cold. The
+# unit count is even, so the common-centroid rows split each device in half.
+proc nester::size::input_pair {spec corners} {
+    variable grid
+    set target [dict get $spec input_pair]
+    set id [dict get $target id]
+    set l [dict get $target l]
+    set vds [dict get $target vds]
+    set gmid [dict get $target gmid]
+
+    set point [nester::gmid::lookup sg13_lv_pmos tt 27 $l $vds gmid $gmid]
+    set width [expr {$id / [dict get $point idw]}]
+    set maximum [dict get $target max_finger]
+    set units [expr {max([dict get $target min_units], 2 * int(ceil($width / $maximum / 2.0)))}]
+    set w [round_up [expr {$width / $units}] $grid]
+    set point [nester::gmid::lookup sg13_lv_pmos tt 27 $l $vds idw [expr {$id / ($units * $w)}]]
+
+    set devices {}
+    foreach {name gate drain} {M110 inp d1 M120 inn d2} {
+        dict set devices $name [device sg13_lv_pmos [list d $drain g $gate s s b s] \
+            $units $w $l $id $point input $corners $vds]
+    }
+    return [dict create \
+        ports {inp inn d1 d2 s} \
+        devices $devices \
+        groups {pair {devices {M110 M120} order common_centroid dummies 1 dummy_net s ring ntap ring_net s}}]
+}
+
+# ---------------------------------------------------------------------------
+# Output stage
+# ---------------------------------------------------------------------------
+
+# Output and sense devices are unit fingers of one width, so the sense ratio
+# 1/N is set by the finger count alone.
+proc nester::size::output_stage {spec corners} {
+    variable grid
+    set target [dict get $spec output_stage]
+    set iq [dict get $spec iq]
+    set gmid [dict get $target gmid]
+    set l [dict get $target l]
+    set vds [dict get $target vds]
+    set ratio [dict get $target sense_ratio]
+    set maximum [dict get $target max_finger]
+    if {$ratio > 4 || $ratio < 1 || $ratio != int($ratio)} {
+        error "sense ratio $ratio must be a whole number from 1 to 4"
+    }
+
+    set devices {}
+    foreach {model output sense gate rail} {
+        sg13_lv_pmos M400 M560 gp vdd
+        sg13_lv_nmos M410 M590 gn vss
+    } {
+        set point [nester::gmid::lookup $model tt 27 $l $vds gmid $gmid]
+        set width [expr {$iq / [dict get $point idw]}]
+        set sense_units [expr {int(ceil($width / $ratio / $maximum))}]
+        set units [expr {$ratio * $sense_units}]
+        set w [round_up [expr {$width / $units}] $grid]
+        set point [nester::gmid::lookup $model tt 27 $l $vds idw [expr {$iq / ($units * $w)}]]
+        set sense_net [expr {$rail eq "vdd" ? "sp" : "sn"}]
+        dict set devices $output [device $model [list d out g $gate s $rail b $rail] \
+            $units $w $l $iq $point output $corners $vds]
+        dict set devices $sense [device $model [list d $sense_net g $gate s $rail b $rail] \
+            $sense_units $w $l [expr {$iq / $ratio}] $point sense $corners $vds]
+    }
+    return [dict create \
+        ports {out gp gn sp sn vdd vss} \
+        devices $devices \
+        groups {
+            pmos {devices {M400 M560} order interdigitated dummies 1 dummy_net vdd ring ntap ring_net vdd}
+            nmos {devices {M410 M590} order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
+        }]
+}
+
+# ---------------------------------------------------------------------------
+# Writer
+# ---------------------------------------------------------------------------
+
+# Nested dicts go one key a line, so the file reads and diffs well.
+proc nester::size::dict_text {value {indent ""}} {
+    set lines {}
+    dict for {key item} $value {
+        if {[nested $key]} {
+            lappend lines "$indent$key \{"
+            lappend lines [dict_text $item "$indent    "]
+            lappend lines "$indent\}"
+        } else {
+            lappend lines "$indent$key [list $item]"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc nester::size::nested {key} {
+    return [expr {$key in {cells devices groups corners} || [string match M* $key]
+        || [string match hnmc_* $key]}]
+}
+
+proc nester::cmd_size {args} {
+    set design [lindex $args 0]
+    if {$design eq ""} { error "usage: laz-nester size DESIGN ?-out FILE?" }
+    set options [dict merge [dict create -out build/size/$design.tcl] [lrange $args 1 end]]
+    set spec [nester::util::read_dict designs/$design/spec.tcl]
+    set corners [nester::util::corners signoff/$design.limits.toml]
+
+    set cells [dict create \
+        hnmc_input_pair   [size::input_pair $spec $corners] \
+        hnmc_output_stage [size::output_stage $spec $corners]]
+    set sizing [dict create design $design cells $cells]
+
+    set text "# [file tail [dict get $options -out]]    sizing of $design,\
+        written by laz-nester size\n"
+    append text [size::dict_text $sizing]\n
+    nester::util::write_file [dict get $options -out] $text
+    return
+}

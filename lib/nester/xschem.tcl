@@ -1,0 +1,158 @@
+# ---------------------------------------------------------------------------
+# xschem.tcl    xschem schematic and symbol writer
+# ---------------------------------------------------------------------------
+
+namespace eval nester::xschem {
+    variable header "xschem version=3.4.5 file_version=1.2"
+    variable symbols {
+        sg13_lv_nmos sg13g2_pr/sg13_lv_nmos.sym
+        sg13_lv_pmos sg13g2_pr/sg13_lv_pmos.sym
+    }
+    # pin offsets of the kit's MOS symbols
+    variable pins {
+        sg13_lv_nmos {d {20 -30} g {-20 0} s {20 30} b {20 0}}
+        sg13_lv_pmos {d {20 30} g {-20 0} s {20 -30} b {20 0}}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Number formatting
+# ---------------------------------------------------------------------------
+
+proc nester::xschem::um {value} {
+    set text [format %.4f $value]
+    set text [string trimright [string trimright $text 0] .]
+    return ${text}u
+}
+
+proc nester::xschem::banner {cell} {
+    return "* $cell    written by laz-nester schematic from the sizing, do not edit"
+}
+
+# ---------------------------------------------------------------------------
+# Device list with dummies
+# ---------------------------------------------------------------------------
+
+# Dummies are written as their own devices with every terminal on the dummy
+# net, one a unit, in the order the layout places them.
+proc nester::xschem::cell_devices {celldict} {
+    set devices [dict get $celldict devices]
+    set list {}
+    dict for {name device} $devices {
+        lappend list $name $device
+    }
+    if {[dict exists $celldict groups]} {
+        dict for {group settings} [dict get $celldict groups] {
+            set count [dict get $settings dummies]
+            if {$count <= 0} continue
+            set first [dict get $devices [lindex [dict get $settings devices] 0]]
+            set net [dict get $settings dummy_net]
+            for {set index 1} {$index <= 2 * $count} {incr index} {
+                set dummy [dict create model [dict get $first model] \
+                    d $net g $net s $net b $net units 1 \
+                    w [dict get $first w] l [dict get $first l] role dummy]
+                lappend list MD[string toupper $group]$index $dummy
+            }
+        }
+    }
+    return $list
+}
+
+# ---------------------------------------------------------------------------
+# Schematic
+# ---------------------------------------------------------------------------
+
+proc nester::xschem::schematic_text {cell celldict} {
+    variable header
+    variable symbols
+    variable pins
+
+    set lines {}
+    lappend lines "v \{$header" [banner $cell] "\}"
+    lappend lines "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}"
+
+    # ports on the left edge
+    set y 0
+    set index 0
+    foreach port [dict get $celldict ports] {
+        incr index
+        lappend lines "C \{iopin.sym\} -200 $y 0 0 \{name=p$index lab=$port\}"
+        incr y 40
+    }
+
+    # devices in a row, each pin labelled with its net
+    set x 0
+    set label 0
+    foreach {name device} [cell_devices $celldict] {
+        set model [dict get $device model]
+        set units [dict get $device units]
+        set width [expr {$units * [dict get $device w]}]
+        set attributes [list name=$name l=[um [dict get $device l]] \
+            w=[um $width] ng=$units m=1 model=$model spiceprefix=X]
+        lappend lines "C \{[dict get $symbols $model]\} $x 0 0 0 \{[join $attributes]\}"
+        foreach terminal {d g s b} {
+            lassign [dict get $pins $model $terminal] dx dy
+            incr label
+            set flip [expr {$dx > 0 ? 1 : 0}]
+            lappend lines "C \{lab_pin.sym\} [expr {$x + $dx}] $dy 0 $flip\
+                \{name=l$label sig_type=std_logic lab=[dict get $device $terminal]\}"
+        }
+        incr x 160
+    }
+    return [join $lines \n]\n
+}
+
+# ---------------------------------------------------------------------------
+# Symbol
+# ---------------------------------------------------------------------------
+
+proc nester::xschem::symbol_text {cell celldict} {
+    variable header
+
+    set ports [dict get $celldict ports]
+    set height [expr {20 * [llength $ports] + 20}]
+    set lines {}
+    lappend lines "v \{$header" [banner $cell] "\}"
+    lappend lines "G \{\}"
+    lappend lines "K \{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n\}"
+    lappend lines "V \{\}" "S \{\}" "E \{\}"
+    lappend lines "L 4 -40 0 40 0 \{\}" "L 4 -40 $height 40 $height \{\}"
+    lappend lines "L 4 -40 0 -40 $height \{\}" "L 4 40 0 40 $height \{\}"
+    set y 20
+    foreach port $ports {
+        lappend lines "B 5 -62.5 [expr {$y - 2.5}] -57.5 [expr {$y + 2.5}] \{name=$port dir=inout\}"
+        lappend lines "L 4 -60 $y -40 $y \{\}"
+        lappend lines "T \{$port\} -35 [expr {$y - 5}] 0 0 0.2 0.2 \{\}"
+        incr y 20
+    }
+    lappend lines "T \{@symname\} -40 -15 0 0 0.2 0.2 \{\}"
+    lappend lines "T \{@name\} -40 [expr {$height + 5}] 0 0 0.2 0.2 \{\}"
+    return [join $lines \n]\n
+}
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+proc nester::cmd_schematic {args} {
+    set design [lindex $args 0]
+    if {$design eq ""} { error "usage: laz-nester schematic DESIGN ?-size FILE? ?-out DIR?" }
+    set options [dict merge [dict create -size build/size/$design.tcl -out build/xschem] \
+        [lrange $args 1 end]]
+    set sizing [nester::util::read_dict [dict get $options -size]]
+    set out [dict get $options -out]
+
+    set texts {}
+    dict for {cell celldict} [dict get $sizing cells] {
+        if {![dict exists $celldict devices]} continue
+        dict set texts $cell.sch [xschem::schematic_text $cell $celldict]
+        dict set texts $cell.sym [xschem::symbol_text $cell $celldict]
+    }
+    if {[dict size $texts] == 0} { error "no cell with devices in [dict get $options -size]" }
+
+    file mkdir $out
+    dict for {name text} $texts {
+        nester::util::write_file [file join $out $name] $text
+    }
+    return
+}
