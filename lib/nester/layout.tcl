@@ -1,0 +1,235 @@
+# ---------------------------------------------------------------------------
+# layout.tcl    layout step, drives Magic on the sizing dict
+# ---------------------------------------------------------------------------
+
+namespace eval nester::layout {
+    variable magic_dir [file join $::nester::libdir magic]
+    variable magic_parts {primitives group cell}
+
+    # Cells drawn today; the rest of a design is skipped until it has a layout
+    variable drawn_cells {
+        hnmc_opamp {hnmc_input_pair hnmc_output_stage}
+    }
+}
+
+# The Magic-side checks are plain Tcl and are shared with tclsh
+apply {{} {
+    foreach part $nester::layout::magic_parts {
+        source [file join $nester::layout::magic_dir $part.tcl]
+    }
+}}
+
+proc nester::layout::usage {} {
+    return "usage: laz-nester layout DESIGN ?-size FILE? ?-cells LIST?"
+}
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+proc nester::cmd_layout {args} {
+    set root $::nester::root
+    if {[llength $args] < 1 || [string index [lindex $args 0] 0] eq "-"} {
+        error [layout::usage]
+    }
+    set args [lassign $args design]
+    set size [file join $root build size $design.tcl]
+    set cells {}
+    set chosen 0
+    while {[llength $args]} {
+        set args [lassign $args option]
+        if {$option ni {-size -cells} || ![llength $args]} {
+            error "bad option '$option'; [layout::usage]"
+        }
+        set args [lassign $args value]
+        if {$option eq "-size"} {
+            set size $value
+        } else {
+            set cells $value
+            set chosen 1
+        }
+    }
+
+    # Everything is checked before anything is written
+    if {![file isfile $size]} {
+        error "sizing file $size is missing; run laz-nester size $design first"
+    }
+    set sizing [util::read_dict $size]
+    foreach key {design cells} {
+        if {![dict exists $sizing $key]} {
+            error "sizing file $size has no $key"
+        }
+    }
+    if {[dict get $sizing design] ne $design} {
+        error "sizing file $size is for [dict get $sizing design], not $design"
+    }
+    set entries [dict get $sizing cells]
+    if {[catch {dict size $entries}]} {
+        error "sizing file $size: cells is not a dict"
+    }
+    if {!$chosen} {
+        set cells [layout::default_cells $design $entries]
+    }
+    set build {}
+    foreach cell $cells {
+        if {$cell eq $design} {
+            puts "layout: $cell skipped, the whole amplifier has no layout yet"
+            continue
+        }
+        if {![dict exists $entries $cell]} {
+            error "cell $cell is missing in $size"
+        }
+        magic::check_cell $cell [dict get $entries $cell]
+        lappend build $cell
+    }
+    if {![llength $build]} {
+        error "no cell to build"
+    }
+    set rcfile [layout::magicrc]
+
+    # Run folder and Magic
+    set rundir [file join $root build layout $design]
+    set gdsdir [file join $root build gds]
+    file delete -force $rundir
+    file mkdir $rundir
+    foreach cell $build {
+        file delete [file join $gdsdir $cell.gds] [file join $gdsdir $cell.groups]
+    }
+    set script [file join $rundir $design.tcl]
+    util::write_file $script [layout::script $sizing $build $rundir]
+    set started [clock milliseconds]
+    set log [layout::run_magic $rcfile $script $rundir]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    # Outputs
+    file mkdir $gdsdir
+    set sizes [dict create]
+    foreach cell $build {
+        foreach suffix {gds groups} {
+            set path [file join $rundir $cell.$suffix]
+            if {![file isfile $path] || [file size $path] == 0} {
+                error "Magic wrote no $cell.$suffix (log: [file join $rundir magic.log])"
+            }
+        }
+        set groups [layout::read_groups [file join $rundir $cell.groups]]
+        set expected [dict keys [dict get $entries $cell groups]]
+        if {[lsort [dict keys $groups]] ne [lsort $expected]} {
+            error "$cell.groups lists [dict keys $groups], the sizing has $expected"
+        }
+        if {![regexp -line "^nester: $cell box (\\S+) (\\S+) (\\S+) (\\S+)\$" $log \
+                -> x1 y1 x2 y2]} {
+            error "Magic log gives no box for $cell"
+        }
+        dict set sizes $cell [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    }
+    foreach cell $build {
+        foreach suffix {gds groups} {
+            file copy -force [file join $rundir $cell.$suffix] [file join $gdsdir $cell.$suffix]
+        }
+        puts [format "layout: %-20s %7.2f x %6.2f um  build/gds/%s.gds" $cell \
+            {*}[dict get $sizes $cell] $cell]
+    }
+    puts [format "layout: Magic took %.1f s" $seconds]
+    return
+}
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+proc nester::layout::default_cells {design entries} {
+    variable drawn_cells
+    if {[dict exists $drawn_cells $design]} {
+        return [dict get $drawn_cells $design]
+    }
+    return [lsearch -all -inline -not -exact [dict keys $entries] $design]
+}
+
+proc nester::layout::magicrc {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {![file isfile $rcfile]} {
+        error "kit magicrc $rcfile is missing"
+    }
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on PATH"
+    }
+    return $rcfile
+}
+
+proc nester::layout::script {sizing cells rundir} {
+    variable magic_dir
+    variable magic_parts
+    set lines [list \
+        "# Written by laz-nester layout; rerun the command rather than editing." \
+        "foreach part [list $magic_parts] \{" \
+        "    source \[file join [list $magic_dir] \$part.tcl\]" \
+        "\}" \
+        "set sizing [list $sizing]" \
+        "if \{\[catch \{nester::magic::build \$sizing [list $cells] [list $rundir]\} message\]\} \{" \
+        "    puts stderr \"nester: \$message\"" \
+        "    puts stderr \$::errorInfo" \
+        "    exit 1" \
+        "\}" \
+        "puts \"nester: done\"" \
+        "quit -noprompt" \
+    ]
+    return [join $lines \n]\n
+}
+
+# Magic exits 0 after most script errors, so the script ends with its own
+# marker and everything else counts as a failure
+proc nester::layout::run_magic {rcfile script rundir} {
+    set logfile [file join $rundir magic.log]
+    set saved [array get ::env PDK]
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $rundir
+    try {
+        set status [catch {
+            exec magic -dnull -noconsole -rcfile $rcfile $script \
+                < /dev/null > $logfile 2>@1
+        } message]
+    } finally {
+        cd $here
+        unset ::env(PDK)
+        array set ::env $saved
+    }
+    set log [nester::util::read_file $logfile]
+    set tail [join [lrange [split [string trimright $log] \n] end-5 end] \n]
+    if {$status} {
+        error "Magic failed ($message); log $logfile ends:\n$tail"
+    }
+    if {![regexp -line {^nester: done$} $log]} {
+        error "Magic stopped before the end; log $logfile ends:\n$tail"
+    }
+    return $log
+}
+
+# NAME RING XMIN YMIN XMAX YMAX lines, as a dict of {ring box}
+proc nester::layout::read_groups {path} {
+    set groups [dict create]
+    foreach line [split [nester::util::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 6 || [lindex $line 1] ni {ntap ptap}} {
+            error "$path: cannot read '$line'"
+        }
+        lassign $line name ring x1 y1 x2 y2
+        foreach value [list $x1 $y1 $x2 $y2] {
+            if {![nester::util::is_number $value]} {
+                error "$path: cannot read '$line'"
+            }
+        }
+        if {$x1 >= $x2 || $y1 >= $y2} {
+            error "$path: empty box in '$line'"
+        }
+        dict set groups $name [list $ring [list $x1 $y1 $x2 $y2]]
+    }
+    if {![dict size $groups]} {
+        error "$path lists no group"
+    }
+    return $groups
+}

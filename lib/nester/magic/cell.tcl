@@ -1,0 +1,189 @@
+# ---------------------------------------------------------------------------
+# cell.tcl    cell assembly, net joins, ports and outputs
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Cell check
+# ---------------------------------------------------------------------------
+# Pure Tcl like the group check. Returns the nets that get a track.
+
+proc nester::magic::check_cell {cell entry} {
+    foreach key {ports devices groups} {
+        if {![dict exists $entry $key]} {
+            error "cell $cell has no $key"
+        }
+    }
+    set devices [dict get $entry devices]
+    set groups [dict get $entry groups]
+    if {[catch {dict size $devices}] || [dict size $devices] == 0} {
+        error "cell $cell: devices is not a dict of devices"
+    }
+    if {[catch {dict size $groups}] || [dict size $groups] == 0} {
+        error "cell $cell: groups is not a dict of groups"
+    }
+
+    set number {^[+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    dict for {device data} $devices {
+        if {[catch {dict size $data}]} {
+            error "cell $cell: $device is not a dict"
+        }
+        foreach key {model d g s b units w l} {
+            if {![dict exists $data $key]} {
+                error "cell $cell: $device has no $key"
+            }
+        }
+        set model [dict get $data model]
+        if {$model ni {sg13_lv_nmos sg13_lv_pmos}} {
+            error "cell $cell: $device has model '$model', which has no unit layout"
+        }
+        set units [dict get $data units]
+        if {![string is integer -strict $units] || $units < 1} {
+            error "cell $cell: $device has units '$units', not a positive count"
+        }
+        foreach {key least} {w 0.15 l 0.13} {
+            set value [dict get $data $key]
+            if {![regexp $number $value] || $value < $least} {
+                error "cell $cell: $device has $key '$value', not a size of at least $least um"
+            }
+        }
+    }
+
+    set owner [dict create]
+    set nets {}
+    dict for {group data} $groups {
+        group_rows $group $data $devices
+        foreach device [dict get $data devices] {
+            if {[dict exists $owner $device]} {
+                error "cell $cell: $device is in groups [dict get $owner $device] and $group"
+            }
+            dict set owner $device $group
+            foreach terminal {d g s} {
+                lappend nets [dict get $devices $device $terminal]
+            }
+        }
+        lappend nets [dict get $data ring_net]
+        if {[dict get $data dummies] > 0} {
+            lappend nets [dict get $data dummy_net]
+        }
+    }
+    foreach device [dict keys $devices] {
+        if {![dict exists $owner $device]} {
+            error "cell $cell: $device is in no group, and only groups have a layout"
+        }
+    }
+
+    set ports [dict get $entry ports]
+    if {[llength $ports] == 0} {
+        error "cell $cell has no ports"
+    }
+    foreach port $ports {
+        if {$port ni $nets} {
+            error "cell $cell: port $port is on no device terminal or ring"
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# ---------------------------------------------------------------------------
+# Cell from its sizing entry
+# ---------------------------------------------------------------------------
+# Groups are stacked top to bottom in the order of the sizing dict. Every
+# track runs out to a common exit on the right, where nets with more than
+# one track are joined by a Metal3 column and the ports are labelled.
+
+proc nester::magic::draw_cell {cell entry} {
+    check_cell $cell $entry
+    set devices [dict get $entry devices]
+    set groups [dict get $entry groups]
+
+    load $cell -silent
+    set top 0
+    set drawn [dict create]
+    set tracks {}
+    set right {}
+    dict for {group data} $groups {
+        set result [draw_group $group $data $devices 0 $top]
+        dict set drawn $group $result
+        lappend tracks {*}[dict get $result tracks]
+        lassign [dict get $result outer] x1 y1 x2 y2
+        lappend right $x2
+        set top [expr {$y1 - [distance group_space]}]
+    }
+
+    # Join columns
+    set exit [expr {[tcl::mathfunc::max {*}$right] + [distance join_clearance]}]
+    set levels [dict create]
+    foreach track $tracks {
+        lassign $track net y
+        dict lappend levels $net $y
+    }
+    set columns [dict create]
+    set column_x [expr {$exit + [distance join_width] / 2}]
+    dict for {net ys} $levels {
+        if {[llength $ys] > 1} {
+            dict set columns $net $column_x
+            set column_x [expr {$column_x + [distance join_pitch]}]
+        }
+    }
+    set end [expr {$column_x - [distance join_width] / 2 + [distance label_run]}]
+
+    # Tracks
+    set half_track [expr {[distance track_width] / 2}]
+    foreach track $tracks {
+        lassign $track net y left
+        paint_box m2 $left [expr {$y - $half_track}] $end [expr {$y + $half_track}]
+    }
+
+    set half_join [expr {[distance join_width] / 2}]
+    dict for {net x} $columns {
+        set ys [dict get $levels $net]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - $half_track}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + $half_track}]
+        paint_box m3 [expr {$x - $half_join}] $low [expr {$x + $half_join}] $high
+        foreach y $ys { via via2 $x $y }
+    }
+
+    # Ports on the first track of their net
+    set label_x [expr {$end - [distance label_run] / 2}]
+    foreach port [dict get $entry ports] {
+        if {![dict exists $levels $port]} {
+            error "cell $cell: port $port has no track"
+        }
+        port_label $port m2 $label_x [lindex [dict get $levels $port] 0]
+    }
+
+    select top cell
+    set bbox [box values]
+    select clear
+    return [dict create groups $drawn bbox $bbox]
+}
+
+# ---------------------------------------------------------------------------
+# Outputs
+# ---------------------------------------------------------------------------
+
+proc nester::magic::write_groups {path cell drawn} {
+    set handle [open $path w]
+    puts $handle "# $cell matched groups: name, ring, device box in um (dummies included)"
+    dict for {group data} $drawn {
+        set box [lmap value [dict get $data devices] { to_um $value }]
+        puts $handle [join [list $group [dict get $data ring] {*}$box] " "]
+    }
+    close $handle
+}
+
+# Builds CELLS of the sizing dict into CELL.gds and CELL.groups in OUTDIR
+proc nester::magic::build {sizing cells outdir} {
+    setup $outdir
+    set entries [dict get $sizing cells]
+    foreach cell $cells {
+        if {![dict exists $entries $cell]} {
+            error "cell $cell is not in the sizing"
+        }
+        set result [draw_cell $cell [dict get $entries $cell]]
+        gds write [file join $outdir $cell.gds]
+        write_groups [file join $outdir $cell.groups] $cell [dict get $result groups]
+        set size [lmap value [dict get $result bbox] { to_um $value }]
+        puts "nester: $cell box $size"
+    }
+}
