@@ -55,7 +55,7 @@ The findings are numbered as in the review.
      - medium
      - ss_cold is a locked corner, the pair is sized deep in weak inversion
        and the tail for a saturation voltage of at most 60 mV.
-     - The sizer places M110 and M120 at gm/ID 24 at tt (designs/hnmc_opamp
+     - The sizer places M110 and M120 at gm/ID 26 at tt (designs/hnmc_opamp
        spec.tcl) and records their source-gate voltage at every locked
        corner in the sizing dict. The tail check at ss_cold comes with the
        simulate step.
@@ -129,7 +129,7 @@ part exists.
      - The classab bench's classab_pm_deg must be at least 45 degrees on the
        extracted netlist at every locked corner, at idle and at full source
        and sink current. It is the project's own check.
-     - Not built yet (hnmc_opamp:classab-pm in signoff/pending).
+     - Not built yet (the own row classab_pm of the sign-off configuration, pending).
    * - 2
      - The calibration picks the code from the internal output-stage current,
        which cannot be measured on a die. The total supply current mixes in
@@ -137,7 +137,7 @@ part exists.
      - The trim routine chooses the code from pin measurements only (the vdd
        current at several codes, or a sense-current test pin), and uses the
        internal current only to score the result.
-     - Not built yet (hnmc_opamp:trim-from-pins in signoff/pending).
+     - Not built yet (the trimmed_iq rows, pending).
    * - 3
      - The minimum selector puts a PMOS diode and an NMOS decision pair with
        its tail in series, the stack rejected for translinear control at

@@ -32,7 +32,7 @@ supply_current  180e-6
 
 input_pair {
     id          2.5e-6
-    gmid        24
+    gmid        26
     l           0.5
     vds         0.3
     max_finger  5.0

@@ -4,9 +4,85 @@
 
 namespace eval nester::util {}
 
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+
+proc nester::util::read_file {path} {
+    if {![file isfile $path]} { error "missing file $path" }
+    set handle [open $path r]
+    try {
+        return [read $handle]
+    } finally {
+        close $handle
+    }
+}
+
+proc nester::util::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    try {
+        puts -nonewline $handle $text
+    } finally {
+        close $handle
+    }
+}
+
+# A Tcl dict file, with whole-line comments
+proc nester::util::read_dict {path} {
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[string index [string trimleft $line] 0] eq "#"} continue
+        lappend lines $line
+    }
+    set text [join $lines \n]
+    if {[catch {dict size $text}]} { error "$path is not a dict" }
+    return $text
+}
+
+# The [[corner]] tables of a limits file, as a list of dicts
+proc nester::util::corners {path} {
+    set corners {}
+    set corner {}
+    set inside 0
+    foreach line [split [read_file $path] \n] {
+        set line [string trim [regsub {\s+#.*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[string index $line 0] eq "\["} {
+            if {$inside} { lappend corners $corner }
+            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set corner {}
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path: cannot read corner line '$line'"
+        }
+        dict set corner $key [string trim $value \"]
+    }
+    if {$inside} { lappend corners $corner }
+    if {[llength $corners] == 0} { error "$path has no corner" }
+    return $corners
+}
+
+# ---------------------------------------------------------------------------
+# Numbers and jobs
+# ---------------------------------------------------------------------------
+
 # Plain decimal numbers only. Tcl's own test also takes hex, NaN and Inf.
 proc nester::util::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# A fresh PATH search each call, because auto_execok keeps its first answer
+proc nester::util::which {program} {
+    if {![info exists ::env(PATH)]} { return "" }
+    foreach dir [split $::env(PATH) :] {
+        if {$dir eq ""} continue
+        set path [file join $dir $program]
+        if {[file isfile $path] && [file executable $path]} { return $path }
+    }
+    return ""
 }
 
 proc nester::util::parallel_jobs {} {
@@ -21,22 +97,4 @@ proc nester::util::parallel_jobs {} {
         return 1
     }
     return $count
-}
-
-proc nester::util::read_file {path} {
-    set handle [open $path r]
-    try {
-        return [read $handle]
-    } finally {
-        close $handle
-    }
-}
-
-proc nester::util::write_file {path text} {
-    set handle [open $path w]
-    try {
-        puts -nonewline $handle $text
-    } finally {
-        close $handle
-    }
 }

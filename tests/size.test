@@ -1,0 +1,159 @@
+# ---------------------------------------------------------------------------
+# size.test    sizing of the input pair and the output stage
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root lib]
+package require nester
+
+set out build/test-size
+file delete -force $out
+set corners [nester::util::corners signoff/hnmc_opamp.limits.toml]
+set spec [nester::util::read_dict designs/hnmc_opamp/spec.tcl]
+
+# tables of the locked corners only
+set tables {}
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    foreach corner $corners {
+        lappend tables [list $device [dict get $corner process] [dict get $corner temp]]
+    }
+}
+nester::gmid::ensure [lsort -unique $tables]
+
+nester::cmd_size hnmc_opamp -out $out/hnmc_opamp.tcl
+set sizing [nester::util::read_dict $out/hnmc_opamp.tcl]
+
+proc device {cell name} {
+    global sizing
+    return [dict get $sizing cells $cell devices $name]
+}
+
+# ---------------------------------------------------------------------------
+# Input pair
+# ---------------------------------------------------------------------------
+
+test size-pair-even-units {} -body {
+    set units [dict get [device hnmc_input_pair M110] units]
+    list [expr {$units % 2}] [expr {$units >= 4}] \
+        [expr {$units == [dict get [device hnmc_input_pair M120] units]}]
+} -result {0 1 1}
+
+test size-pair-weak-inversion {} -body {
+    set device [device hnmc_input_pair M110]
+    list [expr {[dict get $device gmid] >= 22}] \
+        [expr {[dict get $device gm] >= [dict get $spec gm40]}]
+} -result {1 1}
+
+test size-pair-finger-limit {} -body {
+    expr {[dict get [device hnmc_input_pair M110] w] <= 5.0}
+} -result 1
+
+test size-pair-every-corner {} -body {
+    lsort [dict keys [dict get [device hnmc_input_pair M110] corners]]
+} -result [lsort {tt ss_hot ss_cold ff_cold sf_cold fs_hot}]
+
+# The source-gate voltage grows as the die gets colder and slower.
+test size-pair-headroom-order {} -body {
+    set figures [dict get [device hnmc_input_pair M110] corners]
+    expr {[dict get $figures ss_cold vgs] > [dict get $figures tt vgs]
+          && [dict get $figures tt vgs] > [dict get $figures fs_hot vgs]}
+} -result 1
+
+# ---------------------------------------------------------------------------
+# Output stage
+# ---------------------------------------------------------------------------
+
+test size-output-ratio {} -body {
+    set result {}
+    foreach {output sense} {M400 M560 M410 M590} {
+        set a [device hnmc_output_stage $output]
+        set b [device hnmc_output_stage $sense]
+        lappend result [expr {[dict get $a units] == 4 * [dict get $b units]}] \
+            [expr {[dict get $a w] == [dict get $b w]}] \
+            [expr {[dict get $a l] > 0.13}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test size-output-gm10 {} -body {
+    set gm10 [expr {[dict get [device hnmc_output_stage M400] gm] \
+        + [dict get [device hnmc_output_stage M410] gm]}]
+    expr {abs($gm10 / [dict get $spec gm10] - 1) < 0.1}
+} -result 1
+
+test size-output-ratio-five-refused {} -body {
+    dict set changed output_stage sense_ratio 5
+    nester::size::output_stage [dict merge $spec $changed] $corners
+} -returnCodes error -match glob -result {sense ratio 5 *}
+
+test size-output-ratio-four-taken {} -body {
+    dict set changed output_stage sense_ratio 4
+    dict size [nester::size::output_stage [dict merge $spec $changed] $corners]
+} -result 3
+
+test size-output-ratio-fraction-refused {} -body {
+    dict set changed output_stage sense_ratio 2.5
+    nester::size::output_stage [dict merge $spec $changed] $corners
+} -returnCodes error -match glob -result {sense ratio 2.5 *}
+
+# ---------------------------------------------------------------------------
+# Missing and garbled inputs
+# ---------------------------------------------------------------------------
+
+test size-missing-tables {} -body {
+    set saved $nester::gmid::dir
+    set nester::gmid::dir [file join $root $out empty]
+    try {
+        nester::cmd_size hnmc_opamp -out $out/missing.tcl
+    } finally {
+        set nester::gmid::dir $saved
+    }
+} -returnCodes error -match glob -result {*missing*}
+
+test size-missing-tables-writes-nothing {} -body {
+    file exists $out/missing.tcl
+} -result 0
+
+test size-unknown-design {} -body {
+    nester::cmd_size nokit_opamp -out $out/nokit.tcl
+} -returnCodes error -match glob -result {missing file*}
+
+# ---------------------------------------------------------------------------
+# Second simulation of the sized devices
+# ---------------------------------------------------------------------------
+
+# Each device is biased at the VGS the sizer read from the table, with the
+# drain at the table's VDS, and must draw its design current within 3 %.
+proc operating_point {name model units w l vgs vds} {
+    set width [expr {$units * $w}]
+    if {$model eq "sg13_lv_pmos"} {
+        set body "vtop top 0 1.2\nvgs top g $vgs\nvds top d $vds\nxm1 d g top top $model w=${width}u l=${l}u ng=$units m=1"
+        set prefix @n.xm1.nsg13_lv_pmos
+    } else {
+        set body "vgs g 0 $vgs\nvds d 0 $vds\nxm1 d g 0 0 $model w=${width}u l=${l}u ng=$units m=1"
+        set prefix @n.xm1.nsg13_lv_nmos
+    }
+    set deck "* sized device $name\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n$body\n"
+    append deck ".control\nop\nlet id = abs(${prefix}\[ids\])\nlet gm = ${prefix}\[gm\]\n"
+    append deck "print id gm\n.endc\n.end\n"
+    return [nester::spice::run test-size-$name $deck -expect {id gm}]
+}
+
+foreach {cell name vds} {hnmc_input_pair M110 0.3 hnmc_output_stage M410 0.6 hnmc_output_stage M400 0.6} {
+    test size-second-simulation-$name {} -body {
+        set device [device $cell $name]
+        set figures [operating_point $name [dict get $device model] [dict get $device units] \
+            [dict get $device w] [dict get $device l] [dict get $device vgs] $vds]
+        set id_error [expr {[dict get $figures id] / [dict get $device id] - 1}]
+        set gm_error [expr {[dict get $figures gm] / [dict get $device gm] - 1}]
+        puts [format "size %s: sizer id %.4g A gm %.4g S, ngspice id %.4g A gm %.4g S (%+.1f %%, %+.1f %%)" \
+            $name [dict get $device id] [dict get $device gm] [dict get $figures id] \
+            [dict get $figures gm] [expr {100 * $id_error}] [expr {100 * $gm_error}]]
+        expr {abs($id_error) < 0.03 && abs($gm_error) < 0.03}
+    } -result 1
+}
+
+cleanupTests

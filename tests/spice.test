@@ -1,0 +1,234 @@
+# ---------------------------------------------------------------------------
+# spice.test    ngspice runner, log rule and parallel runs
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root lib]
+package require nester
+
+proc deck {name} {
+    return [nester::util::read_file [file join $::root tests cases $name.sp]]
+}
+
+# Runs BODY with PATH set to VALUE and puts PATH back afterwards
+proc with_path {value body} {
+    set saved $::env(PATH)
+    set ::env(PATH) $value
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        set ::env(PATH) $saved
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Run folder
+# ---------------------------------------------------------------------------
+
+test spice-plain-run {} -body {
+    nester::spice::run test_spice_ok [deck spice_ok] -expect mid
+} -result {mid 8.000000e-01}
+
+test spice-folder-holds-deck-and-init {} -body {
+    nester::spice::run test_spice_ok [deck spice_ok] -expect mid -seed 4
+    set dir build/runs/test_spice_ok
+    set init [nester::util::read_file $dir/.spiceinit]
+    list [lindex [split [nester::util::read_file $dir/deck.sp] \n] 1] \
+        [string match *psp103.osdi* $init] [lindex [split [string trim $init] \n] end] \
+        [file exists $dir/run.log]
+} -result {{.option seed=4} 1 {set num_threads=1} 1}
+
+test spice-folder-emptied {} -body {
+    set dir build/runs/test_spice_ok
+    nester::util::write_file $dir/stale.txt old
+    nester::spice::run test_spice_ok [deck spice_ok] -expect mid
+    file exists $dir/stale.txt
+} -result 0
+
+test spice-own-seed-kept {} -body {
+    nester::spice::seeded "title\n.OPTIONS seed=9\nr1 a 0 1\n.end\n" 1
+} -result "title\n.OPTIONS seed=9\nr1 a 0 1\n.end\n"
+
+test spice-seed-after-title {} -body {
+    nester::spice::seeded "title\nr1 a 0 1\n.end" 3
+} -result "title\n.option seed=3\nr1 a 0 1\n.end\n"
+
+test spice-empty-deck {} -body {
+    nester::spice::run test_spice_empty "" -expect mid
+} -returnCodes error -match glob -result {*test_spice_empty: deck has no title line}
+
+test spice-bad-seed {} -body {
+    nester::spice::run test_spice_ok [deck spice_ok] -seed 0
+} -returnCodes error -match glob -result {*-seed needs a positive integer*}
+
+test spice-unknown-option {} -body {
+    nester::spice::run test_spice_ok [deck spice_ok] -expected mid
+} -returnCodes error -match glob -result {*unknown option -expected}
+
+test spice-bad-name {} -body {
+    nester::spice::run ../escape [deck spice_ok]
+} -returnCodes error -result {bad run name '../escape'}
+
+# ---------------------------------------------------------------------------
+# Failing runs
+# ---------------------------------------------------------------------------
+
+test spice-error-deck {} -body {
+    nester::spice::run test_spice_error [deck spice_error] -expect id
+} -returnCodes error -match glob \
+    -result {ngspice run test_spice_error failed in */build/runs/test_spice_error: ngspice exited with status 1*unknown subckt*}
+
+test spice-missing-figure {} -body {
+    nester::spice::run test_spice_missing [deck spice_missing] -expect {mid gain}
+} -returnCodes error -match glob -result {*test_spice_missing: gain missing from output}
+
+test spice-garbled-figure {} -body {
+    nester::spice::run test_spice_garbled [deck spice_garbled] -expect gain
+} -returnCodes error -match glob -result {*gain is not a number: '1.2.3'}
+
+test spice-no-ngspice {} -body {
+    with_path "" { nester::spice::run test_spice_path [deck spice_ok] -expect mid }
+} -returnCodes error -match glob -result {*test_spice_path*ngspice not found on PATH}
+
+test spice-no-ngspice-many {} -body {
+    with_path /nonexistent {
+        nester::spice::run_many [list [list test_spice_path [deck spice_ok] {-expect mid}]]
+    }
+} -returnCodes error -match glob -result {ngspice jobs failed: test_spice_path*ngspice not found on PATH}
+
+test spice-no-kit {} -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nonexistent/nokit
+    try {
+        nester::spice::run test_spice_kit [deck spice_ok] -expect mid
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+} -returnCodes error -match glob -result {*test_spice_kit: kit file /nonexistent/nokit/*/.spiceinit is missing}
+
+test spice-poll-limit {} -body {
+    nester::spice::run test_spice_slow [deck spice_slow] -expect last -timeout_count 10
+} -returnCodes error -match glob -result {*test_spice_slow: timed out after 11 polls*}
+
+# ---------------------------------------------------------------------------
+# Log rule
+# ---------------------------------------------------------------------------
+
+set clean {
+Note: No compatibility mode selected!
+Circuit: clean
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+id = 1.660197e-07
+error_count = 0
+@n.xm1.nsg13_lv_nmos[ids] = 1.660197e-07
+Note: Simulation executed from .control section
+}
+
+test spice-log-clean {} -body {
+    nester::spice::parse_log $clean {id error_count}
+} -result {id 1.660197e-07 error_count 0 {@n.xm1.nsg13_lv_nmos[ids]} 1.660197e-07}
+
+foreach {name line} {
+    error       {Error: unknown subckt: xm1 d g 0 0 sg13_lv_nmoz w=1u}
+    lowercase   {error: no such device}
+    vector      {Warning from checkvalid: vector nosuch is not available or has zero length.}
+    measure     { meas dc bad find v(g) at=5 failed!}
+    library     {ERROR, library file nosuch.lib not found}
+    timestep    {doAnalyses: TRAN:  Timestep too small; time = 1e-09}
+    aborted     {run simulation(s) aborted}
+    singular    {Warning: singular matrix:  check node a}
+} {
+    test spice-log-$name {} -body {
+        nester::spice::parse_log "$clean$line\n" id
+    } -returnCodes error -match glob -result {error in log: *}
+}
+
+test spice-log-garbled-unexpected {} -body {
+    nester::spice::parse_log "$clean\ngain = 1.2.3\n" id
+} -result {id 1.660197e-07 error_count 0 {@n.xm1.nsg13_lv_nmos[ids]} 1.660197e-07}
+
+foreach value {nan inf 0x10 1e 1.0e+00,} {
+    test spice-log-not-number-$value {} -body {
+        nester::spice::parse_log "gain = $value\n" gain
+    } -returnCodes error -result "gain is not a number: '$value'"
+}
+
+test spice-log-twice-rising {} -body {
+    nester::spice::parse_log "gain = 1\ngain = 2\n" gain
+} -returnCodes error -result {gain printed twice with different values}
+
+test spice-log-twice-falling {} -body {
+    nester::spice::parse_log "gain = 2\ngain = 1\n" gain
+} -returnCodes error -result {gain printed twice with different values}
+
+test spice-log-twice-same {} -body {
+    nester::spice::parse_log "gain = 2\ngain = 2.0\n" gain
+} -result {gain 2.0}
+
+test spice-log-every-problem {} -body {
+    nester::spice::parse_log "Error: bad\nb = x\n" {a b}
+} -returnCodes error -result {error in log: Error: bad; a missing from output; b is not a number: 'x'}
+
+# ---------------------------------------------------------------------------
+# Seeds
+# ---------------------------------------------------------------------------
+
+test spice-mismatch-repeats {} -body {
+    set first [nester::spice::run test_spice_mismatch [deck spice_mismatch] -expect id]
+    set second [nester::spice::run test_spice_mismatch [deck spice_mismatch] -expect id]
+    puts "mismatch seed 1: [dict get $first id] A, again [dict get $second id] A"
+    expr {[dict get $first id] == [dict get $second id]}
+} -result 1
+
+test spice-mismatch-other-seed {} -body {
+    set first [nester::spice::run test_spice_mismatch [deck spice_mismatch] -expect id]
+    set other [nester::spice::run test_spice_mismatch [deck spice_mismatch] -expect id -seed 2]
+    puts "mismatch seed 2: [dict get $other id] A"
+    expr {[dict get $first id] != [dict get $other id]}
+} -result 1
+
+# ---------------------------------------------------------------------------
+# Parallel runs
+# ---------------------------------------------------------------------------
+
+test spice-many-two-jobs {} -body {
+    set figures [nester::spice::run_many [list \
+        [list test_spice_many_a [deck spice_ok] {-expect mid}] \
+        [list test_spice_many_b [deck spice_mismatch] {-expect id}]]]
+    list [dict keys $figures] [dict get $figures test_spice_many_a mid] \
+        [string is double [dict get $figures test_spice_many_b id]]
+} -result {{test_spice_many_a test_spice_many_b} 8.000000e-01 1}
+
+test spice-many-names-every-failure {} -body {
+    file delete -force build/runs/test_spice_many_ok
+    set status [catch {nester::spice::run_many [list \
+        [list test_spice_many_error [deck spice_error] {-expect id}] \
+        [list test_spice_many_ok [deck spice_ok] {-expect mid}] \
+        [list test_spice_many_garbled [deck spice_garbled] {-expect gain}]] -jobs 2} message]
+    list $status [lindex [split $message \n] 0] [file exists build/runs/test_spice_many_ok/run.log]
+} -result {1 {ngspice jobs failed: test_spice_many_error, test_spice_many_garbled} 1}
+
+test spice-many-same-name {} -body {
+    nester::spice::run_many [list [list test_spice_twice [deck spice_ok] {}] \
+        [list test_spice_twice [deck spice_ok] {}]]
+} -returnCodes error -result {job test_spice_twice is given twice}
+
+test spice-many-bad-jobs {} -body {
+    nester::spice::run_many {} -jobs 0
+} -returnCodes error -result {usage: run_many JOBS ?-jobs N?}
+
+test spice-jobs-from-env {} -body {
+    set saved [expr {[info exists ::env(NESTER_JOBS)] ? $::env(NESTER_JOBS) : ""}]
+    set ::env(NESTER_JOBS) 2
+    set first [nester::util::parallel_jobs]
+    set ::env(NESTER_JOBS) two
+    set status [catch {nester::util::parallel_jobs} message]
+    set ::env(NESTER_JOBS) $saved
+    list $first $status $message
+} -result {2 1 {NESTER_JOBS must be a positive integer, not 'two'}}
+
+cleanupTests
