@@ -81,7 +81,8 @@ The findings are numbered as in the review.
        length, mismatch budget from the kit's Pelgrom coefficients.
      - The sizer refuses a sense ratio above 4 and places M400/M560 and
        M410/M590 as unit fingers of one width at L = 0.3 um, interdigitated
-       in one ring (tests/size.test). The budget comes with the trim step.
+       in one ring (tests/size.test). Each finger is fitted by simulation
+       to its current (section 4). The budget comes with the trim step.
    * - 8
      - gm/ID has a second root in the leakage start and a plateau at short L.
      - low
@@ -178,4 +179,49 @@ review holds. With the resistor the tail keeps 0.37 V above its saturation
 voltage. The class-AB control is therefore planned with matched resistors
 (rppd) from VDD for both sense currents and the reference current, and the
 operating-point check of the simulate step will hold the tail at 50 mV above
-saturation at ss_cold.
+saturation at ss_cold. Until then the own row selector_tail_margin of the
+sign-off configuration stands in signoff/pending.
+
+4. Narrow fingers
+=================
+
+The gm/ID tables hold one finger of 10 um. An sg13_lv_nmos finger of a few
+micrometres draws clearly less current per width at the same bias, while
+sg13_lv_pmos changes little. Read from the tables alone, the sizing of
+`make size` put M410 at four fingers of 1.8 um, and a separate operating point
+of that device at the table's VGS drew 36 % less than the idle current. The
+sizer therefore simulates each output and input device at its chosen fingers,
+at the table's VGS and VDS at tt and 27 C, and scales the finger width until
+the current is within 1 % (at most six steps; a width over the 5 um finger
+limit is refused). The sense device takes its output device's finger width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - Width from the table
+     - Fitted finger width
+     - gm/ID after the fit
+   * - M110, M120
+     - 6
+     - 4.17 um
+     - 3.99 um
+     - 25.9
+   * - M400 (M560: 2)
+     - 8
+     - 3.25 um
+     - 3.13 um
+     - 12.5
+   * - M410 (M590: 1)
+     - 4
+     - 1.80 um
+     - 2.64 um
+     - 13.9
+
+The figures are those of build/size/hnmc_opamp.tcl from `make size` in this
+repository. tests/size.test simulates each device again from the written
+sizing with a deck of its own and requires its current and gm within 3 %. The
+corner figures of the sizing still read the tables by ID/W at the table width,
+so they leave out how the narrow-finger effect changes with corner and
+temperature; the simulate step will measure them.

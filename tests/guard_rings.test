@@ -224,6 +224,12 @@ test guard_rings-one-of-two-ba {the same two groups listed the other way round f
     verdict [check two_groups.gds two_ba.groups]
 } -result {1 {b FAIL no closed ptap ring around the box} {a ok} {guard rings: 2 groups, 1 failed}}
 
+# Each matched group is meant to sit in a ring of its own. The check looks for
+# a closed ring around each box, so one ring around both groups passes it.
+test guard_rings-shared-ring {two groups inside one shared ring fail} -body {
+    verdict [check shared_ring.gds two_ab.groups]
+} -result {1 {a FAIL ring is shared with group b} {b FAIL ring is shared with group a} {guard rings: 2 groups, 2 failed}}
+
 # ---------------------------------------------------------------------------
 # Missing and garbled inputs
 # ---------------------------------------------------------------------------

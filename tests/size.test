@@ -85,19 +85,59 @@ test size-output-gm10 {} -body {
 } -result 1
 
 test size-output-ratio-five-refused {} -body {
+    set changed $spec
     dict set changed output_stage sense_ratio 5
-    nester::size::output_stage [dict merge $spec $changed] $corners
+    nester::size::output_stage $changed $corners
 } -returnCodes error -match glob -result {sense ratio 5 *}
 
 test size-output-ratio-four-taken {} -body {
+    set changed $spec
     dict set changed output_stage sense_ratio 4
-    dict size [nester::size::output_stage [dict merge $spec $changed] $corners]
+    dict size [nester::size::output_stage $changed $corners]
 } -result 3
 
 test size-output-ratio-fraction-refused {} -body {
+    set changed $spec
     dict set changed output_stage sense_ratio 2.5
-    nester::size::output_stage [dict merge $spec $changed] $corners
+    nester::size::output_stage $changed $corners
 } -returnCodes error -match glob -result {sense ratio 2.5 *}
+
+# ---------------------------------------------------------------------------
+# Finger fit
+# ---------------------------------------------------------------------------
+
+# The narrow NMOS finger of the output stage needs a wider finger than the
+# table gives; a limit just under the fitted width is refused.
+test size-fit-widens-narrow-nmos {} -body {
+    set device [device hnmc_output_stage M410]
+    expr {[dict get $device w] > [dict get $device table_w] / [dict get $device units]}
+} -result 1
+
+test size-fit-just-past-finger-limit {} -body {
+    set device [device hnmc_output_stage M410]
+    set point [nester::gmid::lookup sg13_lv_nmos tt 27 0.3 0.6 vgs [dict get $device vgs]]
+    set start [expr {[dict get $device table_w] / [dict get $device units]}]
+    nester::size::fit_finger fit-limit sg13_lv_nmos [dict get $device units] \
+        [format %.2f $start] 0.3 [dict get $device vgs] 0.6 [dict get $device id] \
+        [expr {[dict get $device w] - 0.02}]
+} -returnCodes error -match glob -result {*over the * um finger limit}
+
+test size-fit-step-count {} -body {
+    set device [device hnmc_output_stage M410]
+    set saved $nester::size::fit_steps
+    set nester::size::fit_steps 1
+    try {
+        nester::size::fit_finger fit-steps sg13_lv_nmos [dict get $device units] \
+            [format %.2f [expr {[dict get $device table_w] / [dict get $device units]}]] \
+            0.3 [dict get $device vgs] 0.6 [dict get $device id] 5.0
+    } finally {
+        set nester::size::fit_steps $saved
+    }
+} -returnCodes error -match glob -result {*off after 1 steps}
+
+test size-fit-unknown-model {} -body {
+    nester::size::finger_op fit-nokit nokit_nmos 1 1.0 0.3 0.5 0.6
+} -returnCodes error -match glob -result {no finger simulation*}
 
 # ---------------------------------------------------------------------------
 # Missing and garbled inputs
@@ -142,7 +182,10 @@ proc operating_point {name model units w l vgs vds} {
     return [nester::spice::run test-size-$name $deck -expect {id gm}]
 }
 
-foreach {cell name vds} {hnmc_input_pair M110 0.3 hnmc_output_stage M410 0.6 hnmc_output_stage M400 0.6} {
+foreach {cell name vds} {
+    hnmc_input_pair M110 0.3 hnmc_output_stage M400 0.6 hnmc_output_stage M560 0.6
+    hnmc_output_stage M410 0.6 hnmc_output_stage M590 0.6
+} {
     test size-second-simulation-$name {} -body {
         set device [device $cell $name]
         set figures [operating_point $name [dict get $device model] [dict get $device units] \

@@ -35,21 +35,86 @@ proc nester::size::corner_figures {model id width l vds corners} {
     return $figures
 }
 
-proc nester::size::device {model nets units w l id point role corners vds} {
+# ---------------------------------------------------------------------------
+# Finger width
+# ---------------------------------------------------------------------------
+
+# The tables hold one 10 um finger, and a narrow NMOS finger draws markedly
+# less current per width at the same bias (about a third less at 1.8 um and
+# L = 0.3 um). So the chosen fingers are simulated at the table's VGS and VDS
+# at tt, 27 C, and the finger width is scaled until the current is within
+# 1 %, in at most a fixed number of steps.
+namespace eval nester::size {
+    variable fit_steps     6
+    variable fit_tolerance 0.01
+}
+
+proc nester::size::finger_op {name model units w l vgs vds} {
     set width [expr {$units * $w}]
+    if {$model eq "sg13_lv_pmos"} {
+        set prefix @n.xm1.nsg13_lv_pmos
+        set body "vdd s 0 1.2\nvg s g $vgs\nvd s d $vds\nxm1 d g s s $model w=${width}u l=${l}u ng=$units"
+    } elseif {$model eq "sg13_lv_nmos"} {
+        set prefix @n.xm1.nsg13_lv_nmos
+        set body "vg g 0 $vgs\nvd d 0 $vds\nxm1 d g 0 0 $model w=${width}u l=${l}u ng=$units"
+    } else {
+        error "no finger simulation for model '$model'"
+    }
+    set deck "* finger check of $name\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n$body\n"
+    append deck ".control\nop\nlet fid = abs(${prefix}\[ids\])\n"
+    append deck "let fgm = ${prefix}\[gm\]\nlet fgds = ${prefix}\[gds\]\n"
+    append deck "print fid fgm fgds\n.endc\n.end\n"
+    set figures [nester::spice::run size-$name $deck -expect {fid fgm fgds}]
+    return [dict create id [dict get $figures fid] gm [dict get $figures fgm] \
+        gds [dict get $figures fgds]]
+}
+
+proc nester::size::fit_finger {name model units w l vgs vds id maximum} {
+    variable grid
+    variable fit_steps
+    variable fit_tolerance
+    for {set step 1} {$step <= $fit_steps} {incr step} {
+        set op [finger_op $name $model $units $w $l $vgs $vds]
+        set ratio [expr {[dict get $op id] / $id}]
+        if {abs($ratio - 1) <= $fit_tolerance} {
+            return [dict create w $w op $op steps $step]
+        }
+        set w [expr {$grid * round($w / $ratio / $grid)}]
+        if {$w > $maximum + 1e-9} {
+            error "$name: finger width [fmt $w] um needed for [fmt $id] A is over\
+                the $maximum um finger limit"
+        }
+    }
+    error "$name: finger current still [format %+.1f [expr {100 * ($ratio - 1)}]] %\
+        off after $fit_steps steps"
+}
+
+# A sense device is given its output device's finger width (maximum "") and
+# is only simulated, so both keep one unit finger.
+proc nester::size::device {name model nets units w l id point role corners vds maximum} {
+    # The table width that draws id at this bias; corners are read with it.
+    set table_width [expr {$id / [dict get $point idw]}]
+    if {$maximum eq ""} {
+        set fit [dict create w $w op [finger_op $name $model $units $w $l \
+            [dict get $point vgs] $vds]]
+    } else {
+        set fit [fit_finger $name $model $units $w $l [dict get $point vgs] $vds $id $maximum]
+    }
+    set op [dict get $fit op]
     set device [dict create model $model]
     foreach {terminal net} $nets { dict set device $terminal $net }
     dict set device units $units
-    dict set device w [fmt $w]
+    dict set device w [fmt [dict get $fit w]]
     dict set device l $l
-    dict set device id [fmt $id]
-    dict set device gmid [fmt [dict get $point gmid]]
-    dict set device gm [fmt [expr {[dict get $point gmid] * $id}]]
-    dict set device gds [fmt [expr {[dict get $point gdsid] * $id}]]
+    dict set device id [fmt [dict get $op id]]
+    dict set device gmid [fmt [expr {[dict get $op gm] / [dict get $op id]}]]
+    dict set device gm [fmt [dict get $op gm]]
+    dict set device gds [fmt [dict get $op gds]]
     dict set device vgs [fmt [dict get $point vgs]]
     dict set device vdsat [fmt [dict get $point vdsat]]
+    dict set device table_w [fmt $table_width]
     dict set device role $role
-    dict set device corners [corner_figures $model $id $width $l $vds $corners]
+    dict set device corners [corner_figures $model $id $table_width $l $vds $corners]
     return $device
 }
 
@@ -76,8 +141,8 @@ proc nester::size::input_pair {spec corners} {
 
     set devices {}
     foreach {name gate drain} {M110 inp d1 M120 inn d2} {
-        dict set devices $name [device sg13_lv_pmos [list d $drain g $gate s s b s] \
-            $units $w $l $id $point input $corners $vds]
+        dict set devices $name [device $name sg13_lv_pmos [list d $drain g $gate s s b s] \
+            $units $w $l $id $point input $corners $vds $maximum]
     }
     return [dict create \
         ports {inp inn d1 d2 s} \
@@ -116,10 +181,11 @@ proc nester::size::output_stage {spec corners} {
         set w [round_up [expr {$width / $units}] $grid]
         set point [nester::gmid::lookup $model tt 27 $l $vds idw [expr {$iq / ($units * $w)}]]
         set sense_net [expr {$rail eq "vdd" ? "sp" : "sn"}]
-        dict set devices $output [device $model [list d out g $gate s $rail b $rail] \
-            $units $w $l $iq $point output $corners $vds]
-        dict set devices $sense [device $model [list d $sense_net g $gate s $rail b $rail] \
-            $sense_units $w $l [expr {$iq / $ratio}] $point sense $corners $vds]
+        dict set devices $output [device $output $model [list d out g $gate s $rail b $rail] \
+            $units $w $l $iq $point output $corners $vds $maximum]
+        set w [dict get $devices $output w]
+        dict set devices $sense [device $sense $model [list d $sense_net g $gate s $rail b $rail] \
+            $sense_units $w $l [expr {$iq / $ratio}] $point sense $corners $vds ""]
     }
     return [dict create \
         ports {out gp gn sp sn vdd vss} \

@@ -230,6 +230,13 @@ def main(directory):
     draw_device(drawing, drawing.top, "nmos", group=shifted(BOX, 30, 0))
     drawing.write(os.path.join(directory, "two_groups.gds"))
 
+    # two groups side by side inside one shared ring
+    drawing = Drawing()
+    draw_device(drawing, drawing.top, "nmos")
+    draw_device(drawing, drawing.top, "nmos", group=shifted(BOX, 30, 0))
+    draw_ring(drawing, drawing.top, "ptap", outer=(0.0, 0.0, 50.0, 14.0))
+    drawing.write(os.path.join(directory, "shared_ring.gds"))
+
     # hierarchy, ring and device in a placed subcell
     drawing = Drawing("rings_top")
     child = drawing.cell("ring_cell")
