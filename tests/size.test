@@ -199,4 +199,45 @@ foreach {cell name vds} {
     } -result 1
 }
 
+# The corner figures keep the tt width and current and read the tables by ID/W.
+# Here the device is fed its design current at the corner's process and
+# temperature, and the gate voltage it settles at must be within 3 % of the
+# sizer's. The NMOS output device has narrow fingers that the tables do not
+# hold (design review, section 4).
+proc corner_vgs {name model units w l id process temp vds} {
+    set width [expr {$units * $w}]
+    # the PMOS source sits at ground, with gate and drain below it
+    if {$model eq "sg13_lv_pmos"} {
+        set body "vg g 0 0\nvd d 0 -$vds\nxm1 d g 0 0 $model w=${width}u l=${l}u ng=$units"
+        set sweep "dc vg 0 -1 -0.0005"
+    } else {
+        set body "vg g 0 0\nvd d 0 $vds\nxm1 d g 0 0 $model w=${width}u l=${l}u ng=$units"
+        set sweep "dc vg 0 1 0.0005"
+    }
+    set deck "* corner check of $name\n.lib cornerMOSlv.lib mos_$process\n.temp $temp\n$body\n"
+    append deck ".control\n$sweep\nlet idd = abs(i(vd))\n"
+    append deck "meas dc vgs find v(g) when idd=$id\n.endc\n.end\n"
+    set vgs [dict get [nester::spice::run test-size-corner-$name-$process-$temp $deck -expect vgs] vgs]
+    return [expr {abs($vgs)}]
+}
+
+foreach {cell name corner vds} {
+    hnmc_input_pair M110 ss_cold 0.3 hnmc_input_pair M110 fs_hot 0.3
+    hnmc_output_stage M400 ss_cold 0.6 hnmc_output_stage M410 ss_cold 0.6
+} {
+    test size-corner-vgs-$name-$corner {} -body {
+        set device [device $cell $name]
+        foreach c $corners {
+            if {[dict get $c name] eq $corner} break
+        }
+        set vgs [corner_vgs $name [dict get $device model] [dict get $device units] \
+            [dict get $device w] [dict get $device l] [dict get $device id] \
+            [dict get $c process] [dict get $c temp] $vds]
+        set predicted [dict get $device corners $corner vgs]
+        puts [format "size %s at %s: sizer vgs %.4f V, ngspice %.4f V (%+.1f %%)" \
+            $name $corner $predicted $vgs [expr {100 * ($predicted / $vgs - 1)}]]
+        expr {abs($predicted / $vgs - 1) < 0.03}
+    } -result 1
+}
+
 cleanupTests
