@@ -229,6 +229,17 @@ test spice-jobs-from-env {} -body {
     set status [catch {nester::util::parallel_jobs} message]
     set ::env(NESTER_JOBS) $saved
     list $first $status $message
-} -result {2 1 {NESTER_JOBS must be a positive integer, not 'two'}}
+} -result [list [expr {min(2, [nester::util::cpu_count])}] 1 \
+    {NESTER_JOBS must be a positive integer, not 'two'}]
+
+# One job over the processor count is cut back to it.
+test spice-jobs-capped-at-nproc {} -body {
+    set saved [expr {[info exists ::env(NESTER_JOBS)] ? $::env(NESTER_JOBS) : ""}]
+    set cpus [nester::util::cpu_count]
+    set ::env(NESTER_JOBS) [expr {$cpus + 1}]
+    set count [nester::util::parallel_jobs]
+    set ::env(NESTER_JOBS) $saved
+    expr {$count == $cpus}
+} -result 1
 
 cleanupTests

@@ -89,8 +89,8 @@ proc nester::size::fit_finger {name model units w l vgs vds id maximum} {
         off after $fit_steps steps"
 }
 
-# A sense device is given its output device's finger width (maximum "") and
-# is only simulated, so both keep one unit finger.
+# A device given its partner's finger width (maximum "") is only simulated,
+# so a matched pair or a sense copy keeps one unit finger.
 proc nester::size::device {name model nets units w l id point role corners vds maximum} {
     # The table width that draws id at this bias; corners are read with it.
     set table_width [expr {$id / [dict get $point idw]}]
@@ -139,11 +139,12 @@ proc nester::size::input_pair {spec corners} {
     set w [round_up [expr {$width / $units}] $grid]
     set point [nester::gmid::lookup sg13_lv_pmos tt 27 $l $vds idw [expr {$id / ($units * $w)}]]
 
+    # M120 takes the finger width fitted for M110, as a sense device does.
     set devices {}
-    foreach {name gate drain} {M110 inp d1 M120 inn d2} {
-        dict set devices $name [device $name sg13_lv_pmos [list d $drain g $gate s s b s] \
-            $units $w $l $id $point input $corners $vds $maximum]
-    }
+    dict set devices M110 [device M110 sg13_lv_pmos {d d1 g inp s s b s} \
+        $units $w $l $id $point input $corners $vds $maximum]
+    dict set devices M120 [device M120 sg13_lv_pmos {d d2 g inn s s b s} \
+        $units [dict get $devices M110 w] $l $id $point input $corners $vds ""]
     return [dict create \
         ports {inp inn d1 d2 s} \
         devices $devices \

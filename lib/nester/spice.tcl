@@ -267,7 +267,7 @@ proc nester::spice::run_many {joblist args} {
         if {$key ne "-jobs" || ![string is integer -strict $value] || $value < 1} {
             error "usage: run_many JOBS ?-jobs N?"
         }
-        set limit $value
+        set limit [expr {min($value, [nester::util::cpu_count])}]
     }
     if {[array size jobs]} { error "run_many is already running" }
 

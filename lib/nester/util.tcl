@@ -85,16 +85,22 @@ proc nester::util::which {program} {
     return ""
 }
 
+proc nester::util::cpu_count {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# NESTER_JOBS may lower the number of runs at once, never raise it above nproc
 proc nester::util::parallel_jobs {} {
+    set cpus [cpu_count]
     if {[info exists ::env(NESTER_JOBS)] && $::env(NESTER_JOBS) ne ""} {
         set count $::env(NESTER_JOBS)
         if {![string is integer -strict $count] || $count < 1} {
             error "NESTER_JOBS must be a positive integer, not '$count'"
         }
-        return $count
+        return [expr {min($count, $cpus)}]
     }
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
-    }
-    return $count
+    return $cpus
 }
