@@ -110,9 +110,9 @@ The findings are numbered as in the review.
 2. Cases of the second review
 =============================
 
-The second review found three cases by reading the plan. Each is held as a
+The second review found four cases by reading the plan. Each is held as a
 rule of the part it concerns, and each stands in signoff/pending until that
-part exists.
+part exists, except the fourth, which is built.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,16 @@ part exists.
        tail at ss_cold, or convert the sense and reference currents to
        voltages in matched resistors from VDD.
      - See section 3.
+   * - 4
+     - The gm/ID tables held VDS at 0.1, 0.3 and 0.6 V only, and gds read
+       between them missed by up to 82 % near 0.2 V, so the stage gains and
+       the DC-gain prediction could not be trusted.
+     - Every table holds VDS from 0.05 to 1.3 V in 50 mV steps, read between
+       points by interpolation, and a VDS outside that range is refused.
+     - tests/gmid.test compares the tables with a separate operating point at
+       L 0.5 um, VGS 0.5 V and VDS 0.225 and 0.475 V (gm/ID and ID/W within
+       2 %, gds within 5 %), prints the point at L 0.4 um, and refuses VDS
+       0.049 and 1.301 V.
 
 3. Selector stack at ss_cold
 ============================

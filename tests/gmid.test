@@ -183,7 +183,7 @@ test gmid-table-header {} -body {
     set text [nester::util::read_file [nester::gmid::table_path sg13_lv_nmos tt 27]]
     set lines [split [string trim $text] \n]
     list [lindex $lines 0] [llength $lines]
-} -result [list "l_um\tvds(V)\tvgs(V)\tid_w(A/um)\tgm_id(1/V)\tgds_id(1/V)\tcgg_w(F/um)\tvdsat(V)" 2794]
+} -result [list "l_um\tvds(V)\tvgs(V)\tid_w(A/um)\tgm_id(1/V)\tgds_id(1/V)\tcgg_w(F/um)\tvdsat(V)" 24207]
 
 test gmid-temperature-names {} -body {
     list [nester::gmid::temp_tag 27] [nester::gmid::temp_tag 125] [nester::gmid::temp_tag -40] \
@@ -238,7 +238,7 @@ test gmid-truncated-table {} -body {
     } finally {
         set nester::gmid::dir $tables
     }
-} -returnCodes error -match glob -result {*sweep at L 4 um, VDS 0.6 V has other VGS points than the rest}
+} -returnCodes error -match glob -result {*sweep at L 4 um, VDS 1.3 V has other VGS points than the rest}
 
 test gmid-build-fails-writes-nothing {} -body {
     set nester::gmid::dir [file join $out failed]
@@ -309,11 +309,18 @@ test gmid-length-edges {} -body {
 } -result {0 1 0 1 {refused: L (um) 0.129 outside the table (0.13 to 4)} {refused: L (um) 4.01 outside the table (0.13 to 4)}}
 
 test gmid-drain-edges {} -body {
-    list [catch {lookup sg13_lv_nmos tt 27 0.5 0.1 vgs 0.5}] \
-        [catch {lookup sg13_lv_nmos tt 27 0.5 0.099 vgs 0.5} low] \
-        [catch {lookup sg13_lv_nmos tt 27 0.5 0.6 vgs 0.5}] \
-        [catch {lookup sg13_lv_nmos tt 27 0.5 0.601 vgs 0.5} high] $low $high
-} -result {0 1 0 1 {refused: VDS (V) 0.099 outside the table (0.1 to 0.6)} {refused: VDS (V) 0.601 outside the table (0.1 to 0.6)}}
+    list [catch {lookup sg13_lv_nmos tt 27 0.5 0.05 vgs 0.5}] \
+        [catch {lookup sg13_lv_nmos tt 27 0.5 0.049 vgs 0.5} low] \
+        [catch {lookup sg13_lv_nmos tt 27 0.5 1.3 vgs 0.5}] \
+        [catch {lookup sg13_lv_nmos tt 27 0.5 1.301 vgs 0.5} high] $low $high
+} -result {0 1 0 1 {refused: VDS (V) 0.049 outside the table (0.05 to 1.3)} {refused: VDS (V) 1.301 outside the table (0.05 to 1.3)}}
+
+test gmid-drain-grid {} -body {
+    set table [nester::gmid::cached [nester::gmid::table_path sg13_lv_pmos tt 27]]
+    set drains [dict get $table drains]
+    list [llength $drains] [lindex $drains 0] [lindex $drains end] \
+        [near [expr {[lindex $drains 5] - [lindex $drains 4]}] 0.05 1e-6]
+} -result {26 0.05 1.3 1}
 
 test gmid-not-a-number {} -body {
     lookup sg13_lv_nmos tt 27 0.5 0.3 idw NaN
@@ -354,7 +361,7 @@ test gmid-finding8-nmos-above-peak {} -body {
 } -returnCodes error -match glob -result {refused: gm/ID 28 outside the kept range*at L 0.13 um, VDS 0.3 V}
 
 test gmid-finding8-nmos-between {} -body {
-    lookup sg13_lv_nmos tt 27 0.13 0.45 gmid 28
+    lookup sg13_lv_nmos tt 27 0.13 0.475 gmid 28
 } -returnCodes error -match glob -result {refused: *}
 
 # ---------------------------------------------------------------------------
@@ -383,17 +390,40 @@ test gmid-between-lengths {} -body {
 
 test gmid-between-drains {} -body {
     set low [lookup sg13_lv_nmos tt 27 0.5 0.3 vgs 0.45]
-    set high [lookup sg13_lv_nmos tt 27 0.5 0.6 vgs 0.45]
-    set middle [lookup sg13_lv_nmos tt 27 0.5 0.45 vgs 0.45]
+    set high [lookup sg13_lv_nmos tt 27 0.5 0.35 vgs 0.45]
+    set middle [lookup sg13_lv_nmos tt 27 0.5 0.325 vgs 0.45]
     near [dict get $middle gdsid] [expr {sqrt([dict get $low gdsid] * [dict get $high gdsid])}]
 } -result 1
 
 test gmid-no-memory {} -body {
-    set fresh [lookup sg13_lv_pmos tt 27 0.7 0.45 gmid 18]
+    set fresh [lookup sg13_lv_pmos tt 27 0.7 0.475 gmid 18]
     lookup sg13_lv_pmos tt 27 0.5 0.3 gmid 18
     lookup sg13_lv_pmos tt 27 1 0.6 gmid 18
-    same $fresh [lookup sg13_lv_pmos tt 27 0.7 0.45 gmid 18]
+    same $fresh [lookup sg13_lv_pmos tt 27 0.7 0.475 gmid 18]
 } -result 1
+
+# Names of the figures that miss BOUNDS, one device at VGS 0.5 V, tt, 27 C
+proc op_against_table {model l vds bounds} {
+    set device [string range $model end-3 end]
+    set probe "@n.xm1.n$model"
+    set names [list $probe\[gm\] $probe\[ids\] $probe\[gds\]]
+    set deck [string map [list l=0.5u l=${l}u "d 0 0.6" "d 0 $vds" "d 0.6" "d $vds"] \
+        [nester::util::read_file tests/cases/gmid_op_$device.sp]]
+    set op [nester::spice::run test_gmid_op_${device}_l${l}_vds$vds $deck -expect $names]
+    lassign [lmap name $names { expr {abs([dict get $op $name])} }] gm ids gds
+    set table [lookup $model tt 27 $l $vds vgs 0.5]
+    set direct [dict create gm/ID [expr {$gm / $ids}] ID/W [expr {$ids / 10}] gds/W [expr {$gds / 10}]]
+    set read [dict create gm/ID [dict get $table gmid] ID/W [dict get $table idw] \
+        gds/W [dict get $table gds_w]]
+    set failed {}
+    foreach {name bound} $bounds {
+        set error [expr {abs([dict get $read $name] / [dict get $direct $name] - 1)}]
+        if {$error > $bound} { lappend failed $name }
+        puts [format "op check %s tt 27 C L %s VGS 0.5 VDS %s: %-5s op %.5g table %.5g (%.2f %%)" \
+            $model $l $vds $name [dict get $direct $name] [dict get $read $name] [expr {100 * $error}]]
+    }
+    return $failed
+}
 
 # ---------------------------------------------------------------------------
 # Operating-point check
@@ -424,31 +454,22 @@ foreach device {nmos pmos} {
     } -result 1
 }
 
-# The same between grid points in both L and VDS (L 0.4 um, VDS 0.45 V). The
-# bounds are those the 7 by 3 grid gives there: 3 % on gm/ID, 5 % on ID/W and
-# 10 % on gds.
+# Between two VDS points of the grid at L 0.5 um (VDS 0.225 and 0.475 V),
+# against an .op of the same device
+foreach device {nmos pmos} {
+    foreach vds {0.225 0.475} {
+        test gmid-op-off-grid-$device-$vds {} -body {
+            set model sg13_lv_$device
+            op_against_table $model 0.5 $vds {gm/ID 0.02 ID/W 0.02 gds/W 0.05}
+        } -result {}
+    }
+}
+
+# Between grid points in both L and VDS (L 0.4 um, VDS 0.475 V). The bounds
+# are wider, because L is read between 0.3 and 0.5 um.
 foreach device {nmos pmos} {
     test gmid-op-between-$device {} -body {
-        set model sg13_lv_$device
-        set probe "@n.xm1.n$model"
-        set names [list $probe\[gm\] $probe\[ids\] $probe\[gds\]]
-        set deck [string map {l=0.5u l=0.4u "d 0 0.6" "d 0 0.45" "d 0.6" "d 0.45"} \
-            [nester::util::read_file tests/cases/gmid_op_$device.sp]]
-        set op [nester::spice::run test_gmid_between_$device $deck -expect $names]
-        lassign [lmap name $names { expr {abs([dict get $op $name])} }] gm ids gds
-        set table [lookup $model tt 27 0.4 0.45 vgs 0.5]
-        set checks [list \
-            gm/ID  [expr {$gm / $ids}]  [dict get $table gmid]   0.03 \
-            ID/W   [expr {$ids / 10}]   [dict get $table idw]    0.05 \
-            gds/W  [expr {$gds / 10}]   [dict get $table gds_w]  0.10]
-        set failed {}
-        foreach {name direct read bound} $checks {
-            set error [expr {abs($read / $direct - 1)}]
-            if {$error > $bound} { lappend failed $name }
-            puts [format "op check %s tt 27 C L 0.4 VGS 0.5 VDS 0.45: %-5s op %.5g table %.5g (%.2f %%)" \
-                $model $name $direct $read [expr {100 * $error}]]
-        }
-        return $failed
+        op_against_table sg13_lv_$device 0.4 0.475 {gm/ID 0.03 ID/W 0.05 gds/W 0.10}
     } -result {}
 }
 

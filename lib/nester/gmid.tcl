@@ -7,7 +7,7 @@ namespace eval nester::gmid {
     variable processes  {tt ss ff sf fs}
     variable temps      {27 125 -40}
     variable lengths    {0.13 0.2 0.3 0.5 1 2 4}
-    variable drains     {0.1 0.3 0.6}
+    variable drains     {}
     variable vgs_stop   1.32
     variable vgs_step   0.01
     variable points     133
@@ -22,6 +22,13 @@ namespace eval nester::gmid {
 
     variable cache
 }
+
+# VDS from 0.05 to 1.3 V in 50 mV steps, because gds read between 0.1, 0.3
+# and 0.6 V missed by up to 82 % near 0.2 V
+for {set step 1} {$step <= 26} {incr step} {
+    lappend nester::gmid::drains [format %g [expr {0.05 * $step}]]
+}
+unset step
 
 # ---------------------------------------------------------------------------
 # Names
@@ -217,8 +224,10 @@ proc nester::cmd_tables {args} {
         if {$key ne "-jobs" || ![string is integer -strict $value] || $value < 1} { error $usage }
         set options [list -jobs $value]
     }
+    set start [clock milliseconds]
     set paths [gmid::build [gmid::all_tables] {*}$options]
-    puts "laz-nester tables: [llength $paths] tables in $gmid::dir"
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts [format "laz-nester tables: %d tables in %s, %.1f s" [llength $paths] $gmid::dir $seconds]
     return
 }
 
