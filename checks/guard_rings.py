@@ -5,7 +5,10 @@
 
 import argparse
 import math
+import os
+import re
 import sys
+import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
@@ -13,16 +16,19 @@ import klayout.db as db
 # Layers and limits
 # ---------------------------------------------------------------------------
 
-# Layer numbers follow the kit's KLayout LVS layer definitions.
-LAYERS = {
-    "Activ":       (1, 0),
-    "GatPoly":     (5, 0),
-    "Cont":        (6, 0),
-    "nSD:block":   (7, 21),
-    "Metal1":      (8, 0),
-    "pSD":         (14, 0),
-    "NWell":       (31, 0),
-    "PWell:block": (46, 21),
+# kit layer properties, under PDK_ROOT
+LAYER_FILE = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+# layers the check reads, by their names in the layer properties
+LAYER_NAMES = {
+    "Activ":       "Activ.drawing",
+    "GatPoly":     "GatPoly.drawing",
+    "Cont":        "Cont.drawing",
+    "nSD:block":   "nSD.block",
+    "Metal1":      "Metal1.drawing",
+    "pSD":         "pSD.drawing",
+    "NWell":       "NWell.drawing",
+    "PWell:block": "PWell.block",
 }
 
 # layers a ring of each type cannot do without
@@ -77,6 +83,49 @@ def parse_arguments(argv):
                          f"0 to {MAX_GAP_CEILING} um")
     arguments.max_gap = gap
     return arguments
+
+
+def read_layers():
+    kit = os.environ.get("PDK_ROOT", "")
+    if not kit:
+        raise InputError("PDK_ROOT is not set, so the kit's layer properties "
+                         "cannot be found")
+    path = os.path.join(kit, LAYER_FILE)
+    try:
+        tree = ElementTree.parse(path)
+    except OSError as error:
+        raise InputError(f"cannot read layer properties file {path}: "
+                         f"{error.strerror}")
+    except ElementTree.ParseError as error:
+        raise InputError(f"layer properties file {path} is not well-formed "
+                         f"XML: {error}")
+    if tree.getroot().tag != "layer-properties":
+        raise InputError(f"layer properties file {path} does not begin "
+                         f"with layer-properties")
+
+    sources = {}
+    for entry in tree.getroot().iter("properties"):
+        name = (entry.findtext("name") or "").strip()
+        source = (entry.findtext("source") or "").strip()
+        sources.setdefault(name, set()).add(source)
+
+    # A layer named twice with two sources is an error rather than a choice.
+    layers = {}
+    for name, kit_name in LAYER_NAMES.items():
+        found = sources.get(kit_name)
+        if not found:
+            raise InputError(f"layer {kit_name} is missing from layer "
+                             f"properties file {path}")
+        if len(found) > 1:
+            raise InputError(f"layer {kit_name} has {len(found)} sources in "
+                             f"layer properties file {path}")
+        source = next(iter(found))
+        match = re.fullmatch(r"(\d+)/(\d+)", source)
+        if match is None:
+            raise InputError(f"layer {kit_name} has source {source!r}, not "
+                             f"LAYER/DATATYPE, in layer properties file {path}")
+        layers[name] = (int(match[1]), int(match[2]))
+    return layers
 
 
 def read_groups(path):
@@ -143,9 +192,9 @@ def read_cell(path, name):
 # Layer regions
 # ---------------------------------------------------------------------------
 
-def load_layers(layout, cell):
+def load_layers(layout, cell, layers):
     regions = {}
-    for name, (layer, datatype) in LAYERS.items():
+    for name, (layer, datatype) in layers.items():
         index = layout.find_layer(layer, datatype)
         if index is None:
             regions[name] = db.Region()
@@ -192,16 +241,30 @@ def bridged(tap, gap):
     return (tap + pairs.extents()).merged()
 
 
-def enclosure(tap, box, gap):
-    """Return the joined tap, less the box, that closes around the box."""
-    # Joined pieces inside the box are cut away first, so that a fill drawn
-    # across the box at a wide search gap cannot hide a closed ring.
+def hole_around(loop, box):
+    """Return the hole of the loop that holds the box, or None."""
     target = db.Region(box)
+    for polygon in loop.each():
+        for number in range(polygon.holes()):
+            hole = db.Region(db.Polygon(list(polygon.each_point_hole(number))))
+            if (target - hole).is_empty():
+                return hole
+    return None
+
+
+def enclosure(tap, box, gap):
+    """Return the innermost joined tap, less the box, that closes around the box."""
+    # Joined pieces inside the box are cut away first, so that a fill drawn
+    # across the box at a wide search gap cannot hide a closed ring. Of
+    # nested rings the one with the smallest hole is the group's own.
+    target = db.Region(box)
+    found, smallest = None, None
     for polygon in (bridged(tap, gap) - target).each():
         loop = db.Region(polygon)
-        if (target - loop.hulls()).is_empty():
-            return loop
-    return None
+        hole = hole_around(loop, box)
+        if hole is not None and (smallest is None or hole.area() < smallest):
+            found, smallest = loop, hole.area()
+    return found
 
 
 def widest_gap(tap, box, gap, search):
@@ -230,16 +293,18 @@ def gap_location(tap, box, width):
 # Group check
 # ---------------------------------------------------------------------------
 
-def check_group(layout, cell, regions, derived, ring_type, dbox, gap):
+def check_group(layout, cell, layers, regions, derived, ring_type, dbox,
+                others, gap):
     um = layout.dbu
-    box = db.CplxTrans(um).inverted() * dbox
+    to_grid = db.CplxTrans(um).inverted()
+    box = to_grid * dbox
     if box.width() <= 0 or box.height() <= 0:
         return f"box is narrower than one database unit ({um} um)"
 
     # needed layers
     for name in NEEDED[ring_type]:
         if regions[name].is_empty():
-            layer, datatype = LAYERS[name]
+            layer, datatype = layers[name]
             return f"layer {name} ({layer}/{datatype}) has no shapes in {cell.name}"
 
     # ring of the asked type
@@ -250,6 +315,14 @@ def check_group(layout, cell, regions, derived, ring_type, dbox, gap):
     ring_tap = tap & loop
     if not (tap.interacting(ring_tap) & db.Region(box)).is_empty():
         return f"box overlaps its own {ring_type} ring"
+
+    # ring around this group alone
+    hole = hole_around(loop, box)
+    shared = sorted(name for name, other in others
+                    if not (db.Region(to_grid * other) & hole).is_empty())
+    if shared:
+        label = "group" if len(shared) == 1 else "groups"
+        return f"ring is shared with {label} {', '.join(shared)}"
 
     # ring inside its own well
     if ring_type == "ntap":
@@ -316,6 +389,7 @@ def missing_ring(derived, ring_type, box, gap, um):
 def main(argv):
     try:
         arguments = parse_arguments(argv)
+        layers = read_layers()
         groups = read_groups(arguments.groups)
         layout, cell = read_cell(arguments.gds, arguments.cell)
     except InputError as error:
@@ -323,12 +397,15 @@ def main(argv):
         return 2
 
     gap = round(arguments.max_gap / layout.dbu)
-    regions = load_layers(layout, cell)
+    regions = load_layers(layout, cell, layers)
     derived = derive(regions)
 
     failed = 0
     for name, ring_type, dbox in groups:
-        reason = check_group(layout, cell, regions, derived, ring_type, dbox, gap)
+        others = [(other, other_box) for other, _, other_box in groups
+                  if other != name]
+        reason = check_group(layout, cell, layers, regions, derived, ring_type,
+                             dbox, others, gap)
         if reason is None:
             print(f"{name} ok")
         else:

@@ -45,6 +45,22 @@ proc check {gds groups args} {
     return [run $::checker $gds $groups {*}$args]
 }
 
+# check run with PDK_ROOT set to a folder, or unset for an empty name
+proc check_kit {kit gds groups} {
+    set saved [array get ::env PDK_ROOT]
+    if {$kit eq ""} {
+        unset -nocomplain ::env(PDK_ROOT)
+    } else {
+        set ::env(PDK_ROOT) [file join $::cases $kit]
+    }
+    try {
+        return [check $gds $groups]
+    } finally {
+        unset -nocomplain ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+}
+
 # exit status and the verdict lines, without the case folder
 proc verdict {result} {
     lassign $result status output
@@ -65,8 +81,9 @@ test guard_rings-generate {the case generator writes the test layouts} -body {
     file delete -force $cases
     lassign [run $generator $cases] status output
     list $status [file exists [file join $cases ptap_closed.gds]] \
-        [file exists [file join $cases two_ba.groups]]
-} -result {0 1 1}
+        [file exists [file join $cases two_ba.groups]] \
+        [file exists [file join $cases kit_no_psd ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]]
+} -result {0 1 1 1}
 
 # ---------------------------------------------------------------------------
 # Closed rings
@@ -224,11 +241,33 @@ test guard_rings-one-of-two-ba {the same two groups listed the other way round f
     verdict [check two_groups.gds two_ba.groups]
 } -result {1 {b FAIL no closed ptap ring around the box} {a ok} {guard rings: 2 groups, 1 failed}}
 
-# Each matched group is meant to sit in a ring of its own. The check looks for
-# a closed ring around each box, so one ring around both groups passes it.
+# ---------------------------------------------------------------------------
+# Shared rings
+# ---------------------------------------------------------------------------
+
 test guard_rings-shared-ring {two groups inside one shared ring fail} -body {
     verdict [check shared_ring.gds two_ab.groups]
 } -result {1 {a FAIL ring is shared with group b} {b FAIL ring is shared with group a} {guard rings: 2 groups, 2 failed}}
+
+test guard_rings-shared-ring-ba {the shared ring with the groups listed the other way round fails} -body {
+    verdict [check shared_ring.gds two_ba.groups]
+} -result {1 {b FAIL ring is shared with group a} {a FAIL ring is shared with group b} {guard rings: 2 groups, 2 failed}}
+
+test guard_rings-shared-three {a ring shared by three groups names the other two in name order} -body {
+    verdict [check shared_three.gds three_bca.groups]
+} -result {1 {b FAIL ring is shared with groups a, c} {c FAIL ring is shared with groups a, b} {a FAIL ring is shared with groups b, c} {guard rings: 3 groups, 3 failed}}
+
+test guard_rings-abutted-rings {two rings abutted along one side pass} -body {
+    verdict [check abutted_rings.gds two_ab.groups]
+} -result {0 {a ok} {b ok} {guard rings: 2 groups, 0 failed}}
+
+test guard_rings-nested-ab {a group whose only ring also holds a ringed group fails} -body {
+    verdict [check nested_ring.gds two_ab.groups]
+} -result {1 {a FAIL ring is shared with group b} {b ok} {guard rings: 2 groups, 1 failed}}
+
+test guard_rings-nested-ba {the nested rings with the groups listed the other way round fail} -body {
+    verdict [check nested_ring.gds two_ba.groups]
+} -result {1 {b ok} {a FAIL ring is shared with group b} {guard rings: 2 groups, 1 failed}}
 
 # ---------------------------------------------------------------------------
 # Missing and garbled inputs
@@ -307,6 +346,31 @@ test guard_rings-twice {a group named twice fails} -body {
 test guard_rings-binary-groups {a groups file that is not text fails} -body {
     verdict [check ptap_closed.gds binary.groups]
 } -result {2 {guard rings: error: groups file binary.groups is not text}}
+
+test guard_rings-no-pdk-root {a run without PDK_ROOT fails} -body {
+    verdict [check_kit "" ptap_closed.gds ptap.groups]
+} -result {2 {guard rings: error: PDK_ROOT is not set, so the kit's layer properties cannot be found}}
+
+test guard_rings-no-layer-file {a kit folder without layer properties fails} -body {
+    verdict [check_kit nokit ptap_closed.gds ptap.groups]
+} -result {2 {guard rings: error: cannot read layer properties file nokit/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp: No such file or directory}}
+
+test guard_rings-layer-missing {layer properties without pSD.drawing fail} -body {
+    verdict [check_kit kit_no_psd ptap_closed.gds ptap.groups]
+} -result {2 {guard rings: error: layer pSD.drawing is missing from layer properties file kit_no_psd/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp}}
+
+test guard_rings-layer-word {a layer source that is not LAYER/DATATYPE fails} -body {
+    verdict [check_kit kit_psd_word ptap_closed.gds ptap.groups]
+} -result {2 {guard rings: error: layer pSD.drawing has source '14-0', not LAYER/DATATYPE, in layer properties file kit_psd_word/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp}}
+
+test guard_rings-layer-moved {layer numbers come from the layer properties} -body {
+    verdict [check_kit kit_psd_moved ptap_closed.gds ptap.groups]
+} -result {1 {pair FAIL layer pSD (15/0) has no shapes in rings} {guard rings: 1 groups, 1 failed}}
+
+test guard_rings-garbled-layer-file {garbled layer properties fail} -body {
+    lassign [check_kit kit_garbled ptap_closed.gds ptap.groups] status output
+    list $status [string match "guard rings: error: layer properties file *kit_garbled/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp is not well-formed XML: *" $output]
+} -result {2 1}
 
 test guard_rings-no-groups-argument {a run without a groups file fails} -body {
     lindex [run $checker [file join $cases ptap_closed.gds]] 0

@@ -6,6 +6,7 @@
 import os
 import random
 import sys
+import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
@@ -29,6 +30,8 @@ PITCH     = 0.36
 ENCLOSURE = 0.07
 SD_OVER   = 0.1
 NW_OVER   = 0.5
+
+LAYER_FILE = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
 def box(x0, y0, x1, y1):
@@ -158,6 +161,46 @@ def draw_device(drawing, cell, kind, group=BOX):
 
 
 # ---------------------------------------------------------------------------
+# Layer properties
+# ---------------------------------------------------------------------------
+
+def write_kit(directory, name, text):
+    path = os.path.join(directory, name, LAYER_FILE)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text)
+
+
+def with_psd(text, source):
+    """Return the layer properties with pSD.drawing moved to source, or dropped."""
+    root = ElementTree.fromstring(text)
+    entries = [entry for entry in root.findall("properties")
+               if entry.findtext("name") == "pSD.drawing"]
+    if len(entries) != 1:
+        sys.exit(f"rings_cases.py: kit layer properties hold "
+                 f"{len(entries)} pSD.drawing entries, expected 1")
+    if source is None:
+        root.remove(entries[0])
+    else:
+        entries[0].find("source").text = source
+    return ElementTree.tostring(root, encoding="unicode")
+
+
+def write_kits(directory):
+    kit = os.environ.get("PDK_ROOT", "")
+    if not kit:
+        sys.exit("rings_cases.py: PDK_ROOT is not set")
+    with open(os.path.join(kit, LAYER_FILE), encoding="utf-8") as handle:
+        text = handle.read()
+
+    write_kit(directory, "kit_no_psd",    with_psd(text, None))
+    write_kit(directory, "kit_psd_moved", with_psd(text, "15/0"))
+    write_kit(directory, "kit_psd_word",  with_psd(text, "14-0"))
+    write_kit(directory, "kit_garbled",   text[:len(text) // 2])
+    os.makedirs(os.path.join(directory, "nokit"), exist_ok=True)
+
+
+# ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
 
@@ -237,6 +280,29 @@ def main(directory):
     draw_ring(drawing, drawing.top, "ptap", outer=(0.0, 0.0, 50.0, 14.0))
     drawing.write(os.path.join(directory, "shared_ring.gds"))
 
+    # three groups inside one shared ring
+    drawing = Drawing()
+    for dx in (0, 30, 60):
+        draw_device(drawing, drawing.top, "nmos", group=shifted(BOX, dx, 0))
+    draw_ring(drawing, drawing.top, "ptap", outer=(0.0, 0.0, 80.0, 14.0))
+    drawing.write(os.path.join(directory, "shared_three.gds"))
+
+    # two rings abutted along one side
+    drawing = Drawing()
+    draw_device(drawing, drawing.top, "nmos")
+    draw_device(drawing, drawing.top, "nmos", group=shifted(BOX, 30, 0))
+    draw_ring(drawing, drawing.top, "ptap")
+    draw_ring(drawing, drawing.top, "ptap", outer=(19.7, 0.0, 50.0, 14.0))
+    drawing.write(os.path.join(directory, "abutted_rings.gds"))
+
+    # second group ringed inside an outer ring around both
+    drawing = Drawing()
+    draw_device(drawing, drawing.top, "nmos")
+    draw_device(drawing, drawing.top, "nmos", group=shifted(BOX, 30, 0))
+    draw_ring(drawing, drawing.top, "ptap", outer=shifted(OUTER, 30, 0))
+    draw_ring(drawing, drawing.top, "ptap", outer=(-2.0, -2.0, 52.0, 16.0))
+    drawing.write(os.path.join(directory, "nested_ring.gds"))
+
     # hierarchy, ring and device in a placed subcell
     drawing = Drawing("rings_top")
     child = drawing.cell("ring_cell")
@@ -270,6 +336,9 @@ def main(directory):
                                        group_line("b", "ptap", shifted(BOX, 30, 0))])
     write_groups(directory, "two_ba", [group_line("b", "ptap", shifted(BOX, 30, 0)),
                                        group_line("a", "ptap", BOX)])
+    write_groups(directory, "three_bca", [group_line("b", "ptap", shifted(BOX, 30, 0)),
+                                          group_line("c", "ptap", shifted(BOX, 60, 0)),
+                                          group_line("a", "ptap", BOX)])
     write_groups(directory, "hierarchy", [group_line("pair", "ptap", shifted(BOX, 100, 50))])
     write_groups(directory, "sub_grid", ["pair ptap 2 2 2.0004 12"])
     write_groups(directory, "one_grid", ["pair ptap 2 2 2.0006 12"])
@@ -284,6 +353,8 @@ def main(directory):
     write_groups(directory, "twice", [group_line("pair", "ptap", BOX)] * 2)
     with open(os.path.join(directory, "binary.groups"), "wb") as handle:
         handle.write(b"pair ptap \xff\xfe 2 18 12\n")
+
+    write_kits(directory)
 
 
 if __name__ == "__main__":
