@@ -14,13 +14,14 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size schematic netlist layout check-rings signoff test unit clean
+.PHONY: all tables size schematic netlist simulate margins predict layout check-rings signoff test unit clean
 
 all:
 	$(MAKE) tables
 	$(MAKE) size
 	$(MAKE) schematic
 	$(MAKE) netlist
+	$(MAKE) simulate
 	$(MAKE) layout
 
 # ---------------------------------------------------------------------------
@@ -39,27 +40,47 @@ size:
 schematic:
 	$(NESTER) schematic $(DESIGN)
 
-# Netlists go to a scratch folder first, so a failed step leaves none.
+# Netlists go to scratch folders first, so a failed step leaves none. Cells
+# are netlisted as subcircuits into build/spice, testbenches as top levels
+# into build/benches.
 netlist:
 	@test -n "$(wildcard build/xschem/*.sch)" || \
 		{ echo "netlist: no schematic in build/xschem (run make schematic)" >&2; exit 1; }
-	rm -rf build/spice.part && mkdir -p build/spice.part $(HOME)/.xschem
+	rm -rf build/spice.part build/benches.part && mkdir -p build/spice.part build/benches.part $(HOME)/.xschem
 	cd build/xschem && for sch in *.sch; do \
 		cell=$${sch%.sch}; \
+		case $$cell in \
+			tb_*) out=benches top=0 ;; \
+			*)    out=spice   top=1 ;; \
+		esac; \
 		xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-			--tcl 'set top_is_subckt 1; set undo_type memory' \
-			-o $(CURDIR)/build/spice.part -N $$cell.spice $$sch || exit 1; \
-		grep -q "^.subckt $$cell " $(CURDIR)/build/spice.part/$$cell.spice || \
-			{ echo "netlist: $$cell.spice has no subcircuit" >&2; exit 1; }; \
+			--tcl "set top_is_subckt $$top; set undo_type memory" \
+			-o $(CURDIR)/build/$$out.part -N $$cell.spice $$sch || exit 1; \
+		if [ $$top = 1 ]; then \
+			grep -q "^.subckt $$cell " $(CURDIR)/build/$$out.part/$$cell.spice || \
+				{ echo "netlist: $$cell.spice has no subcircuit" >&2; exit 1; }; \
+		else \
+			grep -qi "^.end *$$" $(CURDIR)/build/$$out.part/$$cell.spice || \
+				{ echo "netlist: $$cell.spice has no .end line" >&2; exit 1; }; \
+		fi; \
 	done
-	rm -rf build/spice && mv build/spice.part build/spice
+	rm -rf build/spice build/benches && mv build/spice.part build/spice && mv build/benches.part build/benches
 
-layout:
-	$(NESTER) layout $(DESIGN)
+simulate:
+	$(NESTER) simulate $(DESIGN)
 
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
+
+margins:
+	$(NESTER) margins $(DESIGN)
+
+predict:
+	$(NESTER) predict $(DESIGN)
+
+layout:
+	$(NESTER) layout $(DESIGN)
 
 check-rings:
 	@test -n "$(wildcard build/gds/*.groups)" || \
@@ -74,11 +95,15 @@ signoff:
 unit:
 	tclsh tests/all.tcl
 
-# Every part runs even after a failure, so one run shows all of them.
+# Every part runs even after a failure, so one run shows all of them. An own
+# check whose item stands in signoff/pending is run and printed, and fails
+# the run only once its row is removed.
 test:
 	status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) all || status=1; \
+	$(MAKE) margins || grep -q '^laz-nester:op-margin ' signoff/pending || status=1; \
+	$(MAKE) predict || grep -q '^laz-nester:prediction ' signoff/pending || status=1; \
 	$(MAKE) check-rings || status=1; \
 	$(MAKE) signoff || status=1; \
 	echo "---- open items (signoff/pending)"; \

@@ -17,6 +17,7 @@ proc step {target} {
     set status [catch {exec make -C $copy $target 2>@1} output]
     return [list $status [file exists $copy/build/[dict get {
         schematic xschem netlist spice layout gds check-rings gds size size
+        simulate sim predict sim/hnmc_opamp.prediction.txt
     } $target]]]
 }
 
@@ -34,6 +35,14 @@ test make-layout-without-sizing {} -body {
 
 test make-check-rings-without-layout {} -body {
     step check-rings
+} -result {1 0}
+
+test make-simulate-without-netlist {} -body {
+    step simulate
+} -result {1 0}
+
+test make-predict-without-simulation {} -body {
+    step predict
 } -result {1 0}
 
 test make-size-without-tables {} -body {

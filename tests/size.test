@@ -43,8 +43,8 @@ test size-pair-even-units {} -body {
 
 test size-pair-weak-inversion {} -body {
     set device [device hnmc_input_pair M110]
-    list [expr {[dict get $device gmid] >= 22}] \
-        [expr {[dict get $device gm] >= [dict get $spec gm40]}]
+    list [expr {[dict get $device gmid] >= 25}] \
+        [expr {[dict get $device gm] == [dict get $sizing dimensioning gm40]}]
 } -result {1 1}
 
 test size-pair-finger-limit {} -body {
@@ -81,25 +81,25 @@ test size-output-ratio {} -body {
 test size-output-gm10 {} -body {
     set gm10 [expr {[dict get [device hnmc_output_stage M400] gm] \
         + [dict get [device hnmc_output_stage M410] gm]}]
-    expr {abs($gm10 / [dict get $spec gm10] - 1) < 0.1}
+    expr {abs($gm10 / [dict get $sizing dimensioning gm10] - 1) < 0.1}
 } -result 1
 
 test size-output-ratio-five-refused {} -body {
     set changed $spec
     dict set changed output_stage sense_ratio 5
-    nester::size::output_stage $changed $corners
+    nester::size::output_stage $changed $corners 60e-6
 } -returnCodes error -match glob -result {sense ratio 5 *}
 
 test size-output-ratio-four-taken {} -body {
     set changed $spec
     dict set changed output_stage sense_ratio 4
-    dict size [nester::size::output_stage $changed $corners]
+    dict size [nester::size::output_stage $changed $corners 60e-6]
 } -result 3
 
 test size-output-ratio-fraction-refused {} -body {
     set changed $spec
     dict set changed output_stage sense_ratio 2.5
-    nester::size::output_stage $changed $corners
+    nester::size::output_stage $changed $corners 60e-6
 } -returnCodes error -match glob -result {sense ratio 2.5 *}
 
 # ---------------------------------------------------------------------------
@@ -182,12 +182,13 @@ proc operating_point {name model units w l vgs vds} {
     return [nester::spice::run test-size-$name $deck -expect {id gm}]
 }
 
-foreach {cell name vds} {
-    hnmc_input_pair M110 0.3 hnmc_output_stage M400 0.6 hnmc_output_stage M560 0.6
-    hnmc_output_stage M410 0.6 hnmc_output_stage M590 0.6
+foreach {cell name} {
+    hnmc_input_pair M110 hnmc_output_stage M400 hnmc_output_stage M560
+    hnmc_output_stage M410 hnmc_output_stage M590
 } {
     test size-second-simulation-$name {} -body {
         set device [device $cell $name]
+        set vds [dict get $device vds_table]
         set figures [operating_point $name [dict get $device model] [dict get $device units] \
             [dict get $device w] [dict get $device l] [dict get $device vgs] $vds]
         set id_error [expr {[dict get $figures id] / [dict get $device id] - 1}]
@@ -221,12 +222,13 @@ proc corner_vgs {name model units w l id process temp vds} {
     return [expr {abs($vgs)}]
 }
 
-foreach {cell name corner vds} {
-    hnmc_input_pair M110 ss_cold 0.3 hnmc_input_pair M110 fs_hot 0.3
-    hnmc_output_stage M400 ss_cold 0.6 hnmc_output_stage M410 ss_cold 0.6
+foreach {cell name corner} {
+    hnmc_input_pair M110 ss_cold hnmc_input_pair M110 fs_hot
+    hnmc_output_stage M400 ss_cold hnmc_output_stage M410 ss_cold
 } {
     test size-corner-vgs-$name-$corner {} -body {
         set device [device $cell $name]
+        set vds [dict get $device vds_table]
         foreach c $corners {
             if {[dict get $c name] eq $corner} break
         }

@@ -30,7 +30,9 @@ proc nester::size::corner_figures {model id width l vds corners} {
             vgs   [fmt [dict get $point vgs]] \
             vdsat [fmt [dict get $point vdsat]] \
             gmid  [fmt [dict get $point gmid]] \
-            gm    [fmt [expr {[dict get $point gmid] * $id}]]]
+            gm    [fmt [expr {[dict get $point gmid] * $id}]] \
+            gds   [fmt [expr {[dict get $point gdsid] * $id}]] \
+            cgg   [fmt [expr {[dict get $point cggw] * $width}]]]
     }
     return $figures
 }
@@ -113,6 +115,7 @@ proc nester::size::device {name model nets units w l id point role corners vds m
     dict set device vgs [fmt [dict get $point vgs]]
     dict set device vdsat [fmt [dict get $point vdsat]]
     dict set device table_w [fmt $table_width]
+    dict set device vds_table $vds
     dict set device role $role
     dict set device corners [corner_figures $model $id $table_width $l $vds $corners]
     return $device
@@ -122,17 +125,22 @@ proc nester::size::device {name model nets units w l id point role corners vds m
 # Input pair
 # ---------------------------------------------------------------------------
 
-# The pair sits deep in weak inversion for the input headroom at ss_cold. The
-# unit count is even, so the common-centroid rows split each device in half.
+# The pair sits deep in weak inversion for the input headroom at ss_cold,
+# where gm/ID is nearly flat, so it may be placed by its current density
+# (idw, A/um) instead of gm/ID. The unit count is even, so the
+# common-centroid rows split each device in half.
 proc nester::size::input_pair {spec corners} {
     variable grid
     set target [dict get $spec input_pair]
     set id [dict get $target id]
     set l [dict get $target l]
     set vds [dict get $target vds]
-    set gmid [dict get $target gmid]
 
-    set point [nester::gmid::lookup sg13_lv_pmos tt 27 $l $vds gmid $gmid]
+    if {[dict exists $target idw]} {
+        set point [nester::gmid::lookup sg13_lv_pmos tt 27 $l $vds idw [dict get $target idw]]
+    } else {
+        set point [nester::gmid::lookup sg13_lv_pmos tt 27 $l $vds gmid [dict get $target gmid]]
+    }
     set width [expr {$id / [dict get $point idw]}]
     set maximum [dict get $target max_finger]
     set units [expr {max([dict get $target min_units], 2 * int(ceil($width / $maximum / 2.0)))}]
@@ -157,10 +165,9 @@ proc nester::size::input_pair {spec corners} {
 
 # Output and sense devices are unit fingers of one width, so the sense ratio
 # 1/N is set by the finger count alone.
-proc nester::size::output_stage {spec corners} {
+proc nester::size::output_stage {spec corners iq} {
     variable grid
     set target [dict get $spec output_stage]
-    set iq [dict get $spec iq]
     set gmid [dict get $target gmid]
     set l [dict get $target l]
     set vds [dict get $target vds]
@@ -216,22 +223,48 @@ proc nester::size::dict_text {value {indent ""}} {
     return [join $lines \n]
 }
 
+# Keys whose values are dicts of their own: sections, cells, devices and
+# the corners of the limits file
+namespace eval nester::size {
+    variable sections {cells devices groups corners dimensioning rules predicted benches margins}
+    variable corner_names {}
+}
+
 proc nester::size::nested {key} {
-    return [expr {$key in {cells devices groups corners} || [string match M* $key]
-        || [string match hnmc_* $key]}]
+    variable sections
+    variable corner_names
+    return [expr {$key in $sections || $key in $corner_names
+        || [regexp {^[MRC][A-Z0-9]*$} $key] || [string match hnmc_* $key]}]
 }
 
 proc nester::cmd_size {args} {
     set design [lindex $args 0]
-    if {$design eq ""} { error "usage: laz-nester size DESIGN ?-out FILE?" }
-    set options [dict merge [dict create -out build/size/$design.tcl] [lrange $args 1 end]]
-    set spec [nester::util::read_dict designs/$design/spec.tcl]
+    set usage "usage: laz-nester size DESIGN ?-out FILE? ?-spec FILE?"
+    if {$design eq "" || [llength $args] % 2 == 0} { error $usage }
+    set options [dict create -out build/size/$design.tcl -spec designs/$design/spec.tcl]
+    foreach {key value} [lrange $args 1 end] {
+        if {![dict exists $options $key]} { error $usage }
+        dict set options $key $value
+    }
+    set spec [nester::util::read_dict [dict get $options -spec]]
     set corners [nester::util::corners signoff/$design.limits.toml]
+    set size::corner_names [lmap corner $corners { dict get $corner name }]
+
+    # The output stage's idle current follows from gm10 of the dimensioning
+    set pair [size::input_pair $spec $corners]
+    set dimensions [amplifier::dimension $spec [dict get $pair devices M110 gm]]
+    set iq [expr {[dict get $dimensions gm10] / (2.0 * [dict get $spec output_stage gmid])}]
+    set output [size::output_stage $spec $corners $iq]
+    set whole [amplifier::cell $spec $corners $dimensions $pair $output]
 
     set cells [dict create \
-        hnmc_input_pair   [size::input_pair $spec $corners] \
-        hnmc_output_stage [size::output_stage $spec $corners]]
+        hnmc_input_pair   $pair \
+        hnmc_output_stage $output \
+        $design           [dict get $whole cell]]
     set sizing [dict create design $design cells $cells]
+    foreach key {dimensioning rules predicted benches} {
+        dict set sizing $key [dict get $whole $key]
+    }
 
     set text "# [file tail [dict get $options -out]]    sizing of $design,\
         written by laz-nester size\n"

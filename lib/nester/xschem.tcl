@@ -7,11 +7,15 @@ namespace eval nester::xschem {
     variable symbols {
         sg13_lv_nmos sg13g2_pr/sg13_lv_nmos.sym
         sg13_lv_pmos sg13g2_pr/sg13_lv_pmos.sym
+        rppd         sg13g2_pr/rppd.sym
+        cap_cmim     sg13g2_pr/cap_cmim.sym
     }
     # pin offsets of the kit's MOS symbols
     variable pins {
         sg13_lv_nmos {d {20 -30} g {-20 0} s {20 30} b {20 0}}
         sg13_lv_pmos {d {20 30} g {-20 0} s {20 -30} b {20 0}}
+        rppd         {p {0 -30} m {0 30}}
+        cap_cmim     {c0 {0 -30} c1 {0 30}}
     }
 }
 
@@ -62,6 +66,25 @@ proc nester::xschem::cell_devices {celldict} {
 # Schematic
 # ---------------------------------------------------------------------------
 
+# A resistor's body is its own net, not the kit symbol's global substrate.
+proc nester::xschem::attributes {name device} {
+    set model [dict get $device model]
+    switch -- $model {
+        rppd {
+            return [list name=$name w=[um [dict get $device w]] l=[um [dict get $device l]] \
+                b=[dict get $device bends] m=1 model=rppd body=[dict get $device body] spiceprefix=X]
+        }
+        cap_cmim {
+            return [list name=$name w=[um [dict get $device w]] l=[um [dict get $device l]] \
+                m=1 model=cap_cmim spiceprefix=X]
+        }
+    }
+    set units [dict get $device units]
+    set width [expr {$units * [dict get $device w]}]
+    return [list name=$name l=[um [dict get $device l]] w=[um $width] ng=$units m=1 \
+        model=$model spiceprefix=X]
+}
+
 proc nester::xschem::schematic_text {cell celldict} {
     variable header
     variable symbols
@@ -85,13 +108,9 @@ proc nester::xschem::schematic_text {cell celldict} {
     set label 0
     foreach {name device} [cell_devices $celldict] {
         set model [dict get $device model]
-        set units [dict get $device units]
-        set width [expr {$units * [dict get $device w]}]
-        set attributes [list name=$name l=[um [dict get $device l]] \
-            w=[um $width] ng=$units m=1 model=$model spiceprefix=X]
-        lappend lines "C \{[dict get $symbols $model]\} $x 0 0 0 \{[join $attributes]\}"
-        foreach terminal {d g s b} {
-            lassign [dict get $pins $model $terminal] dx dy
+        lappend lines "C \{[dict get $symbols $model]\} $x 0 0 0 \{[join [attributes $name $device]]\}"
+        foreach {terminal offset} [dict get $pins $model] {
+            lassign $offset dx dy
             incr label
             set flip [expr {$dx > 0 ? 1 : 0}]
             lappend lines "C \{lab_pin.sym\} [expr {$x + $dx}] $dy 0 $flip\
@@ -149,6 +168,11 @@ proc nester::cmd_schematic {args} {
         dict set texts $cell.sym [xschem::symbol_text $cell $celldict]
     }
     if {[dict size $texts] == 0} { error "no cell with devices in [dict get $options -size]" }
+    if {[dict exists $sizing benches]} {
+        dict for {name text} [nester::benches::texts $design [dict get $sizing benches]] {
+            dict set texts $name $text
+        }
+    }
 
     file mkdir $out
     dict for {name text} $texts {

@@ -1,0 +1,515 @@
+# ---------------------------------------------------------------------------
+# amplifier.tcl    HNMC dimensioning and sizing of the whole amplifier
+# ---------------------------------------------------------------------------
+
+namespace eval nester::amplifier {
+    variable pi [expr {acos(-1)}]
+
+    # rppd and cap_cmim, as the kit's models give them at the typical corner
+    variable rppd_sheet   260.0
+    variable rppd_head    70e-6
+    variable cmim_area    1.5e-15
+    variable cmim_edge    40e-18
+    variable cmim_max     75.0
+    variable cmim_min     7.0
+}
+
+# ---------------------------------------------------------------------------
+# Dimensioning
+# ---------------------------------------------------------------------------
+
+# The rules of the HNMC paper, with cl counting Cm3 and the output wiring.
+# (6) is held with the margin margin_6, (7) with the factor factor_7, and
+# gm20 is factor_5 times the maximally flat value of (5).
+proc nester::amplifier::dimension {spec gm40} {
+    variable pi
+    set target [dict get $spec dimensioning]
+    foreach key {ugf margin_6 factor_5 factor_7 cm3_over_cm2 cm1 wiring_out} {
+        if {![dict exists $target $key]} { error "spec has no dimensioning $key" }
+        set $key [dict get $target $key]
+    }
+    set wt [expr {2 * $pi * $ugf}]
+    set cm3 [expr {$gm40 / $wt}]
+    set cl [expr {[dict get $spec load_c] + $cm3 + $wiring_out}]
+    set gm10 [expr {$margin_6 * 4 * $cl * $wt}]
+    set gm30 [expr {$factor_7 * $gm10 * $cm3 / $cl}]
+    set cm2 [expr {$cm3 / $cm3_over_cm2}]
+    set gm20 [expr {$factor_5 * $gm10 * $cm1 * $cm2 / (2 * $cl * $cm3)}]
+    return [dict create wt $wt cl $cl gm40 $gm40 gm10 $gm10 gm20 $gm20 gm30 $gm30 \
+        cm1 $cm1 cm2 $cm2 cm3 $cm3]
+}
+
+# The three rules with the values that the sizing reached
+proc nester::amplifier::rules {gms caps cl} {
+    dict with gms {}
+    dict with caps {}
+    set wt [expr {$gm40 / $cm3}]
+    return [dict create \
+        rule5_left  [expr {$gm20 * $cm3 / ($cm1 * $cm2)}] \
+        rule5_right [expr {$gm10 / (2 * $cl)}] \
+        rule6_wt    $wt \
+        rule6_bound [expr {$gm10 / (4 * $cl)}] \
+        rule6_margin [expr {$gm10 / (4 * $cl) / $wt}] \
+        rule7_left  [expr {$gm30 / $cm3}] \
+        rule7_bound [expr {$gm10 / $cl}] \
+        rule7_factor [expr {$gm30 / $cm3 / ($gm10 / $cl)}]]
+}
+
+# ---------------------------------------------------------------------------
+# Passives
+# ---------------------------------------------------------------------------
+
+# rppd of one width, its length from the sheet resistance and head
+proc nester::amplifier::resistor {name nets body resistance width} {
+    variable rppd_sheet
+    variable rppd_head
+    set w [expr {$width * 1e-6}]
+    set length [expr {($resistance - $rppd_head / $w) * ($w + 6e-9) / $rppd_sheet * 1e6}]
+    if {$length < 0.5} { error "$name: [format %.0f $resistance] Ohm needs under 0.5 um of rppd" }
+    set device [dict create model rppd]
+    foreach {terminal net} $nets { dict set device $terminal $net }
+    dict set device body $body
+    dict set device w [nester::size::fmt $width]
+    dict set device l [format %.2f $length]
+    dict set device bends 0
+    dict set device r [nester::size::fmt $resistance]
+    return $device
+}
+
+# A square cap_cmim, its side solved from the area and edge terms
+proc nester::amplifier::capacitor {name nets capacitance} {
+    variable cmim_area
+    variable cmim_edge
+    variable cmim_max
+    variable cmim_min
+    set a $cmim_area
+    set b [expr {4 * $cmim_edge}]
+    set side [expr {(-$b + sqrt($b * $b + 4 * $a * $capacitance)) / (2 * $a)}]
+    set side [expr {0.1 * round($side * 10)}]
+    if {$side > $cmim_max || $side < $cmim_min} {
+        error "$name: a square of [format %.1f $side] um for [format %.3g $capacitance] F\
+            is outside $cmim_min to $cmim_max um"
+    }
+    set device [dict create model cap_cmim]
+    foreach {terminal net} $nets { dict set device $terminal $net }
+    dict set device w [format %.1f $side]
+    dict set device l [format %.1f $side]
+    dict set device c [nester::size::fmt [expr {$a * $side * $side + $b * $side}]]
+    return $device
+}
+
+# ---------------------------------------------------------------------------
+# Device table
+# ---------------------------------------------------------------------------
+
+# A current, resistance or capacitance of the table is an expression of the
+# dimensioning's values, such as {$iq / $sense_ratio}.
+proc nester::amplifier::value {name text values} {
+    dict with values {}
+    if {[catch {expr $text} result]} { error "$name: cannot evaluate '$text': $result" }
+    if {![string is double -strict $result] || $result <= 0} {
+        error "$name: '$text' gives $result, not a positive number"
+    }
+    return $result
+}
+
+# Every transistor takes its gm/ID and L from its entry and its width from
+# the table at tt, and its current from 'current' or from 'gm' over gm/ID.
+# A device 'like' another takes its partner's L, finger width and table
+# point with 'units' fingers (or 'ratio' times its own), so mirrors, sense copies and pairs stay
+# unit-matched. A device 'mirror' of another takes its partner's L and VGS
+# at any width. A device with a fixed 'w' (a switch) is not fitted.
+proc nester::amplifier::size_devices {table values corners} {
+    variable ::nester::size::grid
+    set devices {}
+    set points {}
+    foreach {name entry} $table {
+        set model [dict get $entry model]
+        set nets [dict get $entry nets]
+        set role [expr {[dict exists $entry role] ? [dict get $entry role] : "device"}]
+        switch -- $model {
+            rppd {
+                dict set devices $name [resistor $name $nets [dict get $entry body] \
+                    [value $name [dict get $entry resistance] $values] [dict get $entry w]]
+                dict set devices $name role $role
+                continue
+            }
+            cap_cmim {
+                dict set devices $name [capacitor $name $nets \
+                    [value $name [dict get $entry capacitance] $values]]
+                dict set devices $name role $role
+                continue
+            }
+            sg13_lv_nmos - sg13_lv_pmos {}
+            default { error "$name: unknown model '$model'" }
+        }
+
+        if {[dict exists $entry w]} {
+            set device [dict create model $model]
+            foreach {terminal net} $nets { dict set device $terminal $net }
+            dict set device units [dict get $entry units]
+            dict set device w [dict get $entry w]
+            dict set device l [dict get $entry l]
+            dict set device role $role
+            dict set devices $name $device
+            continue
+        }
+
+        set vds [dict get $entry vds]
+        if {[dict exists $entry like]} {
+            set partner [dict get $entry like]
+            if {![dict exists $points $partner]} { error "$name: partner $partner is not sized before it" }
+            set other [dict get $devices $partner]
+            if {[dict get $other model] ne $model} { error "$name: partner $partner is another model" }
+            if {[dict exists $entry ratio]} {
+                set units [expr {[dict get $entry ratio] * [dict get $other units]}]
+                if {abs($units - round($units)) > 1e-6} {
+                    error "$name: ratio [dict get $entry ratio] of $partner gives [format %g $units] fingers"
+                }
+                set units [expr {int(round($units))}]
+            } else {
+                set units [dict get $entry units]
+            }
+            set point [dict get $points $partner]
+            set id [expr {$units * [dict get $other id_target] / [dict get $other units]}]
+            set device [nester::size::device $name $model $nets $units [dict get $other w] \
+                [dict get $other l] $id $point $role $corners $vds ""]
+            dict set device id_target [nester::size::fmt $id]
+            dict set devices $name $device
+            dict set points $name $point
+            dict set values i_$name [dict get $device id]
+            continue
+        }
+
+        if {[dict exists $entry gm]} {
+            set gmid [value $name [dict get $entry gmid] $values]
+            set id [expr {[value $name [dict get $entry gm] $values] / $gmid}]
+        } else {
+            set id [value $name [dict get $entry current] $values]
+        }
+        if {[dict exists $entry mirror]} {
+            set partner [dict get $entry mirror]
+            if {![dict exists $points $partner]} { error "$name: partner $partner is not sized before it" }
+            set l [dict get $devices $partner l]
+            set point [nester::gmid::lookup $model tt 27 $l $vds vgs [dict get $points $partner vgs]]
+        } else {
+            set l [dict get $entry l]
+            set point [nester::gmid::lookup $model tt 27 $l $vds gmid \
+                [value $name [dict get $entry gmid] $values]]
+        }
+        set width [expr {$id / [dict get $point idw]}]
+        set maximum [expr {[dict exists $entry max_finger] ? [dict get $entry max_finger] : 5.0}]
+        set units [expr {int(ceil($width / $maximum - 1e-9))}]
+        if {[dict exists $entry units]} { set units [expr {max($units, [dict get $entry units])}] }
+
+        # A narrow NMOS finger can need more width than the table gives, so
+        # a finger is added when the fit runs past the limit.
+        set start $units
+        while 1 {
+            set w [nester::size::round_up [expr {max($width / $units, 0.3)}] $grid]
+            set at [nester::gmid::lookup $model tt 27 $l $vds idw [expr {$id / ($units * $w)}]]
+            if {![catch {nester::size::device $name $model $nets $units $w $l $id $at $role \
+                    $corners $vds $maximum} device]} break
+            if {![string match "*finger limit" $device] || $units >= $start + 2} { error $device }
+            incr units
+        }
+        set point $at
+        dict set device id_target [nester::size::fmt $id]
+        dict set devices $name $device
+        dict set points $name $point
+        dict set values i_$name [dict get $device id]
+    }
+    return $devices
+}
+
+# ---------------------------------------------------------------------------
+# Small-signal network at the corners
+# ---------------------------------------------------------------------------
+
+# gm, gds and cgg of a transistor at one corner, at its tt table width and
+# at SCALE times its current
+proc nester::amplifier::small_signal {device corner scale} {
+    set id [expr {$scale * [dict get $device id]}]
+    set width [dict get $device table_w]
+    set point [nester::gmid::lookup [dict get $device model] [dict get $corner process] \
+        [dict get $corner temp] [dict get $device l] [dict get $device vds_table] \
+        idw [expr {$id / $width}]]
+    return [dict create \
+        gm  [expr {[dict get $point gmid] * $id}] \
+        gds [expr {[dict get $point gdsid] * $id}] \
+        cgg [expr {[dict get $point cggw] * $width}]]
+}
+
+# The conductance that the drains on NODE present. A device whose source is
+# another inner node is a cascode, and its gds is divided by its gain.
+proc nester::amplifier::node_conductance {node devices figures} {
+    set total 0.0
+    dict for {name device} $devices {
+        if {![dict exists $figures $name]} continue
+        if {[dict get $device d] ne $node || [dict get $device g] eq $node} continue
+        set gds [dict get $figures $name gds]
+        set source [dict get $device s]
+        if {$source ni {vdd vss}} {
+            set below 0.0
+            dict for {other item} $devices {
+                if {![dict exists $figures $other] || $other eq $name} continue
+                if {[dict get $item d] eq $source} {
+                    set below [expr {$below + [dict get $figures $other gds]}]
+                }
+            }
+            set gds [expr {$gds * max($below, 1e-12) / [dict get $figures $name gm]}]
+        }
+        set total [expr {$total + $gds}]
+    }
+    if {$total <= 0} { error "no drain conductance on $node" }
+    return $total
+}
+
+proc nester::amplifier::node_capacitance {node devices figures wiring} {
+    set total $wiring
+    dict for {name device} $devices {
+        if {![dict exists $figures $name]} continue
+        if {[dict get $device g] eq $node} {
+            set total [expr {$total + [dict get $figures $name cgg]}]
+        }
+    }
+    return $total
+}
+
+# One stage dict of the network at a corner, with the output stage at SCALE
+# of its idle current. STAGES names the device of each transconductance.
+proc nester::amplifier::network_stage {spec devices stages corner scale} {
+    set figures {}
+    set output [list [dict get $stages gm400] [dict get $stages gm410] \
+        {*}[dict get $spec dimensioning output_copies]]
+    dict for {name device} $devices {
+        if {[dict get $device model] ni {sg13_lv_nmos sg13_lv_pmos}} continue
+        if {![dict exists $device table_w]} continue
+        set factor [expr {$name in $output ? $scale : 1.0}]
+        dict set figures $name [small_signal $device $corner $factor]
+    }
+    set wiring [dict get $spec dimensioning wiring_node]
+    set capscale [dict get {typ 1.0 wcs 1.1 bcs 0.9} \
+        [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]]
+
+    set stage {}
+    foreach key {gm40 gm240 gm250 gm300 gm310 gm400 gm410} {
+        dict set stage $key [dict get $figures [dict get $stages $key] gm]
+    }
+    foreach {key node} {go1 n1 go2a n2a go2b n2b go3p gp go3n gn go4 out} {
+        dict set stage $key [node_conductance $node $devices $figures]
+    }
+    foreach {key node} {c1 n1 c2a n2a c2b n2b cgp gp cgn gn} {
+        dict set stage $key [node_capacitance $node $devices $figures $wiring]
+    }
+    dict set stage cout [dict get $spec dimensioning wiring_out]
+    foreach {key name} [dict get $spec dimensioning capacitors] {
+        dict set stage $key [expr {$capscale * [dict get $devices $name c]}]
+    }
+    dict set stage rl [dict get $spec load_r]
+    dict set stage cl [dict get $spec load_c]
+    return $stage
+}
+
+# Network figures at every corner and idle-current scale. A design under
+# the spec's phase margin anywhere is refused, naming the corner.
+proc nester::amplifier::evaluate {spec devices corners} {
+    set stages [dict get $spec dimensioning stages]
+    set scales [dict get $spec dimensioning iq_scales]
+    set cases {}
+    foreach corner $corners {
+        foreach scale $scales {
+            dict set cases [dict get $corner name]-$scale \
+                [network_stage $spec $devices $stages $corner $scale]
+        }
+    }
+    set figures [nester::network::evaluate $cases]
+
+    set minimum [dict get $spec dimensioning pm_min]
+    set low {}
+    set predicted {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach scale $scales {
+            set margin [dict get $figures $name-$scale phase_margin_deg]
+            dict set predicted $name margins $scale [format %.2f $margin]
+            if {$margin < $minimum} {
+                lappend low "[format %.1f $margin] degrees at $name with the idle current at $scale"
+            }
+        }
+        set nominal [dict get $figures $name-1.0]
+        set pole [nester::network::pole [dict get $cases $name-1.0]]
+        foreach key {gain_db ugf_hz phase_margin_deg gain_margin_db} {
+            dict set predicted $name $key [nester::size::fmt [dict get $nominal $key]]
+        }
+        foreach key {pole_hz midband_db} {
+            dict set predicted $name $key [nester::size::fmt [dict get $pole $key]]
+        }
+    }
+    return [list $predicted $low]
+}
+
+# ---------------------------------------------------------------------------
+# Whole amplifier
+# ---------------------------------------------------------------------------
+
+# Devices of a sub-cell, with its nets renamed to the amplifier's
+proc nester::amplifier::renamed {celldict nets} {
+    set devices {}
+    dict for {name device} [dict get $celldict devices] {
+        foreach terminal {d g s b} {
+            set net [dict get $device $terminal]
+            if {[dict exists $nets $net]} { dict set device $terminal [dict get $nets $net] }
+        }
+        dict set devices $name $device
+    }
+    return $devices
+}
+
+proc nester::amplifier::cell {spec corners dimensions pair output} {
+    set target [dict get $spec amplifier]
+    set devices [renamed $pair [dict get $target pair_nets]]
+    dict for {name device} [renamed $output [dict get $target output_nets]] {
+        dict set devices $name $device
+    }
+
+    # Values the table's expressions read
+    set values $dimensions
+    dict set values iq [dict get $output devices M400 id]
+    dict set values i_in [dict get $pair devices M110 id]
+    dict set values ibias [dict get $spec ibias]
+    dict set values sense_ratio [dict get $spec output_stage sense_ratio]
+    dict set values sense_drop [dict get $spec sense_drop]
+    dict for {name device} $devices { dict set values i_$name [dict get $device id] }
+    dict for {name device} [size_devices [dict get $target devices] $values $corners] {
+        dict set devices $name $device
+    }
+
+    # Rules with the figures reached
+    set stages [dict get $spec dimensioning stages]
+    set gm {}
+    foreach key {gm40 gm240 gm250 gm300 gm310 gm400 gm410} {
+        dict set gm $key [dict get $devices [dict get $stages $key] gm]
+    }
+    dict with gm {
+        set gms [dict create gm40 $gm40 gm30 [expr {$gm240 + $gm250}] \
+            gm20 [expr {$gm300 + $gm310}] gm10 [expr {$gm400 + $gm410}]]
+    }
+    set caps [dict create cm1 0 cm2 0 cm3 0]
+    foreach {key name} [dict get $spec dimensioning capacitors] {
+        set group [string range $key 0 2]
+        dict set caps $group [expr {[dict get $caps $group] + [dict get $devices $name c]}]
+    }
+    set cl [expr {[dict get $spec load_c] + [dict get $caps cm3] + [dict get $spec dimensioning wiring_out]}]
+    set rules [rules $gms $caps $cl]
+
+    lassign [evaluate $spec $devices $corners] predicted low
+    if {[llength $low]} {
+        error "refused: phase margin under [dict get $spec dimensioning pm_min] degrees:\
+            [join $low {; }]"
+    }
+    set code [dict get $spec benches trim]
+    foreach corner $corners {
+        dict set predicted [dict get $corner name] iq_a \
+            [nester::size::fmt [idle_current $spec $devices $corner $code]]
+    }
+
+    set dimensioning {}
+    dict for {key value} [dict merge $dimensions $gms $caps [dict create cl $cl]] {
+        dict set dimensioning $key [nester::size::fmt $value]
+    }
+    dict for {key value} $rules { dict set rules $key [nester::size::fmt $value] }
+    return [dict create \
+        cell [dict create ports [dict get $target ports] devices $devices] \
+        dimensioning $dimensioning \
+        rules $rules \
+        predicted $predicted \
+        benches [dict get $spec benches]]
+}
+
+# ---------------------------------------------------------------------------
+# Idle current at the corners
+# ---------------------------------------------------------------------------
+
+# Current of DEVICE at the corner with its gate at VGS and its drain at VDS,
+# from the table at its tt table width
+proc nester::amplifier::current_at {device corner vgs vds} {
+    set point [nester::gmid::lookup [dict get $device model] [dict get $corner process] \
+        [dict get $corner temp] [dict get $device l] $vds vgs $vgs]
+    return [expr {[dict get $point idw] * [dict get $device table_w]}]
+}
+
+proc nester::amplifier::gate_at {device corner id vds} {
+    set point [nester::gmid::lookup [dict get $device model] [dict get $corner process] \
+        [dict get $corner temp] [dict get $device l] $vds idw [expr {$id / [dict get $device table_w]}]]
+    return [dict get $point vgs]
+}
+
+# The class-AB loop holds the smaller of the two sensed output currents at
+# the reference, less the selector's offset: Iq = N (2 Iref R - dv) / (kmin
+# R), where kp and kn are the sense paths' gains against their unit ratios
+# and dv is the sense voltage less vref. dv is what the selector needs to
+# split its tail into the correction currents that n2a and n2b draw, whose
+# difference is that of the stage-2 currents less their loads. Each current is read from the
+# tables at the corner's drain voltages, the output devices at VDD/2 and
+# the sense nodes sense_drop below VDD.
+proc nester::amplifier::idle_current {spec devices corner code} {
+    set vdd [dict get $corner vdd]
+    set drop [dict get $spec sense_drop]
+    set ratio [dict get $spec output_stage sense_ratio]
+    set iq [dict get $devices M400 id]
+    set half [expr {$vdd / 2}]
+    set d $devices
+
+    # Reference current of the legs switched on
+    set vgs3 [gate_at [dict get $d M3] $corner [dict get $d M3 id] [dict get $d M3 vds_table]]
+    set reference 0.0
+    foreach {leg bit} {M600 -1 M601 0 M602 1 M603 2} {
+        if {$bit >= 0 && !(($code >> $bit) & 1)} continue
+        set reference [expr {$reference + [current_at [dict get $d $leg] $corner $vgs3 [expr {$vdd - $drop}]]}]
+    }
+
+    # Sense path gains
+    set vgs_p [gate_at [dict get $d M400] $corner $iq $half]
+    set vgs_s [gate_at [dict get $d M570] $corner [expr {$iq / $ratio}] [dict get $d M570 vds_table]]
+    set k560 [expr {$ratio * [current_at [dict get $d M560] $corner $vgs_p [expr {$vdd - $vgs_s}]] /
+        [current_at [dict get $d M400] $corner $vgs_p $half]}]
+    set mirror [expr {[dict get $d M570 units] / double([dict get $d M580 units])}]
+    set k580 [expr {$mirror * [current_at [dict get $d M580] $corner $vgs_s [expr {$vdd - $drop}]] /
+        [current_at [dict get $d M570] $corner $vgs_s $vgs_s]}]
+    set kp [expr {$k560 * $k580}]
+    set vgs_n [gate_at [dict get $d M410] $corner $iq $half]
+    set kn [expr {$ratio * [current_at [dict get $d M590] $corner $vgs_n [expr {$vdd - $drop}]] /
+        [current_at [dict get $d M410] $corner $vgs_n $half]}]
+
+    # Correction currents that n2a and n2b draw
+    set vgs2 [gate_at [dict get $d M240] $corner [dict get $d M240 id] [dict get $d M240 vds_table]]
+    set vgs7 [gate_at [dict get $d M7] $corner [dict get $d M7 id] [dict get $d M7 vds_table]]
+    set n2a [gate_at [dict get $d M300] $corner [dict get $d M300 id] [dict get $d M300 vds_table]]
+    set n2b [expr {$vdd - [gate_at [dict get $d M310] $corner [dict get $d M310 id] [dict get $d M310 vds_table]]}]
+    set inject_a [expr {[current_at [dict get $d M240] $corner $vgs2 $n2a] -
+        [current_at [dict get $d M260] $corner $vgs7 [expr {$vdd - $n2a}]]}]
+    set inject_b [expr {[current_at [dict get $d M250] $corner $vgs2 $n2b] -
+        [current_at [dict get $d M270] $corner $vgs7 [expr {$vdd - $n2b}]]}]
+
+    # n1 settles where the two correction currents fill the selector's
+    # tail, so only their difference is taken from the stage-2 currents.
+    set tail [dict get $d M530 id]
+    set difference [expr {$inject_a * [dict get $d M503 units] / double([dict get $d M504 units]) -
+        $inject_b * [dict get $d M513 units] / double([dict get $d M514 units])}]
+    set selected [expr {($tail + $difference) / 2}]
+    set rejected [expr {($tail - $difference) / 2}]
+
+    # Out of the selector's range the loop rests at its end, which the
+    # clamp to 2 % of the tail stands for.
+    set low [expr {0.02 * $tail}]
+    set selected [expr {min(max($selected, $low), $tail - $low)}]
+    set rejected [expr {min(max($rejected, $low), $tail - $low)}]
+
+    # Selector offset: two devices a side on one source node
+    set vsel [gate_at [dict get $d M510] $corner [expr {$selected / 2}] [dict get $d M510 vds_table]]
+    set vref [gate_at [dict get $d M500] $corner [expr {$rejected / 2}] [dict get $d M500 vds_table]]
+    set offset [expr {$vsel - $vref}]
+    set unit [dict get $d R590 r]
+    return [expr {$ratio * (2 * $reference * $unit - $offset) / (min($kp, $kn) * $unit)}]
+}

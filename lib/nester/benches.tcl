@@ -1,0 +1,499 @@
+# ---------------------------------------------------------------------------
+# benches.tcl    xschem testbenches of the amplifier
+# ---------------------------------------------------------------------------
+
+namespace eval nester::benches {
+    variable pins       {vdd vss inp inn out ibias trim0 trim1 trim2}
+    variable instance   x1
+    variable points     50
+    variable defaults   {gain_hz 1}
+    variable required   {load_r load_c ibias trim n1 n2 ugf pole classab_hz drive}
+    variable tail_keys  {selector_source tail_source tail_vdsat}
+
+    # The DC operating point of the open-loop benches is held by these two
+    # parts, so the loop opens above a few microhertz.
+    variable hold_l     1e9
+    variable hold_c     1
+
+    # The pole bench nulls the output current with this transresistance.
+    variable servo_r    1e9
+    variable servo_c    1
+
+    # classab transient, times in periods of the class-AB loop's crossover
+    variable trim_at    1
+    variable trim_edge  0.01
+    variable window     80
+    variable time_step  0.005
+    variable final_part 0.1
+    variable settled    0.02
+    variable above      20
+    variable resolved   10
+
+    # pin offsets of the devices library symbols
+    variable symbols {
+        vsource {file vsource.sym prefix V pins {p {0 -30} m {0 30}}}
+        isource {file isource.sym prefix I pins {p {0 -30} m {0 30}}}
+        res     {file res.sym     prefix R pins {p {0 -30} m {0 30}}}
+        capa    {file capa.sym    prefix C pins {p {0 -30} m {0 30}}}
+        ind     {file ind.sym     prefix L pins {p {0 -30} m {0 30}}}
+        cccs    {file cccs.sym    prefix F pins {p {0 -30} m {0 30}}}
+        vcvs    {file vcvs.sym    prefix E pins {p {0 -30} m {0 30} cp {-40 -20} cm {-40 20}}}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+
+proc nester::benches::settings {raw} {
+    variable defaults
+    variable required
+    variable tail_keys
+
+    if {[catch {dict size $raw}]} { error "bench settings are not a dict" }
+    set settings [dict merge $defaults $raw]
+    foreach key $required {
+        if {![dict exists $settings $key]} { error "bench settings lack $key" }
+    }
+    foreach key {load_r load_c ibias ugf pole classab_hz drive gain_hz} {
+        set value [dict get $settings $key]
+        if {![nester::util::is_number $value] || $value <= 0} {
+            error "bench setting $key must be a positive number, not '$value'"
+        }
+        dict set settings $key [expr {double($value)}]
+    }
+    set code [dict get $settings trim]
+    if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+        error "bench setting trim must be a code from 0 to 7, not '$code'"
+    }
+    net_name n1 [dict get $settings n1]
+    if {[llength [dict get $settings n2]] == 0} { error "bench setting n2 names no net" }
+    foreach net [dict get $settings n2] { net_name n2 $net }
+
+    set given [lmap key $tail_keys { dict exists $settings $key }]
+    if {[lsearch $given 1] >= 0 && [lsearch $given 0] >= 0} {
+        error "bench settings need all of $tail_keys for the selector tail, or none"
+    }
+    if {[dict exists $settings selector_source]} {
+        net_name selector_source [dict get $settings selector_source]
+        net_name tail_source [dict get $settings tail_source]
+    }
+    return $settings
+}
+
+proc nester::benches::net_name {key net} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $net]} {
+        error "bench setting $key is not a net name: '$net'"
+    }
+    return $net
+}
+
+# A probe of a net inside the amplifier
+proc nester::benches::inner {net} {
+    variable instance
+    return "v($instance.[string tolower $net])"
+}
+
+# The supply pins are nets of the bench, every other name is inside
+proc nester::benches::voltage {net} {
+    switch -- $net {
+        vss     { return 0 }
+        vdd     { return v(vdd) }
+        default { return [inner $net] }
+    }
+}
+
+proc nester::benches::number {value} {
+    return [format %.6g $value]
+}
+
+# ---------------------------------------------------------------------------
+# Schematic text
+# ---------------------------------------------------------------------------
+
+# An attribute value in an xschem property string. Braces are escaped, and
+# a quote inside a quoted value takes two backslashes.
+proc nester::benches::attribute {key value} {
+    set value [string map [list \{ \\\{ \} \\\} \" \\\\\"] $value]
+    if {[regexp {[\s=]} $value]} { set value "\"$value\"" }
+    return $key=$value
+}
+
+proc nester::benches::label {x y net index} {
+    return "C \{lab_pin.sym\} $x $y 0 0 \{name=l$index sig_type=std_logic lab=$net\}"
+}
+
+proc nester::benches::dut_pins {cell} {
+    variable pins
+    set symbol [nester::xschem::symbol_text $cell [dict create ports $pins]]
+    set offsets {}
+    foreach line [split $symbol \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)} $line -> x1 y1 x2 y2 pin]} {
+            dict set offsets $pin [list [number [expr {($x1 + $x2) / 2.0}]] \
+                [number [expr {($y1 + $y2) / 2.0}]]]
+        }
+    }
+    foreach pin $pins {
+        if {![dict exists $offsets $pin]} { error "symbol of $cell has no pin $pin" }
+    }
+    return $offsets
+}
+
+# PARTS is a list of {KIND NAME ATTRIBUTES CONNECTIONS}, with the amplifier
+# as kind dut and its connections given pin by pin.
+proc nester::benches::schematic {bench cell parts code} {
+    variable symbols
+    variable instance
+
+    set lines {}
+    lappend lines "v \{$nester::xschem::header" [nester::xschem::banner tb_$bench] "\}"
+    lappend lines "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}"
+
+    set index 0
+    set x 0
+    foreach part $parts {
+        lassign $part kind name attributes connections
+        if {$kind eq "dut"} {
+            set origin_x -400
+            set origin_y 0
+            set offsets [dut_pins $cell]
+            lappend lines "C \{$cell.sym\} $origin_x $origin_y 0 0 \{name=$instance\}"
+        } else {
+            set symbol [dict get $symbols $kind]
+            if {[string index $name 0] ne [dict get $symbol prefix]} {
+                error "bench part $name of kind $kind must start with [dict get $symbol prefix]"
+            }
+            set origin_x $x
+            set origin_y 0
+            set offsets [dict get $symbol pins]
+            set text [list name=$name]
+            foreach {key value} $attributes { lappend text [attribute $key $value] }
+            lappend lines "C \{[dict get $symbol file]\} $origin_x $origin_y 0 0 \{[join $text]\}"
+            incr x 160
+        }
+        if {[dict size $connections] != [dict size $offsets]} {
+            error "bench part $name connects [dict keys $connections], not [dict keys $offsets]"
+        }
+        dict for {pin offset} $offsets {
+            lassign $offset dx dy
+            incr index
+            lappend lines [label [number [expr {$origin_x + $dx}]] \
+                [number [expr {$origin_y + $dy}]] [dict get $connections $pin] $index]
+        }
+    }
+
+    set script [attribute value "\n.control\n[join $code \n]\n.endc\n"]
+    lappend lines "C \{code_shown.sym\} 0 200 0 0 \{name=control only_toplevel=false $script\}"
+    return [join $lines \n]\n
+}
+
+# ---------------------------------------------------------------------------
+# Parts
+# ---------------------------------------------------------------------------
+
+proc nester::benches::pin_sources {settings {trim0 {}}} {
+    set parts [list \
+        [list vsource Vvdd  {value {{vdd}}}   {p vdd m 0}] \
+        [list vsource Vcm   {value {{vdd/2}}} {p cm m 0}] \
+        [list isource Ibias [list value [number [dict get $settings ibias]]] {p vdd m ibias}]]
+    set code [dict get $settings trim]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        if {$bit == 0 && $trim0 ne ""} { set level $trim0 }
+        lappend parts [list vsource Vtrim$bit [list value $level] [list p trim$bit m 0]]
+    }
+    return $parts
+}
+
+proc nester::benches::load {settings {net out}} {
+    return [list \
+        [list res  Rload [list value [number [dict get $settings load_r]]] [list p $net m cm]] \
+        [list capa Cload [list value [number [dict get $settings load_c]]] [list p $net m cm]]]
+}
+
+proc nester::benches::dut {inp inn} {
+    variable instance
+    return [list dut $instance {} [dict create vdd vdd vss 0 inp $inp inn $inn out out \
+        ibias ibias trim0 trim0 trim1 trim1 trim2 trim2]]
+}
+
+# Feedback inductor and input capacitor of the open-loop benches
+proc nester::benches::hold {} {
+    variable hold_l
+    variable hold_c
+    return [list \
+        [list ind  Lhold [list value [number $hold_l]] {p out m inn}] \
+        [list capa Chold [list value [number $hold_c]] {p inn m cm}]]
+}
+
+proc nester::benches::sweep {low high} {
+    variable points
+    return "ac dec $points [number $low] [number $high]"
+}
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+proc nester::benches::openloop {cell settings} {
+    set parts [list [dut inp inn] {*}[pin_sources $settings] {*}[load $settings] {*}[hold] \
+        [list vsource Vinp {value {dc 0 ac 1}} {p inp m cm}]]
+    set gain_hz [dict get $settings gain_hz]
+    set code [list \
+        [sweep [expr {$gain_hz / 10}] [expr {1000 * [dict get $settings ugf]}]] \
+        "let gain = db(v(out))" \
+        "meas ac gain_db find gain at=[number $gain_hz]" \
+        "meas ac ugf_hz when gain=0 fall=1"]
+    return [schematic openloop $cell $parts $code]
+}
+
+# Tian's probe: a voltage run with the series source, then a current run
+# into out. The loop gain is written without a division by the probe
+# current, which is zero into an ideal gate.
+proc nester::benches::loop {cell settings} {
+    set parts [list [dut cm inn] {*}[pin_sources $settings] {*}[load $settings] \
+        [list vsource Vprobe {value {dc 0 ac 1}} {p out m inn}] \
+        [list isource Iprobe {value {dc 0 ac 0}} {p 0 m out}]]
+    set start [expr {[dict get $settings gain_hz] / 10}]
+    set range [sweep $start [expr {1000 * [dict get $settings ugf]}]]
+    set code [list \
+        $range \
+        "set voltage_run = \$curplot" \
+        "alter vprobe acmag = 0" \
+        "alter iprobe acmag = 1" \
+        $range \
+        "let vx = \{\$voltage_run\}.v(out)" \
+        "let vy = \{\$voltage_run\}.v(inn)" \
+        "let ip = i(vprobe)" \
+        "let tloop = (vx*(ip - 1) - ip*vy)/(vy*(1 + ip) - vx*ip)" \
+        "let tdb = db(tloop)" \
+        "let tph = cph(tloop)*180/pi" \
+        "meas ac xo_first when tdb=0 fall=1 > /dev/null" \
+        "meas ac xo_last when tdb=0 fall=last > /dev/null" \
+        "meas ac ph_first find tph when tdb=0 fall=1 > /dev/null" \
+        "meas ac ph_last find tph when tdb=0 fall=last > /dev/null" \
+        "meas ac gain_at_180 find tdb when tph=-180 fall=1 > /dev/null" \
+        "* the worse of the first and last crossover" \
+        "if ph_last < ph_first" \
+        "let crossover_hz = xo_last" \
+        "let phase_margin_deg = 180 + ph_last" \
+        "else" \
+        "let crossover_hz = xo_first" \
+        "let phase_margin_deg = 180 + ph_first" \
+        "end" \
+        "let gain_margin_db = -gain_at_180" \
+        "* A sweep start past the second pole would leave the phase a turn off." \
+        "if (tph\[0\] > -135) & (tph\[0\] < 45)" \
+        "print phase_margin_deg" \
+        "print crossover_hz" \
+        "print gain_margin_db" \
+        "else" \
+        "echo \"error: loop gain phase at the sweep start of [number $start] Hz is past the first pole\"" \
+        "end"]
+    return [schematic loop $cell $parts $code]
+}
+
+proc nester::benches::supply {cell settings} {
+    set parts [list [dut cm out] {*}[pin_sources $settings] {*}[load $settings]]
+    set sources {i(vvdd)}
+    set code [dict get $settings trim]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        if {($code >> $bit) & 1} { lappend sources i(vtrim$bit) }
+    }
+    set code [list op "let idd_ua = -1e6*([join $sources { + }])" "print idd_ua"]
+    return [schematic supply $cell $parts $code]
+}
+
+proc nester::benches::swing {cell settings} {
+    set parts [list [dut inp cm] {*}[pin_sources $settings] {*}[load $settings] \
+        [list vsource Vinp {value {dc 0}} {p inp m cm}]]
+    set code [list \
+        "alter vinp dc = -0.1" op "let low_v = v(out)" "print low_v" \
+        "alter vinp dc = 0.1" op "let high_v = v(vdd) - v(out)" "print high_v"]
+    return [schematic swing $cell $parts $code]
+}
+
+# out is forced through a 0 V sense source. The servo turns the sensed
+# output current into the DC level of the forcing source, so the amplifier
+# settles where its own output current is zero. The corner of v(n1)/v(out)
+# is read 3 dB below its plateau rather than at +45 degrees, because the
+# stage-2 output conductance adds a zero at g2/Cm2 that moves the phase
+# reading by about its ratio to the pole and the magnitude reading only by
+# the square of that ratio.
+proc nester::benches::pole {cell settings} {
+    variable servo_r
+    variable servo_c
+    variable points
+    set parts [list [dut cm inn] {*}[pin_sources $settings] {*}[load $settings force] {*}[hold] \
+        [list vsource Vsense {value 0}             {p out m force}] \
+        [list vsource Vforce {value {dc 0 ac 1}}   {p force m drive}] \
+        [list vcvs    Eforce {value 1}             {p drive m 0 cp servo cm 0}] \
+        [list cccs    Fservo {vnam vsense value 1} {p 0 m servo}] \
+        [list res     Rservo [list value [number $servo_r]] {p servo m cm}] \
+        [list capa    Cservo [list value [number $servo_c]] {p servo m cm}]]
+    set pole [dict get $settings pole]
+    set n1 [inner [dict get $settings n1]]
+    # Several n2 nets are averaged: the class-AB loop moves n2a and n2b
+    # apart, and only their common mode is the stage-2 voltage amplifier.
+    set nets [dict get $settings n2]
+    set n2 "([join [lmap net $nets { inner $net }] { + }])/[llength $nets]"
+    set code [list \
+        [sweep [expr {$pole / 100}] [expr {100 * $pole}]] \
+        "let h1 = db($n1/v(out))" \
+        "let h2 = db($n2/v(out))" \
+        "* plateau at the top of the sweep, flat over its last decade" \
+        "let top = length(h1) - 1" \
+        "let plateau_db = h1\[top\]" \
+        "let rise_db = plateau_db - h1\[top - $points\]" \
+        "if abs(rise_db) < 0.2" \
+        "let corner_db = plateau_db - 10*log10(2)" \
+        "meas ac pole_hz when h1=\$&corner_db rise=last" \
+        "let midband_hz = pole_hz/10" \
+        "meas ac midband_db find h2 at=\$&midband_hz" \
+        "else" \
+        "echo \"error: pole: v(n1)/v(out) is not flat at the top of the sweep\"" \
+        "end"]
+    return [schematic pole $cell $parts $code]
+}
+
+# ---------------------------------------------------------------------------
+# Class-AB loop
+# ---------------------------------------------------------------------------
+
+# One LSB of trim steps the class-AB reference away from its code and back.
+# The supply current then rings with the damping of the loop's closed-loop
+# pole pair, read as the decrement from the first peak to the first trough
+# about the final value. A second-order loop, an integrator with a pole or
+# two integrators with a lead, has the phase margin that this damping gives.
+# One LSB is a large step, so the worse of the two edges is kept.
+proc nester::benches::classab {cell settings} {
+    variable trim_at
+    variable trim_edge
+    variable window
+    variable time_step
+
+    set period [expr {1.0 / [dict get $settings classab_hz]}]
+    set first [expr {$trim_at * $period}]
+    set back [expr {$first + $window * $period}]
+    set stop [expr {$back + $window * $period}]
+    set edge [expr {$trim_edge * $period}]
+    set width [expr {$window * $period - $edge}]
+
+    # The first edge takes the LSB away from its code value, so the current
+    # steps down from an odd code and up from an even one.
+    set odd [expr {[dict get $settings trim] & 1}]
+    set levels [expr {$odd ? "{vdd} 0" : "0 {vdd}"}]
+    set sign [expr {$odd ? -1 : 1}]
+    set trim0 "pulse($levels [number $first] [number $edge] [number $edge] [number $width] 1)"
+
+    set parts [list [dut cm out] {*}[pin_sources $settings $trim0] {*}[load $settings] \
+        [list isource Idrive {value {dc 0}} {p out m cm}]]
+
+    set code {}
+    if {[dict exists $settings selector_source]} {
+        set vds "[voltage [dict get $settings selector_source]] -\
+            [voltage [dict get $settings tail_source]]"
+        lappend code op \
+            "let selector_tail_margin_mv = 1000*(abs($vds) - abs([dict get $settings tail_vdsat]))" \
+            "print selector_tail_margin_mv"
+    }
+
+    set drive [number [dict get $settings drive]]
+    foreach {condition current} [list idle 0 source $drive sink -$drive] {
+        set figure classab_pm_${condition}_deg
+        lappend code \
+            "* $condition" \
+            "alter idrive dc = $current" \
+            "tran [number [expr {$time_step * $period}]] [number $stop]" \
+            {*}[edge_code $condition away $first $back [expr {-1e6 * $sign}] $edge] \
+            {*}[edge_code $condition back $back $stop [expr {1e6 * $sign}] $edge] \
+            "if (pm_away > -360) & (pm_back > -360)" \
+            "let $figure = min(pm_away, pm_back)" \
+            "print $figure" \
+            "set ${condition}_pm = \"\$&$figure\"" \
+            "else" \
+            "echo \"error: classab $condition: an edge gave no phase margin\"" \
+            "end"
+    }
+    lappend code \
+        "if \$?idle_pm & \$?source_pm & \$?sink_pm" \
+        "let classab_pm_deg = \$idle_pm" \
+        "if \$source_pm < classab_pm_deg" \
+        "let classab_pm_deg = \$source_pm" \
+        "end" \
+        "if \$sink_pm < classab_pm_deg" \
+        "let classab_pm_deg = \$sink_pm" \
+        "end" \
+        "print classab_pm_deg" \
+        "else" \
+        "echo \"error: classab: a condition gave no phase margin\"" \
+        "end"
+    return [schematic classab $cell $parts $code]
+}
+
+# The phase margin pm_NAME from the trim edge at START, with the supply
+# current scaled by SCALE so that it steps up. Every vector is named after
+# the edge, so a failed measure never finds one of the other edge.
+proc nester::benches::edge_code {condition name start end scale edge} {
+    variable final_part
+    variable settled
+    variable above
+    variable resolved
+
+    set final_from [expr {$end - $final_part * ($end - $start)}]
+    set final "from=[number $final_from] to=[number $end]"
+    set after [number [expr {$start + 2 * $edge}]]
+    set before [number [expr {$start - $edge}]]
+    set label "classab $condition, $name edge"
+    set y y_$name
+    return [list \
+        "let $y = [number $scale]*i(vvdd)" \
+        "meas tran start_$name find $y at=$before > /dev/null" \
+        "meas tran final_$name avg $y $final > /dev/null" \
+        "meas tran top_$name max $y $final > /dev/null" \
+        "meas tran bottom_$name min $y $final > /dev/null" \
+        "let step_$name = final_$name - start_$name" \
+        "let spread_$name = top_$name - bottom_$name" \
+        "meas tran rise_$name when $y=\$&final_$name rise=1 from=$after > /dev/null" \
+        "meas tran fall_$name when $y=\$&final_$name fall=1 from=\$&rise_$name > /dev/null" \
+        "meas tran peak_$name max $y from=\$&rise_$name to=\$&fall_$name > /dev/null" \
+        "meas tran trough_$name min $y from=\$&fall_$name to=[number $end] > /dev/null" \
+        "let over_$name = peak_$name - final_$name" \
+        "let under_$name = final_$name - trough_$name" \
+        "* A missing vector fails its test, so every else branch is a failure." \
+        "* The ringing must stand above the residue left in the final part, and" \
+        "* its half period, from rise to fall, must be long against the trim edge." \
+        "if step_$name > 0" \
+        "if spread_$name < [number $settled]*step_$name" \
+        "if (over_$name > $above*spread_$name) & (under_$name > $above*spread_$name)\
+            & (rise_$name < [number $final_from])" \
+        "if fall_$name - rise_$name > [number [expr {$resolved * $edge}]]" \
+        "let decrement_$name = ln(over_$name/under_$name)" \
+        "let zeta_$name = decrement_$name/sqrt(pi^2 + decrement_$name^2)" \
+        "let pm_$name = 180/pi*atan(2*zeta_$name/sqrt(sqrt(1 + 4*zeta_$name^4) - 2*zeta_$name^2))" \
+        "else" \
+        "echo \"error: $label: the ringing is too fast for the trim edge, raise classab_hz\"" \
+        "end" \
+        "else" \
+        "echo \"error: $label: no ringing about the final current\"" \
+        "end" \
+        "else" \
+        "echo \"error: $label: the supply current has not settled\"" \
+        "end" \
+        "else" \
+        "echo \"error: $label: the supply current does not follow the trim step\"" \
+        "end"]
+}
+
+# ---------------------------------------------------------------------------
+# Public
+# ---------------------------------------------------------------------------
+
+proc nester::benches::texts {cell settings} {
+    set settings [settings $settings]
+    set texts {}
+    foreach bench {openloop loop supply swing pole classab} {
+        dict set texts tb_$bench.sch [$bench $cell $settings]
+    }
+    return $texts
+}

@@ -1,0 +1,215 @@
+# ---------------------------------------------------------------------------
+# amplifier.test    HNMC dimensioning, device table and network check
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root lib]
+package require nester
+
+set out build/test-amplifier
+file delete -force $out
+file mkdir $out
+set corners [nester::util::corners signoff/hnmc_opamp.limits.toml]
+set spec [nester::util::read_dict designs/hnmc_opamp/spec.tcl]
+set pi [expr {acos(-1)}]
+
+proc near {a b tolerance} {
+    return [expr {abs($a / double($b) - 1) <= $tolerance}]
+}
+
+# ---------------------------------------------------------------------------
+# Dimensioning by hand
+# ---------------------------------------------------------------------------
+
+# gm40 55 uS at 3.5 MHz: Cm3 = 2.501 pF, cl = 12.801 pF, gm10 = 1.3 * 4 *
+# cl * wt = 1.4642 mS, gm30 = 3 * gm10 * Cm3 / cl = 0.8582 mS, Cm2 = 1.2505
+# pF, gm20 = 1.9 * gm10 * Cm1 * Cm2 / (2 cl Cm3) = 0.10866 mS
+test amplifier-dimension-by-hand {} -body {
+    set d [nester::amplifier::dimension $spec 55e-6]
+    list [near [dict get $d cm3] 2.5010e-12 1e-3] [near [dict get $d cl] 12.801e-12 1e-3] \
+        [near [dict get $d gm10] 1.4642e-3 1e-3] [near [dict get $d gm30] 0.8582e-3 1e-3] \
+        [near [dict get $d cm2] 1.2505e-12 1e-3] [near [dict get $d gm20] 0.10866e-3 1e-3]
+} -result {1 1 1 1 1 1}
+
+test amplifier-dimension-missing-key {} -body {
+    set changed $spec
+    dict unset changed dimensioning factor_7
+    nester::amplifier::dimension $changed 55e-6
+} -returnCodes error -result {spec has no dimensioning factor_7}
+
+# (6) at equality gives a margin of 1, (7) at three times its bound a factor 3
+test amplifier-rules-by-hand {} -body {
+    set cl 12.8e-12
+    set rules [nester::amplifier::rules \
+        [dict create gm40 55e-6 gm30 [expr {3 * 1.126e-3 * 2.5 / 12.8}] gm20 58e-6 gm10 1.1264e-3] \
+        [dict create cm1 2e-12 cm2 1.25e-12 cm3 2.5e-12] $cl]
+    list [near [dict get $rules rule6_margin] 1.0 1e-3] [near [dict get $rules rule7_factor] 3.0 1e-3] \
+        [near [dict get $rules rule5_left] [expr {58e-6 * 2.5 / (2 * 1.25e-12)}] 1e-9]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------------------
+# Passives against a second simulation
+# ---------------------------------------------------------------------------
+
+test amplifier-resistor-against-ngspice {} -body {
+    set device [nester::amplifier::resistor R1 {p a m b} vss 17e3 1]
+    set deck "* rppd check\n.lib cornerRES.lib res_typ\nv1 a 0 1\nxr1 a b 0 rppd w=1u l=[dict get $device l]u b=0 m=1\n"
+    append deck "v2 b 0 0\n.control\nop\nlet r = 1 / abs(i(v1))\nprint r\n.endc\n.end\n"
+    set r [dict get [nester::spice::run test-amplifier-rppd $deck -expect r] r]
+    puts [format "rppd of l %s um: sizer 17000 Ohm, ngspice %.0f Ohm" [dict get $device l] $r]
+    near $r 17e3 0.02
+} -result 1
+
+test amplifier-capacitor-against-ngspice {} -body {
+    set device [nester::amplifier::capacitor C1 {c0 a c1 b} 2.5e-12]
+    set deck "* cmim check\n.lib cornerCAP.lib cap_typ\nv1 a 0 dc 0 ac 1\n"
+    append deck "xc1 a 0 cap_cmim w=[dict get $device w]u l=[dict get $device l]u m=1\n"
+    append deck ".control\nac lin 1 1e6 1e6\nlet c = abs(i(v1)) / (2 * pi * 1e6)\nprint c\n.endc\n.end\n"
+    set c [dict get [nester::spice::run test-amplifier-cmim $deck -expect c] c]
+    puts [format "cap_cmim of %s um: sizer %.4g F, ngspice %.4g F" [dict get $device w] [dict get $device c] $c]
+    list [near $c 2.5e-12 0.01] [near $c [dict get $device c] 0.005]
+} -result {1 1}
+
+test amplifier-capacitor-too-large {} -body {
+    nester::amplifier::capacitor C1 {c0 a c1 b} 10e-12
+} -returnCodes error -match glob -result {C1: a square of 81.* um *outside 7.0 to 75.0 um}
+
+test amplifier-resistor-too-short {} -body {
+    nester::amplifier::resistor R1 {p a m b} vss 100 1
+} -returnCodes error -match glob -result {R1: 100 Ohm needs under 0.5 um of rppd}
+
+# ---------------------------------------------------------------------------
+# Device table
+# ---------------------------------------------------------------------------
+
+test amplifier-value-negative {} -body {
+    nester::amplifier::value M1 {$a - $b} {a 1 b 2}
+} -returnCodes error -result {M1: '$a - $b' gives -1, not a positive number}
+
+test amplifier-value-unknown {} -body {
+    nester::amplifier::value M1 {$missing} {a 1}
+} -returnCodes error -match glob -result {M1: cannot evaluate '$missing': *}
+
+test amplifier-like-before-partner {} -body {
+    nester::amplifier::size_devices {
+        M2 {model sg13_lv_nmos nets {d a g b s vss b vss} like M1 units 1 vds 0.3}
+    } {} $corners
+} -returnCodes error -result {M2: partner M1 is not sized before it}
+
+test amplifier-unknown-model {} -body {
+    nester::amplifier::size_devices {
+        M1 {model nokit_nmos nets {d a g b s vss b vss} current 1e-6 gmid 15 l 1 vds 0.3}
+    } {} $corners
+} -returnCodes error -result {M1: unknown model 'nokit_nmos'}
+
+test amplifier-like-ratio-and-mirror {} -body {
+    set devices [nester::amplifier::size_devices {
+        M1 {model sg13_lv_nmos nets {d a g a s vss b vss} current 2e-6 gmid 15 l 2 vds 0.35 units 2}
+        M2 {model sg13_lv_nmos nets {d b g a s vss b vss} like M1 ratio 2 vds 0.35}
+        M3 {model sg13_lv_nmos nets {d c g a s vss b vss} current 3e-6 mirror M1 vds 0.35}
+    } {} $corners]
+    list [dict get $devices M2 units] [dict get $devices M2 w] [dict get $devices M1 w] \
+        [near [dict get $devices M2 id] 4e-6 0.01] [near [dict get $devices M3 id] 3e-6 0.01] \
+        [dict get $devices M3 l] [near [dict get $devices M3 vgs] [dict get $devices M1 vgs] 0.01]
+} -match glob -result {4 * * 1 1 2 1}
+
+test amplifier-like-ratio-fraction {} -body {
+    nester::amplifier::size_devices {
+        M1 {model sg13_lv_nmos nets {d a g a s vss b vss} current 2e-6 gmid 15 l 2 vds 0.35 units 2}
+        M2 {model sg13_lv_nmos nets {d b g a s vss b vss} like M1 ratio 0.75 vds 0.35}
+    } {} $corners
+} -returnCodes error -result {M2: ratio 0.75 of M1 gives 1.5 fingers}
+
+# ---------------------------------------------------------------------------
+# Network
+# ---------------------------------------------------------------------------
+
+proc network_case {} {
+    return [dict create gm40 55e-6 go1 [expr {55e-6 / 300}] c1 150e-15 \
+        gm240 450e-6 gm250 450e-6 go2a 15e-6 go2b 15e-6 c2a 150e-15 c2b 150e-15 \
+        gm300 29e-6 gm310 29e-6 go3p 1e-6 go3n 1e-6 cgp 150e-15 cgn 150e-15 \
+        gm400 750e-6 gm410 750e-6 go4 10e-6 cout 100e-15 \
+        cm1a 1e-12 cm1b 1e-12 cm2a 0.625e-12 cm2b 0.625e-12 cm3 2.5e-12 rl 10e3 cl 10e-12]
+}
+
+# DC gain 300 * (30 * 29 * 750 + 30 * 29 * 750) / (10 + 100) uS, that is
+# 300 * 11864 = 3.559e6 or 131.03 dB; the UGF lies near gm40 / (2 pi Cm3),
+# 3.50 MHz, when the inner poles are well above it.
+test network-by-hand {} -body {
+    set stage [network_case]
+    set cramped [dict replace $stage cm3 1.25e-12]
+    set unstable [dict replace $stage cm3 0.4e-12]
+    set figures [nester::network::evaluate [dict create nominal $stage halved $cramped unstable $unstable]]
+    set nominal [dict get $figures nominal]
+    puts "network by hand: [dict get $nominal gain_db] dB, [dict get $nominal ugf_hz] Hz,\
+        [dict get $nominal phase_margin_deg] deg; Cm3 halved\
+        [dict get $figures halved phase_margin_deg] deg; Cm3 at 0.4 pF\
+        [dict get $figures unstable phase_margin_deg] deg"
+    list [expr {abs([dict get $nominal gain_db] - 131.03) < 0.1}] \
+        [near [dict get $nominal ugf_hz] 3.50e6 0.10] \
+        [expr {[dict get $nominal phase_margin_deg] > 55}] \
+        [expr {[dict get $figures halved phase_margin_deg] < 30}] \
+        [expr {[dict get $figures unstable phase_margin_deg] < 0}]
+} -result {1 1 1 1 1}
+
+test network-pole-by-hand {} -body {
+    set pole [nester::network::pole [network_case]]
+    list [near [dict get $pole pole_hz] [expr {900e-6 / (2 * $pi * 2.5e-12)}] 1e-9] \
+        [near [dict get $pole midband_db] 6.0206 1e-4]
+} -result {1 1}
+
+test network-missing-key {} -body {
+    set stage [network_case]
+    dict unset stage go3n
+    nester::network::deck bad $stage
+} -returnCodes error -result {network bad: no go3n}
+
+test network-garbled-key {} -body {
+    nester::network::deck bad [dict replace [network_case] cm3 2.5p]
+} -returnCodes error -result {network bad: cm3 '2.5p' is not a positive number}
+
+# ---------------------------------------------------------------------------
+# Whole amplifier
+# ---------------------------------------------------------------------------
+
+nester::cmd_size hnmc_opamp -out $out/hnmc_opamp.tcl
+set sizing [nester::util::read_dict $out/hnmc_opamp.tcl]
+set devices [dict get $sizing cells hnmc_opamp devices]
+
+test amplifier-every-corner-predicted {} -body {
+    lsort [dict keys [dict get $sizing predicted]]
+} -result [lsort {tt ss_hot ss_cold ff_cold sf_cold fs_hot}]
+
+test amplifier-margins-at-three-currents {} -body {
+    set low 1000
+    dict for {corner figures} [dict get $sizing predicted] {
+        foreach scale {0.85 1.0 1.15} {
+            set low [expr {min($low, [dict get $figures margins $scale])}]
+        }
+    }
+    expr {$low >= 62}
+} -result 1
+
+# Cm3 halved after sizing: the network check refuses the design and names
+# the corner
+test amplifier-halved-cm3-refused {} -body {
+    set changed $devices
+    dict set changed CM3 c [expr {[dict get $devices CM3 c] / 2}]
+    lassign [nester::amplifier::evaluate $spec $changed $corners] predicted low
+    list [llength $low] [regexp {degrees at tt with the idle current at 0.85} [join $low]]
+} -result {18 1}
+
+test amplifier-sense-copies {} -body {
+    list [expr {[dict get $devices M400 units] == 4 * [dict get $devices M560 units]}] \
+        [expr {[dict get $devices M410 units] == 4 * [dict get $devices M590 units]}] \
+        [dict get $devices M560 d] [dict get $devices M590 d] [dict get $devices M110 d]
+} -result {1 1 isp vsn fa}
+
+test amplifier-trim-legs {} -body {
+    lmap name {M600 M601 M602 M603} { dict get $devices $name units }
+} -result {5 1 2 4}
+
+cleanupTests

@@ -1,0 +1,427 @@
+# ---------------------------------------------------------------------------
+# benches.test    testbench writer on ideal stand-in amplifiers
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root lib]
+package require nester
+source [file join $root lib nester benches.tcl]
+
+set out [file join $root build test-benches]
+file delete -force $out
+
+set settings {
+    load_r      10e3
+    load_c      10e-12
+    ibias       5e-6
+    trim        5
+    n1          n1
+    n2          n2a
+    ugf         1e6
+    pole        50e6
+    classab_hz  100e3
+    drive       40e-6
+}
+
+set figures {
+    openloop {gain_db ugf_hz}
+    loop     {phase_margin_deg crossover_hz gain_margin_db}
+    supply   {idd_ua}
+    swing    {low_v high_v}
+    pole     {pole_hz midband_db}
+    classab  {classab_pm_idle_deg classab_pm_source_deg classab_pm_sink_deg classab_pm_deg}
+}
+
+# ---------------------------------------------------------------------------
+# Netlist and run
+# ---------------------------------------------------------------------------
+
+# The stand-in's symbol is copied under the cell's name next to the bench.
+proc write_bench {case cell bench changes} {
+    global out settings
+    set dir [file join $out $case]
+    file delete -force $dir
+    file mkdir $dir [file join $dir home .xschem]
+    file copy [file join $::root tests cases bench_standin.sym] [file join $dir $cell.sym]
+    set texts [nester::benches::texts $cell [dict merge $settings $changes]]
+    nester::util::write_file [file join $dir tb_$bench.sch] [dict get $texts tb_$bench.sch]
+    return $dir
+}
+
+proc netlist {dir bench} {
+    set rc $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+    set saved [pwd]
+    cd $dir
+    try {
+        exec env HOME=[file join $dir home] PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $rc \
+            --tcl {set top_is_subckt 0; set undo_type memory} \
+            -o $dir -N tb_$bench.spice tb_$bench.sch 2>@1
+    } finally {
+        cd $saved
+    }
+    return [nester::util::read_file [file join $dir tb_$bench.spice]]
+}
+
+proc kit_models {} {
+    return ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
+}
+
+# As sign-off does, the deck's own empty copy of the cell is dropped, and the
+# stand-in netlists, the supply parameter and the kit models are added.
+proc deck {netlist cell standins} {
+    set lines {}
+    set inside 0
+    foreach line [split $netlist \n] {
+        if {[regexp "^\\.subckt $cell " $line]} { set inside 1 }
+        if {!$inside} { lappend lines $line }
+        if {$inside && [regexp {^\.ends} $line]} { set inside 0 }
+    }
+    set header [list ".param vdd=1.2" [kit_models]]
+    foreach standin $standins {
+        lappend header ".include [file join $::root tests cases $standin.sp]"
+    }
+    return [join [linsert $lines 1 {*}$header] \n]\n
+}
+
+# Runs one bench on one stand-in and returns its figures
+proc bench {case cell standin bench {changes {}}} {
+    global figures
+    set dir [write_bench $case $cell $bench $changes]
+    set text [deck [netlist $dir $bench] $cell $standin]
+    return [nester::spice::run bench_$case $text -expect [dict get $figures $bench]]
+}
+
+proc log_text {case} {
+    set dir [file join $::root build runs bench_$case]
+    set text [nester::util::read_file [file join $dir run.log]]
+    return "$text\n[nester::util::read_file [file join $dir console.log]]"
+}
+
+proc count {case name} {
+    return [regexp -all -line "^\\s*$name\\s*=" [log_text $case]]
+}
+
+proc within {value target tolerance} {
+    return [expr {abs($value - $target) <= $tolerance}]
+}
+
+proc relative {value target} {
+    return [expr {abs($value / $target - 1)}]
+}
+
+# ---------------------------------------------------------------------------
+# Hand calculations
+# ---------------------------------------------------------------------------
+
+set pi [expr {acos(-1)}]
+
+# Loop gain of bench_poles in unity-gain feedback: gain 1e4, poles at 100 Hz,
+# F2 and F3, ROUT into the 10 kOhm and 10 pF load in parallel with RIN.
+# Returns magnitude and unwrapped phase in degrees.
+proc poles_loop {f f2 f3 rout rin} {
+    global pi
+    set w [expr {2 * $pi * $f}]
+    set gload [expr {1 / 10e3 + 1 / $rin}]
+    set re [expr {1 + $rout * $gload}]
+    set im [expr {$w * $rout * 10e-12}]
+    set magnitude [expr {1e4 / (hypot(1, $f / 100) * hypot(1, $f / $f2) * hypot(1, $f / $f3) \
+        * hypot($re, $im))}]
+    set phase [expr {-(atan($f / 100) + atan($f / $f2) + atan($f / $f3) + atan2($im, $re))}]
+    return [list $magnitude [expr {$phase * 180 / $pi}]]
+}
+
+# Bisection in log frequency for where COMMAND's value crosses TARGET falling
+proc falling {command target} {
+    set low 1.0
+    set high 1e10
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[{*}$command $middle] > $target} { set low $middle } else { set high $middle }
+    }
+    return $middle
+}
+
+proc loop_hand {f2 f3 {rout 10} {rin 1e15}} {
+    set arguments [list $f2 $f3 $rout $rin]
+    set crossover [falling [list magnitude_at $arguments] 1]
+    set phase [lindex [poles_loop $crossover {*}$arguments] 1]
+    set f180 [falling [list phase_at $arguments] -180]
+    set gain [lindex [poles_loop $f180 {*}$arguments] 0]
+    return [list [expr {180 + $phase}] $crossover [expr {-20 * log10($gain)}]]
+}
+
+proc magnitude_at {arguments f} { lindex [poles_loop $f {*}$arguments] 0 }
+proc phase_at {arguments f} { lindex [poles_loop $f {*}$arguments] 1 }
+
+# Class-AB loop of bench_classab, K/(s (1 + s/p)) with p at 200 kHz and
+# K = gi FACTOR / 1 nF: 90 degrees less the pole's phase at the crossover.
+proc classab_hand {factor {gi 628.3e-6}} {
+    global pi
+    set p [expr {2 * $pi * 200e3}]
+    set k [expr {$gi * $factor / 1e-9}]
+    set wc [falling [list classab_gain $k $p] 1]
+    return [expr {90 - atan($wc / $p) * 180 / $pi}]
+}
+
+proc classab_gain {k p w} { expr {$k / ($w * hypot(1, $w / $p))} }
+
+# ---------------------------------------------------------------------------
+# Writer
+# ---------------------------------------------------------------------------
+
+test benches-names {} -body {
+    lsort [dict keys [nester::benches::texts hnmc_opamp $settings]]
+} -result {tb_classab.sch tb_loop.sch tb_openloop.sch tb_pole.sch tb_supply.sch tb_swing.sch}
+
+test benches-banner {} -body {
+    set texts [nester::benches::texts hnmc_opamp $settings]
+    lmap name [lsort [dict keys $texts]] {
+        regexp -line "^\\* [file rootname $name]    written by laz-nester schematic" \
+            [dict get $texts $name]
+    }
+} -result {1 1 1 1 1 1}
+
+test benches-place-cell-symbol {} -body {
+    set text [dict get [nester::benches::texts hnmc_opamp $settings] tb_loop.sch]
+    regexp -all -line {^C \{hnmc_opamp\.sym\} .*\{name=x1\}$} $text
+} -result 1
+
+test benches-standin-symbol-matches-writer {} -body {
+    set pins {vdd vss inp inn out ibias trim0 trim1 trim2}
+    set written [nester::xschem::symbol_text bench_standin [dict create ports $pins]]
+    set standin [nester::util::read_file tests/cases/bench_standin.sym]
+    expr {[regexp -all -inline -line {^B 5 .*$} $written] eq
+        [regexp -all -inline -line {^B 5 .*$} $standin]}
+} -result 1
+
+test benches-dut-pin-order {} -body {
+    set dir [write_bench order bench_onepole openloop {}]
+    regexp -inline -line {^x1 .*$} [netlist $dir openloop]
+} -result {{x1 vdd 0 inp inn out ibias trim0 trim1 trim2 bench_onepole}}
+
+test benches-trim-levels {} -body {
+    set dir [write_bench levels bench_onepole supply {trim 6}]
+    regexp -all -inline -line {^Vtrim\d .*$} [netlist $dir supply]
+} -result {{Vtrim0 trim0 0 0} {Vtrim1 trim1 0 {vdd}} {Vtrim2 trim2 0 {vdd}}}
+
+test benches-missing-setting {} -body {
+    nester::benches::texts hnmc_opamp [dict remove $settings drive]
+} -returnCodes error -result {bench settings lack drive}
+
+test benches-bad-trim {} -body {
+    nester::benches::texts hnmc_opamp [dict merge $settings {trim 8}]
+} -returnCodes error -match glob -result {*trim must be a code from 0 to 7*}
+
+test benches-bad-number {} -body {
+    nester::benches::texts hnmc_opamp [dict merge $settings {load_r 10k}]
+} -returnCodes error -match glob -result {*load_r must be a positive number*}
+
+test benches-bad-net {} -body {
+    nester::benches::texts hnmc_opamp [dict merge $settings {n1 {n1 n2}}]
+} -returnCodes error -match glob -result {*n1 is not a net name*}
+
+test benches-partial-tail {} -body {
+    nester::benches::texts hnmc_opamp [dict merge $settings {selector_source cs}]
+} -returnCodes error -match glob -result {*need all of selector_source tail_source tail_vdsat*}
+
+test benches-garbled-settings {} -body {
+    nester::benches::texts hnmc_opamp "load_r \{"
+} -returnCodes error -result {bench settings are not a dict}
+
+# ---------------------------------------------------------------------------
+# openloop, supply and swing
+# ---------------------------------------------------------------------------
+# bench_onepole: gain 1e4 with its pole at 159.15 Hz, so 80 dB at 1 Hz and a
+# unity-gain frequency of 159.15 Hz times the gain.
+
+test benches-openloop-onepole {} -body {
+    set run [bench openloop bench_onepole bench_onepole openloop]
+    set pole [expr {1 / (2 * $pi * 100e6 * 10e-12)}]
+    set gain [expr {80 - 10 * log10(1 + (1 / $pole) ** 2)}]
+    set ugf [expr {$pole * sqrt(1e8 - 1)}]
+    list [within [dict get $run gain_db] $gain 1] [expr {[relative [dict get $run ugf_hz] $ugf] < 0.05}]
+} -result {1 1}
+
+test benches-openloop-no-crossing-fails {} -body {
+    bench lowgain bench_lowgain bench_onepole openloop
+} -returnCodes error -match glob -result {*ugf_hz missing from output*}
+
+test benches-openloop-no-crossing-prints-nothing {} -body {
+    catch {bench lowgain bench_lowgain bench_onepole openloop}
+    list [count lowgain ugf_hz] [count lowgain gain_db]
+} -result {0 1}
+
+# 100 uA of the stand-in, 5 uA of ibias and 1 uA in each of the two trim
+# pins at 1 of code 5
+test benches-supply {} -body {
+    set run [bench supply bench_onepole bench_onepole supply]
+    within [dict get $run idd_ua] 107 0.2
+} -result 1
+
+test benches-swing {} -body {
+    set run [bench swing bench_onepole bench_onepole swing]
+    list [within [dict get $run low_v] 0.10 0.001] [within [dict get $run high_v] 0.15 0.001]
+} -result {1 1}
+
+# ---------------------------------------------------------------------------
+# loop
+# ---------------------------------------------------------------------------
+
+test benches-loop-stable {} -body {
+    set run [bench stable bench_stable bench_poles loop]
+    lassign [loop_hand 2e6 20e6] margin crossover gain
+    list [within [dict get $run phase_margin_deg] $margin 1] \
+        [expr {[relative [dict get $run crossover_hz] $crossover] < 0.02}] \
+        [within [dict get $run gain_margin_db] $gain 0.5]
+} -result {1 1 1}
+
+test benches-loop-past-180-is-negative {} -body {
+    set run [bench unstable bench_unstable bench_poles loop]
+    lassign [loop_hand 250e3 250e3] margin crossover gain
+    list [expr {[dict get $run phase_margin_deg] < 0}] \
+        [within [dict get $run phase_margin_deg] $margin 1] \
+        [expr {[dict get $run gain_margin_db] < 0}]
+} -result {1 1 1}
+
+# Loads on both sides of the probe, which neither injection alone measures
+test benches-loop-loaded {} -body {
+    set run [bench loaded bench_loaded bench_poles loop]
+    lassign [loop_hand 2e6 20e6 1e3 2e3] margin crossover gain
+    list [within [dict get $run phase_margin_deg] $margin 1] \
+        [expr {[relative [dict get $run crossover_hz] $crossover] < 0.02}]
+} -result {1 1}
+
+# The HNMC stand-in's loop broken at inn in a separate deck
+test benches-loop-hnmc-against-broken-loop {} -body {
+    set run [bench hnmc_loop bench_hnmc bench_hnmc loop {ugf 3.5e6}]
+    set lines [split [nester::util::read_file tests/cases/bench_hnmc_direct.sp] \n]
+    set direct [linsert $lines 1 ".include [file join $root tests cases bench_hnmc.sp]"]
+    set broken [nester::spice::run bench_hnmc_direct [join $direct \n]\n \
+        -expect {direct_margin_deg direct_crossover_hz}]
+    list [within [dict get $run phase_margin_deg] [dict get $broken direct_margin_deg] 1] \
+        [expr {[relative [dict get $run crossover_hz] [dict get $broken direct_crossover_hz]] < 0.02}]
+} -result {1 1}
+
+# ---------------------------------------------------------------------------
+# pole
+# ---------------------------------------------------------------------------
+# bench_hnmc: gm30 0.9 mS, Cm3 2.5 pF, Cm2 1.25 pF
+
+test benches-pole {} -body {
+    set run [bench pole bench_hnmc bench_hnmc pole {pole 57e6}]
+    set pole [expr {0.9e-3 / (2 * $pi * 2.5e-12)}]
+    list [expr {[relative [dict get $run pole_hz] $pole] < 0.10}] \
+        [within [dict get $run midband_db] [expr {20 * log10(2.5 / 1.25)}] 1]
+} -result {1 1}
+
+test benches-pole-gm30-halved {} -body {
+    set full [bench pole bench_hnmc bench_hnmc pole {pole 57e6}]
+    set half [bench pole_slow bench_hnmc_slow bench_hnmc pole {pole 57e6 n1 x0.n1 n2 x0.n2a}]
+    set pole [expr {0.45e-3 / (2 * $pi * 2.5e-12)}]
+    set ratio [expr {[dict get $half pole_hz] / [dict get $full pole_hz]}]
+    list [expr {[relative [dict get $half pole_hz] $pole] < 0.10}] [expr {$ratio > 0.45 && $ratio < 0.55}]
+} -result {1 1}
+
+# mid is the stand-in's AC ground, so the mean of n2a and mid is half of
+# n2a, 6.02 dB down
+test benches-pole-mean-of-two-nets {} -body {
+    set one [bench pole bench_hnmc bench_hnmc pole {pole 57e6}]
+    set two [bench pole_mean bench_hnmc bench_hnmc pole {pole 57e6 n2 {n2a mid}}]
+    within [expr {[dict get $one midband_db] - [dict get $two midband_db]}] [expr {20 * log10(2)}] 0.01
+} -result 1
+
+test benches-pole-missing-net-fails {} -body {
+    bench pole_net bench_hnmc bench_hnmc pole {pole 57e6 n1 n9}
+} -returnCodes error -match glob -result {*pole_hz missing from output*}
+
+# ---------------------------------------------------------------------------
+# classab
+# ---------------------------------------------------------------------------
+# bench_classab: integrator gain 1, 1.5 and 3 times half the pole at idle,
+# full source and full sink current. An odd code steps down first, an even
+# code up.
+
+set tail_settings {selector_source cs tail_source ts tail_vdsat v(x1.vdsat)}
+
+test benches-classab-odd-code {} -body {
+    set run [bench classab bench_classab bench_classab classab [dict merge {trim 3} $tail_settings]]
+    set results {}
+    foreach {condition factor} {idle 1 source 1.5 sink 3} {
+        lappend results [within [dict get $run classab_pm_${condition}_deg] [classab_hand $factor] 3]
+    }
+    lappend results [within [dict get $run classab_pm_deg] [dict get $run classab_pm_sink_deg] 0.01]
+} -result {1 1 1 1}
+
+test benches-classab-even-code {} -body {
+    set run [bench classab_up bench_classab bench_classab classab {trim 4}]
+    within [dict get $run classab_pm_idle_deg] [classab_hand 1] 3
+} -result 1
+
+# common source 0.3 V, tail source 0.05 V, VDSAT 0.12 V
+test benches-classab-tail-margin {} -body {
+    bench classab_tail bench_classab bench_classab classab [dict merge {trim 3} $tail_settings]
+    set text [log_text classab_tail]
+    regexp -line {^selector_tail_margin_mv\s*=\s*(\S+)} $text -> margin
+    within $margin 130 0.5
+} -result 1
+
+# A kit NMOS as the tail, read through its operating point as in a
+# schematic run, against the same device alone
+test benches-classab-tail-device {} -body {
+    set changes {trim 3 selector_source cs tail_source vss
+        tail_vdsat @n.x1.xm5.nsg13_lv_nmos[vdss]}
+    bench classab_kit bench_tail {bench_classab bench_tail} classab $changes
+    regexp -line {^selector_tail_margin_mv\s*=\s*(\S+)} [log_text classab_kit] -> margin
+    set lines [split [nester::util::read_file tests/cases/bench_tail_op.sp] \n]
+    set direct [nester::spice::run bench_tail_op [join [linsert $lines 1 [kit_models]] \n]\n \
+        -expect direct_margin_mv]
+    within $margin [dict get $direct direct_margin_mv] 0.1
+} -result 1
+
+test benches-classab-no-ringing-fails {} -body {
+    bench classab_damped bench_classab_damped bench_classab classab {trim 3}
+} -returnCodes error -match glob -result {*classab_pm_deg missing from output*}
+
+# Tripled at full sink current, the integrator gain still gives a ringing
+# that is resolved, at a damping of 0.82.
+test benches-classab-no-ringing-prints-nothing {} -body {
+    catch {bench classab_damped bench_classab_damped bench_classab classab {trim 3}}
+    set counts [lmap name [dict get $figures classab] { count classab_damped $name }]
+    regexp -line {^classab_pm_sink_deg\s*=\s*(\S+)} [log_text classab_damped] -> sink
+    list $counts [within $sink [classab_hand 3 157.1e-6] 3]
+} -result {{0 0 1 0} 1}
+
+# A crossover hint twenty times low stretches the trim edge over the ringing
+test benches-classab-hint-low-fails {} -body {
+    bench classab_slow bench_classab bench_classab classab {trim 3 classab_hz 5e3}
+} -returnCodes error -match glob -result {*ringing is too fast for the trim edge*}
+
+test benches-classab-hint-high {} -body {
+    set run [bench classab_fast bench_classab bench_classab classab {trim 3 classab_hz 1e6}]
+    within [dict get $run classab_pm_idle_deg] [classab_hand 1] 3
+} -result 1
+
+# A hint a hundred times high ends the transient inside the ringing
+test benches-classab-hint-far-high-fails {} -body {
+    bench classab_far bench_classab bench_classab classab {trim 3 classab_hz 10e6}
+} -returnCodes error -match glob -result {*classab_pm_deg missing from output*}
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+test benches-each-figure-once {} -body {
+    set counts {}
+    foreach {case bench} {openloop openloop supply supply swing swing stable loop
+            pole pole classab classab} {
+        foreach name [dict get $figures $bench] {
+            lappend counts [count $case $name]
+        }
+    }
+    lsort -unique $counts
+} -result 1
+
+cleanupTests

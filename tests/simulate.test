@@ -1,0 +1,101 @@
+# ---------------------------------------------------------------------------
+# simulate.test    corner decks and operating-point margins
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root lib]
+package require nester
+
+proc celldict {} {
+    return {
+        devices {
+            M1 {model sg13_lv_nmos d a g b s vss b vss role device}
+            M2 {model sg13_lv_pmos d a g c s vdd b vdd role device}
+            M3 {model sg13_lv_nmos d e g f s vss b vss role switch}
+            R1 {model rppd p vdd m a body vss}
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Corner header
+# ---------------------------------------------------------------------------
+
+test simulate-header-defaults {} -body {
+    set lines [nester::simulate::header {name sf_cold process sf vdd 1.08 temp -40}]
+    lmap line $lines { regsub {^\.lib \S+/} $line {.lib } }
+} -result {{.lib cornerMOSlv.lib mos_sf} {.lib cornerRES.lib res_typ} {.lib cornerCAP.lib cap_typ} {.temp -40} {.param vdd=1.08}}
+
+test simulate-header-passives {} -body {
+    set lines [nester::simulate::header {name ss_hot process ss vdd 1.08 temp 125 res wcs cap wcs}]
+    lmap line [lrange $lines 1 2] { lindex $line end }
+} -result {res_wcs cap_wcs}
+
+test simulate-header-no-kit {} -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $root build nokit]
+    try {
+        nester::simulate::header {name tt process tt vdd 1.2 temp 27}
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+} -returnCodes error -match glob -result {kit model file */nokit/*cornerMOSlv.lib is missing}
+
+test simulate-at-corner-after-title {} -body {
+    set deck [nester::simulate::at_corner "* bench\nv1 a 0 1\n.end\n" {name tt process tt vdd 1.2 temp 27}]
+    set lines [split [string trim $deck] \n]
+    list [lindex $lines 0] [lindex $lines 4] [lindex $lines 5] [lindex $lines end]
+} -result {{* bench} {.temp 27} {.param vdd=1.2} .end}
+
+test simulate-at-corner-no-end {} -body {
+    nester::simulate::at_corner "* bench\nv1 a 0 1\n" {name tt process tt vdd 1.2 temp 27}
+} -returnCodes error -result {bench netlist has no .end line}
+
+test simulate-at-corner-empty {} -body {
+    nester::simulate::at_corner "* bench\n" {name tt process tt vdd 1.2 temp 27}
+} -returnCodes error -result {bench netlist has no body}
+
+# ---------------------------------------------------------------------------
+# Margins
+# ---------------------------------------------------------------------------
+
+test simulate-transistors-leave-out-switches {} -body {
+    nester::simulate::transistors [celldict]
+} -result {M1 sg13_lv_nmos M2 sg13_lv_pmos}
+
+test simulate-margin-worst-either-order {} -body {
+    set first [nester::simulate::margins [celldict] {margin_m1 0.120 margin_m2 0.080}]
+    set second [nester::simulate::margins [celldict] {margin_m1 0.080 margin_m2 0.120}]
+    list [dict get $first worst_device] [dict get $first worst_margin] \
+        [dict get $second worst_device] [dict get $second worst_margin]
+} -result {M2 0.080 M1 0.080}
+
+test simulate-margin-just-past-limit {} -body {
+    set under [nester::simulate::margins [celldict] {margin_m1 0.0499 margin_m2 0.2}]
+    set at [nester::simulate::margins [celldict] {margin_m1 0.0500 margin_m2 0.2}]
+    list [dict get $under under_limit] [dict get $at under_limit]
+} -result {M1 {}}
+
+test simulate-margin-missing {} -body {
+    nester::simulate::margins [celldict] {margin_m1 0.1}
+} -returnCodes error -match glob -result {*margin_m2*}
+
+test simulate-op-deck-probes {} -body {
+    set deck [nester::simulate::op_deck amp [celldict] /tmp/amp.spice \
+        {ibias 5e-6 load_r 10e3 load_c 10e-12 trim 5} 0.05]
+    list [regexp -line {^vin\s+inp\s+cm\s+0.05$} $deck] \
+        [regexp -line {^vtrim0 trim0 0 \{vdd\}$} $deck] \
+        [regexp -line {^vtrim1 trim1 0 0$} $deck] \
+        [regexp -line {^vtrim2 trim2 0 \{vdd\}$} $deck] \
+        [regexp {@n.x1.xm2.nsg13_lv_pmos\[vdss\]} $deck] [regexp {xm3} $deck] \
+        [regexp -line {^x1 vdd 0 inp out out ibias trim0 trim1 trim2 amp$} $deck]
+} -result {1 1 1 1 1 0 1}
+
+test simulate-no-bench {} -body {
+    nester::simulate::bench_files [file join $root build nowhere]
+} -returnCodes error -match glob -result {bench netlist */nowhere/tb_openloop.spice is missing*}
+
+cleanupTests
