@@ -22,8 +22,6 @@ set settings {
     n2          n2a
     ugf         1e6
     pole        50e6
-    classab_hz  100e3
-    drive       40e-6
 }
 
 set figures {
@@ -32,7 +30,6 @@ set figures {
     supply   {idd_ua}
     swing    {low_v high_v}
     pole     {pole_hz midband_db}
-    classab  {classab_pm_idle_deg classab_pm_source_deg classab_pm_sink_deg classab_pm_deg}
 }
 
 # ---------------------------------------------------------------------------
@@ -156,25 +153,13 @@ proc loop_hand {f2 f3 {rout 10} {rin 1e15}} {
 proc magnitude_at {arguments f} { lindex [poles_loop $f {*}$arguments] 0 }
 proc phase_at {arguments f} { lindex [poles_loop $f {*}$arguments] 1 }
 
-# Class-AB loop of bench_classab, K/(s (1 + s/p)) with p at 200 kHz and
-# K = gi FACTOR / 1 nF: 90 degrees less the pole's phase at the crossover.
-proc classab_hand {factor {gi 628.3e-6}} {
-    global pi
-    set p [expr {2 * $pi * 200e3}]
-    set k [expr {$gi * $factor / 1e-9}]
-    set wc [falling [list classab_gain $k $p] 1]
-    return [expr {90 - atan($wc / $p) * 180 / $pi}]
-}
-
-proc classab_gain {k p w} { expr {$k / ($w * hypot(1, $w / $p))} }
-
 # ---------------------------------------------------------------------------
 # Writer
 # ---------------------------------------------------------------------------
 
 test benches-names {} -body {
     lsort [dict keys [nester::benches::texts hnmc_opamp $settings]]
-} -result {tb_classab.sch tb_loop.sch tb_openloop.sch tb_pole.sch tb_supply.sch tb_swing.sch}
+} -result {tb_loop.sch tb_openloop.sch tb_pole.sch tb_supply.sch tb_swing.sch}
 
 test benches-banner {} -body {
     set texts [nester::benches::texts hnmc_opamp $settings]
@@ -182,7 +167,7 @@ test benches-banner {} -body {
         regexp -line "^\\* [file rootname $name]    written by laz-nester schematic" \
             [dict get $texts $name]
     }
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1}
 
 test benches-place-cell-symbol {} -body {
     set text [dict get [nester::benches::texts hnmc_opamp $settings] tb_loop.sch]
@@ -208,8 +193,8 @@ test benches-trim-levels {} -body {
 } -result {{Vtrim0 trim0 0 0} {Vtrim1 trim1 0 {vdd}} {Vtrim2 trim2 0 {vdd}}}
 
 test benches-missing-setting {} -body {
-    nester::benches::texts hnmc_opamp [dict remove $settings drive]
-} -returnCodes error -result {bench settings lack drive}
+    nester::benches::texts hnmc_opamp [dict remove $settings pole]
+} -returnCodes error -result {bench settings lack pole}
 
 test benches-bad-trim {} -body {
     nester::benches::texts hnmc_opamp [dict merge $settings {trim 8}]
@@ -222,10 +207,6 @@ test benches-bad-number {} -body {
 test benches-bad-net {} -body {
     nester::benches::texts hnmc_opamp [dict merge $settings {n1 {n1 n2}}]
 } -returnCodes error -match glob -result {*n1 is not a net name*}
-
-test benches-partial-tail {} -body {
-    nester::benches::texts hnmc_opamp [dict merge $settings {selector_source cs}]
-} -returnCodes error -match glob -result {*need all of selector_source tail_source tail_vdsat*}
 
 test benches-garbled-settings {} -body {
     nester::benches::texts hnmc_opamp "load_r \{"
@@ -338,85 +319,13 @@ test benches-pole-missing-net-fails {} -body {
 } -returnCodes error -match glob -result {*pole_hz missing from output*}
 
 # ---------------------------------------------------------------------------
-# classab
-# ---------------------------------------------------------------------------
-# bench_classab: integrator gain 1, 1.5 and 3 times half the pole at idle,
-# full source and full sink current. An odd code steps down first, an even
-# code up.
-
-set tail_settings {selector_source cs tail_source ts tail_vdsat v(x1.vdsat)}
-
-test benches-classab-odd-code {} -body {
-    set run [bench classab bench_classab bench_classab classab [dict merge {trim 3} $tail_settings]]
-    set results {}
-    foreach {condition factor} {idle 1 source 1.5 sink 3} {
-        lappend results [within [dict get $run classab_pm_${condition}_deg] [classab_hand $factor] 3]
-    }
-    lappend results [within [dict get $run classab_pm_deg] [dict get $run classab_pm_sink_deg] 0.01]
-} -result {1 1 1 1}
-
-test benches-classab-even-code {} -body {
-    set run [bench classab_up bench_classab bench_classab classab {trim 4}]
-    within [dict get $run classab_pm_idle_deg] [classab_hand 1] 3
-} -result 1
-
-# common source 0.3 V, tail source 0.05 V, VDSAT 0.12 V
-test benches-classab-tail-margin {} -body {
-    bench classab_tail bench_classab bench_classab classab [dict merge {trim 3} $tail_settings]
-    set text [log_text classab_tail]
-    regexp -line {^selector_tail_margin_mv\s*=\s*(\S+)} $text -> margin
-    within $margin 130 0.5
-} -result 1
-
-# A kit NMOS as the tail, read through its operating point as in a
-# schematic run, against the same device alone
-test benches-classab-tail-device {} -body {
-    set changes {trim 3 selector_source cs tail_source vss
-        tail_vdsat @n.x1.xm5.nsg13_lv_nmos[vdss]}
-    bench classab_kit bench_tail {bench_classab bench_tail} classab $changes
-    regexp -line {^selector_tail_margin_mv\s*=\s*(\S+)} [log_text classab_kit] -> margin
-    set lines [split [nester::util::read_file tests/cases/bench_tail_op.sp] \n]
-    set direct [nester::spice::run bench_tail_op [join [linsert $lines 1 [kit_models]] \n]\n \
-        -expect direct_margin_mv]
-    within $margin [dict get $direct direct_margin_mv] 0.1
-} -result 1
-
-test benches-classab-no-ringing-fails {} -body {
-    bench classab_damped bench_classab_damped bench_classab classab {trim 3}
-} -returnCodes error -match glob -result {*classab_pm_deg missing from output*}
-
-# Tripled at full sink current, the integrator gain still gives a ringing
-# that is resolved, at a damping of 0.82.
-test benches-classab-no-ringing-prints-nothing {} -body {
-    catch {bench classab_damped bench_classab_damped bench_classab classab {trim 3}}
-    set counts [lmap name [dict get $figures classab] { count classab_damped $name }]
-    regexp -line {^classab_pm_sink_deg\s*=\s*(\S+)} [log_text classab_damped] -> sink
-    list $counts [within $sink [classab_hand 3 157.1e-6] 3]
-} -result {{0 0 1 0} 1}
-
-# A crossover hint twenty times low stretches the trim edge over the ringing
-test benches-classab-hint-low-fails {} -body {
-    bench classab_slow bench_classab bench_classab classab {trim 3 classab_hz 5e3}
-} -returnCodes error -match glob -result {*ringing is too fast for the trim edge*}
-
-test benches-classab-hint-high {} -body {
-    set run [bench classab_fast bench_classab bench_classab classab {trim 3 classab_hz 1e6}]
-    within [dict get $run classab_pm_idle_deg] [classab_hand 1] 3
-} -result 1
-
-# A hint a hundred times high ends the transient inside the ringing
-test benches-classab-hint-far-high-fails {} -body {
-    bench classab_far bench_classab bench_classab classab {trim 3 classab_hz 10e6}
-} -returnCodes error -match glob -result {*classab_pm_deg missing from output*}
-
-# ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
 
 test benches-each-figure-once {} -body {
     set counts {}
     foreach {case bench} {openloop openloop supply supply swing swing stable loop
-            pole pole classab classab} {
+            pole pole} {
         foreach name [dict get $figures $bench] {
             lappend counts [count $case $name]
         }

@@ -70,7 +70,7 @@ C {code_shown.sym} 0 200 0 0 {name=control only_toplevel=false value="
 .control
 ac dec 50 500000 5e+09
 let h1 = db(v(x1.n1)/v(out))
-let h2 = db(v(x1.n2a)/v(out))
+let h2 = db((v(x1.n2a) + v(x1.n2b))/2/v(out))
 * plateau at the top of the sweep, flat over its last decade
 let top = length(h1) - 1
 let plateau_db = h1[top]

@@ -277,15 +277,20 @@ proc nester::amplifier::node_capacitance {node devices figures wiring} {
 }
 
 # One stage dict of the network at a corner, with the output stage at SCALE
-# of its idle current. STAGES names the device of each transconductance.
-proc nester::amplifier::network_stage {spec devices stages corner scale} {
+# of its idle current there and the input pair at its tail current there,
+# both as fractions of the design current in CURRENTS. STAGES names the
+# device of each transconductance.
+proc nester::amplifier::network_stage {spec devices stages corner scale currents} {
     set figures {}
     set output [list [dict get $stages gm400] [dict get $stages gm410] \
         {*}[dict get $spec dimensioning output_copies]]
+    set pair [list [dict get $stages gm40] {*}[dict get $spec dimensioning pair_copies]]
     dict for {name device} $devices {
         if {[dict get $device model] ni {sg13_lv_nmos sg13_lv_pmos}} continue
         if {![dict exists $device table_w]} continue
-        set factor [expr {$name in $output ? $scale : 1.0}]
+        set factor 1.0
+        if {$name in $output} { set factor [expr {$scale * [dict get $currents output]}] }
+        if {$name in $pair} { set factor [dict get $currents pair] }
         dict set figures $name [small_signal $device $corner $factor]
     }
     set wiring [dict get $spec dimensioning wiring_node]
@@ -316,14 +321,27 @@ proc nester::amplifier::network_stage {spec devices stages corner scale} {
 proc nester::amplifier::evaluate {spec devices corners} {
     set stages [dict get $spec dimensioning stages]
     set scales [dict get $spec dimensioning iq_scales]
+    set code [dict get $spec benches trim]
     set cases {}
+    set idle {}
     foreach corner $corners {
+        set iq [idle_current $spec $devices $corner $code]
+        dict set idle [dict get $corner name] $iq
+        set currents [dict create \
+            output [expr {$iq / [dict get $devices [dict get $stages gm400] id]}] \
+            pair   [expr {[tail_current $devices $corner] / [dict get $devices M100 id]}]]
         foreach scale $scales {
             dict set cases [dict get $corner name]-$scale \
-                [network_stage $spec $devices $stages $corner $scale]
+                [network_stage $spec $devices $stages $corner $scale $currents]
         }
     }
     set figures [nester::network::evaluate $cases]
+    set nominal {}
+    foreach corner $corners {
+        set name [dict get $corner name]-1.0
+        dict set nominal $name [dict get $cases $name]
+    }
+    set poles [nester::network::poles $nominal]
 
     set minimum [dict get $spec dimensioning pm_min]
     set low {}
@@ -338,13 +356,14 @@ proc nester::amplifier::evaluate {spec devices corners} {
             }
         }
         set nominal [dict get $figures $name-1.0]
-        set pole [nester::network::pole [dict get $cases $name-1.0]]
         foreach key {gain_db ugf_hz phase_margin_deg gain_margin_db} {
             dict set predicted $name $key [nester::size::fmt [dict get $nominal $key]]
         }
-        foreach key {pole_hz midband_db} {
-            dict set predicted $name $key [nester::size::fmt [dict get $pole $key]]
-        }
+        set stage [dict get $cases $name-1.0]
+        set gm30 [expr {[dict get $stage gm240] + [dict get $stage gm250]}]
+        dict set predicted $name pole_hz [nester::size::fmt [expr {$gm30 / (2 * acos(-1) * [dict get $stage cm3])}]]
+        dict set predicted $name midband_db [nester::size::fmt [dict get $poles $name-1.0 midband_db]]
+        dict set predicted $name iq_a [nester::size::fmt [dict get $idle $name]]
     }
     return [list $predicted $low]
 }
@@ -407,11 +426,6 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
     if {[llength $low]} {
         error "refused: phase margin under [dict get $spec dimensioning pm_min] degrees:\
             [join $low {; }]"
-    }
-    set code [dict get $spec benches trim]
-    foreach corner $corners {
-        dict set predicted [dict get $corner name] iq_a \
-            [nester::size::fmt [idle_current $spec $devices $corner $code]]
     }
 
     set dimensioning {}
@@ -512,4 +526,17 @@ proc nester::amplifier::idle_current {spec devices corner code} {
     set offset [expr {$vsel - $vref}]
     set unit [dict get $d R590 r]
     return [expr {$ratio * (2 * $reference * $unit - $offset) / (min($kp, $kn) * $unit)}]
+}
+
+# Tail current at a corner along its mirror chain: M3 sets the NMOS gate,
+# M4 feeds the diode M5, and M100 copies M5 with its drain where the input
+# pair's source-gate voltage leaves it, VDD/2 less that voltage.
+proc nester::amplifier::tail_current {devices corner} {
+    set d $devices
+    set vgs3 [gate_at [dict get $d M3] $corner [dict get $d M3 id] [dict get $d M3 vds_table]]
+    set i4 [current_at [dict get $d M4] $corner $vgs3 [dict get $d M4 vds_table]]
+    set vgs5 [gate_at [dict get $d M5] $corner $i4 [dict get $d M5 vds_table]]
+    set vsg [gate_at [dict get $d M110] $corner [dict get $d M110 id] [dict get $d M110 vds_table]]
+    set vds [expr {max(0.05, [dict get $corner vdd] / 2 - $vsg)}]
+    return [current_at [dict get $d M100] $corner $vgs5 $vds]
 }

@@ -7,8 +7,7 @@ namespace eval nester::benches {
     variable instance   x1
     variable points     50
     variable defaults   {gain_hz 1}
-    variable required   {load_r load_c ibias trim n1 n2 ugf pole classab_hz drive}
-    variable tail_keys  {selector_source tail_source tail_vdsat}
+    variable required   {load_r load_c ibias trim n1 n2 ugf pole}
 
     # The DC operating point of the open-loop benches is held by these two
     # parts, so the loop opens above a few microhertz.
@@ -18,16 +17,6 @@ namespace eval nester::benches {
     # The pole bench nulls the output current with this transresistance.
     variable servo_r    1e9
     variable servo_c    1
-
-    # classab transient, times in periods of the class-AB loop's crossover
-    variable trim_at    1
-    variable trim_edge  0.01
-    variable window     80
-    variable time_step  0.005
-    variable final_part 0.1
-    variable settled    0.02
-    variable above      20
-    variable resolved   10
 
     # pin offsets of the devices library symbols
     variable symbols {
@@ -48,14 +37,13 @@ namespace eval nester::benches {
 proc nester::benches::settings {raw} {
     variable defaults
     variable required
-    variable tail_keys
 
     if {[catch {dict size $raw}]} { error "bench settings are not a dict" }
     set settings [dict merge $defaults $raw]
     foreach key $required {
         if {![dict exists $settings $key]} { error "bench settings lack $key" }
     }
-    foreach key {load_r load_c ibias ugf pole classab_hz drive gain_hz} {
+    foreach key {load_r load_c ibias ugf pole gain_hz} {
         set value [dict get $settings $key]
         if {![nester::util::is_number $value] || $value <= 0} {
             error "bench setting $key must be a positive number, not '$value'"
@@ -70,14 +58,6 @@ proc nester::benches::settings {raw} {
     if {[llength [dict get $settings n2]] == 0} { error "bench setting n2 names no net" }
     foreach net [dict get $settings n2] { net_name n2 $net }
 
-    set given [lmap key $tail_keys { dict exists $settings $key }]
-    if {[lsearch $given 1] >= 0 && [lsearch $given 0] >= 0} {
-        error "bench settings need all of $tail_keys for the selector tail, or none"
-    }
-    if {[dict exists $settings selector_source]} {
-        net_name selector_source [dict get $settings selector_source]
-        net_name tail_source [dict get $settings tail_source]
-    }
     return $settings
 }
 
@@ -357,142 +337,13 @@ proc nester::benches::pole {cell settings} {
 }
 
 # ---------------------------------------------------------------------------
-# Class-AB loop
-# ---------------------------------------------------------------------------
-
-# One LSB of trim steps the class-AB reference away from its code and back.
-# The supply current then rings with the damping of the loop's closed-loop
-# pole pair, read as the decrement from the first peak to the first trough
-# about the final value. A second-order loop, an integrator with a pole or
-# two integrators with a lead, has the phase margin that this damping gives.
-# One LSB is a large step, so the worse of the two edges is kept.
-proc nester::benches::classab {cell settings} {
-    variable trim_at
-    variable trim_edge
-    variable window
-    variable time_step
-
-    set period [expr {1.0 / [dict get $settings classab_hz]}]
-    set first [expr {$trim_at * $period}]
-    set back [expr {$first + $window * $period}]
-    set stop [expr {$back + $window * $period}]
-    set edge [expr {$trim_edge * $period}]
-    set width [expr {$window * $period - $edge}]
-
-    # The first edge takes the LSB away from its code value, so the current
-    # steps down from an odd code and up from an even one.
-    set odd [expr {[dict get $settings trim] & 1}]
-    set levels [expr {$odd ? "{vdd} 0" : "0 {vdd}"}]
-    set sign [expr {$odd ? -1 : 1}]
-    set trim0 "pulse($levels [number $first] [number $edge] [number $edge] [number $width] 1)"
-
-    set parts [list [dut cm out] {*}[pin_sources $settings $trim0] {*}[load $settings] \
-        [list isource Idrive {value {dc 0}} {p out m cm}]]
-
-    set code {}
-    if {[dict exists $settings selector_source]} {
-        set vds "[voltage [dict get $settings selector_source]] -\
-            [voltage [dict get $settings tail_source]]"
-        lappend code op \
-            "let selector_tail_margin_mv = 1000*(abs($vds) - abs([dict get $settings tail_vdsat]))" \
-            "print selector_tail_margin_mv"
-    }
-
-    set drive [number [dict get $settings drive]]
-    foreach {condition current} [list idle 0 source $drive sink -$drive] {
-        set figure classab_pm_${condition}_deg
-        lappend code \
-            "* $condition" \
-            "alter idrive dc = $current" \
-            "tran [number [expr {$time_step * $period}]] [number $stop]" \
-            {*}[edge_code $condition away $first $back [expr {-1e6 * $sign}] $edge] \
-            {*}[edge_code $condition back $back $stop [expr {1e6 * $sign}] $edge] \
-            "if (pm_away > -360) & (pm_back > -360)" \
-            "let $figure = min(pm_away, pm_back)" \
-            "print $figure" \
-            "set ${condition}_pm = \"\$&$figure\"" \
-            "else" \
-            "echo \"error: classab $condition: an edge gave no phase margin\"" \
-            "end"
-    }
-    lappend code \
-        "if \$?idle_pm & \$?source_pm & \$?sink_pm" \
-        "let classab_pm_deg = \$idle_pm" \
-        "if \$source_pm < classab_pm_deg" \
-        "let classab_pm_deg = \$source_pm" \
-        "end" \
-        "if \$sink_pm < classab_pm_deg" \
-        "let classab_pm_deg = \$sink_pm" \
-        "end" \
-        "print classab_pm_deg" \
-        "else" \
-        "echo \"error: classab: a condition gave no phase margin\"" \
-        "end"
-    return [schematic classab $cell $parts $code]
-}
-
-# The phase margin pm_NAME from the trim edge at START, with the supply
-# current scaled by SCALE so that it steps up. Every vector is named after
-# the edge, so a failed measure never finds one of the other edge.
-proc nester::benches::edge_code {condition name start end scale edge} {
-    variable final_part
-    variable settled
-    variable above
-    variable resolved
-
-    set final_from [expr {$end - $final_part * ($end - $start)}]
-    set final "from=[number $final_from] to=[number $end]"
-    set after [number [expr {$start + 2 * $edge}]]
-    set before [number [expr {$start - $edge}]]
-    set label "classab $condition, $name edge"
-    set y y_$name
-    return [list \
-        "let $y = [number $scale]*i(vvdd)" \
-        "meas tran start_$name find $y at=$before > /dev/null" \
-        "meas tran final_$name avg $y $final > /dev/null" \
-        "meas tran top_$name max $y $final > /dev/null" \
-        "meas tran bottom_$name min $y $final > /dev/null" \
-        "let step_$name = final_$name - start_$name" \
-        "let spread_$name = top_$name - bottom_$name" \
-        "meas tran rise_$name when $y=\$&final_$name rise=1 from=$after > /dev/null" \
-        "meas tran fall_$name when $y=\$&final_$name fall=1 from=\$&rise_$name > /dev/null" \
-        "meas tran peak_$name max $y from=\$&rise_$name to=\$&fall_$name > /dev/null" \
-        "meas tran trough_$name min $y from=\$&fall_$name to=[number $end] > /dev/null" \
-        "let over_$name = peak_$name - final_$name" \
-        "let under_$name = final_$name - trough_$name" \
-        "* A missing vector fails its test, so every else branch is a failure." \
-        "* The ringing must stand above the residue left in the final part, and" \
-        "* its half period, from rise to fall, must be long against the trim edge." \
-        "if step_$name > 0" \
-        "if spread_$name < [number $settled]*step_$name" \
-        "if (over_$name > $above*spread_$name) & (under_$name > $above*spread_$name)\
-            & (rise_$name < [number $final_from])" \
-        "if fall_$name - rise_$name > [number [expr {$resolved * $edge}]]" \
-        "let decrement_$name = ln(over_$name/under_$name)" \
-        "let zeta_$name = decrement_$name/sqrt(pi^2 + decrement_$name^2)" \
-        "let pm_$name = 180/pi*atan(2*zeta_$name/sqrt(sqrt(1 + 4*zeta_$name^4) - 2*zeta_$name^2))" \
-        "else" \
-        "echo \"error: $label: the ringing is too fast for the trim edge, raise classab_hz\"" \
-        "end" \
-        "else" \
-        "echo \"error: $label: no ringing about the final current\"" \
-        "end" \
-        "else" \
-        "echo \"error: $label: the supply current has not settled\"" \
-        "end" \
-        "else" \
-        "echo \"error: $label: the supply current does not follow the trim step\"" \
-        "end"]
-}
-
-# ---------------------------------------------------------------------------
 # Public
 # ---------------------------------------------------------------------------
 
 proc nester::benches::texts {cell settings} {
     set settings [settings $settings]
     set texts {}
-    foreach bench {openloop loop supply swing pole classab} {
+    foreach bench {openloop loop supply swing pole} {
         dict set texts tb_$bench.sch [$bench $cell $settings]
     }
     return $texts

@@ -97,13 +97,52 @@ proc nester::network::evaluate {cases} {
     return $out
 }
 
-# The stage-2 voltage amplifier seen from out: v(n1)/v(out) has its corner
-# at gm30/Cm3 and v(n2)/v(out) a mid-band gain of Cm3/Cm2.
-proc nester::network::pole {stage} {
-    set gm30 [expr {[dict get $stage gm240] + [dict get $stage gm250]}]
-    set cm2 [expr {[dict get $stage cm2a] + [dict get $stage cm2b]}]
-    set cm3 [dict get $stage cm3]
-    return [dict create \
-        pole_hz    [expr {$gm30 / (2 * acos(-1) * $cm3)}] \
-        midband_db [expr {20 * log10($cm3 / $cm2)}]]
+# The stage-2 voltage amplifier seen from out, read as the pole bench reads
+# it: out is forced, the corner of v(n1)/v(out) lies 3 dB below its plateau
+# at the top of the sweep, and the mid-band gain is the mean of v(n2a) and
+# v(n2b) over v(out) a decade below that corner. The sizer takes only the
+# mid-band gain from it and predicts the pole as gm30 / (2 pi Cm3), because
+# the network's plateau holds every node capacitance and pulls its corner
+# below that value.
+proc nester::network::pole_deck {name stage estimate} {
+    set text [deck $name $stage]
+    set lines [split [string trim $text] \n]
+    set body [lrange $lines 0 [lsearch -exact $lines .control]-1]
+    set body [lmap line $body {
+        if {[string match "vin *" $line]} {
+            string cat "vin    inp  0    dc 0"
+        } else {
+            set line
+        }
+    }]
+    lappend body "vout   out  0    dc 0 ac 1" \
+        .control \
+        "ac dec 50 [expr {$estimate / 100.0}] [expr {100.0 * $estimate}]" \
+        "let h1 = db(v(n1)/v(out))" \
+        "let h2 = db((v(n2a) + v(n2b))/2/v(out))" \
+        "let top = length(h1) - 1" \
+        "let corner_db = h1\[top\] - 10*log10(2)" \
+        "meas ac pole_hz when h1=\$&corner_db rise=last" \
+        "let midband_hz = pole_hz/10" \
+        "meas ac midband_db find h2 at=\$&midband_hz" \
+        .endc .end
+    return [join $body \n]\n
+}
+
+# CASES is a dict {NAME STAGE}. Returns {NAME {pole_hz .. midband_db ..}}.
+proc nester::network::poles {cases} {
+    set jobs {}
+    dict for {name stage} $cases {
+        set gm30 [expr {[dict get $stage gm240] + [dict get $stage gm250]}]
+        set estimate [expr {$gm30 / (2 * acos(-1) * [dict get $stage cm3])}]
+        lappend jobs [list pole-$name [pole_deck $name $stage $estimate] {-expect {pole_hz midband_db}}]
+    }
+    set results [nester::spice::run_many $jobs]
+    set out {}
+    dict for {name stage} $cases {
+        foreach figure {pole_hz midband_db} {
+            dict set out $name $figure [dict get $results pole-$name $figure]
+        }
+    }
+    return $out
 }

@@ -9,7 +9,6 @@ namespace eval nester::simulate {
         supply   {idd_ua}
         swing    {low_v high_v}
         pole     {pole_hz midband_db}
-        classab  {classab_pm_deg selector_tail_margin_mv}
     }
     variable margin_limit   0.050
     variable off_fraction   0.01
@@ -157,10 +156,19 @@ proc nester::cmd_simulate {args} {
     }
     if {$tail_corner eq ""} { error "no ss_cold corner for the input-pair tail check" }
 
+    # The class-AB bench runs on an opened copy of the netlist
+    lassign [nester::classab::opened [nester::util::read_file $netlist] $design \
+        [dict get $settings classab_nets] [dict get $settings selector_source]] opened tail
+    set opened_path [file normalize build/sim/$design.opened.spice]
+    nester::util::write_file $opened_path $opened
+
     # Runs
     set jobs {}
     foreach corner $corners {
         set name [dict get $corner name]
+        lappend jobs [list sim-$design-classab-$name \
+            [nester::classab::deck $design [simulate::header $corner] $opened_path $settings $tail] \
+            [list -expect [nester::classab::printed]]]
         dict for {bench path} $files {
             lappend jobs [list sim-$design-$bench-$name \
                 [simulate::at_corner [nester::util::read_file $path] $corner] \
@@ -186,6 +194,8 @@ proc nester::cmd_simulate {args} {
                     [dict get $results sim-$design-$bench-$name $figure]
             }
         }
+        dict set report corners $name classab \
+            [nester::classab::summary [dict get $results sim-$design-classab-$name]]
         set run [dict get $results sim-$design-op-$name]
         set op [simulate::margins $celldict $run]
         dict set op iq_a [dict get $run id_[string tolower [dict get $settings iq_device]]]
@@ -285,6 +295,9 @@ proc nester::simulate::json {report} {
 
 proc nester::simulate::numbers {values} {
     set pairs {}
-    dict for {key value} $values { lappend pairs $key $value }
+    dict for {key value} $values {
+        if {![nester::util::is_number $value]} { set value [json::write string $value] }
+        lappend pairs $key $value
+    }
     return [json::write object {*}$pairs]
 }

@@ -174,9 +174,14 @@ proc nester::cmd_schematic {args} {
         }
     }
 
-    file mkdir $out
+    # A fresh folder, so no view of an earlier sizing is left beside these
+    set part $out.part
+    file delete -force $part
+    file mkdir $part
     dict for {name text} $texts {
-        nester::util::write_file [file join $out $name] $text
+        nester::util::write_file [file join $part $name] $text
     }
+    file delete -force $out
+    file rename $part $out
     return
 }

@@ -1,0 +1,214 @@
+# ---------------------------------------------------------------------------
+# classab.tcl    class-AB loop gain by current injection
+# ---------------------------------------------------------------------------
+
+namespace eval nester::classab {
+    variable figures    {classab_pm_deg classab_crossover_hz selector_tail_margin_mv}
+    variable conditions {idle source sink}
+    variable mos     {sg13_lv_nmos sg13_lv_pmos}
+    variable start   1
+    variable stop    1e10
+    variable points  40
+}
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+# Instance lines of one subcircuit, continuation lines joined
+proc nester::classab::subcircuit {text cell} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set first -1
+    set last -1
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set words [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {[string equal -nocase [lindex $words 0] .subckt] &&
+                [string equal -nocase [lindex $words 1] $cell]} {
+            if {$first >= 0} { error "subcircuit $cell is defined twice" }
+            set first $index
+        } elseif {$first >= 0 && $last < 0 && [string equal -nocase [lindex $words 0] .ends]} {
+            set last $index
+        }
+    }
+    if {$first < 0} { error "netlist has no subcircuit $cell" }
+    if {$last < 0} { error "subcircuit $cell has no .ends" }
+    return [list $lines $first $last]
+}
+
+# A transistor line as {name d g s b model}, or nothing for any other line
+proc nester::classab::transistor {line} {
+    variable mos
+    set words [regexp -all -inline {\S+} $line]
+    if {![string match -nocase {[xm]*} [lindex $words 0]] || [llength $words] < 6} { return {} }
+    set model [string tolower [lindex $words 5]]
+    if {$model ni $mos} { return {} }
+    return [list {*}[lrange $words 0 4] $model]
+}
+
+# The loop is opened in the drains of the devices that feed each net of
+# OPEN without being its diode: they move to NET_sel, and a 0 V source
+# v_NET carries their current into NET. Returns the netlist and the name
+# of the tail device, the NMOS from TAIL to vss.
+proc nester::classab::opened {text cell open tail} {
+    lassign [subcircuit $text $cell] lines first last
+    set moved [dict create]
+    set tails {}
+    for {set index [expr {$first + 1}]} {$index < $last} {incr index} {
+        set line [lindex $lines $index]
+        set device [transistor $line]
+        if {$device eq ""} continue
+        lassign $device name d g s b model
+        set d [string tolower $d]
+        if {[string tolower $s] eq "vss" && $d eq [string tolower $tail] && $model eq "sg13_lv_nmos"} {
+            lappend tails $name
+        }
+        if {$d ni [string tolower $open] || [string tolower $g] eq $d} continue
+        set words [regexp -all -inline {\S+} $line]
+        lset lines $index [join [lreplace $words 1 1 ${d}_sel]]
+        dict lappend moved $d $name
+    }
+    foreach net $open {
+        if {![dict exists $moved [string tolower $net]]} {
+            error "no device of $cell feeds $net, so the class-AB loop cannot be opened there"
+        }
+    }
+    if {[llength $tails] != 1} {
+        error "$cell has [llength $tails] NMOS devices from $tail to vss, not one tail"
+    }
+    set probes [lmap net $open { set net [string tolower $net]; list v_$net ${net}_sel $net 0 }]
+    set lines [linsert $lines $last {*}[lmap probe $probes { join $probe }]]
+    return [list [join $lines \n]\n [lindex $tails 0]]
+}
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+# Antiphase AC currents are injected into the two correction nodes, whose
+# loads are the PMOS diodes and mirror gates. The selector's drains feed
+# them with an output resistance far above those loads, so the current
+# loop gain T = -(is - ir) / (ls - lr), with i the selector's current and
+# l the load's, is the loop gain. Every gate load stays in place.
+proc nester::classab::deck {cell header netlist settings tail} {
+    variable start
+    variable stop
+    variable points
+    lassign [dict get $settings classab_nets] selected reference
+    set selected [string tolower $selected]
+    set reference [string tolower $reference]
+    set lines [list "* class-AB loop gain of $cell" {*}$header ".include $netlist"]
+    lappend lines \
+        "vdd    vdd   0     {vdd}" \
+        "vcm    cm    0     {vdd/2}" \
+        "ibias  vdd   ibias [dict get $settings ibias]" \
+        "rl     out   cm    [dict get $settings load_r]" \
+        "cl     out   cm    [dict get $settings load_c]" \
+        "iload  out   cm    dc 0" \
+        "iins   0     x1.$selected  dc 0 ac 1" \
+        "iinr   0     x1.$reference dc 0 ac 1 180"
+    set code [dict get $settings trim]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend lines "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]"
+    }
+    lappend lines "x1 vdd 0 cm out out ibias trim0 trim1 trim2 $cell" .control
+    set drive [dict get $settings drive]
+    set vdsat "@n.x1.[string tolower $tail].nsg13_lv_nmos\[vdss\]"
+    set tailnet [string tolower [dict get $settings selector_source]]
+    foreach {condition load} [list idle 0 source $drive sink -$drive] {
+        lappend lines \
+            "alter iload dc=$load" \
+            op \
+            "let tail_$condition = 1000 * (v(x1.$tailnet) - abs($vdsat))" \
+            "print tail_$condition" \
+            "ac dec $points $start $stop" \
+            "let is = i(v.x1.v_$selected)" \
+            "let ir = i(v.x1.v_$reference)" \
+            "let tloop = -(is - ir) / ((is + 1) - (ir - 1))" \
+            "let tdb = db(tloop)" \
+            "let tph = 180 / pi * cph(tloop)" \
+            "meas ac xo_$condition when tdb=0 fall=last" \
+            "meas ac ph_$condition find tph when tdb=0 fall=last" \
+            "let pm_$condition = 180 + ph_$condition" \
+            "print pm_$condition xo_$condition"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# Names the deck prints
+proc nester::classab::printed {} {
+    variable conditions
+    set names {}
+    foreach condition $conditions { lappend names pm_$condition xo_$condition tail_$condition }
+    return $names
+}
+
+# The worst margin of the three conditions, with its crossover, and the
+# tail margin at idle. Of equal margins the first condition is kept.
+proc nester::classab::summary {values} {
+    variable conditions
+    set worst {}
+    foreach condition $conditions {
+        set margin [dict get $values pm_$condition]
+        if {$worst eq "" || $margin < [lindex $worst 1]} {
+            set worst [list $condition $margin [dict get $values xo_$condition]]
+        }
+    }
+    return [dict create \
+        classab_pm_deg          [lindex $worst 1] \
+        classab_crossover_hz    [lindex $worst 2] \
+        classab_worst           [lindex $worst 0] \
+        selector_tail_margin_mv [dict get $values tail_idle]]
+}
+
+# ---------------------------------------------------------------------------
+# Bench command
+# ---------------------------------------------------------------------------
+
+# Run by sign-off once a corner and sample: the netlist it hands over is
+# opened, and the deck includes its header and that copy.
+proc nester::cmd_classab {args} {
+    variable classab::figures
+    set design [lindex $args 0]
+    if {$design eq ""} { error "usage: laz-nester classab DESIGN" }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
+    }
+    set sizing [nester::util::read_dict [file join $nester::root build size $design.tcl]]
+    set settings [dict get $sizing benches]
+    set dir $::env(SIGNOFF_DIR)
+    lassign [classab::opened [nester::util::read_file $::env(SIGNOFF_NETLIST)] $design \
+        [dict get $settings classab_nets] [dict get $settings selector_source]] text tail
+    nester::util::write_file [file join $dir opened.spice] $text
+    set deck [classab::deck $design [list ".include $::env(SIGNOFF_HEADER)"] \
+        [file join $dir opened.spice] $settings $tail]
+    nester::util::write_file [file join $dir classab.sp] $deck
+
+    if {![file exists [file join $dir .spiceinit]]} {
+        nester::util::write_file [file join $dir .spiceinit] \
+            "[nester::spice::kit_spiceinit]\nset num_threads=1\n"
+    }
+    set ngspice [nester::util::which ngspice]
+    if {$ngspice eq ""} { error "ngspice not found on PATH" }
+    set saved [pwd]
+    cd $dir
+    try {
+        exec env PDK=ihp-sg13g2 $ngspice -b classab.sp -o classab.log 2>@1
+    } on error {message} {
+        error "ngspice failed on classab.sp in $dir: $message"
+    } finally {
+        cd $saved
+    }
+    set values [nester::spice::parse_log [nester::util::read_file [file join $dir classab.log]] \
+        [classab::printed]]
+    set summary [classab::summary $values]
+    foreach name $figures { puts "$name = [dict get $summary $name]" }
+    return
+}
