@@ -14,7 +14,7 @@ namespace eval nester::simulate {
     variable off_fraction   0.01
     variable tail_fraction  0.90
     variable tail_offset    0.050
-    variable tail_low       0.2
+    variable tail_low       0.3
     variable models [list cornerMOSlv.lib mos cornerRES.lib res cornerCAP.lib cap]
 }
 
