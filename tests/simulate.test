@@ -98,4 +98,63 @@ test simulate-no-bench {} -body {
     nester::simulate::bench_files [file join $root build nowhere]
 } -returnCodes error -match glob -result {bench netlist */nowhere/tb_openloop.spice is missing*}
 
+test simulate-tail-just-past-limit {} -body {
+    list [expr {[nester::simulate::tail_fraction 4.49e-6 5e-6] < $nester::simulate::tail_fraction}] \
+        [expr {[nester::simulate::tail_fraction 4.51e-6 5e-6] < $nester::simulate::tail_fraction}]
+} -result {1 0}
+
+test simulate-tail-garbled {} -body {
+    nester::simulate::tail_fraction 4.5e-6 0
+} -returnCodes error -result {tail current '0' is not a positive number}
+
+# ---------------------------------------------------------------------------
+# Margins command
+# ---------------------------------------------------------------------------
+
+set out [file join $root build test-simulate]
+file delete -force $out
+
+proc margins_in {case json} {
+    global out
+    set folder [file join $out $case]
+    file mkdir [file join $folder build sim]
+    if {$json ne ""} { nester::util::write_file [file join $folder build sim hnmc_opamp.json] $json }
+    set saved [pwd]
+    cd $folder
+    try {
+        nester::cmd_margins hnmc_opamp
+    } finally {
+        cd $saved
+    }
+}
+
+proc report {failures} {
+    return [format {{"corners": {"tt": {"op": {"worst_device": "M1", "worst_margin_v": 0.07}}},
+        "tail": {"device": "M100", "fraction": 0.95}, "failures": [%s]}} $failures]
+}
+
+test simulate-margins-pass {} -body {
+    margins_in pass [report ""]
+} -result {}
+
+test simulate-margins-fail {} -body {
+    margins_in fail [report {"M3 at fs_hot: VDS minus VDSAT 20.9 mV"}]
+} -returnCodes error -result {1 under the limit: M3 at fs_hot: VDS minus VDSAT 20.9 mV}
+
+test simulate-margins-missing {} -body {
+    margins_in missing ""
+} -returnCodes error -result {simulation build/sim/hnmc_opamp.json is missing (run make simulate)}
+
+test simulate-margins-garbled {} -body {
+    margins_in garbled "\{\"corners\": "
+} -returnCodes error -match glob -result {build/sim/hnmc_opamp.json is not JSON: *}
+
+test simulate-margins-no-section {} -body {
+    margins_in nosection {{"corners": {}, "failures": []}}
+} -returnCodes error -result {build/sim/hnmc_opamp.json has no tail}
+
+test simulate-margins-corner-without-op {} -body {
+    margins_in noop {{"corners": {"tt": {"loop": {}}}, "tail": {}, "failures": []}}
+} -returnCodes error -result {build/sim/hnmc_opamp.json: corner tt has no operating-point margins}
+
 cleanupTests

@@ -95,6 +95,16 @@ proc nester::simulate::op_deck {cell celldict netlist settings offset} {
     return [join $lines \n]\n
 }
 
+# The tail's current as a fraction of its current with the input low
+proc nester::simulate::tail_fraction {current nominal} {
+    foreach value [list $current $nominal] {
+        if {![nester::util::is_number $value] || $value <= 0} {
+            error "tail current '$value' is not a positive number"
+        }
+    }
+    return [expr {double($current) / $nominal}]
+}
+
 # The worst margin of one corner, and every device under the limit. A
 # device that carries under off_fraction of its design current (a trim leg
 # switched off) is listed as off and not judged.
@@ -212,7 +222,7 @@ proc nester::cmd_simulate {args} {
     set tail [string tolower [dict get $settings tail_device]]
     set current [dict get $results sim-$design-tail id_$tail]
     set nominal [dict get $results sim-$design-tail-low id_$tail]
-    set fraction [expr {$current / $nominal}]
+    set fraction [tail_fraction $current $nominal]
     dict set report tail [dict create device [dict get $settings tail_device] corner ss_cold \
         offset_v $tail_offset low_input_v $tail_low current_a $current nominal_a $nominal \
         fraction $fraction]
