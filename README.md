@@ -1,12 +1,12 @@
 # laz-nester
 
-hnmc_opamp is a four-stage, cascode-free operational amplifier for IHP SG13G2 at 1.2 V. Its push-pull output stage is biased in class AB by a feedback loop with a minimum selector, and its four inverting stages are compensated by hybrid nested Miller compensation (HNMC). The amplifier drives 10 kOhm in parallel with 10 pF and aims at 3.5 MHz of unity-gain frequency from about 180 uA. Its specification, with six locked corners from ss at 1.08 V and -40 C to fs at 1.32 V and 125 C, is signoff/hnmc_opamp.limits.toml.
+hnmc_opamp is a four-stage, cascode-free operational amplifier for IHP SG13G2 at 1.2 V. Its push-pull output stage is biased in class AB by a feedback loop with a minimum selector, and its four inverting stages are compensated by hybrid nested Miller compensation (HNMC). The amplifier drives 10 kOhm in parallel with 10 pF and aims at 3.5 MHz of unity-gain frequency from about 280 uA at the typical corner. Its specification, with six locked corners from ss at 1.08 V and -40 C to fs at 1.32 V and 125 C, is signoff/hnmc_opamp.limits.toml.
 
 laz-nester is the Tcl tool that designs it. It builds gm/ID tables from the kit's models, sizes the devices from them, and writes the xschem schematics and the Magic layouts. It runs under tclsh and can be loaded into xschem and Magic (`package require nester` with lib/ on auto_path).
 
 ## 1. State
 
-The gm/ID tables, the ngspice runner, the layout primitives and the first two cells of the amplifier are built: the input pair hnmc_input_pair and the output stage with its sense devices hnmc_output_stage. Both are sized by the tool and carried through layout to sign-off. Everything not built yet is listed in signoff/pending with its reason.
+The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, and the layouts of the first two cells are built. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control and the bias from the tables, and checks the small-signal network at every locked corner. The binding rows of the specification are held on the schematic at all six locked corners. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off. The layout of the whole amplifier, the trim calibration and the hand-over views are not built yet, and everything not built is listed in signoff/pending with its reason.
 
 ## 2. Commands
 
@@ -14,10 +14,23 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | gm/ID tables, sizing, schematics, netlists and layouts of every cell built so far, into build/ |
-| `make test` | the test suites, `make`, the guard-ring check, `signoff run signoff/hnmc_opamp.toml`, then the open list |
+| `make` | gm/ID tables, sizing, schematics, testbenches, netlists, simulations at every corner and the layouts of every cell built so far, into build/ |
+| `make test` | the test suites, `make`, the operating-point and prediction checks, the guard-ring check, `signoff run signoff/hnmc_opamp.toml`, then the open list |
 
-.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `layout`, `check-rings` and `signoff`, and each fails when the output of the step before it is missing.
+.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `layout`, and the checks `margins`, `predict`, `check-rings` and `signoff`. Each fails when the output of the step before it is missing. An own check whose item stands in signoff/pending is run and printed by `make test` but does not fail it.
+
+The steps of the tool are the subcommands of bin/laz-nester.
+
+| subcommand | reads | writes |
+|---|---|---|
+| `tables` | kit models | build/gmid, the gm/ID tables |
+| `size DESIGN` | designs/DESIGN/spec.tcl, tables | build/size/DESIGN.tcl, with the predictions at every corner |
+| `schematic DESIGN` | sizing | build/xschem: schematics, symbols and testbenches |
+| `simulate DESIGN` | netlists | build/sim/DESIGN.json: bench figures and operating-point margins at every corner |
+| `margins DESIGN` | build/sim | fails below 50 mV of VDS minus VDSAT, or with the input-pair tail under 90 % at ss_cold |
+| `predict DESIGN` | sizing, build/sim | build/sim/DESIGN.prediction.txt, fails outside the tolerances |
+| `classab DESIGN` | the netlist that sign-off hands it | the class-AB loop's phase margin and the selector's tail margin |
+| `layout DESIGN` | sizing | build/gds |
 
 ## 3. Tools
 
@@ -28,9 +41,9 @@ The flow needs tclsh 8.6 with tcllib, ngspice, Magic, Netgen, KLayout with its P
 | folder | contents |
 |---|---|
 | bin/ | laz-nester, the command |
-| lib/nester/ | the package: runner, tables, sizing, xschem writer, layout in Magic |
-| designs/hnmc_opamp/ | spec.tcl, the design targets |
-| xschem/ | generated schematics and symbols, rebuilt and compared in sign-off |
+| lib/nester/ | the package: runner, tables, sizing, small-signal network, xschem and testbench writers, simulation, prediction, class-AB bench, layout in Magic |
+| designs/hnmc_opamp/ | spec.tcl, the design targets and the device table; studies/, the hand-sized study and its benches |
+| xschem/ | generated schematics, symbols and testbenches, rebuilt and compared in sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | checks/ | the project's own layout checks in KLayout Python |
 | doc/ | design review |
