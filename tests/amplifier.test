@@ -16,6 +16,9 @@ set corners [nester::util::corners signoff/hnmc_opamp.limits.toml]
 set spec [nester::util::read_dict designs/hnmc_opamp/spec.tcl]
 set pi [expr {acos(-1)}]
 
+# tables of the locked corners, built only when missing
+nester::gmid::ensure [nester::gmid::corner_tables signoff/hnmc_opamp.limits.toml]
+
 proc near {a b tolerance} {
     return [expr {abs($a / double($b) - 1) <= $tolerance}]
 }

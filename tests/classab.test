@@ -13,6 +13,9 @@ set out [file join $root build test-classab]
 file delete -force $out
 file mkdir $out
 
+# tables of the locked corners, built only when missing
+nester::gmid::ensure [nester::gmid::corner_tables signoff/hnmc_opamp.limits.toml]
+
 proc small {} {
     return {* small
 .subckt amp vdd vss inp inn out ibias trim0 trim1 trim2

@@ -15,13 +15,7 @@ set corners [nester::util::corners signoff/hnmc_opamp.limits.toml]
 set spec [nester::util::read_dict designs/hnmc_opamp/spec.tcl]
 
 # tables of the locked corners only
-set tables {}
-foreach device {sg13_lv_nmos sg13_lv_pmos} {
-    foreach corner $corners {
-        lappend tables [list $device [dict get $corner process] [dict get $corner temp]]
-    }
-}
-nester::gmid::ensure [lsort -unique $tables]
+nester::gmid::ensure [nester::gmid::corner_tables signoff/hnmc_opamp.limits.toml]
 
 nester::cmd_size hnmc_opamp -out $out/hnmc_opamp.tcl
 set sizing [nester::util::read_dict $out/hnmc_opamp.tcl]

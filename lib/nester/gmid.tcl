@@ -206,6 +206,18 @@ proc nester::gmid::all_tables {} {
     return $tables
 }
 
+# The tables that the corners of a limits file read
+proc nester::gmid::corner_tables {path} {
+    variable devices
+    set tables {}
+    foreach device $devices {
+        foreach corner [nester::util::corners $path] {
+            lappend tables [list $device [dict get $corner process] [dict get $corner temp]]
+        }
+    }
+    return [lsort -unique $tables]
+}
+
 # Builds the tables of the list that have no file yet
 proc nester::gmid::ensure {tables args} {
     set missing {}

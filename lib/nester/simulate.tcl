@@ -222,7 +222,7 @@ proc nester::cmd_simulate {args} {
     set tail [string tolower [dict get $settings tail_device]]
     set current [dict get $results sim-$design-tail id_$tail]
     set nominal [dict get $results sim-$design-tail-low id_$tail]
-    set fraction [tail_fraction $current $nominal]
+    set fraction [simulate::tail_fraction $current $nominal]
     dict set report tail [dict create device [dict get $settings tail_device] corner ss_cold \
         offset_v $tail_offset low_input_v $tail_low current_a $current nominal_a $nominal \
         fraction $fraction]
