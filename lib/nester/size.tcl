@@ -239,16 +239,29 @@ proc nester::size::nested {key} {
 
 proc nester::cmd_size {args} {
     set design [lindex $args 0]
-    set usage "usage: laz-nester size DESIGN ?-out FILE? ?-spec FILE?"
+    set usage "usage: laz-nester size DESIGN ?-out FILE? ?-spec FILE? ?-limits FILE?"
     if {$design eq "" || [llength $args] % 2 == 0} { error $usage }
-    set options [dict create -out build/size/$design.tcl -spec designs/$design/spec.tcl]
+    set options [dict create -out build/size/$design.tcl -spec designs/$design/spec.tcl \
+        -limits signoff/$design.limits.toml]
     foreach {key value} [lrange $args 1 end] {
         if {![dict exists $options $key]} { error $usage }
         dict set options $key $value
     }
     set spec [nester::util::read_dict [dict get $options -spec]]
-    set corners [nester::util::corners signoff/$design.limits.toml]
+    set corners [nester::util::corners [dict get $options -limits]]
     set size::corner_names [lmap corner $corners { dict get $corner name }]
+
+    # A design of another topology has a sizer of its own
+    if {[dict exists $spec topology] && [dict get $spec topology] ne "hnmc"} {
+        set sizer ::nester::[dict get $spec topology]::size
+        if {[info commands $sizer] eq ""} { error "no sizer for topology '[dict get $spec topology]'" }
+        set sizing [$sizer $spec $corners]
+        set text "# [file tail [dict get $options -out]]    sizing of $design,\
+            written by laz-nester size\n"
+        append text [size::dict_text $sizing]\n
+        nester::util::write_file [dict get $options -out] $text
+        return
+    }
 
     # The output stage's idle current follows from gm10 of the dimensioning
     set pair [size::input_pair $spec $corners]
