@@ -85,6 +85,23 @@ test amplifier-resistor-too-short {} -body {
 } -returnCodes error -match glob -result {R1: 100 Ohm needs under 0.5 um of rppd}
 
 # ---------------------------------------------------------------------------
+# Mismatch budget by hand
+# ---------------------------------------------------------------------------
+
+# Two 1 x 1 um NMOS at gm/ID 10: sqrt(2 ((10 * 3.9 mV)^2 + 0.5 %^2)) = 5.56 %
+test amplifier-pair-sigma-by-hand {} -body {
+    set device {model sg13_lv_nmos units 1 w 1 l 1 gmid 10}
+    near [nester::amplifier::pair_sigma $device $device] 0.05561 1e-3
+} -result 1
+
+# Four times the area halves it
+test amplifier-pair-sigma-area {} -body {
+    set small {model sg13_lv_pmos units 1 w 1 l 1 gmid 20}
+    set large {model sg13_lv_pmos units 4 w 1 l 1 gmid 20}
+    near [nester::amplifier::pair_sigma $large $large] [expr {[nester::amplifier::pair_sigma $small $small] / 2}] 1e-9
+} -result 1
+
+# ---------------------------------------------------------------------------
 # Device table
 # ---------------------------------------------------------------------------
 

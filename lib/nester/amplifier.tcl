@@ -433,11 +433,16 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
         dict set dimensioning $key [nester::size::fmt $value]
     }
     dict for {key value} $rules { dict set rules $key [nester::size::fmt $value] }
+    set mismatch {}
+    dict for {key value} [mismatch_budget $spec $devices] {
+        dict set mismatch $key [nester::size::fmt $value]
+    }
     return [dict create \
         cell [dict create ports [dict get $target ports] devices $devices] \
         dimensioning $dimensioning \
         rules $rules \
         predicted $predicted \
+        mismatch $mismatch \
         benches [dict get $spec benches]]
 }
 
@@ -539,4 +544,67 @@ proc nester::amplifier::tail_current {devices corner} {
     set vsg [gate_at [dict get $d M110] $corner [dict get $d M110 id] [dict get $d M110 vds_table]]
     set vds [expr {max(0.05, [dict get $corner vdd] / 2 - $vsg)}]
     return [current_at [dict get $d M100] $corner $vgs5 $vds]
+}
+
+# ---------------------------------------------------------------------------
+# Mismatch budget of the idle current
+# ---------------------------------------------------------------------------
+
+# Pelgrom coefficients of the kit's mismatch sections: the threshold and
+# the mobility factor of one device have sigmas of these over sqrt(W L) in
+# um, and an rppd its sheet resistance a relative sigma of rppd_sigma.
+namespace eval nester::amplifier {
+    variable pelgrom {
+        sg13_lv_nmos {vt 0.0039 beta 0.005}
+        sg13_lv_pmos {vt 0.0022 beta 0.0033}
+    }
+    variable rppd_sigma 0.015
+}
+
+# Relative sigma of the current ratio of two devices at one VGS
+proc nester::amplifier::pair_sigma {first second} {
+    variable pelgrom
+    set model [dict get $first model]
+    set avt [dict get $pelgrom $model vt]
+    set abeta [dict get $pelgrom $model beta]
+    set terms 0.0
+    foreach device [list $first $second] {
+        set area [expr {[dict get $device units] * [dict get $device w] * [dict get $device l]}]
+        set terms [expr {$terms + ([dict get $device gmid] * $avt) ** 2 / $area + $abeta ** 2 / $area}]
+    }
+    return [expr {sqrt($terms)}]
+}
+
+# Each term is a relative sigma of Iq. The sense paths compare the output
+# devices with their copies, the selector's two sides set an offset that
+# counts against the sense drop, and the reference legs copy M3. The
+# smaller of the two sensed currents is held, so of the two sense paths the
+# wider one is taken. The correction mirrors, which move the offset only
+# through the selector's gain, are left out.
+proc nester::amplifier::mismatch_budget {spec devices} {
+    variable rppd_sigma
+    variable pelgrom
+    set d $devices
+    set sense_n [pair_sigma [dict get $d M590] [dict get $d M410]]
+    set sense_p [expr {hypot([pair_sigma [dict get $d M560] [dict get $d M400]],
+        [pair_sigma [dict get $d M580] [dict get $d M570]])}]
+
+    # selector: two devices a side, so one device's threshold sigma between the sides
+    set unit [dict get $d M510]
+    set area [expr {[dict get $unit units] * [dict get $unit w] * [dict get $unit l]}]
+    set offset [expr {[dict get $pelgrom sg13_lv_nmos vt] / sqrt($area)}]
+    set selector [expr {$offset / [dict get $spec sense_drop]}]
+
+    set reference 0.0
+    foreach leg {M600 M601 M602} {
+        set reference [expr {hypot($reference, [pair_sigma [dict get $d $leg] [dict get $d M3]] / 3)}]
+    }
+    set resistors [expr {$rppd_sigma * sqrt(1 + 0.5)}]
+    set terms [dict create \
+        sense_nmos $sense_n sense_pmos $sense_p selector $selector reference $reference \
+        resistors $resistors]
+    set total [expr {sqrt(max($sense_n, $sense_p) ** 2 + $selector ** 2 + $reference ** 2 +
+        $resistors ** 2)}]
+    dict set terms total $total
+    return $terms
 }

@@ -226,7 +226,7 @@ proc nester::size::dict_text {value {indent ""}} {
 # Keys whose values are dicts of their own: sections, cells, devices and
 # the corners of the limits file
 namespace eval nester::size {
-    variable sections {cells devices groups corners dimensioning rules predicted benches margins}
+    variable sections {cells devices groups corners dimensioning rules predicted mismatch benches margins}
     variable corner_names {}
 }
 
@@ -275,7 +275,7 @@ proc nester::cmd_size {args} {
         hnmc_output_stage $output \
         $design           [dict get $whole cell]]
     set sizing [dict create design $design cells $cells]
-    foreach key {dimensioning rules predicted benches} {
+    foreach key {dimensioning rules predicted mismatch benches} {
         dict set sizing $key [dict get $whole $key]
     }
 
