@@ -31,7 +31,9 @@ proc near {a b tolerance} {
 # cl * wt = 1.4642 mS, gm30 = 3 * gm10 * Cm3 / cl = 0.8582 mS, Cm2 = 1.2505
 # pF, gm20 = 1.9 * gm10 * Cm1 * Cm2 / (2 cl Cm3) = 0.10866 mS
 test amplifier-dimension-by-hand {} -body {
-    set d [nester::amplifier::dimension $spec 55e-6]
+    set target [dict replace [dict get $spec dimensioning] ugf 3.5e6 margin_6 1.3 factor_5 1.9 \
+        factor_7 3.0 cm3_over_cm2 2.0 cm1 2e-12 wiring_out 300e-15]
+    set d [nester::amplifier::dimension [dict replace $spec dimensioning $target load_c 10e-12] 55e-6]
     list [near [dict get $d cm3] 2.5010e-12 1e-3] [near [dict get $d cl] 12.801e-12 1e-3] \
         [near [dict get $d gm10] 1.4642e-3 1e-3] [near [dict get $d gm30] 0.8582e-3 1e-3] \
         [near [dict get $d cm2] 1.2505e-12 1e-3] [near [dict get $d gm20] 0.10866e-3 1e-3]

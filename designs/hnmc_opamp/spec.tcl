@@ -19,7 +19,7 @@ ibias           5e-6
 # phase margin.
 
 dimensioning {
-    ugf           3.5e6
+    ugf           3.8e6
     margin_6      1.3
     factor_5      1.9
     factor_7      3.0
@@ -90,24 +90,26 @@ amplifier {
     pair_nets {d1 fa d2 fb s cs1}
     output_nets {sp isp sn vsn}
     devices {
-        M3    {model sg13_lv_nmos nets {d ibias g ibias s vss b vss} current {$ibias} gmid 16.9 l 2 vds 0.27 units 4 role bias}
+        M3    {model sg13_lv_nmos nets {d ibias g ibias s vss b vss} current {$ibias} gmid 12.5 l 2 vds 0.33 units 4 role bias}
         M4    {model sg13_lv_nmos nets {d pbt g ibias s vss b vss} like M3 units 2 vds 0.84 role bias}
         M5    {model sg13_lv_pmos nets {d pbt g pbt s vdd b vdd} current {$i_M4} gmid 22.4 l 2 vds 0.36 units 10 role bias}
         M6    {model sg13_lv_nmos nets {d pb g ibias s vss b vss} like M3 units 4 vds 0.70 role bias}
         M7    {model sg13_lv_pmos nets {d pb g pb s vdd b vdd} current {$i_M6} gmid 10.6 l 2 vds 0.50 units 4 role bias}
-        M8    {model sg13_lv_pmos nets {d vcn g pb s vdd b vdd} like M7 units 1 vds 0.74 role bias}
-        M9    {model sg13_lv_nmos nets {d vcn g vcn s vss b vss} current {$i_M8} gmid 7.0 l 4 vds 0.46 units 1 role bias}
+        M8    {model sg13_lv_pmos nets {d vcn g pb s vdd b vdd} like M7 units 2 vds 0.74 role bias}
+        M9    {model sg13_lv_nmos nets {d vcn g vcn s vss b vss} current {$i_M8} gmid 7.0 l 1 vds 0.46 units 1 role bias}
+        M171  {model sg13_lv_pmos nets {d nbs g pb s vdd b vdd} like M7 units 1 vds 0.88 role bias}
+        M172  {model sg13_lv_nmos nets {d nbs g nbs s vss b vss} current {$i_M171} gmid 14 l 1 vds 0.32 units 1 role bias}
 
         M100  {model sg13_lv_pmos nets {d cs1 g pbt s vdd b vdd} like M5 units 12 vds 0.31 role tail}
-        M170  {model sg13_lv_nmos nets {d fa g ibias s vss b vss} like M3 units 4 vds 0.19 role sink}
-        M190  {model sg13_lv_nmos nets {d fb g ibias s vss b vss} like M3 units 4 vds 0.20 role sink}
-        M130  {model sg13_lv_nmos nets {d n1 g vcn s fa b vss} current {$i_M170 - $i_in} gmid 22 l 1 vds 0.29 units 2 role cascode}
-        M150  {model sg13_lv_nmos nets {d dm g vcn s fb b vss} like M130 ratio 1 vds 0.57 role cascode}
-        M160  {model sg13_lv_pmos nets {d dm g dm s vdd b vdd} current {$i_M150} gmid 14.2 l 2 vds 0.43 units 2 role mirror}
-        M180  {model sg13_lv_pmos nets {d n1 g dm s vdd b vdd} like M160 ratio 1 vds 0.72 role mirror}
+        M170  {model sg13_lv_nmos nets {d fa g nbs s vss b vss} like M172 units 3 vds 0.22 role sink}
+        M190  {model sg13_lv_nmos nets {d fb g nbs s vss b vss} like M172 units 3 vds 0.23 role sink}
+        M130  {model sg13_lv_nmos nets {d n1 g vcn s fa b vss} current {$i_M170 - $i_in} gmid 23.5 l 2 vds 0.31 units 2 role cascode}
+        M150  {model sg13_lv_nmos nets {d dm g vcn s fb b vss} like M130 ratio 1 vds 0.53 role cascode}
+        M160  {model sg13_lv_pmos nets {d dm g dm s vdd b vdd} current {$i_M150} gmid 14.2 l 2 vds 0.44 units 2 role mirror}
+        M180  {model sg13_lv_pmos nets {d n1 g dm s vdd b vdd} like M160 ratio 1 vds 0.67 role mirror}
 
-        M240  {model sg13_lv_nmos nets {d n2a g n1 s vss b vss} gm {$gm30 / 2} gmid 8 l 0.5 vds 0.47 units 2 role stage2}
-        M250  {model sg13_lv_nmos nets {d n2b g n1 s vss b vss} like M240 ratio 1 vds 0.59 role stage2}
+        M240  {model sg13_lv_nmos nets {d n2a g n1 s vss b vss} gm {$gm30 / 2} gmid 7.75 l 0.3 vds 0.41 units 2 role stage2}
+        M250  {model sg13_lv_nmos nets {d n2b g n1 s vss b vss} like M240 ratio 1 vds 0.64 role stage2}
 
         M570  {model sg13_lv_nmos nets {d isp g isp s vss b vss} current {$i_M560} gmid 14.6 l 1 vds 0.32 units 2 role sense}
         M580  {model sg13_lv_nmos nets {d vsp g isp s vss b vss} like M570 units 1 vds 0.97 role sense}
@@ -115,32 +117,32 @@ amplifier {
         R561  {model rppd nets {p rp m vsp} body vss w 1 resistance {$sense_drop * $sense_ratio / $iq}}
         R590  {model rppd nets {p vdd m vsn} body vss w 1 resistance {$sense_drop * $sense_ratio / $iq}}
 
-        M530  {model sg13_lv_nmos nets {d cs5 g ibias s vss b vss} like M3 units 8 vds 0.56 role tail}
-        M510  {model sg13_lv_nmos nets {d ds g vsp s cs5 b vss} current {$i_M530 / 4} gmid 15 l 1 vds 0.25 units 1 role selector}
-        M520  {model sg13_lv_nmos nets {d ds g vsn s cs5 b vss} like M510 units 1 vds 0.25 role selector}
-        M500  {model sg13_lv_nmos nets {d dr g vref s cs5 b vss} like M510 units 1 vds 0.25 role selector}
-        M501  {model sg13_lv_nmos nets {d dr g vref s cs5 b vss} like M510 units 1 vds 0.25 role selector}
+        M530  {model sg13_lv_nmos nets {d cs5 g ibias s vss b vss} like M3 units 8 vds 0.54 role tail}
+        M510  {model sg13_lv_nmos nets {d ds g vsp s cs5 b vss} current {$i_M530 / 4} gmid 13 l 1 vds 0.27 units 1 role selector}
+        M520  {model sg13_lv_nmos nets {d ds g vsn s cs5 b vss} like M510 units 1 vds 0.27 role selector}
+        M500  {model sg13_lv_nmos nets {d dr g vref s cs5 b vss} like M510 units 1 vds 0.27 role selector}
+        M501  {model sg13_lv_nmos nets {d dr g vref s cs5 b vss} like M510 units 1 vds 0.27 role selector}
         M503  {model sg13_lv_pmos nets {d ds g ds s vdd b vdd} current {$i_M530 / 2} gmid 22 l 0.3 vds 0.39 units 4 role classab}
         M513  {model sg13_lv_pmos nets {d dr g dr s vdd b vdd} like M503 units 4 vds 0.39 role classab}
-        M504  {model sg13_lv_pmos nets {d n2a g ds s vdd b vdd} like M503 units 8 vds 0.73 role classab}
-        M514  {model sg13_lv_pmos nets {d n2b g dr s vdd b vdd} like M503 units 8 vds 0.61 role classab}
+        M504  {model sg13_lv_pmos nets {d n2a g ds s vdd b vdd} like M503 units 8 vds 0.79 role classab}
+        M514  {model sg13_lv_pmos nets {d n2b g dr s vdd b vdd} like M503 units 8 vds 0.56 role classab}
         M502  {model sg13_lv_pmos nets {d gn g ds s vdd b vdd} like M503 units 3 vds 0.80 role classab}
-        M512  {model sg13_lv_pmos nets {d gp g dr s vdd b vdd} like M503 units 4 vds 0.50 role classab}
+        M512  {model sg13_lv_pmos nets {d gp g dr s vdd b vdd} like M503 units 4 vds 0.49 role classab}
 
-        M260  {model sg13_lv_pmos nets {d n2a g pb s vdd b vdd} current {$i_M240 - $i_M504} mirror M7 vds 0.73 role load}
-        M270  {model sg13_lv_pmos nets {d n2b g pb s vdd b vdd} current {$i_M250 - $i_M514} mirror M7 vds 0.61 role load}
+        M260  {model sg13_lv_pmos nets {d n2a g pb s vdd b vdd} current {$i_M240 - $i_M504} mirror M7 vds 0.79 role load}
+        M270  {model sg13_lv_pmos nets {d n2b g pb s vdd b vdd} current {$i_M250 - $i_M514} mirror M7 vds 0.56 role load}
 
         M601  {model sg13_lv_nmos nets {d t1 g ibias s vss b vss} current {0.12 * $iq / $sense_ratio / 2} mirror M3 vds 0.63 units 1 role trim}
-        M602  {model sg13_lv_nmos nets {d t2 g ibias s vss b vss} like M601 units 2 vds 0.60 role trim}
+        M602  {model sg13_lv_nmos nets {d t2 g ibias s vss b vss} like M601 units 2 vds 0.59 role trim}
         M603  {model sg13_lv_nmos nets {d t3 g ibias s vss b vss} like M601 units 4 vds 0.71 role trim}
-        M600  {model sg13_lv_nmos nets {d vref g ibias s vss b vss} like M601 units 5 vds 0.94 role trim}
+        M600  {model sg13_lv_nmos nets {d vref g ibias s vss b vss} like M601 units 5 vds 0.95 role trim}
         M611  {model sg13_lv_nmos nets {d vref g trim0 s t1 b vss} w 0.3 l 0.13 units 1 role switch}
         M612  {model sg13_lv_nmos nets {d vref g trim1 s t2 b vss} w 0.3 l 0.13 units 1 role switch}
         M613  {model sg13_lv_nmos nets {d vref g trim2 s t3 b vss} w 0.6 l 0.13 units 1 role switch}
         R500  {model rppd nets {p vdd m rr} body vss w 1 resistance {$sense_drop * $sense_ratio / $iq}}
         R501  {model rppd nets {p rr m vref} body vss w 1 resistance {$sense_drop * $sense_ratio / $iq}}
 
-        M320  {model sg13_lv_pmos nets {d gp g pb s vdd b vdd} like M7 units 1 vds 0.50 role load}
+        M320  {model sg13_lv_pmos nets {d gp g pb s vdd b vdd} like M7 units 1 vds 0.49 role load}
         M300  {model sg13_lv_nmos nets {d gp g n2a s vss b vss} current {$i_M320 + $i_M512}
                gmid {$gm20 / 2 / ($i_M320 + $i_M512)} l 2 vds 0.72 units 1 role stage3}
         M310  {model sg13_lv_pmos nets {d gn g n2b s vdd b vdd} current {$i_M300}
