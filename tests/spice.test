@@ -147,6 +147,14 @@ foreach {name line} {
     } -returnCodes error -match glob -result {error in log: *}
 }
 
+test spice-log-singular-recovered {} -body {
+    nester::spice::parse_log "Warning: singular matrix:  check node n.x1.r1#i1\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nid = 2e-6\n" id
+} -result {id 2e-6}
+
+test spice-log-singular-not-recovered {} -body {
+    nester::spice::parse_log "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node n.x1.r1#i1\nid = 2e-6\n" id
+} -returnCodes error -result {error in log: Warning: singular matrix:  check node n.x1.r1#i1}
+
 test spice-log-garbled-unexpected {} -body {
     nester::spice::parse_log "$clean\ngain = 1.2.3\n" id
 } -result {id 1.660197e-07 error_count 0 {@n.xm1.nsg13_lv_nmos[ids]} 1.660197e-07}

@@ -76,7 +76,19 @@ proc nester::spice::parse_log {text expect} {
     set garbled {}
     set twice {}
     set errors {}
+    set pending {}
     foreach line [split $text \n] {
+        # ngspice warns of a singular matrix when its first Newton attempt
+        # fails and then retries by gmin stepping. The warning stands as an
+        # error unless the stepping that follows it reports completion.
+        if {[regexp -nocase {^\s*warning: singular matrix} $line]} {
+            lappend pending [string trim $line]
+            continue
+        }
+        if {[regexp -nocase {^\s*note: dynamic gmin stepping completed} $line]} {
+            set pending {}
+            continue
+        }
         if {[regexp {^\s*([A-Za-z_@][^\s=]*)\s*=\s*(\S+)} $line -> name value]} {
             if {[nester::util::is_number $value]} {
                 if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
@@ -89,6 +101,7 @@ proc nester::spice::parse_log {text expect} {
         }
         if {[error_line $line]} { lappend errors [string trim $line] }
     }
+    lappend errors {*}$pending
     foreach name [lsort -unique $twice] { dict unset figures $name }
 
     set problems {}
