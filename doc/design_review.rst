@@ -32,8 +32,16 @@ The findings are numbered as in the review.
        four times its bound, cl counts Cm3 and wiring, the sizer refuses a
        design under 62 degrees at any corner with the idle current at 0.85 and
        1.15 of target, phase read continuously.
-     - Not built yet. The HNMC sizing and the loop bench (laz-nester:sizing,
-       hnmc_opamp:spec:phase_margin) will hold it.
+     - The sizer (`laz-nester size`) holds (6) with a margin of 1.3 and (7)
+       at three times its bound, counts Cm3 and 300 fF of wiring in cl, and
+       refuses a design whose small-signal network gives under 62 degrees at
+       any locked corner with the idle current at 0.85, 1.0 or 1.15 of its
+       corner value (tests/amplifier.test, case with Cm3 halved). The loop
+       bench reads the phase with cph, and a stand-in past -180 degrees at
+       crossover reads -18.1 degrees (tests/benches.test). The prediction
+       check holds the sizer's margin within 8 degrees of the loop bench at
+       every corner (`make predict`), and the fault halved_cm3 fails
+       spec:phase_margin/schematic in sign-off.
    * - 2
      - A trim search with `alterparam` and `reset` draws a new mismatch die
        at each code.
@@ -48,17 +56,26 @@ The findings are numbered as in the review.
      - medium
      - M240, M250 and M300 in moderate inversion with L of at least 1 um, and
        VDS minus VDSAT of at least 50 mV on every device at every corner.
-     - Not built yet. The operating-point margin report of the simulate step
-       will hold it.
+     - `laz-nester simulate` writes VDS minus VDSAT of every device at every
+       locked corner into build/sim/hnmc_opamp.json and `make margins` fails
+       under 50 mV. The fix was changed in one point: M240 and M250 run at
+       gm/ID 7.75 with L = 0.3 um, not at L of at least 1 um, because the
+       higher threshold at short L lifts n1 at fs_hot to 0.48 V, where the
+       longer devices left the folded cascode M130 in its linear region. The
+       DC-gain row still holds (section 5).
    * - 4
      - The input pair leaves 75 mV for the tail at ss, -40 C, 1.08 V.
      - medium
      - ss_cold is a locked corner, the pair is sized deep in weak inversion
        and the tail for a saturation voltage of at most 60 mV.
-     - The sizer places M110 and M120 at gm/ID 26 at tt (designs/hnmc_opamp
-       spec.tcl) and records their source-gate voltage at every locked
-       corner in the sizing dict. The tail check at ss_cold comes with the
-       simulate step.
+     - The sizer places M110 and M120 deep in weak inversion at 2.4e-8 A/um
+       (gm/ID 30 at tt) and records their source-gate voltage at every
+       locked corner. The simulate step holds the tail's current at ss_cold
+       with the input 50 mV above VDD/2 at 90 % of its current with the input
+       at 0.3 V, where the tail has all its headroom (`make margins`). A tail
+       saturation voltage of 60 mV cannot be shown, because the kit's model
+       reports no VDSAT under about 90 mV at -40 C even in weak inversion, so
+       the tail is judged by its current.
    * - 5
      - The factor-of-two test reads 1.39 because the two designs sit at
        different fractions of their bounds.
@@ -72,7 +89,13 @@ The findings are numbered as in the review.
      - medium
      - The pole is read from v(n1)/v(out), and v(n2)/v(out) gives only the
        mid-band gain.
-     - Not built yet (laz-nester:prediction, bench pole).
+     - The pole bench reads pole_hz as the 3 dB corner of v(n1)/v(out) and
+       midband_db from the mean of v(n2a) and v(n2b) over v(out) a decade
+       below it, because the class-AB loop drives n2a and n2b apart. On a
+       stand-in it reads the pole within 10 % of gm30/(2 pi Cm3) and 0.505 of
+       it with gm30 halved (tests/benches.test). The fault halved_gm30, the
+       stage-2 devices and loads at half width, fails the prediction check on
+       the pole at every corner.
    * - 7
      - A 1/10 sense copy at minimum length gives a sigma of the idle current
        near 26 %, beyond the trim reach.
@@ -97,8 +120,9 @@ The findings are numbered as in the review.
      - Every step writes a file, and a step whose input is missing stops and
        writes nothing.
      - tests/make.test removes the sizing and the schematics and requires
-       the later steps to fail and leave no output. The simulate and report
-       steps come later.
+       the later steps, simulate and predict among them, to fail and leave no
+       output. The simulate step writes build/sim/hnmc_opamp.json. The report
+       step comes with the hand analysis.
    * - 10
      - `setseed` in the control block leaves the first mismatch draw
        unseeded.
@@ -235,3 +259,121 @@ sizing with a deck of its own and requires its current and gm within 3 %. The
 corner figures of the sizing still read the tables by ID/W at the table width,
 so they leave out how the narrow-finger effect changes with corner and
 temperature; the simulate step will measure them.
+
+5. Whole amplifier on the schematic
+===================================
+
+The whole amplifier is sized by `laz-nester size` from designs/hnmc_opamp
+spec.tcl and simulated on its schematic netlist at every locked corner with
+the trim code held at 3. The table gives the figures of the simulate step
+(build/sim/hnmc_opamp.json of `make` in this repository at the commit that
+added this section). The sign-off run of the same commit (`signoff run
+signoff/hnmc_opamp.toml`) reads the same worst figures for every row held on
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - DC gain (dB)
+     - 116.8
+     - 108.0
+     - 117.2
+     - 123.1
+     - 118.0
+     - 113.0
+   * - Unity-gain frequency (MHz)
+     - 3.55
+     - 2.28
+     - 3.79
+     - 5.46
+     - 4.33
+     - 2.75
+   * - Phase margin (deg)
+     - 66.8
+     - 68.2
+     - 65.1
+     - 63.6
+     - 64.2
+     - 68.6
+   * - Supply current (uA)
+     - 286.0
+     - 260.4
+     - 248.6
+     - 316.2
+     - 262.2
+     - 310.0
+   * - Low output level (mV)
+     - 6.1
+     - 9.6
+     - 5.2
+     - 4.7
+     - 5.0
+     - 8.6
+   * - High output level below VDD (mV)
+     - 10.3
+     - 13.4
+     - 9.7
+     - 8.3
+     - 8.6
+     - 12.9
+   * - Class-AB phase margin (deg)
+     - 62.0
+     - 66.1
+     - 56.9
+     - 55.5
+     - 57.5
+     - 66.9
+   * - Selector tail margin (mV)
+     - 396
+     - 248
+     - 270
+     - 543
+     - 298
+     - 492
+   * - Idle current at code 3 (uA)
+     - 61.0
+     - 51.4
+     - 48.4
+     - 70.9
+     - 53.3
+     - 69.8
+   * - Smallest VDS minus VDSAT (mV)
+     - 87.0 (M170)
+     - 67.6 (M510)
+     - 61.0 (M100)
+     - 68.2 (M170)
+     - 93.7 (M170)
+     - 67.4 (M3)
+
+The tightest binding row is the unity-gain frequency at ss_hot, 2.28 MHz
+against 2 MHz, which is why the dimensioning aims at 3.8 MHz at tt rather
+than the plan's 3.5 MHz. The supply current reaches 316 uA of its 350 uA at
+ff_cold, well above the plan's 180 uA, mainly because stage 2 runs at gm30
+of three times the bound of (7) and the correction mirrors run at twice the
+selector current.
+
+The class-AB loop first had 25 degrees with the output sinking at ss_cold.
+Its margin was limited by a weak direct feed into gp and by a selector
+pushed far from balance, because the stage-2 currents and their loads did
+not match at every corner. Three changes brought it to at least 55 degrees:
+the loads M260 and M270 are solved from the currents at n2a and n2b with the
+selector balanced, the correction mirrors into n2a and n2b run at twice the
+selector's current with a larger tail, and a 3 pF capacitor CAB between n2a
+and n2b loads only the class-AB mode, which drives the two nodes apart,
+while the main loop moves them together. The class-AB bench opens the loop
+in the drains of the selector and injects antiphase currents into the
+correction nodes, so every gate load stays in place; a voltage injection at
+the mirror gates reads within 1.6 degrees of it at tt (tests/classab.test).
+
+The predictions of the sizer lie within the check's tolerances at every
+corner. The predicted phase margin is 5 to 7.5 degrees above the simulated
+one at every corner, because the small-signal network holds the gate
+capacitances but neither the gate-drain capacitance of the output devices
+nor the drain junctions.
