@@ -377,3 +377,86 @@ corner. The predicted phase margin is 5 to 7.5 degrees above the simulated
 one at every corner, because the small-signal network holds the gate
 capacitances but neither the gate-drain capacitance of the output devices
 nor the drain junctions.
+
+6. Crossings outside the locked corners
+=======================================
+
+The crossings that the locked corners leave out were run once on the
+schematic, with designs/hnmc_opamp/studies/run_crossings.tcl at the commit
+that added this section. Every binding row and the class-AB row hold at each
+of them. The operating-point check does not: four crossings leave a device
+under 50 mV of VDS minus VDSAT, so by the plan each of them would become a
+locked corner. The locked specification is not the project's to change, so
+they stand in signoff/pending (laz-nester:crossings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - DC gain (dB)
+     - UGF (MHz)
+     - Phase margin (deg)
+     - Supply (uA)
+     - Class-AB margin (deg)
+     - Idle current (uA)
+     - Smallest VDS minus VDSAT (mV)
+   * - ff, 1.08 V, 125 C
+     - 109.5
+     - 2.65
+     - 68.5
+     - 296.4
+     - 67.2
+     - 66.6
+     - 43.9 (M172)
+   * - tt, passives bcs
+     - 116.8
+     - 3.95
+     - 65.6
+     - 285.7
+     - 61.4
+     - 60.4
+     - 87.0 (M170)
+   * - tt, passives wcs
+     - 116.8
+     - 3.22
+     - 67.7
+     - 286.3
+     - 62.4
+     - 61.5
+     - 87.0 (M170)
+   * - ss, 1.08 V, 125 C, passives bcs
+     - 107.9
+     - 2.81
+     - 66.2
+     - 257.2
+     - 66.5
+     - 48.8
+     - 29.0 (M510)
+   * - ss, 1.08 V, -40 C, passives bcs
+     - 117.2
+     - 4.67
+     - 62.5
+     - 245.9
+     - 55.0
+     - 46.1
+     - 41.0 (M510)
+   * - ff, 1.32 V, -40 C, passives wcs
+     - 123.1
+     - 4.45
+     - 65.9
+     - 314.7
+     - 58.1
+     - 70.8
+     - 68.2 (M170)
+   * - ff, 1.32 V, 125 C, passives wcs
+     - 113.3
+     - 2.54
+     - 69.9
+     - 322.3
+     - 66.6
+     - 75.4
+     - 46.2 (M3)
+
+With the resistors at bcs the sense and reference drops fall by a tenth, and
+the selector's drain, one PMOS diode below VDD, leaves M510 too little room
+at ss. A larger sense drop or a selector at lower gm/ID would cover it.

@@ -365,6 +365,9 @@ proc nester::amplifier::evaluate {spec devices corners} {
         dict set predicted $name midband_db [nester::size::fmt [dict get $poles $name-1.0 midband_db]]
         dict set predicted $name iq_a [nester::size::fmt [dict get $idle $name]]
     }
+    dict set predicted tt network [dict map {key value} [dict get $cases tt-1.0] {
+        nester::size::fmt $value
+    }]
     return [list $predicted $low]
 }
 

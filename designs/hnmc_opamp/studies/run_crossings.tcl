@@ -1,0 +1,64 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# run_crossings.tcl    benches at the crossings left out of the corners
+# ---------------------------------------------------------------------------
+# tclsh run_crossings.tcl, from the repository's root after make netlist
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. .. lib]
+package require nester
+
+set crossings {
+    {name ff_hot_low  process ff vdd 1.08 temp 125}
+    {name tt_bcs      process tt vdd 1.20 temp 27 res bcs cap bcs}
+    {name tt_wcs      process tt vdd 1.20 temp 27 res wcs cap wcs}
+    {name ss_bcs_hot  process ss vdd 1.08 temp 125 res bcs cap bcs}
+    {name ss_bcs_cold process ss vdd 1.08 temp -40 res bcs cap bcs}
+    {name ff_wcs_cold process ff vdd 1.32 temp -40 res wcs cap wcs}
+    {name ff_wcs_hot  process ff vdd 1.32 temp 125 res wcs cap wcs}
+}
+
+set design hnmc_opamp
+set sizing [nester::util::read_dict build/size/$design.tcl]
+set celldict [dict get $sizing cells $design]
+set settings [dict get $sizing benches]
+set netlist [file normalize build/spice/$design.spice]
+set files [nester::simulate::bench_files build/benches]
+lassign [nester::classab::opened [nester::util::read_file $netlist] $design \
+    [dict get $settings classab_nets] [dict get $settings selector_source]] text tail
+set opened [file normalize build/study/crossings.opened.spice]
+nester::util::write_file $opened $text
+
+set jobs {}
+foreach corner $crossings {
+    set name [dict get $corner name]
+    dict for {bench path} $files {
+        lappend jobs [list cross-$bench-$name \
+            [nester::simulate::at_corner [nester::util::read_file $path] $corner] \
+            [list -expect [dict get $nester::simulate::figures $bench]]]
+    }
+    lappend jobs [list cross-classab-$name \
+        [nester::classab::deck $design [nester::simulate::header $corner] $opened $settings $tail] \
+        [list -expect [nester::classab::printed]]]
+    lappend jobs [list cross-op-$name [nester::simulate::at_corner \
+        [nester::simulate::op_deck $design $celldict $netlist $settings 0] $corner] {}]
+}
+set results [nester::spice::run_many $jobs -jobs 6]
+
+puts [format "%-12s %8s %8s %8s %8s %7s %7s %8s %8s %12s" crossing gain_db ugf_mhz pm_deg \
+    idd_ua low_mv high_mv cab_deg iq_ua "margin_mv"]
+foreach corner $crossings {
+    set name [dict get $corner name]
+    set op [nester::simulate::margins $celldict [dict get $results cross-op-$name]]
+    set cab [nester::classab::summary [dict get $results cross-classab-$name]]
+    puts [format "%-12s %8.1f %8.2f %8.1f %8.1f %7.1f %7.1f %8.1f %8.1f %7.1f %s" $name \
+        [dict get $results cross-openloop-$name gain_db] \
+        [expr {[dict get $results cross-openloop-$name ugf_hz] / 1e6}] \
+        [dict get $results cross-loop-$name phase_margin_deg] \
+        [dict get $results cross-supply-$name idd_ua] \
+        [expr {1000 * [dict get $results cross-swing-$name low_v]}] \
+        [expr {1000 * [dict get $results cross-swing-$name high_v]}] \
+        [dict get $cab classab_pm_deg] \
+        [expr {1e6 * [dict get $results cross-op-$name id_[string tolower [dict get $settings iq_device]]]}] \
+        [expr {1000 * [dict get $op worst_margin]}] [dict get $op worst_device]]
+}

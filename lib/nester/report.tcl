@@ -1,0 +1,233 @@
+# ---------------------------------------------------------------------------
+# report.tcl    hand-analysis report of the sized amplifier
+# ---------------------------------------------------------------------------
+
+namespace eval nester::report {
+    variable corners {tt ss_hot ss_cold ff_cold sf_cold fs_hot}
+}
+
+# ---------------------------------------------------------------------------
+# Text pieces
+# ---------------------------------------------------------------------------
+
+proc nester::report::title {text character} {
+    return [list $text [string repeat $character [string length $text]]]
+}
+
+# A list-table with a header row
+proc nester::report::table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    return $lines
+}
+
+proc nester::report::number {value format} {
+    if {![nester::util::is_number $value]} { error "'$value' is not a number" }
+    return [format $format $value]
+}
+
+# Inversion level from gm/ID, as read at tt
+proc nester::report::region {gmid} {
+    if {$gmid >= 20} { return weak }
+    if {$gmid >= 10} { return moderate }
+    return strong
+}
+
+# ---------------------------------------------------------------------------
+# Sections
+# ---------------------------------------------------------------------------
+
+proc nester::report::devices {celldict} {
+    set rows {}
+    dict for {name device} [dict get $celldict devices] {
+        set model [dict get $device model]
+        switch -- $model {
+            rppd {
+                lappend rows [list $name rppd "[dict get $device w] x [dict get $device l]" 1 \
+                    "[number [expr {[dict get $device r] / 1e3}] %.2f] kOhm" - - - - -]
+                continue
+            }
+            cap_cmim {
+                lappend rows [list $name cap_cmim "[dict get $device w] x [dict get $device l]" 1 \
+                    "[number [expr {[dict get $device c] * 1e12}] %.3f] pF" - - - - -]
+                continue
+            }
+        }
+        set kind [expr {$model eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
+        set units [dict get $device units]
+        set width [expr {$units * [dict get $device w]}]
+        if {![dict exists $device id]} {
+            lappend rows [list $name $kind "[format %.2f $width] x [dict get $device l]" $units \
+                - - - - - [dict get $device role]]
+            continue
+        }
+        lappend rows [list $name $kind "[format %.2f $width] x [dict get $device l]" $units \
+            "[number [expr {[dict get $device id] * 1e6}] %.2f] uA" \
+            [number [dict get $device gmid] %.1f] \
+            "[number [expr {[dict get $device gm] * 1e6}] %.1f] uS" \
+            "[number [expr {[dict get $device gds] * 1e6}] %.3f] uS" \
+            [region [dict get $device gmid]] [dict get $device role]]
+    }
+    return [table {Device Kind {W x L (um)} Fingers {ID or value} gm/ID gm gds Region Role} $rows]
+}
+
+# Gain of each stage from the tt network: gm over the conductance at its
+# output node, the output stage into the load as well
+proc nester::report::stages {network load_r} {
+    dict with network {}
+    set rows [list \
+        [list 1 gm40 n1 [format %.1f [expr {$gm40 * 1e6}]] [format %.1f [expr {20 * log10($gm40 / $go1)}]]] \
+        [list 2 gm240 n2a [format %.1f [expr {$gm240 * 1e6}]] [format %.1f [expr {20 * log10($gm240 / $go2a)}]]] \
+        [list 2 gm250 n2b [format %.1f [expr {$gm250 * 1e6}]] [format %.1f [expr {20 * log10($gm250 / $go2b)}]]] \
+        [list 3 gm300 gp [format %.1f [expr {$gm300 * 1e6}]] [format %.1f [expr {20 * log10($gm300 / $go3p)}]]] \
+        [list 3 gm310 gn [format %.1f [expr {$gm310 * 1e6}]] [format %.1f [expr {20 * log10($gm310 / $go3n)}]]] \
+        [list 4 "gm400 + gm410" out [format %.1f [expr {($gm400 + $gm410) * 1e6}]] \
+            [format %.1f [expr {20 * log10(($gm400 + $gm410) / ($go4 + 1.0 / $load_r))}]]]]
+    return [table {Stage Transconductance {Output node} {gm (uS)} {Gain (dB)}} $rows]
+}
+
+proc nester::report::rules {rules dimensioning} {
+    dict with rules {}
+    set rows [list \
+        [list (5) "gm20 Cm3 / (Cm1 Cm2) = gm10 / (2 cl)" \
+            [format "%.3g rad/s against %.3g rad/s" $rule5_left $rule5_right] \
+            [format "%.2f times" [expr {$rule5_left / $rule5_right}]]] \
+        [list (6) "gm40 / Cm3 <= gm10 / (4 cl)" \
+            [format "%.3g rad/s against %.3g rad/s" $rule6_wt $rule6_bound] \
+            [format "margin %.2f" $rule6_margin]] \
+        [list (7) "gm30 / Cm3 > gm10 / cl" \
+            [format "%.3g rad/s against %.3g rad/s" $rule7_left $rule7_bound] \
+            [format "%.2f times" $rule7_factor]]]
+    return [table {Rule Condition Reached Ratio} $rows]
+}
+
+proc nester::report::predictions {predicted simulated} {
+    variable corners
+    set rows {}
+    foreach {figure bench name label scale format} {
+        ugf_hz           openloop ugf_hz           {UGF (MHz)}            1e-6 %.2f
+        phase_margin_deg loop     phase_margin_deg {Phase margin (deg)}   1    %.1f
+        gain_db          openloop gain_db          {DC gain (dB)}         1    %.1f
+        pole_hz          pole     pole_hz          {Pole gm30/Cm3 (MHz)}  1e-6 %.1f
+        midband_db       pole     midband_db       {Mid-band (dB)}        1    %.2f
+        iq_a             op       iq_a             {Idle current (uA)}    1e6  %.1f
+    } {
+        set row [list $label]
+        foreach corner $corners {
+            if {![dict exists $predicted $corner $figure]} { error "no predicted $figure at $corner" }
+            if {![dict exists $simulated $corner $bench $name]} {
+                error "no simulated $bench.$name at $corner"
+            }
+            lappend row "[number [expr {$scale * [dict get $predicted $corner $figure]}] $format] /\
+                [number [expr {$scale * [dict get $simulated $corner $bench $name]}] $format]"
+        }
+        lappend rows $row
+    }
+    return [table [list Figure {*}$corners] $rows]
+}
+
+proc nester::report::mismatch {budget} {
+    set labels {
+        sense_nmos {NMOS sense path, M590 against M410}
+        sense_pmos {PMOS sense path, M560 against M400 and the mirror M570, M580}
+        selector   {selector offset against the sense drop}
+        reference  {reference legs against M3}
+        resistors  {sense and reference resistors}
+        total      {total, the wider sense path with the common terms}
+    }
+    set rows {}
+    dict for {key label} $labels {
+        if {![dict exists $budget $key]} { error "mismatch budget has no $key" }
+        lappend rows [list $label [format %.2f [expr {100 * [dict get $budget $key]}]]]
+    }
+    return [table {Source {Sigma of Iq (%)}} $rows]
+}
+
+proc nester::report::trim {trim} {
+    variable corners
+    if {![dict exists $trim corners]} { error "trim results have no corners" }
+    set rows {}
+    foreach corner $corners {
+        if {![dict exists $trim corners $corner]} { error "trim results have no corner $corner" }
+        set entry [dict get $trim corners $corner]
+        foreach key {untrimmed_ua code trimmed_ua error_pct} {
+            if {![dict exists $entry $key]} { error "trim results at $corner have no $key" }
+        }
+        lappend rows [list $corner [number [dict get $entry untrimmed_ua] %.1f] \
+            [dict get $entry code] [number [dict get $entry trimmed_ua] %.1f] \
+            [number [dict get $entry error_pct] %+.1f]]
+    }
+    return [table {Corner {Untrimmed (uA)} Code {Trimmed (uA)} {Error (%)}} $rows]
+}
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+proc nester::cmd_report {args} {
+    package require json
+    set design [lindex $args 0]
+    if {$design eq ""} { error "usage: laz-nester report DESIGN ?-out FILE?" }
+    set options [dict merge [dict create -out doc/hand_analysis_$design.rst] [lrange $args 1 end]]
+    set sizing [nester::util::read_dict build/size/$design.tcl]
+    set documents {}
+    foreach {key path} [list sim build/sim/$design.json trim build/trim/$design.json] {
+        if {![file isfile $path]} { error "$path is missing (run make [expr {$key eq "sim" ? "simulate" : "trim"}])" }
+        if {[catch {json::json2dict [nester::util::read_file $path]} document]} {
+            error "$path is not JSON: $document"
+        }
+        dict set documents $key $document
+    }
+    set celldict [dict get $sizing cells $design]
+    set dims [dict get $sizing dimensioning]
+    set predicted [dict get $sizing predicted]
+
+    set lines [list {*}[title "$design hand analysis" =] ""]
+    lappend lines "This report is written by \`laz-nester report\` from the sizing" \
+        "(build/size/$design.tcl), the simulate step (build/sim/$design.json) and" \
+        "the trim step (build/trim/$design.json). It is rebuilt with the design, so" \
+        "it is not edited by hand." ""
+
+    lappend lines {*}[title "1. Dimensioning" =] ""
+    lappend lines [format "The compensation is sized for cl = %.2f pF, the load with Cm3 and the\
+        output wiring. The table gives the rules of the HNMC paper with the\
+        figures reached (Cm1 %.2f pF, Cm2 %.2f pF, Cm3 %.2f pF)." \
+        [expr {[dict get $dims cl] * 1e12}] [expr {[dict get $dims cm1] * 1e12}] \
+        [expr {[dict get $dims cm2] * 1e12}] [expr {[dict get $dims cm3] * 1e12}]] ""
+    lappend lines {*}[rules [dict get $sizing rules] $dims] ""
+
+    lappend lines {*}[title "2. Devices at tt" =] ""
+    lappend lines "Every device is listed with its size and its operating point at tt," \
+        "27 C, as the sizer's finger fit simulated it. The region follows gm/ID:" \
+        "weak from 20 per volt up, strong under 10." ""
+    lappend lines {*}[devices $celldict] ""
+
+    lappend lines {*}[title "3. Stage gains at tt" =] ""
+    lappend lines "The gain of each stage is its transconductance over the conductance" \
+        "of its output node in the sizer's small-signal network." ""
+    lappend lines {*}[stages [dict get $predicted tt network] [dict get $sizing benches load_r]] ""
+
+    lappend lines {*}[title "4. Predicted and simulated figures" =] ""
+    lappend lines "Each cell gives the sizer's prediction and the simulated figure of the" \
+        "schematic at that corner, with the trim code of the benches." ""
+    lappend lines {*}[predictions $predicted [dict get $documents sim corners]] ""
+
+    lappend lines {*}[title "5. Mismatch budget of the idle current" =] ""
+    lappend lines "The sigmas come from the kit's Pelgrom coefficients for the devices'" \
+        "areas and gm/ID at tt." ""
+    lappend lines {*}[mismatch [dict get $sizing mismatch]] ""
+
+    lappend lines {*}[title "6. Trim" =] ""
+    lappend lines "The calibration picks the code at every corner. The untrimmed current" \
+        "is that of the middle code." ""
+    lappend lines {*}[trim [dict get $documents trim]] ""
+
+    nester::util::write_file [dict get $options -out] [join $lines \n]
+    return
+}
