@@ -14,7 +14,7 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size schematic netlist simulate margins predict layout check-rings signoff test unit clean
+.PHONY: all tables size schematic netlist simulate margins predict miller factor layout check-rings signoff test unit clean
 
 all:
 	$(MAKE) tables
@@ -79,6 +79,24 @@ margins:
 predict:
 	$(NESTER) predict $(DESIGN)
 
+# miller_opamp reads the sizing and tt simulation of hnmc_opamp. Its views get
+# their own folder, because the schematic step replaces its output folder.
+MILLER_DIR := build/miller_opamp
+
+miller:
+	$(NESTER) size miller_opamp -limits signoff/hnmc_opamp.limits.toml
+	$(NESTER) schematic miller_opamp -out $(MILLER_DIR)/xschem
+	rm -rf $(MILLER_DIR)/spice $(MILLER_DIR)/benches && mkdir -p $(MILLER_DIR)/spice $(MILLER_DIR)/benches $(HOME)/.xschem
+	cd $(MILLER_DIR)/xschem && for sch in *.sch; do \
+		cell=$${sch%.sch}; \
+		case $$cell in tb_*) out=benches top=0 ;; *) out=spice top=1 ;; esac; \
+		xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt $$top; set undo_type memory" \
+			-o $(CURDIR)/$(MILLER_DIR)/$$out -N $$cell.spice $$sch || exit 1; \
+	done
+
+factor:
+	$(NESTER) factor hnmc_opamp miller_opamp -benches "hnmc_opamp build/benches miller_opamp $(MILLER_DIR)/benches"
+
 layout:
 	$(NESTER) layout $(DESIGN)
 
@@ -104,6 +122,8 @@ test:
 	$(MAKE) all || status=1; \
 	$(MAKE) margins || grep -q '^laz-nester:op-margin ' signoff/pending || status=1; \
 	$(MAKE) predict || grep -q '^laz-nester:prediction ' signoff/pending || status=1; \
+	$(MAKE) miller || status=1; \
+	$(MAKE) factor || grep -q '^laz-nester:miller-reference ' signoff/pending || status=1; \
 	$(MAKE) check-rings || status=1; \
 	$(MAKE) signoff || status=1; \
 	echo "---- open items (signoff/pending)"; \

@@ -24,16 +24,17 @@ reference {
 # Compensation
 # ---------------------------------------------------------------------------
 # Cc has no nulling resistor, as none of the Miller capacitors of hnmc_opamp
-# has one. With gm1 near gm10/25 its right-half-plane zero lies about 25
-# times above the crossover, and the network counts it. The wiring on out is
-# that of hnmc_opamp. The inner nodes get none, because the phase margin is
-# matched on schematic simulations of both designs.
+# has one. With gm1 some twenty times below gm10 its right-half-plane zero
+# lies more than twenty times above the crossover, and the network counts
+# it. The wiring on out is that of hnmc_opamp. The inner nodes get none,
+# because the phase margin is matched on schematic simulations of both
+# designs.
 
 compensation {
     wiring_out    300e-15
     wiring_node   0
     cc_range      {0.2e-12 8e-12}
-    steps         24
+    steps         16
 }
 
 roles {

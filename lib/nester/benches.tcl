@@ -4,10 +4,13 @@
 
 namespace eval nester::benches {
     variable pins       {vdd vss inp inn out ibias trim0 trim1 trim2}
+    variable analog     {vdd vss inp inn out ibias}
+    variable trims      {trim0 trim1 trim2}
+    variable names      {openloop loop supply swing pole}
     variable instance   x1
     variable points     50
     variable defaults   {gain_hz 1}
-    variable required   {load_r load_c ibias trim n1 n2 ugf pole}
+    variable required   {load_r load_c ibias ugf}
 
     # The DC operating point of the open-loop benches is held by these two
     # parts, so the loop opens above a few microhertz.
@@ -34,29 +37,56 @@ namespace eval nester::benches {
 # Settings
 # ---------------------------------------------------------------------------
 
+# The amplifier's pins (pins) and the benches written (only) default to
+# those of hnmc_opamp. The trim code is needed only with trim pins, and the
+# internal nets and pole only for the pole bench.
 proc nester::benches::settings {raw} {
     variable defaults
     variable required
+    variable pins
+    variable analog
+    variable trims
+    variable names
 
     if {[catch {dict size $raw}]} { error "bench settings are not a dict" }
-    set settings [dict merge $defaults $raw]
-    foreach key $required {
+    set settings [dict merge [dict merge $defaults [dict create pins $pins only $names]] $raw]
+    foreach pin $analog {
+        if {$pin ni [dict get $settings pins]} { error "bench setting pins lacks $pin" }
+    }
+    foreach pin [dict get $settings pins] {
+        if {$pin ni $analog && $pin ni $trims} { error "bench setting pins: unknown pin '$pin'" }
+    }
+    foreach bench [dict get $settings only] {
+        if {$bench ni $names} { error "bench setting only: unknown bench '$bench'" }
+    }
+    set keys $required
+    set numbers {load_r load_c ibias ugf gain_hz}
+    if {[llength [trim_pins $settings]]} { lappend keys trim }
+    if {"pole" in [dict get $settings only]} {
+        lappend keys n1 n2 pole
+        lappend numbers pole
+    }
+    foreach key $keys {
         if {![dict exists $settings $key]} { error "bench settings lack $key" }
     }
-    foreach key {load_r load_c ibias ugf pole gain_hz} {
+    foreach key $numbers {
         set value [dict get $settings $key]
         if {![nester::util::is_number $value] || $value <= 0} {
             error "bench setting $key must be a positive number, not '$value'"
         }
         dict set settings $key [expr {double($value)}]
     }
-    set code [dict get $settings trim]
-    if {![string is integer -strict $code] || $code < 0 || $code > 7} {
-        error "bench setting trim must be a code from 0 to 7, not '$code'"
+    if {"trim" in $keys} {
+        set code [dict get $settings trim]
+        if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+            error "bench setting trim must be a code from 0 to 7, not '$code'"
+        }
     }
-    net_name n1 [dict get $settings n1]
-    if {[llength [dict get $settings n2]] == 0} { error "bench setting n2 names no net" }
-    foreach net [dict get $settings n2] { net_name n2 $net }
+    if {"pole" in $keys} {
+        net_name n1 [dict get $settings n1]
+        if {[llength [dict get $settings n2]] == 0} { error "bench setting n2 names no net" }
+        foreach net [dict get $settings n2] { net_name n2 $net }
+    }
 
     return $settings
 }
@@ -103,8 +133,15 @@ proc nester::benches::label {x y net index} {
     return "C \{lab_pin.sym\} $x $y 0 0 \{name=l$index sig_type=std_logic lab=$net\}"
 }
 
-proc nester::benches::dut_pins {cell} {
-    variable pins
+proc nester::benches::trim_pins {settings} {
+    variable trims
+    return [lmap pin $trims {
+        if {$pin ni [dict get $settings pins]} continue
+        set pin
+    }]
+}
+
+proc nester::benches::dut_pins {cell pins} {
     set symbol [nester::xschem::symbol_text $cell [dict create ports $pins]]
     set offsets {}
     foreach line [split $symbol \n] {
@@ -136,7 +173,7 @@ proc nester::benches::schematic {bench cell parts code} {
         if {$kind eq "dut"} {
             set origin_x -400
             set origin_y 0
-            set offsets [dut_pins $cell]
+            set offsets [dut_pins $cell [dict keys $connections]]
             lappend lines "C \{$cell.sym\} $origin_x $origin_y 0 0 \{name=$instance\}"
         } else {
             set symbol [dict get $symbols $kind]
@@ -176,9 +213,9 @@ proc nester::benches::pin_sources {settings {trim0 {}}} {
         [list vsource Vvdd  {value {{vdd}}}   {p vdd m 0}] \
         [list vsource Vcm   {value {{vdd/2}}} {p cm m 0}] \
         [list isource Ibias [list value [number [dict get $settings ibias]]] {p vdd m ibias}]]
-    set code [dict get $settings trim]
-    for {set bit 0} {$bit < 3} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+    foreach pin [trim_pins $settings] {
+        set bit [string range $pin 4 end]
+        set level [expr {([dict get $settings trim] >> $bit) & 1 ? "{vdd}" : "0"}]
         if {$bit == 0 && $trim0 ne ""} { set level $trim0 }
         lappend parts [list vsource Vtrim$bit [list value $level] [list p trim$bit m 0]]
     }
@@ -191,10 +228,15 @@ proc nester::benches::load {settings {net out}} {
         [list capa Cload [list value [number [dict get $settings load_c]]] [list p $net m cm]]]
 }
 
-proc nester::benches::dut {inp inn} {
+# Every pin but the supply and the inputs is a bench net of its own name
+proc nester::benches::dut {settings inp inn} {
     variable instance
-    return [list dut $instance {} [dict create vdd vdd vss 0 inp $inp inn $inn out out \
-        ibias ibias trim0 trim0 trim1 trim1 trim2 trim2]]
+    set fixed [dict create vdd vdd vss 0 inp $inp inn $inn]
+    set connections {}
+    foreach pin [dict get $settings pins] {
+        dict set connections $pin [expr {[dict exists $fixed $pin] ? [dict get $fixed $pin] : $pin}]
+    }
+    return [list dut $instance {} $connections]
 }
 
 # Feedback inductor and input capacitor of the open-loop benches
@@ -216,7 +258,7 @@ proc nester::benches::sweep {low high} {
 # ---------------------------------------------------------------------------
 
 proc nester::benches::openloop {cell settings} {
-    set parts [list [dut inp inn] {*}[pin_sources $settings] {*}[load $settings] {*}[hold] \
+    set parts [list [dut $settings inp inn] {*}[pin_sources $settings] {*}[load $settings] {*}[hold] \
         [list vsource Vinp {value {dc 0 ac 1}} {p inp m cm}]]
     set gain_hz [dict get $settings gain_hz]
     set code [list \
@@ -231,7 +273,7 @@ proc nester::benches::openloop {cell settings} {
 # into out. The loop gain is written without a division by the probe
 # current, which is zero into an ideal gate.
 proc nester::benches::loop {cell settings} {
-    set parts [list [dut cm inn] {*}[pin_sources $settings] {*}[load $settings] \
+    set parts [list [dut $settings cm inn] {*}[pin_sources $settings] {*}[load $settings] \
         [list vsource Vprobe {value {dc 0 ac 1}} {p out m inn}] \
         [list isource Iprobe {value {dc 0 ac 0}} {p 0 m out}]]
     set start [expr {[dict get $settings gain_hz] / 10}]
@@ -274,18 +316,18 @@ proc nester::benches::loop {cell settings} {
 }
 
 proc nester::benches::supply {cell settings} {
-    set parts [list [dut cm out] {*}[pin_sources $settings] {*}[load $settings]]
+    set parts [list [dut $settings cm out] {*}[pin_sources $settings] {*}[load $settings]]
     set sources {i(vvdd)}
-    set code [dict get $settings trim]
-    for {set bit 0} {$bit < 3} {incr bit} {
-        if {($code >> $bit) & 1} { lappend sources i(vtrim$bit) }
+    foreach pin [trim_pins $settings] {
+        set bit [string range $pin 4 end]
+        if {([dict get $settings trim] >> $bit) & 1} { lappend sources i(vtrim$bit) }
     }
     set code [list op "let idd_ua = -1e6*([join $sources { + }])" "print idd_ua"]
     return [schematic supply $cell $parts $code]
 }
 
 proc nester::benches::swing {cell settings} {
-    set parts [list [dut inp cm] {*}[pin_sources $settings] {*}[load $settings] \
+    set parts [list [dut $settings inp cm] {*}[pin_sources $settings] {*}[load $settings] \
         [list vsource Vinp {value {dc 0}} {p inp m cm}]]
     set code [list \
         "alter vinp dc = -0.1" op "let low_v = v(out)" "print low_v" \
@@ -304,7 +346,7 @@ proc nester::benches::pole {cell settings} {
     variable servo_r
     variable servo_c
     variable points
-    set parts [list [dut cm inn] {*}[pin_sources $settings] {*}[load $settings force] {*}[hold] \
+    set parts [list [dut $settings cm inn] {*}[pin_sources $settings] {*}[load $settings force] {*}[hold] \
         [list vsource Vsense {value 0}             {p out m force}] \
         [list vsource Vforce {value {dc 0 ac 1}}   {p force m drive}] \
         [list vcvs    Eforce {value 1}             {p drive m 0 cp servo cm 0}] \
@@ -343,7 +385,7 @@ proc nester::benches::pole {cell settings} {
 proc nester::benches::texts {cell settings} {
     set settings [settings $settings]
     set texts {}
-    foreach bench {openloop loop supply swing pole} {
+    foreach bench [dict get $settings only] {
         dict set texts tb_$bench.sch [$bench $cell $settings]
     }
     return $texts

@@ -75,7 +75,8 @@ proc nester::miller::reference {target} {
     }
 
     set simulation [dict get $target simulation]
-    if {[catch {json::json2dict [nester::util::read_file $simulation]} report]} {
+    set text [nester::util::read_file $simulation]
+    if {[catch {json::json2dict $text} report]} {
         error "$simulation is not JSON: $report"
     }
     set corner [dict get $target corner]
@@ -198,6 +199,15 @@ proc nester::miller::figure {spec op role key} {
     return [dict get $op ${key}_[string tolower [dict get $spec roles $role]]]
 }
 
+# Sum of TERMS {ROLE KEY ...}
+proc nester::miller::capacitance {spec op terms} {
+    set total 0.0
+    foreach {role key} $terms {
+        set total [expr {$total + [figure $spec $op $role $key]}]
+    }
+    return $total
+}
+
 # Network elements from the operating point, with each device's intrinsic,
 # overlap and junction capacitances on the nodes they load
 proc nester::miller::stage {spec op cc} {
@@ -210,19 +220,12 @@ proc nester::miller::stage {spec op cc} {
     } {
         dict set stage $key [figure $spec $op $role $quantity]
     }
-    set sum {{spec op terms} {
-        set total 0.0
-        foreach {role quantity} $terms {
-            set total [expr {$total + [nester::miller::figure $spec $op $role $quantity]}]
-        }
-        return $total
-    }}
-    dict set stage cs [apply $sum $spec $op {inn cjs inp cjs tail cjd}]
-    dict set stage cm [expr {$node + [apply $sum $spec $op {
+    dict set stage cs [capacitance $spec $op {inn cjs inp cjs tail cjd}]
+    dict set stage cm [expr {$node + [capacitance $spec $op {
         diode cgg diode cgsol diode cgdol diode cjd mirror cgg mirror cgsol mirror cgdol inn cjd}]}]
-    dict set stage c1 [expr {$node + [apply $sum $spec $op {
+    dict set stage c1 [expr {$node + [capacitance $spec $op {
         output cgg output cgsol inp cjd mirror cjd}]}]
-    dict set stage cout [expr {[dict get $spec compensation wiring_out] + [apply $sum $spec $op {
+    dict set stage cout [expr {[dict get $spec compensation wiring_out] + [capacitance $spec $op {
         output cjd load cjd load cgdol}]}]
     dict set stage cc $cc
     dict set stage rl [dict get $spec load_r]
@@ -235,15 +238,16 @@ proc nester::miller::stage {spec op cc} {
 # ---------------------------------------------------------------------------
 
 # Cc for the target phase margin, by bisection in log Cc. The margin rises
-# with Cc, so the ends of the range must hold the target between them.
-proc nester::miller::solve {stage target range steps} {
+# with Cc, so the ends of the range must hold the target between them. Runs
+# are named after NAME.
+proc nester::miller::solve {name stage target range steps} {
     lassign $range low high
     positive "Cc range low end" $low
     positive "Cc range high end" $high
     set margins {}
     foreach {end cc} [list low $low high $high] {
         dict set stage cc $cc
-        dict set margins $end [dict get [network miller-solve-$end $stage] phase_margin_deg]
+        dict set margins $end [dict get [network $name-solve-$end $stage] phase_margin_deg]
     }
     if {[dict get $margins low] > $target || [dict get $margins high] < $target} {
         error "a phase margin of [format %.1f $target] degrees is outside\
@@ -253,7 +257,7 @@ proc nester::miller::solve {stage target range steps} {
     for {set step 1} {$step <= $steps} {incr step} {
         set cc [expr {sqrt($low * $high)}]
         dict set stage cc $cc
-        set margin [dict get [network miller-solve-$step $stage] phase_margin_deg]
+        set margin [dict get [network $name-solve-$step $stage] phase_margin_deg]
         if {$margin < $target} { set low $cc } else { set high $cc }
     }
     return [expr {sqrt($low * $high)}]
@@ -321,7 +325,8 @@ proc nester::miller::size {spec corners} {
     if {$corner eq ""} { error "no tt corner to size the Miller capacitor at" }
     set op [op $spec $devices $corner]
     set stage [stage $spec $op 1e-12]
-    set cc [solve $stage $target [dict get $compensation cc_range] [dict get $compensation steps]]
+    set cc [solve miller-$design $stage $target [dict get $compensation cc_range] \
+        [dict get $compensation steps]]
     dict set values cc $cc
     dict for {name device} [nester::amplifier::size_devices $passives $values $corners] {
         dict set devices $name $device
@@ -464,6 +469,41 @@ proc nester::miller::judge {hnmc miller} {
     return [list $ratio $failures]
 }
 
+# Each entry's open-loop and loop benches at CORNER, in one batch of runs.
+# The gain-bandwidth is the gain a decade below the predicted unity-gain
+# frequency times that frequency.
+proc nester::miller::measure {entries corner} {
+    set jobs {}
+    foreach entry $entries {
+        set design [dict get $entry design]
+        set frequency [expr {[dict get $entry ugf_hz] / 10}]
+        lappend jobs [list factor-$design-openloop-[dict get $corner name] \
+            [gain_deck [dict get $entry openloop] $corner $frequency] \
+            {-expect {gain_db ugf_hz factor_gain_db}}]
+        lappend jobs [list factor-$design-loop-[dict get $corner name] \
+            [nester::simulate::at_corner [dict get $entry loop] $corner] \
+            {-expect {phase_margin_deg crossover_hz gain_margin_db}}]
+    }
+    set results [nester::spice::run_many $jobs]
+
+    set measured {}
+    foreach entry $entries {
+        set design [dict get $entry design]
+        set openloop [dict get $results factor-$design-openloop-[dict get $corner name]]
+        set loop [dict get $results factor-$design-loop-[dict get $corner name]]
+        set frequency [expr {[dict get $entry ugf_hz] / 10}]
+        set gain [expr {10 ** ([dict get $openloop factor_gain_db] / 20.0)}]
+        lappend measured [dict merge [dict remove $entry openloop loop] [dict create \
+            gain_db          [dict get $openloop gain_db] \
+            simulated_ugf_hz [dict get $openloop ugf_hz] \
+            read_hz          $frequency \
+            read_gain        $gain \
+            gbw_hz           [expr {$gain * $frequency}] \
+            phase_margin_deg [dict get $loop phase_margin_deg]]]
+    }
+    return $measured
+}
+
 proc nester::cmd_factor {args} {
     variable miller::window
     set usage "usage: laz-nester factor DESIGN DESIGN -benches {DESIGN DIR DESIGN DIR}\
@@ -498,40 +538,23 @@ proc nester::cmd_factor {args} {
     }
     if {$corner eq ""} { error "[dict get $options -limits] has no tt corner" }
 
-    # Runs at tt
-    set jobs {}
-    foreach entry $entries {
-        set design [dict get $entry design]
-        set frequency [expr {[dict get $entry ugf_hz] / 10}]
-        lappend jobs [list factor-$design-openloop-tt \
-            [miller::gain_deck [dict get $entry openloop] $corner $frequency] \
-            {-expect {gain_db ugf_hz factor_gain_db}}]
-        lappend jobs [list factor-$design-loop-tt \
-            [nester::simulate::at_corner [dict get $entry loop] $corner] \
-            {-expect {phase_margin_deg crossover_hz gain_margin_db}}]
-    }
-    set results [nester::spice::run_many $jobs]
-
-    set measured {}
-    set lines [list [format "%-14s %9s %10s %10s %9s %10s %12s" design gain_db ugf_hz \
-        pm_deg f_read_hz gain_read gbw_hz]]
-    foreach entry $entries {
-        set design [dict get $entry design]
-        set openloop [dict get $results factor-$design-openloop-tt]
-        set loop [dict get $results factor-$design-loop-tt]
-        set frequency [expr {[dict get $entry ugf_hz] / 10}]
-        set gain [expr {10 ** ([dict get $openloop factor_gain_db] / 20.0)}]
-        dict set entry gbw_hz [expr {$gain * $frequency}]
-        dict set entry phase_margin_deg [dict get $loop phase_margin_deg]
-        lappend measured $entry
-        lappend lines [format "%-14s %9.2f %10.4g %10.2f %9.4g %10.3f %12.4g" $design \
-            [dict get $openloop gain_db] [dict get $openloop ugf_hz] \
-            [dict get $loop phase_margin_deg] $frequency $gain [dict get $entry gbw_hz]]
-    }
+    set measured [miller::measure $entries $corner]
     lassign [miller::judge {*}$measured] ratio failures
+
+    # Report
+    set width [expr {max(6, [tcl::mathfunc::max {*}[lmap design $designs { string length $design }]])}]
+    set row "%-${width}s %8s %11s %7s %11s %9s %11s"
+    set lines [list [format $row design gain_db ugf_hz pm_deg read_hz read_gain gbw_hz]]
+    foreach entry $measured {
+        dict with entry {
+            lappend lines [format $row $design [format %.2f $gain_db] \
+                [format %.4g $simulated_ugf_hz] [format %.2f $phase_margin_deg] \
+                [format %.4g $read_hz] [format %.3f $read_gain] [format %.4g $gbw_hz]]
+        }
+    }
     lassign $window low high
-    lappend lines [format "ratio %s / %s %.3f, window %s to %s" \
-        [dict get [lindex $measured 1] design] [dict get [lindex $measured 0] design] $ratio $low $high]
+    lappend lines [format "ratio %s / %s %.3f, window %s to %s" [dict get [lindex $measured 1] design] \
+        [dict get [lindex $measured 0] design] $ratio $low $high]
     puts [join $lines \n]
     if {[llength $failures]} { error [join $failures "; "] }
     return

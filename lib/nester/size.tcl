@@ -234,7 +234,8 @@ proc nester::size::nested {key} {
     variable sections
     variable corner_names
     return [expr {$key in $sections || $key in $corner_names
-        || [regexp {^[MRC][A-Z0-9]*$} $key] || [string match hnmc_* $key]}]
+        || [regexp {^[MRC][A-Z0-9]*$} $key] || [string match hnmc_* $key]
+        || [string match miller_* $key]}]
 }
 
 proc nester::cmd_size {args} {
