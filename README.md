@@ -17,7 +17,7 @@ On a fresh machine, from the repository's root:
 | `make` | gm/ID tables, sizing, schematics, testbenches, netlists, simulations at every corner and the layouts of every cell built so far, into build/ |
 | `make test` | the test suites, `make`, the operating-point and prediction checks, the guard-ring check, `signoff run signoff/hnmc_opamp.toml`, then the open list |
 
-.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `layout`, and the checks `margins`, `predict`, `check-rings` and `signoff`. Each fails when the output of the step before it is missing. An own check whose item stands in signoff/pending is run and printed by `make test` but does not fail it.
+.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `layout` and `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp), and the checks `margins`, `predict`, `factor`, `check-rings` and `signoff`. Each fails when the output of the step before it is missing. An own check whose item stands in signoff/pending is run and printed by `make test` but does not fail it.
 
 The steps of the tool are the subcommands of bin/laz-nester.
 
@@ -30,6 +30,7 @@ The steps of the tool are the subcommands of bin/laz-nester.
 | `margins DESIGN` | build/sim | fails below 50 mV of VDS minus VDSAT, or with the input-pair tail under 90 % at ss_cold |
 | `predict DESIGN` | sizing, build/sim | build/sim/DESIGN.prediction.txt, fails outside the tolerances |
 | `classab DESIGN` | the netlist that sign-off hands it | the class-AB loop's phase margin and the selector's tail margin |
+| `factor HNMC MILLER -benches {...}` | both sizings, their openloop and loop benches | gain, UGF, phase margin and gain-bandwidth of each and their ratio; fails outside 1.6 to 2.5, on margins more than 3 degrees apart, gm10 more than 5 % apart or another load |
 | `layout DESIGN` | sizing | build/gds |
 
 ## 3. Tools
@@ -43,6 +44,7 @@ The flow needs tclsh 8.6 with tcllib, ngspice, Magic, Netgen, KLayout with its P
 | bin/ | laz-nester, the command |
 | lib/nester/ | the package: runner, tables, sizing, small-signal network, xschem and testbench writers, simulation, prediction, class-AB bench, layout in Magic |
 | designs/hnmc_opamp/ | spec.tcl, the design targets and the device table; studies/, the hand-sized study and its benches |
+| designs/miller_opamp/ | spec.tcl of the two-stage Miller reference |
 | xschem/ | generated schematics, symbols and testbenches, rebuilt and compared in sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | checks/ | the project's own layout checks in KLayout Python |
