@@ -14,7 +14,7 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size schematic netlist simulate margins predict miller factor layout check-rings signoff test unit clean
+.PHONY: all tables size schematic netlist simulate trim report margins predict miller factor layout check-rings signoff test unit clean
 
 all:
 	$(MAKE) tables
@@ -22,6 +22,8 @@ all:
 	$(MAKE) schematic
 	$(MAKE) netlist
 	$(MAKE) simulate
+	$(MAKE) trim
+	$(MAKE) report
 	$(MAKE) layout
 
 # ---------------------------------------------------------------------------
@@ -68,6 +70,12 @@ netlist:
 
 simulate:
 	$(NESTER) simulate $(DESIGN)
+
+trim:
+	$(NESTER) trim $(DESIGN)
+
+report:
+	$(NESTER) report $(DESIGN)
 
 # ---------------------------------------------------------------------------
 # Checks

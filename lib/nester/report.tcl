@@ -174,7 +174,7 @@ proc nester::cmd_report {args} {
     package require json
     set design [lindex $args 0]
     if {$design eq ""} { error "usage: laz-nester report DESIGN ?-out FILE?" }
-    set options [dict merge [dict create -out doc/hand_analysis_$design.rst] [lrange $args 1 end]]
+    set options [dict merge [dict create -out build/doc/hand_analysis_$design.rst] [lrange $args 1 end]]
     set sizing [nester::util::read_dict build/size/$design.tcl]
     set documents {}
     foreach {key path} [list sim build/sim/$design.json trim build/trim/$design.json] {
@@ -188,45 +188,45 @@ proc nester::cmd_report {args} {
     set dims [dict get $sizing dimensioning]
     set predicted [dict get $sizing predicted]
 
-    set lines [list {*}[title "$design hand analysis" =] ""]
+    set lines [list {*}[report::title "$design hand analysis" =] ""]
     lappend lines "This report is written by \`laz-nester report\` from the sizing" \
         "(build/size/$design.tcl), the simulate step (build/sim/$design.json) and" \
         "the trim step (build/trim/$design.json). It is rebuilt with the design, so" \
         "it is not edited by hand." ""
 
-    lappend lines {*}[title "1. Dimensioning" =] ""
+    lappend lines {*}[report::title "1. Dimensioning" =] ""
     lappend lines [format "The compensation is sized for cl = %.2f pF, the load with Cm3 and the\
         output wiring. The table gives the rules of the HNMC paper with the\
         figures reached (Cm1 %.2f pF, Cm2 %.2f pF, Cm3 %.2f pF)." \
         [expr {[dict get $dims cl] * 1e12}] [expr {[dict get $dims cm1] * 1e12}] \
         [expr {[dict get $dims cm2] * 1e12}] [expr {[dict get $dims cm3] * 1e12}]] ""
-    lappend lines {*}[rules [dict get $sizing rules] $dims] ""
+    lappend lines {*}[report::rules [dict get $sizing rules] $dims] ""
 
-    lappend lines {*}[title "2. Devices at tt" =] ""
+    lappend lines {*}[report::title "2. Devices at tt" =] ""
     lappend lines "Every device is listed with its size and its operating point at tt," \
         "27 C, as the sizer's finger fit simulated it. The region follows gm/ID:" \
         "weak from 20 per volt up, strong under 10." ""
-    lappend lines {*}[devices $celldict] ""
+    lappend lines {*}[report::devices $celldict] ""
 
-    lappend lines {*}[title "3. Stage gains at tt" =] ""
+    lappend lines {*}[report::title "3. Stage gains at tt" =] ""
     lappend lines "The gain of each stage is its transconductance over the conductance" \
         "of its output node in the sizer's small-signal network." ""
-    lappend lines {*}[stages [dict get $predicted tt network] [dict get $sizing benches load_r]] ""
+    lappend lines {*}[report::stages [dict get $predicted tt network] [dict get $sizing benches load_r]] ""
 
-    lappend lines {*}[title "4. Predicted and simulated figures" =] ""
+    lappend lines {*}[report::title "4. Predicted and simulated figures" =] ""
     lappend lines "Each cell gives the sizer's prediction and the simulated figure of the" \
         "schematic at that corner, with the trim code of the benches." ""
-    lappend lines {*}[predictions $predicted [dict get $documents sim corners]] ""
+    lappend lines {*}[report::predictions $predicted [dict get $documents sim corners]] ""
 
-    lappend lines {*}[title "5. Mismatch budget of the idle current" =] ""
+    lappend lines {*}[report::title "5. Mismatch budget of the idle current" =] ""
     lappend lines "The sigmas come from the kit's Pelgrom coefficients for the devices'" \
         "areas and gm/ID at tt." ""
-    lappend lines {*}[mismatch [dict get $sizing mismatch]] ""
+    lappend lines {*}[report::mismatch [dict get $sizing mismatch]] ""
 
-    lappend lines {*}[title "6. Trim" =] ""
+    lappend lines {*}[report::title "6. Trim" =] ""
     lappend lines "The calibration picks the code at every corner. The untrimmed current" \
         "is that of the middle code." ""
-    lappend lines {*}[trim [dict get $documents trim]] ""
+    lappend lines {*}[report::trim [dict get $documents trim]] ""
 
     nester::util::write_file [dict get $options -out] [join $lines \n]
     return

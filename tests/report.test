@@ -1,0 +1,93 @@
+# ---------------------------------------------------------------------------
+# report.test    hand-analysis report sections and inputs
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root lib]
+package require nester
+
+set out [file join $root build test-report]
+file delete -force $out
+file mkdir $out
+
+# ---------------------------------------------------------------------------
+# Sections
+# ---------------------------------------------------------------------------
+
+test report-region-edges {} -body {
+    lmap gmid {25 20 19.99 10 9.99 5} { nester::report::region $gmid }
+} -result {weak weak moderate moderate strong strong}
+
+# gm 10 uS over 1 uS is 20 dB; the output stage's 1 mS into 1 uS and the
+# 10 kOhm load (101 uS) is 19.91 dB
+test report-stage-gain-by-hand {} -body {
+    set network {gm40 10e-6 go1 1e-6 gm240 10e-6 go2a 1e-6 gm250 10e-6 go2b 1e-6
+        gm300 10e-6 go3p 1e-6 gm310 10e-6 go3n 1e-6 gm400 0.5e-3 gm410 0.5e-3 go4 1e-6}
+    set lines [nester::report::stages $network 10e3]
+    list [lindex $lines 12] [lindex $lines end]
+} -result {{     - 20.0} {     - 19.9}}
+
+test report-trim-missing-key {} -body {
+    nester::report::trim {corners {tt {untrimmed_ua 60 code 3 trimmed_ua 61}}}
+} -returnCodes error -result {trim results at tt have no error_pct}
+
+test report-trim-missing-corner {} -body {
+    nester::report::trim {corners {tt {untrimmed_ua 60 code 3 trimmed_ua 61 error_pct 1}}}
+} -returnCodes error -result {trim results have no corner ss_hot}
+
+test report-trim-garbled {} -body {
+    set corners {}
+    foreach corner {tt ss_hot ss_cold ff_cold sf_cold fs_hot} {
+        dict set corners $corner {untrimmed_ua 60 code 3 trimmed_ua 61x error_pct 1}
+    }
+    nester::report::trim [dict create corners $corners]
+} -returnCodes error -result {'61x' is not a number}
+
+test report-mismatch-missing-term {} -body {
+    nester::report::mismatch {sense_nmos 0.05 total 0.06}
+} -returnCodes error -result {mismatch budget has no sense_pmos}
+
+test report-prediction-missing {} -body {
+    nester::report::predictions {tt {ugf_hz 1e6}} {tt {openloop {ugf_hz 1e6}}}
+} -returnCodes error -result {no predicted ugf_hz at ss_hot}
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+proc report_in {case files} {
+    global out
+    set folder [file join $out $case]
+    file mkdir [file join $folder build size] [file join $folder build sim] [file join $folder build trim]
+    nester::util::write_file [file join $folder build size hnmc_opamp.tcl] "design hnmc_opamp\n"
+    dict for {path text} $files { nester::util::write_file [file join $folder $path] $text }
+    set saved [pwd]
+    cd $folder
+    try {
+        nester::cmd_report hnmc_opamp -out [file join $folder report.rst]
+    } finally {
+        cd $saved
+    }
+}
+
+test report-without-simulation {} -body {
+    report_in nosim {build/trim/hnmc_opamp.json {{"corners": {}}}}
+} -returnCodes error -result {build/sim/hnmc_opamp.json is missing (run make simulate)}
+
+test report-without-trim {} -body {
+    report_in notrim {build/sim/hnmc_opamp.json {{"corners": {}}}}
+} -returnCodes error -result {build/trim/hnmc_opamp.json is missing (run make trim)}
+
+test report-garbled-simulation {} -body {
+    report_in garbled {build/sim/hnmc_opamp.json "\{\"corners\"" build/trim/hnmc_opamp.json {{}}}
+} -returnCodes error -match glob -result {build/sim/hnmc_opamp.json is not JSON: *}
+
+test report-writes-nothing-on-error {} -body {
+    catch {report_in partial {build/sim/hnmc_opamp.json {{"corners": {}}} build/trim/hnmc_opamp.json {{}}}}
+    file exists [file join $out partial report.rst]
+} -result 0
+
+cleanupTests
