@@ -20,16 +20,16 @@ The compensation is sized for cl = 12.68 pF, the load with Cm3 and the output wi
      - Ratio
    * - (5)
      - gm20 Cm3 / (Cm1 Cm2) = gm10 / (2 cl)
-     - 1.23e+08 rad/s against 6.57e+07 rad/s
-     - 1.87 times
+     - 1.23e+08 rad/s against 6.51e+07 rad/s
+     - 1.89 times
    * - (6)
      - gm40 / Cm3 <= gm10 / (4 cl)
-     - 2.39e+07 rad/s against 3.29e+07 rad/s
-     - margin 1.37
+     - 2.39e+07 rad/s against 3.25e+07 rad/s
+     - margin 1.36
    * - (7)
      - gm30 / Cm3 > gm10 / cl
-     - 4.32e+08 rad/s against 1.31e+08 rad/s
-     - 3.29 times
+     - 4.09e+08 rad/s against 1.3e+08 rad/s
+     - 3.14 times
 
 2. Devices at tt
 ================
@@ -73,231 +73,231 @@ weak from 20 per volt up, strong under 10.
      - input
    * - M400
      - pmos
-     - 26.32 x 0.3
-     - 8
-     - 63.12 uA
+     - 41.04 x 0.5
+     - 12
+     - 63.08 uA
      - 12.5
-     - 787.4 uS
-     - 12.340 uS
+     - 785.9 uS
+     - 7.816 uS
      - moderate
      - output
    * - M560
      - pmos
-     - 6.58 x 0.3
-     - 2
-     - 15.78 uA
+     - 10.26 x 0.5
+     - 3
+     - 15.77 uA
      - 12.5
-     - 196.8 uS
-     - 3.086 uS
+     - 196.5 uS
+     - 1.954 uS
      - moderate
      - sense
    * - M410
      - nmos
-     - 11.00 x 0.3
+     - 14.96 x 0.5
      - 4
-     - 63.41 uA
-     - 13.9
-     - 879.3 uS
-     - 39.780 uS
+     - 63.28 uA
+     - 13.7
+     - 864.5 uS
+     - 32.970 uS
      - moderate
      - output
    * - M590
      - nmos
-     - 2.75 x 0.3
+     - 3.74 x 0.5
      - 1
-     - 15.85 uA
-     - 13.9
-     - 219.8 uS
-     - 9.945 uS
+     - 15.82 uA
+     - 13.7
+     - 216.1 uS
+     - 8.243 uS
      - moderate
      - sense
    * - M3
      - nmos
-     - 5.04 x 2
+     - 9.12 x 4
      - 4
      - 5.00 uA
-     - 14.5
-     - 72.6 uS
-     - 2.342 uS
+     - 14.2
+     - 70.9 uS
+     - 1.912 uS
      - moderate
      - bias
    * - M4
      - nmos
-     - 2.52 x 2
+     - 4.56 x 4
      - 2
-     - 2.99 uA
-     - 13.7
-     - 40.9 uS
-     - 0.801 uS
+     - 2.89 uA
+     - 13.5
+     - 39.0 uS
+     - 0.633 uS
      - moderate
      - bias
    * - M5
      - pmos
-     - 46.90 x 2
+     - 45.30 x 2
      - 10
-     - 3.00 uA
+     - 2.90 uA
      - 22.3
-     - 67.0 uS
-     - 0.206 uS
+     - 64.8 uS
+     - 0.199 uS
      - weak
      - bias
    * - M6
      - nmos
-     - 5.04 x 2
+     - 9.12 x 4
      - 4
-     - 5.75 uA
-     - 13.9
-     - 79.7 uS
-     - 1.752 uS
+     - 5.60 uA
+     - 13.7
+     - 76.5 uS
+     - 1.393 uS
      - moderate
      - bias
    * - M7
      - pmos
-     - 9.24 x 2
+     - 8.96 x 2
      - 4
-     - 5.79 uA
+     - 5.64 uA
      - 10.5
-     - 61.0 uS
-     - 0.324 uS
+     - 59.4 uS
+     - 0.316 uS
      - moderate
      - bias
    * - M8
      - pmos
-     - 4.62 x 2
+     - 4.48 x 2
      - 2
-     - 2.92 uA
+     - 2.85 uA
      - 10.5
-     - 30.8 uS
-     - 0.103 uS
+     - 30.0 uS
+     - 0.100 uS
      - moderate
      - bias
    * - M9
      - nmos
      - 0.41 x 1
      - 1
-     - 2.93 uA
-     - 8.7
-     - 25.4 uS
-     - 0.855 uS
+     - 2.85 uA
+     - 8.8
+     - 25.0 uS
+     - 0.838 uS
      - strong
      - bias
    * - M171
      - pmos
-     - 2.31 x 2
+     - 2.24 x 2
      - 1
-     - 1.47 uA
+     - 1.43 uA
      - 10.5
-     - 15.5 uS
-     - 0.042 uS
+     - 15.0 uS
+     - 0.041 uS
      - moderate
      - bias
    * - M172
      - nmos
-     - 1.13 x 1
+     - 1.11 x 1
      - 1
-     - 1.46 uA
+     - 1.44 uA
      - 16.4
-     - 24.0 uS
-     - 0.956 uS
+     - 23.7 uS
+     - 0.941 uS
      - moderate
      - bias
    * - M100
      - pmos
-     - 56.28 x 2
+     - 54.36 x 2
      - 12
-     - 3.58 uA
+     - 3.47 uA
      - 22.3
-     - 80.0 uS
-     - 0.289 uS
+     - 77.4 uS
+     - 0.280 uS
      - weak
      - tail
    * - M170
      - nmos
-     - 3.39 x 1
+     - 3.33 x 1
      - 3
-     - 4.09 uA
+     - 4.04 uA
      - 16.8
-     - 68.6 uS
-     - 3.075 uS
+     - 67.6 uS
+     - 3.027 uS
      - moderate
      - sink
    * - M190
      - nmos
-     - 3.39 x 1
+     - 3.33 x 1
      - 3
-     - 4.12 uA
+     - 4.07 uA
      - 16.7
-     - 69.0 uS
-     - 3.051 uS
+     - 68.0 uS
+     - 3.003 uS
      - moderate
      - sink
    * - M130
      - nmos
-     - 19.05 x 2
+     - 18.80 x 2
      - 5
-     - 2.20 uA
-     - 25.6
-     - 56.3 uS
-     - 1.783 uS
+     - 2.15 uA
+     - 25.7
+     - 55.2 uS
+     - 1.747 uS
      - weak
      - cascode
    * - M150
      - nmos
-     - 19.05 x 2
+     - 18.80 x 2
      - 5
-     - 2.57 uA
-     - 25.1
-     - 64.6 uS
-     - 1.575 uS
+     - 2.51 uA
+     - 25.2
+     - 63.3 uS
+     - 1.543 uS
      - weak
      - cascode
    * - M160
      - pmos
-     - 9.04 x 2
+     - 8.84 x 2
      - 2
-     - 2.57 uA
+     - 2.52 uA
      - 14.1
-     - 36.4 uS
-     - 0.174 uS
+     - 35.6 uS
+     - 0.170 uS
      - moderate
      - mirror
    * - M180
      - pmos
-     - 9.04 x 2
+     - 8.84 x 2
      - 2
-     - 2.60 uA
+     - 2.55 uA
      - 14.1
-     - 36.8 uS
-     - 0.110 uS
+     - 36.1 uS
+     - 0.107 uS
      - moderate
      - mirror
    * - M240
      - nmos
-     - 2.88 x 0.3
+     - 6.14 x 1
      - 2
-     - 57.24 uA
-     - 8.7
-     - 497.7 uS
-     - 28.490 uS
+     - 63.24 uA
+     - 7.5
+     - 477.5 uS
+     - 19.430 uS
      - strong
      - stage2
    * - M250
      - nmos
-     - 2.88 x 0.3
+     - 6.14 x 1
      - 2
-     - 63.07 uA
-     - 8.4
-     - 531.4 uS
-     - 22.900 uS
+     - 67.17 uA
+     - 7.4
+     - 497.0 uS
+     - 15.210 uS
      - strong
      - stage2
    * - M570
      - nmos
      - 11.28 x 1
      - 3
-     - 15.92 uA
+     - 15.91 uA
      - 16.1
-     - 256.9 uS
+     - 256.8 uS
      - 10.530 uS
      - moderate
      - sense
@@ -307,15 +307,15 @@ weak from 20 per volt up, strong under 10.
      - 1
      - 7.17 uA
      - 14.7
-     - 105.3 uS
-     - 2.365 uS
+     - 105.2 uS
+     - 2.363 uS
      - moderate
      - sense
    * - R560
      - rppd
-     - 1 x 61.03
+     - 1 x 61.07
      - 1
-     - 15.84 kOhm
+     - 15.85 kOhm
      - -
      - -
      - -
@@ -323,9 +323,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - R561
      - rppd
-     - 1 x 61.03
+     - 1 x 61.07
      - 1
-     - 15.84 kOhm
+     - 15.85 kOhm
      - -
      - -
      - -
@@ -333,9 +333,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - R590
      - rppd
-     - 1 x 61.03
+     - 1 x 61.07
      - 1
-     - 15.84 kOhm
+     - 15.85 kOhm
      - -
      - -
      - -
@@ -343,172 +343,172 @@ weak from 20 per volt up, strong under 10.
      - -
    * - M530
      - nmos
-     - 10.08 x 2
+     - 18.24 x 4
      - 8
-     - 10.90 uA
-     - 14.1
-     - 153.9 uS
-     - 3.933 uS
+     - 10.73 uA
+     - 13.8
+     - 148.6 uS
+     - 3.154 uS
      - moderate
      - tail
    * - M510
      - nmos
-     - 1.59 x 1
+     - 1.56 x 1
      - 1
-     - 2.71 uA
-     - 15.1
-     - 40.8 uS
-     - 1.765 uS
+     - 2.66 uA
+     - 15.0
+     - 40.1 uS
+     - 1.733 uS
      - moderate
      - selector
    * - M520
      - nmos
-     - 1.59 x 1
+     - 1.56 x 1
      - 1
-     - 2.71 uA
-     - 15.1
-     - 40.8 uS
-     - 1.765 uS
+     - 2.66 uA
+     - 15.0
+     - 40.1 uS
+     - 1.733 uS
      - moderate
      - selector
    * - M500
      - nmos
-     - 1.59 x 1
+     - 1.56 x 1
      - 1
-     - 2.71 uA
-     - 15.1
-     - 40.8 uS
-     - 1.765 uS
+     - 2.66 uA
+     - 15.0
+     - 40.1 uS
+     - 1.733 uS
      - moderate
      - selector
    * - M501
      - nmos
-     - 1.59 x 1
+     - 1.56 x 1
      - 1
-     - 2.71 uA
-     - 15.1
-     - 40.8 uS
-     - 1.765 uS
+     - 2.66 uA
+     - 15.0
+     - 40.1 uS
+     - 1.733 uS
      - moderate
      - selector
    * - M503
      - pmos
-     - 14.40 x 0.3
+     - 14.16 x 0.3
      - 4
-     - 5.46 uA
+     - 5.38 uA
      - 21.9
-     - 119.7 uS
-     - 1.457 uS
+     - 117.9 uS
+     - 1.434 uS
      - weak
      - classab
    * - M513
      - pmos
-     - 14.40 x 0.3
+     - 14.16 x 0.3
      - 4
-     - 5.46 uA
+     - 5.38 uA
      - 21.9
-     - 119.7 uS
-     - 1.457 uS
+     - 117.9 uS
+     - 1.434 uS
      - weak
      - classab
    * - M504
      - pmos
-     - 28.80 x 0.3
-     - 8
-     - 11.86 uA
+     - 56.64 x 0.3
+     - 16
+     - 23.36 uA
      - 22.1
-     - 262.2 uS
-     - 1.992 uS
+     - 516.2 uS
+     - 3.921 uS
      - weak
      - classab
    * - M514
      - pmos
-     - 28.80 x 0.3
-     - 8
-     - 11.37 uA
+     - 56.64 x 0.3
+     - 16
+     - 22.39 uA
      - 22.0
-     - 250.4 uS
-     - 2.354 uS
+     - 493.0 uS
+     - 4.635 uS
      - weak
      - classab
    * - M502
      - pmos
-     - 10.80 x 0.3
+     - 10.62 x 0.3
      - 3
-     - 4.46 uA
+     - 4.39 uA
      - 22.1
-     - 98.5 uS
-     - 0.743 uS
+     - 97.0 uS
+     - 0.731 uS
      - weak
      - classab
    * - M512
      - pmos
-     - 14.40 x 0.3
+     - 14.16 x 0.3
      - 4
-     - 5.60 uA
+     - 5.51 uA
      - 22.0
-     - 123.1 uS
-     - 1.268 uS
+     - 121.2 uS
+     - 1.248 uS
      - weak
      - classab
    * - M260
      - pmos
-     - 75.20 x 2
-     - 16
-     - 45.48 uA
+     - 65.94 x 2
+     - 14
+     - 39.96 uA
      - 10.6
-     - 481.0 uS
-     - 1.513 uS
+     - 422.3 uS
+     - 1.329 uS
      - moderate
      - load
    * - M270
      - pmos
-     - 86.58 x 2
-     - 18
-     - 51.79 uA
+     - 74.72 x 2
+     - 16
+     - 44.89 uA
      - 10.6
-     - 548.4 uS
-     - 2.571 uS
+     - 474.7 uS
+     - 2.227 uS
      - moderate
      - load
    * - M601
      - nmos
-     - 0.87 x 2
+     - 1.64 x 4
      - 1
-     - 0.95 uA
-     - 14.1
-     - 13.3 uS
-     - 0.302 uS
+     - 0.94 uA
+     - 13.9
+     - 13.1 uS
+     - 0.252 uS
      - moderate
      - trim
    * - M602
      - nmos
-     - 1.74 x 2
+     - 3.28 x 4
      - 2
-     - 1.87 uA
-     - 14.1
-     - 26.4 uS
-     - 0.623 uS
+     - 1.86 uA
+     - 14.0
+     - 26.1 uS
+     - 0.521 uS
      - moderate
      - trim
    * - M603
      - nmos
-     - 3.48 x 2
+     - 6.56 x 4
      - 4
-     - 3.88 uA
-     - 13.9
-     - 54.2 uS
-     - 1.144 uS
+     - 3.85 uA
+     - 13.8
+     - 53.3 uS
+     - 0.951 uS
      - moderate
      - trim
    * - M600
      - nmos
-     - 4.35 x 2
+     - 8.20 x 4
      - 5
-     - 5.17 uA
-     - 13.7
-     - 70.6 uS
-     - 1.233 uS
+     - 5.07 uA
+     - 13.6
+     - 69.0 uS
+     - 1.017 uS
      - moderate
      - trim
    * - M611
@@ -543,9 +543,9 @@ weak from 20 per volt up, strong under 10.
      - switch
    * - R500
      - rppd
-     - 1 x 61.03
+     - 1 x 61.07
      - 1
-     - 15.84 kOhm
+     - 15.85 kOhm
      - -
      - -
      - -
@@ -553,9 +553,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - R501
      - rppd
-     - 1 x 61.03
+     - 1 x 61.07
      - 1
-     - 15.84 kOhm
+     - 15.85 kOhm
      - -
      - -
      - -
@@ -563,42 +563,42 @@ weak from 20 per volt up, strong under 10.
      - -
    * - M320
      - pmos
-     - 2.31 x 2
+     - 2.24 x 2
      - 1
-     - 1.45 uA
+     - 1.41 uA
      - 10.5
-     - 15.2 uS
-     - 0.083 uS
+     - 14.8 uS
+     - 0.081 uS
      - moderate
      - load
    * - M300
      - nmos
-     - 2.12 x 2
+     - 2.18 x 2
      - 1
-     - 7.02 uA
-     - 9.3
-     - 65.0 uS
-     - 1.453 uS
+     - 6.91 uA
+     - 9.4
+     - 65.1 uS
+     - 1.455 uS
      - strong
      - stage3
    * - M310
      - pmos
-     - 6.66 x 2
+     - 6.80 x 2
      - 2
-     - 7.04 uA
-     - 8.4
+     - 6.92 uA
+     - 8.5
      - 58.9 uS
-     - 0.226 uS
+     - 0.224 uS
      - strong
      - stage3
    * - M330
      - nmos
-     - 11.20 x 2
+     - 19.92 x 4
      - 8
-     - 11.48 uA
-     - 14.4
-     - 165.0 uS
-     - 4.933 uS
+     - 11.33 uA
+     - 14.0
+     - 158.8 uS
+     - 3.939 uS
      - moderate
      - load
    * - CM3
@@ -653,9 +653,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - CAB
      - cap_cmim
-     - 44.7 x 44.7
+     - 73.0 x 73.0
      - 1
-     - 3.004 pF
+     - 8.005 pF
      - -
      - -
      - -
@@ -679,33 +679,33 @@ of its output node in the sizer's small-signal network.
    * - 1
      - gm40
      - n1
-     - 55.8
-     - 48.9
+     - 55.9
+     - 49.1
    * - 2
      - gm240
      - n2a
-     - 445.8
-     - 23.6
+     - 444.0
+     - 25.4
    * - 2
      - gm250
      - n2b
-     - 476.7
-     - 25.6
+     - 462.6
+     - 26.8
    * - 3
      - gm300
      - gp
-     - 59.0
-     - 26.8
+     - 59.1
+     - 26.9
    * - 3
      - gm310
      - gn
      - 59.1
-     - 20.9
+     - 22.5
    * - 4
      - gm400 + gm410
      - out
-     - 1433.8
-     - 20.1
+     - 1459.2
+     - 20.7
 
 4. Predicted and simulated figures
 ==================================
@@ -724,47 +724,47 @@ schematic at that corner, with the trim code of the benches.
      - sf_cold
      - fs_hot
    * - UGF (MHz)
-     - 3.99 / 3.55
-     - 2.62 / 2.28
-     - 4.80 / 3.79
-     - 5.94 / 5.46
-     - 5.29 / 4.33
-     - 2.86 / 2.75
+     - 4.03 / 3.47
+     - 2.65 / 2.25
+     - 4.79 / 3.76
+     - 6.00 / 5.31
+     - 5.29 / 4.27
+     - 2.92 / 2.67
    * - Phase margin (deg)
-     - 72.6 / 66.8
-     - 73.0 / 68.2
-     - 70.7 / 65.1
-     - 71.0 / 63.6
-     - 70.8 / 64.2
-     - 73.8 / 68.6
+     - 72.9 / 67.5
+     - 73.7 / 69.7
+     - 71.3 / 66.8
+     - 71.2 / 63.7
+     - 71.3 / 65.5
+     - 73.9 / 68.9
    * - DC gain (dB)
-     - 117.7 / 116.8
-     - 110.2 / 108.0
-     - 120.2 / 117.2
-     - 122.0 / 123.1
-     - 120.7 / 118.0
-     - 112.3 / 113.0
+     - 120.8 / 120.1
+     - 113.9 / 112.1
+     - 123.2 / 121.4
+     - 124.7 / 125.6
+     - 123.7 / 121.9
+     - 115.2 / 115.7
    * - Pole gm30/Cm3 (MHz)
-     - 61.6 / 64.3
-     - 43.5 / 47.2
-     - 63.5 / 63.3
-     - 81.0 / 83.0
-     - 70.7 / 69.9
-     - 48.9 / 54.2
+     - 60.6 / 58.0
+     - 40.7 / 40.0
+     - 66.4 / 60.9
+     - 84.2 / 79.6
+     - 73.7 / 67.6
+     - 45.8 / 45.9
    * - Mid-band (dB)
-     - 4.48 / 4.01
-     - 4.20 / 3.75
-     - 4.59 / 4.07
-     - 4.61 / 4.06
-     - 4.59 / 4.04
-     - 4.22 / 3.84
+     - 4.68 / 4.19
+     - 4.44 / 4.04
+     - 4.74 / 4.21
+     - 4.76 / 4.18
+     - 4.75 / 4.18
+     - 4.47 / 4.05
    * - Idle current (uA)
-     - 54.2 / 61.0
-     - 42.8 / 51.4
-     - 48.0 / 48.4
-     - 62.6 / 70.9
-     - 51.3 / 53.3
-     - 58.7 / 69.8
+     - 55.6 / 62.0
+     - 51.0 / 58.7
+     - 53.3 / 56.0
+     - 59.6 / 66.1
+     - 54.6 / 58.1
+     - 56.9 / 66.2
 
 5. Mismatch budget of the idle current
 ======================================
@@ -778,17 +778,19 @@ areas and gm/ID at tt.
    * - Source
      - Sigma of Iq (%)
    * - NMOS sense path, M590 against M410
-     - 6.69
+     - 4.38
    * - PMOS sense path, M560 against M400 and the mirror M570, M580
-     - 4.14
+     - 3.77
    * - selector offset against the sense drop
-     - 1.24
+     - 1.25
+   * - stage-2 pair, through the correction mirrors and the selector
+     - 1.33
    * - reference legs against M3
-     - 2.08
+     - 1.07
    * - sense and reference resistors
-     - 1.84
+     - 0.24
    * - total, the wider sense path with the common terms
-     - 7.35
+     - 4.86
 
 6. Trim
 =======
@@ -805,32 +807,32 @@ is that of the middle code.
      - Trimmed (uA)
      - Error (%)
    * - tt
-     - 61.0
+     - 62.0
      - 3
-     - 61.0
-     - -3.4
+     - 62.0
+     - -1.7
    * - ss_hot
-     - 51.4
-     - 4
-     - 59.6
-     - -5.6
+     - 58.7
+     - 3
+     - 58.7
+     - -6.9
    * - ss_cold
-     - 48.4
-     - 5
-     - 63.7
-     - +0.9
-   * - ff_cold
-     - 70.9
-     - 2
-     - 61.8
-     - -2.1
-   * - sf_cold
-     - 53.3
+     - 56.0
      - 4
-     - 61.1
-     - -3.3
+     - 64.2
+     - +1.7
+   * - ff_cold
+     - 66.1
+     - 3
+     - 66.1
+     - +4.7
+   * - sf_cold
+     - 58.1
+     - 4
+     - 66.4
+     - +5.2
    * - fs_hot
-     - 69.8
-     - 2
-     - 60.5
-     - -4.2
+     - 66.2
+     - 3
+     - 66.2
+     - +5.0

@@ -103,6 +103,29 @@ test amplifier-pair-sigma-area {} -body {
     near [nester::amplifier::pair_sigma $large $large] [expr {[nester::amplifier::pair_sigma $small $small] / 2}] 1e-9
 } -result 1
 
+# Target 60 uA at code 3, sigma 4 %: the highest code reaches 12/8 of the
+# idle current less 14 %, so 46.5 uA just reaches it and 46.4 uA does not;
+# the lowest code brings 5/8 of it plus 14 % down, so 84.2 uA just comes
+# down and 84.3 uA does not
+test amplifier-reach-edges {} -body {
+    set result {}
+    foreach iq {46.6e-6 46.4e-6 84.2e-6 84.3e-6} {
+        lassign [nester::amplifier::reach [dict create c [dict create iq_a $iq]] 60e-6 0.04 3] rows misses
+        lappend result [llength $misses]
+    }
+    set result
+} -result {0 1 0 1}
+
+test amplifier-reach-names-corner {} -body {
+    lassign [nester::amplifier::reach {a {iq_a 60e-6} b {iq_a 40e-6}} 60e-6 0.04 3] rows misses
+    set misses
+} -result {{b cannot reach the target from 40.0 uA 14.0 % low}}
+
+test amplifier-reach-either-order {} -body {
+    lassign [nester::amplifier::reach {b {iq_a 40e-6} a {iq_a 60e-6}} 60e-6 0.04 3] rows misses
+    set misses
+} -result {{b cannot reach the target from 40.0 uA 14.0 % low}}
+
 # ---------------------------------------------------------------------------
 # Device table
 # ---------------------------------------------------------------------------

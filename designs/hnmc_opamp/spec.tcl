@@ -64,7 +64,7 @@ input_pair {
 
 output_stage {
     gmid        12.5
-    l           0.3
+    l           0.5
     vds         0.6
     sense_ratio 4
     max_finger  5.0
@@ -90,7 +90,7 @@ amplifier {
     pair_nets {d1 fa d2 fb s cs1}
     output_nets {sp isp sn vsn}
     devices {
-        M3    {model sg13_lv_nmos nets {d ibias g ibias s vss b vss} current {$ibias} gmid 12.5 l 2 vds 0.33 units 4 role bias}
+        M3    {model sg13_lv_nmos nets {d ibias g ibias s vss b vss} current {$ibias} gmid 12.5 l 4 vds 0.33 units 4 role bias}
         M4    {model sg13_lv_nmos nets {d pbt g ibias s vss b vss} like M3 units 2 vds 0.84 role bias}
         M5    {model sg13_lv_pmos nets {d pbt g pbt s vdd b vdd} current {$i_M4} gmid 22.4 l 2 vds 0.36 units 10 role bias}
         M6    {model sg13_lv_nmos nets {d pb g ibias s vss b vss} like M3 units 4 vds 0.70 role bias}
@@ -108,7 +108,7 @@ amplifier {
         M160  {model sg13_lv_pmos nets {d dm g dm s vdd b vdd} current {$i_M150} gmid 14.2 l 2 vds 0.44 units 2 role mirror}
         M180  {model sg13_lv_pmos nets {d n1 g dm s vdd b vdd} like M160 ratio 1 vds 0.67 role mirror}
 
-        M240  {model sg13_lv_nmos nets {d n2a g n1 s vss b vss} gm {$gm30 / 2} gmid 7.75 l 0.3 vds 0.41 units 2 role stage2}
+        M240  {model sg13_lv_nmos nets {d n2a g n1 s vss b vss} gm {$gm30 / 2} gmid 7.0 l 1 vds 0.41 units 2 role stage2}
         M250  {model sg13_lv_nmos nets {d n2b g n1 s vss b vss} like M240 ratio 1 vds 0.64 role stage2}
 
         M570  {model sg13_lv_nmos nets {d isp g isp s vss b vss} current {$i_M560} gmid 14.6 l 1 vds 0.32 units 2 role sense}
@@ -124,8 +124,8 @@ amplifier {
         M501  {model sg13_lv_nmos nets {d dr g vref s cs5 b vss} like M510 units 1 vds 0.27 role selector}
         M503  {model sg13_lv_pmos nets {d ds g ds s vdd b vdd} current {$i_M530 / 2} gmid 22 l 0.3 vds 0.39 units 4 role classab}
         M513  {model sg13_lv_pmos nets {d dr g dr s vdd b vdd} like M503 units 4 vds 0.39 role classab}
-        M504  {model sg13_lv_pmos nets {d n2a g ds s vdd b vdd} like M503 units 8 vds 0.79 role classab}
-        M514  {model sg13_lv_pmos nets {d n2b g dr s vdd b vdd} like M503 units 8 vds 0.56 role classab}
+        M504  {model sg13_lv_pmos nets {d n2a g ds s vdd b vdd} like M503 units 16 vds 0.79 role classab}
+        M514  {model sg13_lv_pmos nets {d n2b g dr s vdd b vdd} like M503 units 16 vds 0.56 role classab}
         M502  {model sg13_lv_pmos nets {d gn g ds s vdd b vdd} like M503 units 3 vds 0.80 role classab}
         M512  {model sg13_lv_pmos nets {d gp g dr s vdd b vdd} like M503 units 4 vds 0.49 role classab}
 
@@ -154,7 +154,7 @@ amplifier {
         CM2B  {model cap_cmim nets {c0 n1 c1 n2b} capacitance {$cm2 / 2} role compensation}
         CM1A  {model cap_cmim nets {c0 gp c1 out} capacitance {$cm1 / 2} role compensation}
         CM1B  {model cap_cmim nets {c0 gn c1 out} capacitance {$cm1 / 2} role compensation}
-        CAB   {model cap_cmim nets {c0 n2a c1 n2b} capacitance {3e-12} role compensation}
+        CAB   {model cap_cmim nets {c0 n2a c1 n2b} capacitance {8e-12} role compensation}
     }
 }
 
@@ -173,7 +173,7 @@ benches {
     n2               {n2a n2b}
     ugf              3.5e6
     gain_hz          0.1
-    pole             50e6
+    pole             80e6
     drive            50e-6
     classab_nets     {ds dr}
     selector_source  cs5

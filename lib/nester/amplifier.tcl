@@ -436,10 +436,20 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
         dict set dimensioning $key [nester::size::fmt $value]
     }
     dict for {key value} $rules { dict set rules $key [nester::size::fmt $value] }
+    set budget [mismatch_budget $spec $devices]
     set mismatch {}
-    dict for {key value} [mismatch_budget $spec $devices] {
+    dict for {key value} $budget {
         dict set mismatch $key [nester::size::fmt $value]
     }
+    set nominal {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set nominal $name iq_a [dict get $predicted $name iq_a]
+    }
+    lassign [reach $nominal [dict get $devices M400 id] [dict get $budget total] \
+        [dict get $spec benches trim]] reached misses
+    if {[llength $misses]} { error "refused: the trim reach misses: [join $misses {; }]" }
+    dict set mismatch reach $reached
     return [dict create \
         cell [dict create ports [dict get $target ports] devices $devices] \
         dimensioning $dimensioning \
@@ -581,33 +591,75 @@ proc nester::amplifier::pair_sigma {first second} {
 # Each term is a relative sigma of Iq. The sense paths compare the output
 # devices with their copies, the selector's two sides set an offset that
 # counts against the sense drop, and the reference legs copy M3. The
-# smaller of the two sensed currents is held, so of the two sense paths the
-# wider one is taken. The correction mirrors, which move the offset only
-# through the selector's gain, are left out.
+# stage-2 pair's current difference has to be split off the selector's
+# tail through the correction mirrors of ratio k, which also offsets it.
+# The smaller of the two sensed currents is held, so of the two sense
+# paths the wider one is taken. An rppd's sheet sigma falls with the root
+# of its area, as the kit's mismatch model scales it.
 proc nester::amplifier::mismatch_budget {spec devices} {
     variable rppd_sigma
     variable pelgrom
     set d $devices
+    set drop [dict get $spec sense_drop]
+    set avt [dict get $pelgrom sg13_lv_nmos vt]
     set sense_n [pair_sigma [dict get $d M590] [dict get $d M410]]
     set sense_p [expr {hypot([pair_sigma [dict get $d M560] [dict get $d M400]],
         [pair_sigma [dict get $d M580] [dict get $d M570]])}]
 
     # selector: two devices a side, so one device's threshold sigma between the sides
     set unit [dict get $d M510]
-    set area [expr {[dict get $unit units] * [dict get $unit w] * [dict get $unit l]}]
-    set offset [expr {[dict get $pelgrom sg13_lv_nmos vt] / sqrt($area)}]
-    set selector [expr {$offset / [dict get $spec sense_drop]}]
+    set offset [expr {$avt / sqrt([area $unit])}]
+    set selector [expr {$offset / $drop}]
+
+    set pair [expr {$avt * sqrt(1.0 / [area [dict get $d M240]] + 1.0 / [area [dict get $d M250]])}]
+    set ratio [expr {[dict get $d M504 units] / double([dict get $d M503 units])}]
+    set stage2 [expr {[dict get $d M240 gm] * $pair / (2 * $ratio * [dict get $unit gm] * $drop)}]
 
     set reference 0.0
     foreach leg {M600 M601 M602} {
         set reference [expr {hypot($reference, [pair_sigma [dict get $d $leg] [dict get $d M3]] / 3)}]
     }
-    set resistors [expr {$rppd_sigma * sqrt(1 + 0.5)}]
+    set resistor [expr {$rppd_sigma / sqrt([dict get $d R590 w] * [dict get $d R590 l])}]
+    set resistors [expr {$resistor * sqrt(1 + 0.5)}]
     set terms [dict create \
-        sense_nmos $sense_n sense_pmos $sense_p selector $selector reference $reference \
-        resistors $resistors]
-    set total [expr {sqrt(max($sense_n, $sense_p) ** 2 + $selector ** 2 + $reference ** 2 +
-        $resistors ** 2)}]
+        sense_nmos $sense_n sense_pmos $sense_p selector $selector stage2 $stage2 \
+        reference $reference resistors $resistors]
+    set total [expr {sqrt(max($sense_n, $sense_p) ** 2 + $selector ** 2 + $stage2 ** 2 +
+        $reference ** 2 + $resistors ** 2)}]
     dict set terms total $total
     return $terms
+}
+
+proc nester::amplifier::area {device} {
+    return [expr {[dict get $device units] * [dict get $device w] * [dict get $device l]}]
+}
+
+# ---------------------------------------------------------------------------
+# Trim reach
+# ---------------------------------------------------------------------------
+
+# The codes scale the reference from 5 to 12 units, so from the bench code
+# the reach runs from (5 + 0) / (5 + code) to (5 + 7) / (5 + code) of its
+# idle current. Every corner's predicted idle current, moved by 3.5 sigma of
+# the budget either way, must stay within it.
+proc nester::amplifier::reach {predicted target sigma code} {
+    set low [expr {5.0 / (5 + $code)}]
+    set high [expr {12.0 / (5 + $code)}]
+    set misses {}
+    set rows {}
+    dict for {corner figures} $predicted {
+        set iq [dict get $figures iq_a]
+        set up [expr {$high * $iq * (1 - 3.5 * $sigma) / $target}]
+        set down [expr {$low * $iq * (1 + 3.5 * $sigma) / $target}]
+        dict set rows $corner [dict create highest [nester::size::fmt $up] lowest [nester::size::fmt $down]]
+        if {$up < 1} {
+            lappend misses "$corner cannot reach the target from [format %.1f [expr {1e6 * $iq}]] uA\
+                [format %.1f [expr {350 * $sigma}]] % low"
+        }
+        if {$down > 1} {
+            lappend misses "$corner cannot come down to the target from [format %.1f [expr {1e6 * $iq}]] uA\
+                [format %.1f [expr {350 * $sigma}]] % high"
+        }
+    }
+    return [list $rows $misses]
 }

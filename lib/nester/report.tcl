@@ -137,6 +137,7 @@ proc nester::report::mismatch {budget} {
         sense_nmos {NMOS sense path, M590 against M410}
         sense_pmos {PMOS sense path, M560 against M400 and the mirror M570, M580}
         selector   {selector offset against the sense drop}
+        stage2     {stage-2 pair, through the correction mirrors and the selector}
         reference  {reference legs against M3}
         resistors  {sense and reference resistors}
         total      {total, the wider sense path with the common terms}

@@ -226,7 +226,7 @@ proc nester::size::dict_text {value {indent ""}} {
 # Keys whose values are dicts of their own: sections, cells, devices and
 # the corners of the limits file
 namespace eval nester::size {
-    variable sections {cells devices groups corners dimensioning rules predicted mismatch benches margins network}
+    variable sections {cells devices groups corners dimensioning rules predicted mismatch benches margins network reach}
     variable corner_names {}
 }
 
