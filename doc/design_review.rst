@@ -48,8 +48,10 @@ The findings are numbered as in the review.
      - high
      - The code is stepped with `alter` on the trim-pin sources and `op`,
        never `reset`.
-     - Not built yet. The trim routine (laz-nester:trim) will carry the test
-       of an untouched device at all eight codes.
+     - `laz-nester trim` and its sign-off bench step the code with `alter` on
+       the trim-pin sources and `op` in one deck. Every deck carries a
+       witness NMOS outside the amplifier, and a run whose witness current
+       moves between codes is refused (tests/trim.test).
    * - 3
      - A weak-inversion M240 starves n1 at fs_hot, costing 15 dB of stage-1
        gain.
@@ -83,7 +85,16 @@ The findings are numbered as in the review.
      - miller_opamp sits at the fraction of its bound that matches the phase
        margin of hnmc_opamp, counts its output-stage gain, and each
        gain-bandwidth is read a decade below the unity-gain frequency.
-     - Not built yet (laz-nester:miller-reference).
+     - miller_opamp is sized for the same gm10 and load at the phase margin
+       of hnmc_opamp (65.3 against 66.8 degrees at tt) and counts its output
+       stage's gain. The check still misses: read a decade below each
+       predicted unity-gain frequency the ratio is 3.39 at tt, outside 1.6 to
+       2.5 (`make factor`). The factor splits into the paper's 2, 1.23 from
+       Cm3 loading the HNMC output, 1.23 from the two fractions of bound that
+       equal margins need, and 1.12 from the reading points. The equality
+       pair of the finding reads 1.65 and fails on its margins, as does the
+       Miller design with its capacitor doubled, which reads 1.73. The item
+       stands in signoff/pending.
    * - 6
      - The pole bench reading v(n2)/v(out) passes a design with gm30 halved.
      - medium
@@ -103,9 +114,12 @@ The findings are numbered as in the review.
      - Sense ratio N at most 4, output and sense devices above minimum
        length, mismatch budget from the kit's Pelgrom coefficients.
      - The sizer refuses a sense ratio above 4 and places M400/M560 and
-       M410/M590 as unit fingers of one width at L = 0.3 um, interdigitated
-       in one ring (tests/size.test). Each finger is fitted by simulation
-       to its current (section 4). The budget comes with the trim step.
+       M410/M590 as unit fingers of one width at L = 0.5 um. It budgets the
+       idle current's sigma from the kit's Pelgrom coefficients (4.9 %) and
+       refuses a design whose trim reach misses the corner spread plus 3.5
+       sigma (tests/amplifier.test). Thirty fixed-seed mismatch samples at
+       tt gave a sigma of 3.7 % at code 3 before the trim, and the trimmed
+       rows hold on all 30 (section 7).
    * - 8
      - gm/ID has a second root in the leakage start and a plateau at short L.
      - low
@@ -129,14 +143,16 @@ The findings are numbered as in the review.
      - medium
      - Every deck sets `.option seed=N` in the netlist.
      - tests/spice.test runs one mismatch deck twice with one seed and
-       requires equal figures, and once with another seed.
+       requires equal figures, and once with another seed. The trim decks
+       take the seed that the sign-off header sets, or SIGNOFF_SEED, and
+       tests/trim.test runs one mismatch die twice.
 
 2. Cases of the second review
 =============================
 
 The second review found four cases by reading the plan. Each is held as a
-rule of the part it concerns, and each stands in signoff/pending until that
-part exists, except the fourth, which is built.
+rule of the part it concerns. The layout of the whole amplifier, after which
+the rows hold on the extracted netlist, stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +170,8 @@ part exists, except the fourth, which is built.
      - The classab bench's classab_pm_deg must be at least 45 degrees on the
        extracted netlist at every locked corner, at idle and at full source
        and sink current. It is the project's own check.
-     - Not built yet (the own row classab_pm of the sign-off configuration, pending).
+     - Held on the schematic by the own row classab_pm, at least 53.8
+       degrees (ff_cold, sinking) in the sign-off run (section 5).
    * - 2
      - The calibration picks the code from the internal output-stage current,
        which cannot be measured on a die. The total supply current mixes in
@@ -162,7 +179,9 @@ part exists, except the fourth, which is built.
      - The trim routine chooses the code from pin measurements only (the vdd
        current at several codes, or a sense-current test pin), and uses the
        internal current only to score the result.
-     - Not built yet (the trimmed_iq rows, pending).
+     - Built (section 7). The routine reads the die's supply current only.
+       It does read the output current of the typical die, a simulation of
+       the design at typical models, as its table of current against code.
    * - 3
      - The minimum selector puts a PMOS diode and an NMOS decision pair with
        its tail in series, the stack rejected for translinear control at
@@ -211,10 +230,10 @@ The tail saturation voltage is 0.111 V. With the diode the tail node sits
 below it, and the tail delivers 75 % of its current, so the case of the second
 review holds. With the resistor the tail keeps 0.37 V above its saturation
 voltage. The class-AB control is therefore planned with matched resistors
-(rppd) from VDD for both sense currents and the reference current, and the
-operating-point check of the simulate step will hold the tail at 50 mV above
-saturation at ss_cold. Until then the own row selector_tail_margin of the
-sign-off configuration stands in signoff/pending.
+(rppd) from VDD for both sense currents and the reference current. The own
+row selector_tail_margin holds the tail at 50 mV above saturation on the
+schematic at every locked corner, with at least 230 mV at ss_hot in the
+sign-off run (section 5).
 
 4. Narrow fingers
 =================
@@ -282,91 +301,91 @@ the schematic.
      - sf_cold
      - fs_hot
    * - DC gain (dB)
-     - 116.8
-     - 108.0
-     - 117.2
-     - 123.1
-     - 118.0
-     - 113.0
+     - 120.1
+     - 112.1
+     - 121.4
+     - 125.6
+     - 121.9
+     - 115.7
    * - Unity-gain frequency (MHz)
-     - 3.55
-     - 2.28
-     - 3.79
-     - 5.46
-     - 4.33
-     - 2.75
+     - 3.47
+     - 2.25
+     - 3.76
+     - 5.31
+     - 4.27
+     - 2.67
    * - Phase margin (deg)
+     - 67.5
+     - 69.7
      - 66.8
-     - 68.2
-     - 65.1
-     - 63.6
-     - 64.2
-     - 68.6
+     - 63.7
+     - 65.5
+     - 68.9
    * - Supply current (uA)
-     - 286.0
-     - 260.4
-     - 248.6
-     - 316.2
-     - 262.2
-     - 310.0
+     - 296.7
+     - 282.3
+     - 272.2
+     - 315.9
+     - 280.6
+     - 311.4
    * - Low output level (mV)
-     - 6.1
-     - 9.6
-     - 5.2
-     - 4.7
-     - 5.0
-     - 8.6
+     - 6.7
+     - 10.9
+     - 5.3
+     - 4.9
+     - 5.1
+     - 9.9
    * - High output level below VDD (mV)
-     - 10.3
-     - 13.4
-     - 9.7
-     - 8.3
+     - 10.6
+     - 13.8
+     - 9.5
      - 8.6
-     - 12.9
+     - 8.7
+     - 13.8
    * - Class-AB phase margin (deg)
-     - 62.0
-     - 66.1
-     - 56.9
-     - 55.5
-     - 57.5
-     - 66.9
+     - 59.6
+     - 65.7
+     - 57.2
+     - 53.8
+     - 56.5
+     - 65.0
    * - Selector tail margin (mV)
-     - 396
-     - 248
-     - 270
-     - 543
-     - 298
-     - 492
+     - 394
+     - 230
+     - 253
+     - 554
+     - 288
+     - 498
    * - Idle current at code 3 (uA)
-     - 61.0
-     - 51.4
-     - 48.4
-     - 70.9
-     - 53.3
-     - 69.8
+     - 62.0
+     - 58.7
+     - 56.0
+     - 66.1
+     - 58.1
+     - 66.2
    * - Smallest VDS minus VDSAT (mV)
-     - 87.0 (M170)
-     - 67.6 (M510)
-     - 61.0 (M100)
-     - 68.2 (M170)
-     - 93.7 (M170)
-     - 67.4 (M3)
+     - 84.0 (M170)
+     - 88.6 (M510)
+     - 61.1 (M100)
+     - 65.0 (M170)
+     - 90.9 (M170)
+     - 55.2 (M3)
 
-The tightest binding row is the unity-gain frequency at ss_hot, 2.28 MHz
+The tightest binding row is the unity-gain frequency at ss_hot, 2.25 MHz
 against 2 MHz, which is why the dimensioning aims at 3.8 MHz at tt rather
 than the plan's 3.5 MHz. The supply current reaches 316 uA of its 350 uA at
 ff_cold, well above the plan's 180 uA, mainly because stage 2 runs at gm30
-of three times the bound of (7) and the correction mirrors run at twice the
-selector current.
+of three times the bound of (7) and the correction mirrors run at four times
+the selector current.
 
 The class-AB loop first had 25 degrees with the output sinking at ss_cold.
 Its margin was limited by a weak direct feed into gp and by a selector
 pushed far from balance, because the stage-2 currents and their loads did
-not match at every corner. Three changes brought it to at least 55 degrees:
+not match at every corner. Three changes brought it to at least 53 degrees:
 the loads M260 and M270 are solved from the currents at n2a and n2b with the
-selector balanced, the correction mirrors into n2a and n2b run at twice the
-selector's current with a larger tail, and a 3 pF capacitor CAB between n2a
-and n2b loads only the class-AB mode, which drives the two nodes apart,
+selector balanced, the correction mirrors into n2a and n2b run at four times
+the selector's current with a larger tail, and an 8 pF capacitor CAB between
+n2a and n2b loads only the class-AB mode, which drives the two nodes apart,
 while the main loop moves them together. The class-AB bench opens the loop
 in the drains of the selector and injects antiphase currents into the
 correction nodes, so every gate load stays in place; a voltage injection at
@@ -383,8 +402,8 @@ nor the drain junctions.
 
 The crossings that the locked corners leave out were run once on the
 schematic, with designs/hnmc_opamp/studies/run_crossings.tcl at the commit
-that added this section. Every binding row and the class-AB row hold at each
-of them. The operating-point check does not: four crossings leave a device
+that added this text. Every binding row and the class-AB row hold at each of
+them. The operating-point check does not: three crossings leave a device
 under 50 mV of VDS minus VDSAT, so by the plan each of them would become a
 locked corner. The locked specification is not the project's to change, so
 they stand in signoff/pending (laz-nester:crossings).
@@ -401,62 +420,103 @@ they stand in signoff/pending (laz-nester:crossings).
      - Idle current (uA)
      - Smallest VDS minus VDSAT (mV)
    * - ff, 1.08 V, 125 C
-     - 109.5
-     - 2.65
-     - 68.5
-     - 296.4
-     - 67.2
-     - 66.6
-     - 43.9 (M172)
+     - 112.3
+     - 2.58
+     - 69.1
+     - 302.9
+     - 65.7
+     - 65.5
+     - 37.2 (M3)
    * - tt, passives bcs
-     - 116.8
-     - 3.95
-     - 65.6
-     - 285.7
-     - 61.4
-     - 60.4
-     - 87.0 (M170)
+     - 120.1
+     - 3.87
+     - 66.3
+     - 296.6
+     - 59.1
+     - 61.6
+     - 84.0 (M170)
    * - tt, passives wcs
-     - 116.8
-     - 3.22
-     - 67.7
-     - 286.3
-     - 62.4
-     - 61.5
-     - 87.0 (M170)
-   * - ss, 1.08 V, 125 C, passives bcs
-     - 107.9
-     - 2.81
-     - 66.2
-     - 257.2
-     - 66.5
-     - 48.8
-     - 29.0 (M510)
-   * - ss, 1.08 V, -40 C, passives bcs
-     - 117.2
-     - 4.67
+     - 120.1
+     - 3.15
+     - 68.5
+     - 296.8
+     - 60.1
      - 62.5
-     - 245.9
-     - 55.0
-     - 46.1
-     - 41.0 (M510)
+     - 84.0 (M170)
+   * - ss, 1.08 V, 125 C, passives bcs
+     - 112.1
+     - 2.76
+     - 67.8
+     - 280.7
+     - 67.2
+     - 57.1
+     - 49.1 (M510)
+   * - ss, 1.08 V, -40 C, passives bcs
+     - 121.4
+     - 4.63
+     - 64.4
+     - 270.8
+     - 55.5
+     - 54.3
+     - 61.1 (M100)
    * - ff, 1.32 V, -40 C, passives wcs
-     - 123.1
-     - 4.45
-     - 65.9
-     - 314.7
-     - 58.1
-     - 70.8
-     - 68.2 (M170)
+     - 125.6
+     - 4.32
+     - 66.1
+     - 314.9
+     - 57.0
+     - 66.4
+     - 65.0 (M170)
    * - ff, 1.32 V, 125 C, passives wcs
-     - 113.3
-     - 2.54
+     - 115.5
+     - 2.46
      - 69.9
-     - 322.3
-     - 66.6
-     - 75.4
-     - 46.2 (M3)
+     - 318.2
+     - 64.2
+     - 68.9
+     - 37.2 (M3)
 
-With the resistors at bcs the sense and reference drops fall by a tenth, and
-the selector's drain, one PMOS diode below VDD, leaves M510 too little room
-at ss. A larger sense drop or a selector at lower gm/ID would cover it.
+The bias diode M3 runs at gm/ID 12.5 with L = 4 um, and at ff and 125 C its
+gate-source voltage leaves only 37 mV above its saturation voltage. With the
+resistors at bcs the sense drop falls by a tenth, which leaves M510 49 mV at
+ss and 125 C.
+
+7. Trim and mismatch
+====================
+
+The calibration (`laz-nester trim`, and the same routine as the sign-off
+bench trim) reads only the supply current at the eight codes, with the 5 uA
+of ibias taken off. Its slope over the codes, against the slope of the
+design at typical models and the corner's supply and temperature, scales
+that typical die's idle current against code, and the code nearest the
+target is picked. A die whose other branches draw 10 % more is trimmed
+alike, because a slope does not see them (tests/trim.test). The selector's
+offset is not seen either, which is why the mismatch samples trim less well
+than the corners.
+
+The figures below are those of the sign-off run at the commit that added
+this text (`signoff run signoff/hnmc_opamp.toml`, rows trimmed_iq and
+trimmed_iq_mismatch on the schematic) and of the trim step
+(build/trim/hnmc_opamp.json).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+   * - target idle current
+     - 63.1 uA, the sizing's current of M400
+   * - untrimmed at code 3, six corners
+     - -11.2 % to +5.0 %
+   * - trimmed, six corners
+     - within 6.9 % (ss_hot, code 3)
+   * - sizer's sigma budget at tt
+     - 4.9 %
+   * - sigma over 30 fixed-seed samples at tt, untrimmed
+     - 3.7 %
+   * - trimmed, 30 samples at tt
+     - within 7.8 % (sample 10)
+
+The sizer's budget lies 30 % above the sampled sigma. It counts the NMOS
+sense path in full, although the minimum selector follows mostly the PMOS
+path at idle, where M590 carries more than a quarter of M410's current.

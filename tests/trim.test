@@ -262,6 +262,19 @@ test trim-standin-failed-op-bench {} -body {
     }
 } -returnCodes error -match glob -result {trim run in */failed/die failed: *idd_5 missing from output*}
 
+# A die whose supply current ignores the code stays at the middle code and
+# is judged by its idle current there
+test trim-standin-flat-die-bench {} -body {
+    set header [signoff_header $out/flat_header.spice 1 0]
+    with_signoff [list SIGNOFF_NETLIST $cases/trim_standin_flat.spice {*}[bench_env $out/flat $header 1]] {
+        set figures [nester::trim::bench trim_standin [dict create -size $cases/trim_standin_size.tcl \
+            -reference $cases/trim_standin.spice]]
+    }
+    list [dict get $figures code] \
+        [expr {[dict get $figures iq_ua] == [dict get $figures iq_untrimmed_ua]}]
+} -output "trim: the die's supply current does not rise with the code, so the code stays at the middle code\n" \
+    -result {3 1}
+
 # ---------------------------------------------------------------------------
 # The amplifier
 # ---------------------------------------------------------------------------

@@ -362,7 +362,25 @@ proc nester::trim::bench {design options} {
         [deck $design [list ".include $header_path"] $die_netlist $settings $vdd $seed $die_devices]]
     set reference [run_folder [file join $dir reference] \
         [deck $design [typical $header] $reference_netlist $settings $vdd $seed $reference_devices]]
-    return [bench_figures [result $die $reference [target $sizing $design]]]
+
+    # A die whose supply current does not follow the code cannot be trimmed
+    # and leaves at the middle code, which is the figure it is judged by.
+    set target [target $sizing $design]
+    if {[catch {result $die $reference $target} result]} {
+        if {![string match "*does not rise with the code" $result]} { error $result }
+        puts "trim: $result, so the code stays at the middle code"
+        set result [untrimmed $die $target]
+    }
+    return [bench_figures $result]
+}
+
+# The die left at the middle code
+proc nester::trim::untrimmed {die target} {
+    variable middle
+    set current [lindex [dict get $die iq] $middle]
+    set error [expr {100 * (double($current) / $target - 1)}]
+    return [dict create code $middle trimmed_ua [expr {1e6 * $current}] \
+        untrimmed_ua [expr {1e6 * $current}] error_pct $error error_untrimmed_pct $error]
 }
 
 # ---------------------------------------------------------------------------
