@@ -6,7 +6,7 @@ laz-nester is the Tcl tool that designs it. It builds gm/ID tables from the kit'
 
 ## 1. State
 
-The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, and the layouts of the first two cells are built. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control and the bias from the tables, and checks the small-signal network at every locked corner. The binding rows of the specification are held on the schematic at all six locked corners. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off. The layout of the whole amplifier, the trim calibration and the hand-over views are not built yet, and everything not built is listed in signoff/pending with its reason.
+The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the hand-analysis report and the layouts of the first two cells are built. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and both own rows are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which does not pass yet. The layout of the whole amplifier and the hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
 
 ## 2. Commands
 
@@ -14,10 +14,10 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | gm/ID tables, sizing, schematics, testbenches, netlists, simulations at every corner and the layouts of every cell built so far, into build/ |
+| `make` | gm/ID tables, sizing, schematics, testbenches, netlists, simulations and trim at every corner, the hand-analysis report and the layouts of every cell built so far, into build/ |
 | `make test` | the test suites, `make`, the operating-point and prediction checks, the guard-ring check, `signoff run signoff/hnmc_opamp.toml`, then the open list |
 
-.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `layout` and `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp), and the checks `margins`, `predict`, `factor`, `check-rings` and `signoff`. Each fails when the output of the step before it is missing. An own check whose item stands in signoff/pending is run and printed by `make test` but does not fail it.
+.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `trim`, `report`, `layout` and `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp), and the checks `margins`, `predict`, `factor`, `check-rings` and `signoff`. Each fails when the output of the step before it is missing. An own check whose item stands in signoff/pending is run and printed by `make test` but does not fail it.
 
 The steps of the tool are the subcommands of bin/laz-nester.
 
@@ -30,6 +30,8 @@ The steps of the tool are the subcommands of bin/laz-nester.
 | `margins DESIGN` | build/sim | fails below 50 mV of VDS minus VDSAT, or with the input-pair tail under 90 % at ss_cold |
 | `predict DESIGN` | sizing, build/sim | build/sim/DESIGN.prediction.txt, fails outside the tolerances |
 | `classab DESIGN` | the netlist that sign-off hands it | the class-AB loop's phase margin and the selector's tail margin |
+| `trim DESIGN ?-bench?` | sizing, netlist (or the netlist that sign-off hands it) | build/trim/DESIGN.json: the code picked from the supply current at every corner, the idle current before and after |
+| `report DESIGN` | sizing, build/sim, build/trim | build/doc/hand_analysis_DESIGN.rst, committed as doc/hand_analysis_DESIGN.rst |
 | `factor HNMC MILLER -benches {...}` | both sizings, their openloop and loop benches | gain, UGF, phase margin and gain-bandwidth of each and their ratio; fails outside 1.6 to 2.5, on margins more than 3 degrees apart, gm10 more than 5 % apart or another load |
 | `layout DESIGN` | sizing | build/gds |
 
@@ -48,7 +50,7 @@ The flow needs tclsh 8.6 with tcllib, ngspice, Magic, Netgen, KLayout with its P
 | xschem/ | generated schematics, symbols and testbenches, rebuilt and compared in sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | checks/ | the project's own layout checks in KLayout Python |
-| doc/ | design review |
+| doc/ | design review and the hand-analysis report |
 | tests/ | tcltest suites, cases, fixtures and planted faults |
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
