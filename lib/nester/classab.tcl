@@ -104,19 +104,10 @@ proc nester::classab::deck {cell header netlist settings tail} {
     set selected [string tolower $selected]
     set reference [string tolower $reference]
     set lines [list "* class-AB loop gain of $cell" {*}$header ".include $netlist"]
-    lappend lines \
-        "vdd    vdd   0     {vdd}" \
-        "vcm    cm    0     {vdd/2}" \
-        "ibias  vdd   ibias [dict get $settings ibias]" \
-        "rl     out   cm    [dict get $settings load_r]" \
-        "cl     out   cm    [dict get $settings load_c]" \
+    lappend lines {*}[nester::simulate::follower $settings [dict get $settings trim]] \
         "iload  out   cm    dc 0" \
         "iins   0     x1.$selected  dc 0 ac 1" \
         "iinr   0     x1.$reference dc 0 ac 1 180"
-    set code [dict get $settings trim]
-    for {set bit 0} {$bit < 3} {incr bit} {
-        lappend lines "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]"
-    }
     lappend lines "x1 vdd 0 cm out out ibias trim0 trim1 trim2 $cell" .control
     set drive [dict get $settings drive]
     set vdsat "@n.x1.[string tolower $tail].nsg13_lv_nmos\[vdss\]"

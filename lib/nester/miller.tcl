@@ -177,13 +177,7 @@ proc nester::miller::network_deck {name stage} {
         "rl     out  0    $rl" \
         "cl     out  0    $cl" \
         .control \
-        "ac dec 40 0.01 1e10" \
-        "let mag = vdb(out)" \
-        "let phase = 180 / pi * cph(v(out))" \
-        "meas ac gain_db find mag at=0.01" \
-        "meas ac ugf_hz when mag=0 fall=1" \
-        "meas ac phase_ugf find phase when mag=0 fall=1" \
-        "let phase_margin_deg = 180 + phase_ugf" \
+        {*}[nester::network::loop_measures] \
         "print phase_margin_deg" \
         .endc .end]
     return [join $lines \n]\n

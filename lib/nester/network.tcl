@@ -60,19 +60,26 @@ proc nester::network::deck {name stage} {
         "cm2b   n2b  n1   $cm2b" \
         "cm3    out  n1   $cm3" \
         .control \
+        {*}[loop_measures] \
+        "meas ac f180 when phase=-180 fall=1" \
+        "meas ac mag180 find mag when phase=-180 fall=1" \
+        "let gain_margin_db = -mag180" \
+        "print phase_margin_deg gain_margin_db" \
+        .endc .end]
+    return [join $lines \n]\n
+}
+
+# The open-loop sweep of a small-signal network, read for its gain, unity
+# crossing and phase margin
+proc nester::network::loop_measures {} {
+    return [list \
         "ac dec 40 0.01 1e10" \
         "let mag = vdb(out)" \
         "let phase = 180 / pi * cph(v(out))" \
         "meas ac gain_db find mag at=0.01" \
         "meas ac ugf_hz when mag=0 fall=1" \
         "meas ac phase_ugf find phase when mag=0 fall=1" \
-        "meas ac f180 when phase=-180 fall=1" \
-        "meas ac mag180 find mag when phase=-180 fall=1" \
-        "let phase_margin_deg = 180 + phase_ugf" \
-        "let gain_margin_db = -mag180" \
-        "print phase_margin_deg gain_margin_db" \
-        .endc .end]
-    return [join $lines \n]\n
+        "let phase_margin_deg = 180 + phase_ugf"]
 }
 
 # ---------------------------------------------------------------------------

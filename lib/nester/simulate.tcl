@@ -68,23 +68,28 @@ proc nester::simulate::probe {name model quantity} {
     return "@n.x1.x[string tolower $name].n$model\[$quantity\]"
 }
 
+# Supplies, bias, load and trim pins of a follower bench around x1. The
+# trim pins are driven at CODE, or all at 0 V when CODE is empty.
+proc nester::simulate::follower {settings code} {
+    set lines [list \
+        "vdd    vdd   0     {vdd}" \
+        "vcm    cm    0     {vdd/2}" \
+        "ibias  vdd   ibias [dict get $settings ibias]" \
+        "rl     out   cm    [dict get $settings load_r]" \
+        "cl     out   cm    [dict get $settings load_c]"]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set level [expr {$code ne "" && ($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines "vtrim$bit trim$bit 0 $level"
+    }
+    return $lines
+}
+
 # Unity-gain follower at idle, with the input moved by OFFSET from VDD/2.
 # Every device's VDS minus VDSAT is printed as margin_NAME in volts, and
 # every drain current as id_NAME, both in lower case as ngspice prints them.
 proc nester::simulate::op_deck {cell celldict netlist settings offset} {
     set lines [list "* operating point of $cell" ".include $netlist"]
-    lappend lines \
-        "vdd    vdd   0     {vdd}" \
-        "vcm    cm    0     {vdd/2}" \
-        "vin    inp   cm    $offset" \
-        "ibias  vdd   ibias [dict get $settings ibias]" \
-        "rl     out   cm    [dict get $settings load_r]" \
-        "cl     out   cm    [dict get $settings load_c]"
-    set code [dict get $settings trim]
-    for {set bit 0} {$bit < 3} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines "vtrim$bit trim$bit 0 $level"
-    }
+    lappend lines {*}[follower $settings [dict get $settings trim]] "vin    inp   cm    $offset"
     lappend lines "x1 vdd 0 inp out out ibias trim0 trim1 trim2 $cell" .control op
     foreach {name model} [transistors $celldict] {
         lappend lines "let margin_$name = abs([probe $name $model vds]) - abs([probe $name $model vdss])" \

@@ -80,17 +80,9 @@ proc nester::trim::deck {cell header netlist settings vdd seed devices} {
     # with gmin stepping reaches the same point without a warning that the
     # log reader would count as an error.
     lappend lines ".option noopiter" {*}$header ".include $netlist"
-    lappend lines \
-        "vdd      vdd      0        {vdd}" \
-        "vcm      cm       0        {vdd/2}" \
-        "ibias    vdd      ibias    $ibias" \
-        "rl       out      cm       [dict get $settings load_r]" \
-        "cl       out      cm       [dict get $settings load_c]" \
+    lappend lines {*}[nester::simulate::follower $settings {}] \
         "vwitness witness  0        {vdd/2}" \
         "xwitness witness  witness  0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1"
-    for {set bit 0} {$bit < 3} {incr bit} {
-        lappend lines "vtrim$bit   trim$bit    0        0"
-    }
     lappend lines "x1 vdd 0 cm out out ibias trim0 trim1 trim2 $cell" .control
 
     set probes [lmap name $devices { format {abs(@n.x1.%s.nsg13_lv_pmos[ids])} [string tolower $name] }]
