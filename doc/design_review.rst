@@ -86,15 +86,16 @@ The findings are numbered as in the review.
        margin of hnmc_opamp, counts its output-stage gain, and each
        gain-bandwidth is read a decade below the unity-gain frequency.
      - miller_opamp is sized for the same gm10 and load at the phase margin
-       of hnmc_opamp (65.3 against 66.8 degrees at tt) and counts its output
+       of hnmc_opamp (66.1 against 67.5 degrees at tt) and counts its output
        stage's gain. The check still misses: read a decade below each
-       predicted unity-gain frequency the ratio is 3.39 at tt, outside 1.6 to
-       2.5 (`make factor`). The factor splits into the paper's 2, 1.23 from
-       Cm3 loading the HNMC output, 1.23 from the two fractions of bound that
-       equal margins need, and 1.12 from the reading points. The equality
-       pair of the finding reads 1.65 and fails on its margins, as does the
-       Miller design with its capacitor doubled, which reads 1.73. The item
-       stands in signoff/pending.
+       predicted unity-gain frequency the gain-bandwidths are 3.33 and 11.04
+       MHz, a ratio of 3.31 at tt, outside 1.6 to 2.5 (`make factor`). On an
+       earlier sizing of the same design (ratio 3.39) the factor split into
+       the paper's 2, 1.23 from Cm3 loading the HNMC output, 1.23 from the
+       two fractions of bound that equal margins need, and 1.12 from the
+       reading points. The equality pair of the finding reads 1.65 and fails
+       on its margins, as does the Miller design with its capacitor doubled,
+       which read 1.73 on that sizing. The item stands in signoff/pending.
    * - 6
      - The pole bench reading v(n2)/v(out) passes a design with gm30 halved.
      - medium
