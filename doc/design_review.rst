@@ -95,7 +95,8 @@ The findings are numbered as in the review.
        two fractions of bound that equal margins need, and 1.12 from the
        reading points. The equality pair of the finding reads 1.65 and fails
        on its margins, as does the Miller design with its capacitor doubled,
-       which read 1.73 on that sizing. The item stands in signoff/pending.
+       which reads 1.68 with 8.5 degrees more margin. The item stands in
+       signoff/pending.
    * - 6
      - The pole bench reading v(n2)/v(out) passes a design with gm30 halved.
      - medium
