@@ -373,6 +373,14 @@ the schematic.
      - 90.9 (M170)
      - 55.2 (M3)
 
+The stretch rows were measured in the same sign-off run. Settling to 1 % of
+a 100 mV step takes at most 279 ns (ss_hot) against 400 ns, and the
+common-mode rejection at 1 kHz is at least 78.5 dB (ff_cold) against 60 dB.
+Two miss. The supply rejection at 1 kHz is 46.0 dB from VDD and 46.0 dB from
+VSS at ss_hot against 60 dB, about 3 mV of offset per volt of supply at tt,
+and the offset over 30 mismatch samples at tt reaches -10.5 mV at three
+sigma against 8 mV. Stretch rows gate nothing, so they are only printed.
+
 The tightest binding row is the unity-gain frequency at ss_hot, 2.25 MHz
 against 2 MHz, which is why the dimensioning aims at 3.8 MHz at tt rather
 than the plan's 3.5 MHz. The supply current reaches 316 uA of its 350 uA at

@@ -30,6 +30,10 @@ set figures {
     supply   {idd_ua}
     swing    {low_v high_v}
     pole     {pole_hz midband_db}
+    settle   {t_settle_ns}
+    offset   {vos_mv}
+    psrr     {vdd_db vss_db}
+    cmrr     {cmrr_db}
 }
 
 # ---------------------------------------------------------------------------
@@ -159,7 +163,8 @@ proc phase_at {arguments f} { lindex [poles_loop $f {*}$arguments] 1 }
 
 test benches-names {} -body {
     lsort [dict keys [nester::benches::texts hnmc_opamp $settings]]
-} -result {tb_loop.sch tb_openloop.sch tb_pole.sch tb_supply.sch tb_swing.sch}
+} -result {tb_cmrr.sch tb_loop.sch tb_offset.sch tb_openloop.sch tb_pole.sch tb_psrr.sch\
+    tb_settle.sch tb_supply.sch tb_swing.sch}
 
 test benches-banner {} -body {
     set texts [nester::benches::texts hnmc_opamp $settings]
@@ -167,7 +172,7 @@ test benches-banner {} -body {
         regexp -line "^\\* [file rootname $name]    written by laz-nester schematic" \
             [dict get $texts $name]
     }
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test benches-place-cell-symbol {} -body {
     set text [dict get [nester::benches::texts hnmc_opamp $settings] tb_loop.sch]
@@ -203,6 +208,10 @@ test benches-bad-trim {} -body {
 test benches-bad-number {} -body {
     nester::benches::texts hnmc_opamp [dict merge $settings {load_r 10k}]
 } -returnCodes error -match glob -result {*load_r must be a positive number*}
+
+test benches-bad-reject-frequency {} -body {
+    nester::benches::texts hnmc_opamp [dict merge $settings {reject_hz 1k}]
+} -returnCodes error -match glob -result {*reject_hz must be a positive number*}
 
 test benches-bad-net {} -body {
     nester::benches::texts hnmc_opamp [dict merge $settings {n1 {n1 n2}}]
@@ -319,13 +328,161 @@ test benches-pole-missing-net-fails {} -body {
 } -returnCodes error -match glob -result {*pole_hz missing from output*}
 
 # ---------------------------------------------------------------------------
+# settle
+# ---------------------------------------------------------------------------
+# With ugf 1e6 each edge has a window of 20 us in steps of 10 ns, and the
+# input edge takes 1 ns. The follower of bench_onepole has one pole at
+# tau = R1 C1 / (1 + gm R1), and its output step is 0.1 V times A / (1 + A).
+# An input ramp of T delays the exponential by tau ln(tau (exp(T/tau) - 1) / T),
+# about T/2.
+
+proc onepole_settle {} {
+    set gain 1e4
+    set tau [expr {100e6 * 10e-12 / (1 + $gain)}]
+    set ramp 1e-9
+    set step [expr {0.1 * $gain / (1 + $gain)}]
+    set delay [expr {log($tau * (exp($ramp / $tau) - 1) / $ramp)}]
+    return [expr {1e9 * $tau * (log($step / 1e-3) + $delay)}]
+}
+
+test benches-settle-onepole {} -body {
+    set run [bench settle bench_onepole bench_onepole settle]
+    expr {[relative [dict get $run t_settle_ns] [onepole_settle]] < 0.01}
+} -result 1
+
+# bench_slowfall slews at 1 uA into 10 pF, 0.1 mV/ns, from 0.1 ns into the
+# edge until the error is down to 1 uA / gm = 10 mV, so 90 mV takes 900 ns.
+# The exponential from 10 mV to 1 mV takes tau ln 10. The rising edge is
+# that of the one-pole follower, 461 ns, and the worse edge is reported.
+proc slew_settle {} {
+    set tau [expr {10e-12 / (100e-6 + 1 / 100e6)}]
+    return [expr {0.1 + 900 + 1e9 * $tau * log(10)}]
+}
+
+test benches-settle-slow-fall {} -body {
+    set run [bench settle_fall bench_slowfall bench_follower settle]
+    expr {[relative [dict get $run t_settle_ns] [slew_settle]] < 0.01}
+} -result 1
+
+test benches-settle-slow-rise {} -body {
+    set run [bench settle_rise bench_slowrise bench_follower settle]
+    expr {[relative [dict get $run t_settle_ns] [slew_settle]] < 0.01}
+} -result 1
+
+# With ugf 1e8 the window is 200 ns, two time constants of the one-pole
+# follower, so the output is still moving at its end.
+test benches-settle-unsettled-fails {} -body {
+    bench settle_short bench_onepole bench_onepole settle {ugf 1e8}
+} -returnCodes error -match glob -result {*t_settle_ns missing from output*}
+
+test benches-settle-unsettled-says-why {} -body {
+    catch {bench settle_short bench_onepole bench_onepole settle {ugf 1e8}}
+    list [count settle_short t_settle_ns] \
+        [regexp {error: settle: the output is not settled} [log_text settle_short]]
+} -result {0 1}
+
+# ---------------------------------------------------------------------------
+# offset
+# ---------------------------------------------------------------------------
+# bench_offset adds 2.5 mV to its input difference, so the follower sits
+# 2.5 mV times A / (1 + A) above its input.
+
+test benches-offset {} -body {
+    set run [bench offset bench_offset bench_follower offset]
+    within [dict get $run vos_mv] [expr {2.5 * 1e4 / (1 + 1e4)}] 0.001
+} -result 1
+
+# ---------------------------------------------------------------------------
+# psrr and cmrr
+# ---------------------------------------------------------------------------
+# The one-pole gain A = 1e4 / (1 + j f / 159.15 Hz) at the rejection
+# frequency. A ripple that enters with the input is followed by A / (1 + A),
+# and one that enters at the output stage is divided by 1 + A.
+
+proc onepole_gain {f} {
+    global pi
+    set pole [expr {1 / (2 * $pi * 100e6 * 10e-12)}]
+    set x [expr {$f / $pole}]
+    set denominator [expr {1 + $x * $x}]
+    return [list [expr {1e4 / $denominator}] [expr {-1e4 * $x / $denominator}]]
+}
+
+proc followed_db {k f} {
+    lassign [onepole_gain $f] re im
+    return [expr {-20 * log10($k * hypot($re, $im) / hypot(1 + $re, $im))}]
+}
+
+proc divided_db {k f} {
+    lassign [onepole_gain $f] re im
+    return [expr {-20 * log10($k / hypot(1 + $re, $im))}]
+}
+
+# bench_supplied takes 1e-3 of vdd and 1e-4 of vss into its input difference
+test benches-psrr-input-referred {} -body {
+    set run [bench psrr_supplied bench_supplied bench_follower psrr]
+    list [within [dict get $run vdd_db] [followed_db 1e-3 1e3] 0.05] \
+        [within [dict get $run vss_db] [followed_db 1e-4 1e3] 0.05]
+} -result {1 1}
+
+# bench_onepole's output stage sits at half of vdd plus vss, a ripple of
+# 0.5 divided by the loop gain
+test benches-psrr-through-loop {} -body {
+    set run [bench psrr_onepole bench_onepole bench_onepole psrr]
+    list [within [dict get $run vdd_db] [divided_db 0.5 1e3] 0.05] \
+        [within [dict get $run vss_db] [divided_db 0.5 1e3] 0.05]
+} -result {1 1}
+
+test benches-psrr-frequency-setting {} -body {
+    set run [bench psrr_10k bench_onepole bench_onepole psrr {reject_hz 10e3}]
+    within [dict get $run vdd_db] [divided_db 0.5 10e3] 0.05
+} -result 1
+
+# bench_common takes 3e-4 of its input common mode into its input difference
+test benches-cmrr {} -body {
+    set run [bench cmrr bench_common bench_follower cmrr]
+    within [dict get $run cmrr_db] [expr {-20 * log10(3e-4)}] 0.05
+} -result 1
+
+# bench_onepole's input stage is purely differential, so only rounding is
+# left of its common-mode gain. A hold capacitor returned to the quiet
+# common mode would read about 6 dB here.
+test benches-cmrr-differential-standin {} -body {
+    set run [bench cmrr_ideal bench_onepole bench_onepole cmrr]
+    expr {[dict get $run cmrr_db] > 200}
+} -result 1
+
+# ---------------------------------------------------------------------------
+# Failed readings
+# ---------------------------------------------------------------------------
+# bench_dead holds its output still, so the settling measure finds no edge
+# and no ripple or input reaches the output.
+
+test benches-dead-settle-fails {} -body {
+    bench dead_settle bench_dead bench_follower settle
+} -returnCodes error -match glob -result {*t_settle_ns missing from output*}
+
+test benches-dead-psrr-fails {} -body {
+    bench dead_psrr bench_dead bench_follower psrr
+} -returnCodes error -match glob -result {*vdd_db missing from output; vss_db missing from output*}
+
+test benches-dead-cmrr-fails {} -body {
+    bench dead_cmrr bench_dead bench_follower cmrr
+} -returnCodes error -match glob -result {*cmrr_db missing from output*}
+
+test benches-dead-prints-nothing {} -body {
+    lmap {case name} {dead_settle t_settle_ns dead_psrr vdd_db dead_psrr vss_db dead_cmrr cmrr_db} {
+        count $case $name
+    }
+} -result {0 0 0 0}
+
+# ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
 
 test benches-each-figure-once {} -body {
     set counts {}
     foreach {case bench} {openloop openloop supply supply swing swing stable loop
-            pole pole} {
+            pole pole settle settle offset offset psrr_supplied psrr cmrr cmrr} {
         foreach name [dict get $figures $bench] {
             lappend counts [count $case $name]
         }

@@ -6,10 +6,10 @@ namespace eval nester::benches {
     variable pins       {vdd vss inp inn out ibias trim0 trim1 trim2}
     variable analog     {vdd vss inp inn out ibias}
     variable trims      {trim0 trim1 trim2}
-    variable names      {openloop loop supply swing pole}
+    variable names      {openloop loop supply swing pole settle offset psrr cmrr}
     variable instance   x1
     variable points     50
-    variable defaults   {gain_hz 1}
+    variable defaults   {gain_hz 1 reject_hz 1e3}
     variable required   {load_r load_c ibias ugf}
 
     # The DC operating point of the open-loop benches is held by these two
@@ -20,6 +20,15 @@ namespace eval nester::benches {
     # The pole bench nulls the output current with this transresistance.
     variable servo_r    1e9
     variable servo_c    1
+
+    # The settle bench steps the input by step_v around VDD/2 and waits a
+    # window of settle_periods unity-gain periods for each edge, in
+    # settle_steps time steps. The band is settle_band of the step, and the
+    # input edge takes a tenth of a time step.
+    variable step_v          0.1
+    variable settle_band     0.01
+    variable settle_periods  20
+    variable settle_steps    2000
 
     # pin offsets of the devices library symbols
     variable symbols {
@@ -39,7 +48,8 @@ namespace eval nester::benches {
 
 # The amplifier's pins (pins) and the benches written (only) default to
 # those of hnmc_opamp. The trim code is needed only with trim pins, and the
-# internal nets and pole only for the pole bench.
+# internal nets and pole only for the pole bench. The psrr and cmrr benches
+# read at reject_hz, 1 kHz unless set.
 proc nester::benches::settings {raw} {
     variable defaults
     variable required
@@ -60,7 +70,7 @@ proc nester::benches::settings {raw} {
         if {$bench ni $names} { error "bench setting only: unknown bench '$bench'" }
     }
     set keys $required
-    set numbers {load_r load_c ibias ugf gain_hz}
+    set numbers {load_r load_c ibias ugf gain_hz reject_hz}
     if {[llength [trim_pins $settings]]} { lappend keys trim }
     if {"pole" in [dict get $settings only]} {
         lappend keys n1 n2 pole
@@ -208,16 +218,25 @@ proc nester::benches::schematic {bench cell parts code} {
 # Parts
 # ---------------------------------------------------------------------------
 
-proc nester::benches::pin_sources {settings {trim0 {}}} {
+# Supply, common mode, bias current and trim code. The supply source is
+# returned from SUPPLY. With RAILS {HIGH LOW} each trim level is a 0 V source
+# from the amplifier's own rail, so that it follows a rippled supply as the
+# logic driving it would.
+proc nester::benches::pin_sources {settings {supply vdd} {rails {}}} {
     set parts [list \
-        [list vsource Vvdd  {value {{vdd}}}   {p vdd m 0}] \
+        [list vsource Vvdd  {value {{vdd}}}   [list p $supply m 0]] \
         [list vsource Vcm   {value {{vdd/2}}} {p cm m 0}] \
         [list isource Ibias [list value [number [dict get $settings ibias]]] {p vdd m ibias}]]
     foreach pin [trim_pins $settings] {
         set bit [string range $pin 4 end]
-        set level [expr {([dict get $settings trim] >> $bit) & 1 ? "{vdd}" : "0"}]
-        if {$bit == 0 && $trim0 ne ""} { set level $trim0 }
-        lappend parts [list vsource Vtrim$bit [list value $level] [list p trim$bit m 0]]
+        set high [expr {([dict get $settings trim] >> $bit) & 1}]
+        if {[llength $rails]} {
+            set rail [lindex $rails [expr {$high ? 0 : 1}]]
+            lappend parts [list vsource Vtrim$bit {value 0} [list p trim$bit m $rail]]
+        } else {
+            set level [expr {$high ? "{vdd}" : "0"}]
+            lappend parts [list vsource Vtrim$bit [list value $level] [list p trim$bit m 0]]
+        }
     }
     return $parts
 }
@@ -229,9 +248,9 @@ proc nester::benches::load {settings {net out}} {
 }
 
 # Every pin but the supply and the inputs is a bench net of its own name
-proc nester::benches::dut {settings inp inn} {
+proc nester::benches::dut {settings inp inn {vss 0}} {
     variable instance
-    set fixed [dict create vdd vdd vss 0 inp $inp inn $inn]
+    set fixed [dict create vdd vdd vss $vss inp $inp inn $inn]
     set connections {}
     foreach pin [dict get $settings pins] {
         dict set connections $pin [expr {[dict exists $fixed $pin] ? [dict get $fixed $pin] : $pin}]
@@ -239,13 +258,14 @@ proc nester::benches::dut {settings inp inn} {
     return [list dut $instance {} $connections]
 }
 
-# Feedback inductor and input capacitor of the open-loop benches
-proc nester::benches::hold {} {
+# Feedback inductor and input capacitor of the open-loop benches, the
+# capacitor returned to REFERENCE
+proc nester::benches::hold {{reference cm}} {
     variable hold_l
     variable hold_c
     return [list \
         [list ind  Lhold [list value [number $hold_l]] {p out m inn}] \
-        [list capa Chold [list value [number $hold_c]] {p inn m cm}]]
+        [list capa Chold [list value [number $hold_c]] [list p inn m $reference]]]
 }
 
 proc nester::benches::sweep {low high} {
@@ -376,6 +396,123 @@ proc nester::benches::pole {cell settings} {
         "echo \"error: pole: v(n1)/v(out) is not flat at the top of the sweep\"" \
         "end"]
     return [schematic pole $cell $parts $code]
+}
+
+# A unity-gain follower steps from VDD/2 - step_v/2 to VDD/2 + step_v/2 and
+# back. Each edge's final level is read at the end of its window, and the
+# output counts as settled only if it has stayed in the band over the
+# second half of both windows, so a slow tail or a ringing output prints
+# no figure.
+proc nester::benches::settle {cell settings} {
+    variable step_v
+    variable settle_band
+    variable settle_periods
+    variable settle_steps
+    set window [expr {$settle_periods / [dict get $settings ugf]}]
+    set step   [expr {$window / $settle_steps}]
+    set edge   [expr {$step / 10}]
+    set rise   [expr {$window / 10}]
+    set fall   [expr {$rise + $window}]
+    set end    [expr {$fall + $window}]
+    set stop   [expr {$end + $rise}]
+    set band   [number [expr {$settle_band * $step_v}]]
+    set half   [number [expr {0.5e9 * $window}]]
+    set pulse  "pulse([number [expr {-$step_v / 2}]] [number [expr {$step_v / 2}]] [number $rise]\
+        [number $edge] [number $edge] [number [expr {$window - $edge}]] [number [expr {2 * $stop}]])"
+    set parts [list [dut $settings inp out] {*}[pin_sources $settings] {*}[load $settings] \
+        [list vsource Vinp [list value $pulse] {p inp m cm}]]
+    set code [list \
+        "tran [number $step] [number $stop] 0 [number $step]" \
+        "* final levels at the end of each window" \
+        "meas tran high_level find v(out) at=[number $fall] > /dev/null" \
+        "meas tran low_level find v(out) at=[number $end] > /dev/null" \
+        "let rise_error = abs(v(out) - high_level)" \
+        "let fall_error = abs(v(out) - low_level)" \
+        "* last entry into the band" \
+        "meas tran rise_settled when rise_error=$band fall=last\
+            from=[number $rise] to=[number $fall] > /dev/null" \
+        "meas tran fall_settled when fall_error=$band fall=last\
+            from=[number $fall] to=[number $end] > /dev/null" \
+        "let rise_ns = 1e9*(rise_settled - [number $rise])" \
+        "let fall_ns = 1e9*(fall_settled - [number $fall])" \
+        "if (rise_ns < $half) & (fall_ns < $half)" \
+        "if rise_ns > fall_ns" \
+        "let t_settle_ns = rise_ns" \
+        "else" \
+        "let t_settle_ns = fall_ns" \
+        "end" \
+        "print t_settle_ns" \
+        "else" \
+        "echo \"error: settle: the output is not settled within half of the\
+            [number [expr {1e9 * $window}]] ns window\"" \
+        "end"]
+    return [schematic settle $cell $parts $code]
+}
+
+# A unity-gain follower at idle
+proc nester::benches::offset {cell settings} {
+    set parts [list [dut $settings cm out] {*}[pin_sources $settings] {*}[load $settings]]
+    set code [list op "let vos_mv = 1000*(v(out) - v(cm))" "print vos_mv"]
+    return [schematic offset $cell $parts $code]
+}
+
+# A unity-gain follower with a 1 V ripple in series with VDD, then with
+# VSS. The rejection is read at the output, 20 log10 of ripple over output.
+# Inside the loop bandwidth this equals the input-referred ratio of
+# differential gain to supply gain.
+proc nester::benches::psrr {cell settings} {
+    set parts [list [dut $settings cm out vss] {*}[pin_sources $settings supply {vdd vss}] \
+        {*}[load $settings] \
+        [list vsource Vvdd_ripple {value {dc 0 ac 1}} {p vdd m supply}] \
+        [list vsource Vvss_ripple {value {dc 0 ac 0}} {p vss m 0}]]
+    set frequency [number [dict get $settings reject_hz]]
+    set code [list \
+        "ac lin 1 $frequency $frequency" \
+        "set vdd_run = \$curplot" \
+        "alter vvdd_ripple acmag = 0" \
+        "alter vvss_ripple acmag = 1" \
+        "ac lin 1 $frequency $frequency" \
+        "let vdd_gain = mag(\{\$vdd_run\}.v(out)/(\{\$vdd_run\}.v(vdd) - \{\$vdd_run\}.v(supply)))" \
+        "let vss_gain = mag(v(out)/v(vss))" \
+        "if (vdd_gain > 0) & (vss_gain > 0)" \
+        "let vdd_db = -db(vdd_gain)" \
+        "let vss_db = -db(vss_gain)" \
+        "print vdd_db" \
+        "print vss_db" \
+        "else" \
+        "echo \"error: psrr: no supply ripple reaches the output\"" \
+        "end"]
+    return [schematic psrr $cell $parts $code]
+}
+
+# The open-loop amplifier held at its DC point as in openloop. A balanced
+# 1 V differential drive around the common source, then the common source
+# alone drives both inputs.
+proc nester::benches::cmrr {cell settings} {
+    set parts [list [dut $settings inp inn] {*}[pin_sources $settings] {*}[load $settings] \
+        {*}[hold minus] \
+        [list vsource Vcommon {value {dc 0 ac 0}}   {p common m cm}] \
+        [list vsource Vplus   {value {dc 0 ac 0.5}} {p inp m common}] \
+        [list vsource Vminus  {value {dc 0 ac 0.5}} {p common m minus}]]
+    set frequency [number [dict get $settings reject_hz]]
+    set code [list \
+        "ac lin 1 $frequency $frequency" \
+        "set differential_run = \$curplot" \
+        "alter vplus acmag = 0" \
+        "alter vminus acmag = 0" \
+        "alter vcommon acmag = 1" \
+        "ac lin 1 $frequency $frequency" \
+        "let differential_out = \{\$differential_run\}.v(out)" \
+        "let differential_in = \{\$differential_run\}.v(inp) - \{\$differential_run\}.v(inn)" \
+        "let differential_gain = mag(differential_out/differential_in)" \
+        "let common_gain = mag(v(out)/((v(inp) + v(inn))/2))" \
+        "if (differential_gain > 0) & (common_gain > 0)" \
+        "let cmrr_db = db(differential_gain/common_gain)" \
+        "print cmrr_db" \
+        "else" \
+        "echo \"error: cmrr: a gain is zero\"" \
+        "end"]
+    return [schematic cmrr $cell $parts $code]
 }
 
 # ---------------------------------------------------------------------------

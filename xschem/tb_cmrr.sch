@@ -1,0 +1,77 @@
+v {xschem version=3.4.5 file_version=1.2
+* tb_cmrr    written by laz-nester schematic from the sizing, do not edit
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {hnmc_opamp.sym} -400 0 0 0 {name=x1}
+C {lab_pin.sym} -460 20 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -460 40 0 0 {name=l2 sig_type=std_logic lab=0}
+C {lab_pin.sym} -460 60 0 0 {name=l3 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -460 80 0 0 {name=l4 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -460 100 0 0 {name=l5 sig_type=std_logic lab=out}
+C {lab_pin.sym} -460 120 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -460 140 0 0 {name=l7 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} -460 160 0 0 {name=l8 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} -460 180 0 0 {name=l9 sig_type=std_logic lab=trim2}
+C {vsource.sym} 0 0 0 0 {name=Vvdd value=\{vdd\}}
+C {lab_pin.sym} 0 -30 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 30 0 0 {name=l11 sig_type=std_logic lab=0}
+C {vsource.sym} 160 0 0 0 {name=Vcm value=\{vdd/2\}}
+C {lab_pin.sym} 160 -30 0 0 {name=l12 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 160 30 0 0 {name=l13 sig_type=std_logic lab=0}
+C {isource.sym} 320 0 0 0 {name=Ibias value=5e-06}
+C {lab_pin.sym} 320 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 30 0 0 {name=l15 sig_type=std_logic lab=ibias}
+C {vsource.sym} 480 0 0 0 {name=Vtrim0 value=\{vdd\}}
+C {lab_pin.sym} 480 -30 0 0 {name=l16 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 480 30 0 0 {name=l17 sig_type=std_logic lab=0}
+C {vsource.sym} 640 0 0 0 {name=Vtrim1 value=\{vdd\}}
+C {lab_pin.sym} 640 -30 0 0 {name=l18 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 640 30 0 0 {name=l19 sig_type=std_logic lab=0}
+C {vsource.sym} 800 0 0 0 {name=Vtrim2 value=0}
+C {lab_pin.sym} 800 -30 0 0 {name=l20 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 800 30 0 0 {name=l21 sig_type=std_logic lab=0}
+C {res.sym} 960 0 0 0 {name=Rload value=10000}
+C {lab_pin.sym} 960 -30 0 0 {name=l22 sig_type=std_logic lab=out}
+C {lab_pin.sym} 960 30 0 0 {name=l23 sig_type=std_logic lab=cm}
+C {capa.sym} 1120 0 0 0 {name=Cload value=1e-11}
+C {lab_pin.sym} 1120 -30 0 0 {name=l24 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1120 30 0 0 {name=l25 sig_type=std_logic lab=cm}
+C {ind.sym} 1280 0 0 0 {name=Lhold value=1e+09}
+C {lab_pin.sym} 1280 -30 0 0 {name=l26 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1280 30 0 0 {name=l27 sig_type=std_logic lab=inn}
+C {capa.sym} 1440 0 0 0 {name=Chold value=1}
+C {lab_pin.sym} 1440 -30 0 0 {name=l28 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1440 30 0 0 {name=l29 sig_type=std_logic lab=minus}
+C {vsource.sym} 1600 0 0 0 {name=Vcommon value="dc 0 ac 0"}
+C {lab_pin.sym} 1600 -30 0 0 {name=l30 sig_type=std_logic lab=common}
+C {lab_pin.sym} 1600 30 0 0 {name=l31 sig_type=std_logic lab=cm}
+C {vsource.sym} 1760 0 0 0 {name=Vplus value="dc 0 ac 0.5"}
+C {lab_pin.sym} 1760 -30 0 0 {name=l32 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1760 30 0 0 {name=l33 sig_type=std_logic lab=common}
+C {vsource.sym} 1920 0 0 0 {name=Vminus value="dc 0 ac 0.5"}
+C {lab_pin.sym} 1920 -30 0 0 {name=l34 sig_type=std_logic lab=common}
+C {lab_pin.sym} 1920 30 0 0 {name=l35 sig_type=std_logic lab=minus}
+C {code_shown.sym} 0 200 0 0 {name=control only_toplevel=false value="
+.control
+ac lin 1 1000 1000
+set differential_run = $curplot
+alter vplus acmag = 0
+alter vminus acmag = 0
+alter vcommon acmag = 1
+ac lin 1 1000 1000
+let differential_out = \{$differential_run\}.v(out)
+let differential_in = \{$differential_run\}.v(inp) - \{$differential_run\}.v(inn)
+let differential_gain = mag(differential_out/differential_in)
+let common_gain = mag(v(out)/((v(inp) + v(inn))/2))
+if (differential_gain > 0) & (common_gain > 0)
+let cmrr_db = db(differential_gain/common_gain)
+print cmrr_db
+else
+echo \\"error: cmrr: a gain is zero\\"
+end
+.endc
+"}
