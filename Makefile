@@ -43,13 +43,11 @@ schematic:
 	$(NESTER) schematic $(DESIGN)
 
 # Netlists go to scratch folders first, so a failed step leaves none. Cells
-# are netlisted as subcircuits into build/spice, testbenches as top levels
-# into build/benches.
-netlist:
-	@test -n "$(wildcard build/xschem/*.sch)" || \
-		{ echo "netlist: no schematic in build/xschem (run make schematic)" >&2; exit 1; }
-	rm -rf build/spice.part build/benches.part && mkdir -p build/spice.part build/benches.part $(HOME)/.xschem
-	cd build/xschem && for sch in *.sch; do \
+# are netlisted as subcircuits into DEST/spice, testbenches as top levels
+# into DEST/benches. $(1) is the folder of the schematics, $(2) is DEST.
+define netlist_views
+	rm -rf $(2)/spice.part $(2)/benches.part && mkdir -p $(2)/spice.part $(2)/benches.part $(HOME)/.xschem
+	cd $(1) && for sch in *.sch; do \
 		cell=$${sch%.sch}; \
 		case $$cell in \
 			tb_*) out=benches top=0 ;; \
@@ -57,16 +55,22 @@ netlist:
 		esac; \
 		xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 			--tcl "set top_is_subckt $$top; set undo_type memory" \
-			-o $(CURDIR)/build/$$out.part -N $$cell.spice $$sch || exit 1; \
+			-o $(CURDIR)/$(2)/$$out.part -N $$cell.spice $$sch || exit 1; \
 		if [ $$top = 1 ]; then \
-			grep -q "^.subckt $$cell " $(CURDIR)/build/$$out.part/$$cell.spice || \
+			grep -q "^.subckt $$cell " $(CURDIR)/$(2)/$$out.part/$$cell.spice || \
 				{ echo "netlist: $$cell.spice has no subcircuit" >&2; exit 1; }; \
 		else \
-			grep -qi "^.end *$$" $(CURDIR)/build/$$out.part/$$cell.spice || \
+			grep -qi "^.end *$$" $(CURDIR)/$(2)/$$out.part/$$cell.spice || \
 				{ echo "netlist: $$cell.spice has no .end line" >&2; exit 1; }; \
 		fi; \
 	done
-	rm -rf build/spice build/benches && mv build/spice.part build/spice && mv build/benches.part build/benches
+	rm -rf $(2)/spice $(2)/benches && mv $(2)/spice.part $(2)/spice && mv $(2)/benches.part $(2)/benches
+endef
+
+netlist:
+	@test -n "$(wildcard build/xschem/*.sch)" || \
+		{ echo "netlist: no schematic in build/xschem (run make schematic)" >&2; exit 1; }
+	$(call netlist_views,build/xschem,build)
 
 simulate:
 	$(NESTER) simulate $(DESIGN)
@@ -94,13 +98,7 @@ MILLER_DIR := build/miller_opamp
 miller:
 	$(NESTER) size miller_opamp -limits signoff/hnmc_opamp.limits.toml
 	$(NESTER) schematic miller_opamp -out $(MILLER_DIR)/xschem
-	rm -rf $(MILLER_DIR)/spice $(MILLER_DIR)/benches && mkdir -p $(MILLER_DIR)/spice $(MILLER_DIR)/benches $(HOME)/.xschem
-	cd $(MILLER_DIR)/xschem && for sch in *.sch; do \
-		cell=$${sch%.sch}; \
-		case $$cell in tb_*) out=benches top=0 ;; *) out=spice top=1 ;; esac; \
-		xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt $$top; set undo_type memory" \
-			-o $(CURDIR)/$(MILLER_DIR)/$$out -N $$cell.spice $$sch || exit 1; \
-	done
+	$(call netlist_views,$(MILLER_DIR)/xschem,$(MILLER_DIR))
 
 factor:
 	$(NESTER) factor hnmc_opamp miller_opamp -benches "hnmc_opamp build/benches miller_opamp $(MILLER_DIR)/benches"
@@ -121,15 +119,15 @@ signoff:
 unit:
 	tclsh tests/all.tcl
 
-# Every part runs even after a failure, so one run shows all of them. An own
-# check whose item stands in signoff/pending is run and printed, and fails
-# the run only once its row is removed.
+# Every part runs even after a failure, so one run shows all of them. The
+# factor-of-two check, whose item stands in signoff/pending, is run and
+# printed, and fails the run only once its row is removed.
 test:
 	status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) all || status=1; \
-	$(MAKE) margins || grep -q '^laz-nester:op-margin ' signoff/pending || status=1; \
-	$(MAKE) predict || grep -q '^laz-nester:prediction ' signoff/pending || status=1; \
+	$(MAKE) margins || status=1; \
+	$(MAKE) predict || status=1; \
 	$(MAKE) miller || status=1; \
 	$(MAKE) factor || grep -q '^laz-nester:miller-reference ' signoff/pending || status=1; \
 	$(MAKE) check-rings || status=1; \

@@ -220,6 +220,23 @@ test spice-many-names-every-failure {} -body {
     list $status [lindex [split $message \n] 0] [file exists build/runs/test_spice_many_ok/run.log]
 } -result {1 {ngspice jobs failed: test_spice_many_error, test_spice_many_garbled} 1}
 
+test spice-folder-elsewhere {} -body {
+    set dir [file join $root build test-spice elsewhere]
+    file delete -force build/runs/test_spice_elsewhere
+    set figures [nester::spice::run test_spice_elsewhere [deck spice_ok] -expect mid -dir $dir]
+    list $figures [file exists $dir/run.log] [file exists build/runs/test_spice_elsewhere]
+} -result {{mid 8.000000e-01} 1 0}
+
+test spice-folder-relative-refused {} -body {
+    nester::spice::run test_spice_relative [deck spice_ok] -dir build/test-spice/relative
+} -returnCodes error -result {job test_spice_relative: -dir needs an absolute path, not 'build/test-spice/relative'}
+
+test spice-many-same-folder {} -body {
+    set dir [file join $root build test-spice shared]
+    nester::spice::run_many [list [list test_spice_one [deck spice_ok] [list -dir $dir]] \
+        [list test_spice_two [deck spice_ok] [list -dir $dir]]]
+} -returnCodes error -match glob -result {job test_spice_two shares the folder */test-spice/shared}
+
 test spice-many-same-name {} -body {
     nester::spice::run_many [list [list test_spice_twice [deck spice_ok] {}] \
         [list test_spice_twice [deck spice_ok] {}]]

@@ -178,27 +178,13 @@ proc nester::cmd_classab {args} {
     lassign [classab::opened [nester::util::read_file $::env(SIGNOFF_NETLIST)] $design \
         [dict get $settings classab_nets] [dict get $settings selector_source]] text tail
     nester::util::write_file [file join $dir opened.spice] $text
-    set deck [classab::deck $design [list ".include $::env(SIGNOFF_HEADER)"] \
+    # The sample's seed goes into the deck, so the runner adds none of its own
+    set header [split [string trim [nester::util::read_file $::env(SIGNOFF_HEADER)] \n] \n]
+    set seed [nester::trim::bench_seed $header]
+    set deck [classab::deck $design [list ".option seed=$seed" ".include $::env(SIGNOFF_HEADER)"] \
         [file join $dir opened.spice] $settings $tail]
-    nester::util::write_file [file join $dir classab.sp] $deck
-
-    if {![file exists [file join $dir .spiceinit]]} {
-        nester::util::write_file [file join $dir .spiceinit] \
-            "[nester::spice::kit_spiceinit]\nset num_threads=1\n"
-    }
-    set ngspice [nester::util::which ngspice]
-    if {$ngspice eq ""} { error "ngspice not found on PATH" }
-    set saved [pwd]
-    cd $dir
-    try {
-        exec env PDK=ihp-sg13g2 $ngspice -b classab.sp -o classab.log 2>@1
-    } on error {message} {
-        error "ngspice failed on classab.sp in $dir: $message"
-    } finally {
-        cd $saved
-    }
-    set values [nester::spice::parse_log [nester::util::read_file [file join $dir classab.log]] \
-        [classab::printed]]
+    set values [nester::spice::run classab-bench $deck -expect [classab::printed] \
+        -dir [file normalize [file join $dir classab]]]
     set summary [classab::summary $values]
     foreach name $figures { puts "$name = [dict get $summary $name]" }
     return

@@ -49,8 +49,7 @@ proc nester::spice::seeded {deck seed} {
     return [join [linsert $lines 1 ".option seed=$seed"] \n]\n
 }
 
-proc nester::spice::prepare {name deck seed} {
-    set dir [folder $name]
+proc nester::spice::prepare {dir deck seed} {
     file delete -force $dir
     file mkdir $dir
     nester::util::write_file [file join $dir deck.sp] [seeded $deck $seed]
@@ -127,16 +126,25 @@ proc nester::spice::parse_log {text expect} {
 
 proc nester::spice::options {name arguments} {
     variable timeout_count
-    set options [dict create -expect {} -seed 1 -timeout_count $timeout_count]
+    set options [dict create -expect {} -seed 1 -timeout_count $timeout_count -dir {}]
     if {[llength $arguments] % 2} { error "job $name: odd option list '$arguments'" }
     foreach {key value} $arguments {
         if {![dict exists $options $key]} { error "job $name: unknown option $key" }
-        if {$key ne "-expect" && (![string is integer -strict $value] || $value < 1)} {
+        if {$key eq "-dir" && $value ne "" && [file pathtype $value] ne "absolute"} {
+            error "job $name: -dir needs an absolute path, not '$value'"
+        }
+        if {$key ni {-expect -dir} && (![string is integer -strict $value] || $value < 1)} {
             error "job $name: $key needs a positive integer, not '$value'"
         }
         dict set options $key $value
     }
     return $options
+}
+
+# A job runs in build/runs/NAME, or in the folder its -dir names
+proc nester::spice::job_folder {name options} {
+    if {[dict get $options -dir] ne ""} { return [dict get $options -dir] }
+    return [folder $name]
 }
 
 proc nester::spice::start {name} {
@@ -263,7 +271,7 @@ proc nester::spice::run {name deck args} {
     try {
         set figures [run_many [list [list $name $deck $args]] -jobs 1]
     } trap {NESTER SPICE} {message} {
-        set dir [folder $name]
+        set dir [job_folder $name [options $name $args]]
         error "ngspice run $name failed in $dir: [dict get $::nester::spice::reasons $name]"
     }
     return [dict get $figures $name]
@@ -285,12 +293,15 @@ proc nester::spice::run_many {joblist args} {
     if {[array size jobs]} { error "run_many is already running" }
 
     set queue {}
+    set folders {}
     foreach job $joblist {
         if {[llength $job] != 3} { error "job '$job' is not {NAME DECK OPTIONS}" }
         lassign $job name deck arguments
         if {$name in $queue} { error "job $name is given twice" }
         folder $name
-        options $name $arguments
+        set dir [job_folder $name [options $name $arguments]]
+        if {$dir in [dict values $folders]} { error "job $name shares the folder $dir" }
+        dict set folders $name $dir
         lappend queue $name
     }
 
@@ -301,9 +312,9 @@ proc nester::spice::run_many {joblist args} {
         foreach job $joblist {
             lassign $job name deck arguments
             set options [options $name $arguments]
-            set jobs($name) [dict create options $options dir [folder $name] \
+            set jobs($name) [dict create options $options dir [dict get $folders $name] \
                 channel {} console {} eof 0 timedout 0 polls 0]
-            if {[catch {prepare $name $deck [dict get $options -seed]} message]} {
+            if {[catch {prepare [dict get $folders $name] $deck [dict get $options -seed]} message]} {
                 dict set jobs($name) failure $message
             }
         }
@@ -349,7 +360,7 @@ proc nester::spice::run_many {joblist args} {
     if {[llength $failures]} {
         set lines {}
         foreach name $failures {
-            lappend lines "$name ([folder $name]): [dict get $reasons $name]"
+            lappend lines "$name ([dict get $folders $name]): [dict get $reasons $name]"
         }
         return -code error -errorcode {NESTER SPICE} \
             "ngspice jobs failed: [join $failures {, }]\n[join $lines \n]"

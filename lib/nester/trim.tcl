@@ -279,32 +279,9 @@ proc nester::trim::options {design arguments defaults} {
 # One run in its own folder, for the bench, which sign-off may start for
 # several corners at once
 proc nester::trim::run_folder {dir deck} {
-    file delete -force $dir
-    file mkdir $dir
-    nester::util::write_file [file join $dir deck.sp] $deck
-    nester::util::write_file [file join $dir .spiceinit] \
-        "[nester::spice::kit_spiceinit]\nset num_threads=1\n"
-    set ngspice [nester::util::which ngspice]
-    if {$ngspice eq ""} { error "ngspice not found on PATH" }
-    set saved [pwd]
-    cd $dir
+    set dir [file normalize $dir]
     try {
-        set console [exec env PDK=ihp-sg13g2 $ngspice -b deck.sp -o run.log 2>@1]
-    } on error {message} {
-        set log [file join $dir run.log]
-        if {[file isfile $log]} {
-            set lines [lsearch -all -inline -regexp [split [nester::util::read_file $log] \n] \
-                {(?i)error|fatal|not found}]
-            if {[llength $lines]} { set message [string trim [lindex $lines 0]] }
-        }
-        error "ngspice failed in $dir: $message"
-    } finally {
-        cd $saved
-    }
-    nester::util::write_file [file join $dir console.log] $console
-    try {
-        set values [nester::spice::parse_log \
-            "$console\n[nester::util::read_file [file join $dir run.log]]" [printed]]
+        set values [nester::spice::run trim-[file tail $dir] $deck -expect [printed] -dir $dir]
     } on error {message} {
         error "trim run in $dir failed: $message"
     }
