@@ -119,9 +119,7 @@ signoff:
 unit:
 	tclsh tests/all.tcl
 
-# Every part runs even after a failure, so one run shows all of them. The
-# factor-of-two check, whose item stands in signoff/pending, is run and
-# printed, and fails the run only once its row is removed.
+# Every part runs even after a failure, so one run shows all of them.
 test:
 	status=0; \
 	tclsh tests/all.tcl || status=1; \
@@ -129,7 +127,7 @@ test:
 	$(MAKE) margins || status=1; \
 	$(MAKE) predict || status=1; \
 	$(MAKE) miller || status=1; \
-	$(MAKE) factor || grep -q '^laz-nester:miller-reference ' signoff/pending || status=1; \
+	$(MAKE) factor || status=1; \
 	$(MAKE) check-rings || status=1; \
 	$(MAKE) signoff || status=1; \
 	echo "---- open items (signoff/pending)"; \

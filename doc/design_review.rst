@@ -303,74 +303,74 @@ the schematic.
      - sf_cold
      - fs_hot
    * - DC gain (dB)
-     - 120.1
-     - 112.1
-     - 121.4
-     - 125.6
-     - 121.9
-     - 115.7
+     - 119.5
+     - 111.4
+     - 120.0
+     - 125.3
+     - 120.7
+     - 115.5
    * - Unity-gain frequency (MHz)
-     - 3.47
-     - 2.25
-     - 3.76
-     - 5.31
-     - 4.27
-     - 2.67
+     - 5.01
+     - 3.20
+     - 5.44
+     - 7.88
+     - 6.24
+     - 3.82
    * - Phase margin (deg)
-     - 67.5
-     - 69.7
-     - 66.8
-     - 63.7
-     - 65.5
-     - 68.9
+     - 67.0
+     - 69.8
+     - 65.3
+     - 61.8
+     - 63.9
+     - 69.0
    * - Supply current (uA)
-     - 296.7
-     - 282.3
-     - 272.2
-     - 315.9
-     - 280.6
-     - 311.4
+     - 259.6
+     - 247.5
+     - 235.7
+     - 276.3
+     - 243.6
+     - 274.9
    * - Low output level (mV)
-     - 6.7
-     - 10.9
-     - 5.3
-     - 4.9
+     - 6.9
+     - 11.2
+     - 5.5
      - 5.1
-     - 9.9
+     - 5.3
+     - 10.2
    * - High output level below VDD (mV)
-     - 10.6
-     - 13.8
-     - 9.5
-     - 8.6
-     - 8.7
-     - 13.8
+     - 11.1
+     - 14.5
+     - 10.0
+     - 9.0
+     - 9.2
+     - 14.1
    * - Class-AB phase margin (deg)
-     - 59.6
-     - 65.7
-     - 57.2
-     - 53.8
-     - 56.5
-     - 65.0
+     - 71.0
+     - 69.9
+     - 71.2
+     - 50.3
+     - 70.9
+     - 69.8
    * - Selector tail margin (mV)
-     - 394
-     - 230
-     - 253
-     - 554
-     - 288
-     - 498
+     - 370
+     - 206
+     - 233
+     - 530
+     - 268
+     - 470
    * - Idle current at code 3 (uA)
-     - 62.0
-     - 58.7
-     - 56.0
-     - 66.1
-     - 58.1
-     - 66.2
+     - 58.6
+     - 55.7
+     - 51.6
+     - 62.5
+     - 53.9
+     - 63.9
    * - Smallest VDS minus VDSAT (mV)
-     - 84.0 (M170)
-     - 88.6 (M510)
-     - 61.1 (M100)
-     - 65.0 (M170)
-     - 90.9 (M170)
+     - 85.9 (M170)
+     - 107.2 (M130)
+     - 59.1 (M100)
+     - 66.6 (M170)
+     - 92.7 (M170)
      - 55.2 (M3)
 
 The stretch rows were measured in the same sign-off run. Settling to 1 % of
@@ -381,31 +381,84 @@ VSS at ss_hot against 60 dB, about 3 mV of offset per volt of supply at tt,
 and the offset over 30 mismatch samples at tt reaches -10.5 mV at three
 sigma against 8 mV. Stretch rows gate nothing, so they are only printed.
 
-The tightest binding row is the unity-gain frequency at ss_hot, 2.25 MHz
-against 2 MHz, which is why the dimensioning aims at 3.8 MHz at tt rather
-than the plan's 3.5 MHz. The supply current reaches 316 uA of its 350 uA at
-ff_cold, well above the plan's 180 uA, mainly because stage 2 runs at gm30
-of three times the bound of (7) and the correction mirrors run at four times
-the selector current.
+Among the binding rows the tightest is the phase margin at ff_cold, 61.8
+against 55 degrees; the own row classab_pm is tighter, 50.3 against 45
+degrees at ff_cold with the output sourcing. The unity-gain frequency
+reaches 3.20 MHz at ss_hot against 2 MHz. The supply current reaches 276 uA
+of its 350 uA at ff_cold, still above the plan's 180 uA, mainly because
+stage 2 runs at gm30 of three times the bound of (7).
 
-The class-AB loop first had 25 degrees with the output sinking at ss_cold.
-Its margin was limited by a weak direct feed into gp and by a selector
-pushed far from balance, because the stage-2 currents and their loads did
-not match at every corner. Three changes brought it to at least 53 degrees:
+The dimensioning was moved for the factor-of-two check (finding 5 of the
+first review). The unity-gain frequency had sat at 1/1.36 of the bound of
+(6), with gm20 at 1.9 times the maximally flat value of (5), and the check
+read 3.31. It now sits at the bound, 1.05 of it after the finger fits, for
+a target of 4.9 MHz at tt, with gm20 at 2.4 times (5) to give back the
+phase margin. The way there was run in a scratch copy of the repository,
+each step sized, simulated and read by `make factor` and by the sign-off
+spec group; the table gives the steps and what stopped each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Design point
+     - Ratio
+     - What stopped it
+   * - margin 1.36 of (6), gm20 1.9 times (5), target 3.8 MHz
+     - 3.31
+     - the window (the earlier sign-off)
+   * - gm10 scaled to the bound, gm20 2.8 times (5)
+     - 2.47
+     - class-AB margin 10 degrees and the main loop unstable at ff_cold
+   * - gm10 scaled to the bound, gm20 1.9 times (5)
+     - none
+     - refused by the sizer: predicted margin 55.7 degrees at ff_cold, and
+       the trim reach at ss_hot
+   * - target 4.9 MHz at the bound, gm20 2.8 times (5), direct feeds cut to
+       two units, M300 and M310 at L = 0.5 um
+     - 2.45
+     - M240 35 mV into its linear region at fs_hot, predicted margin 9.6
+       degrees above the simulated one at ff_cold
+   * - tail M100 at 13 units, mirror M160 and M180 at L = 1 um, M300 and
+       M310 at L = 0.3 um, more current in M320
+     - 2.02
+     - refused by the sizer: the trim reach at ss_hot and ss_cold
+   * - gm20 2.4 times (5), sense drop 0.28 V, CAB 12 pF
+     - 2.34
+     - none; every row, margin and prediction holds
+
+The higher gm20 made the class-AB loop the limit. With the direct feeds
+M502 and M512 at three and four units of the four-unit diodes, the loop
+crossed over at 20 to 25 MHz at ff_cold with under 40 degrees, worst with
+the output sourcing, when M300 and M310 were wide at L = 2 um. Short and
+narrow devices there, two-unit direct feeds and CAB at 12 pF bring it to at
+least 50 degrees. The tail took 13 units, because with 12 the input pair ran
+10 % under its current at tt, which had held the simulated unity-gain
+frequency under the predicted one. The folding mirror at L = 1 um moves its
+pole well above the unity-gain frequency. Together the two changes raised
+the simulated phase margin by 2.4 degrees at tt and 2.9 at ff_cold, although
+the pair's gm rose by a tenth. The sense drop of 0.28
+V lowers the selector's and stage 2's share of the sigma of the idle
+current and lifts the idle current at the slow corners, so the trim reach
+covers ss_hot with 0.5 % to spare.
+
+The class-AB loop had first had 25 degrees with the output sinking at
+ss_cold, when its margin was limited by a weak direct feed into gp and by a
+selector pushed far from balance. Three changes of that time still stand:
 the loads M260 and M270 are solved from the currents at n2a and n2b with the
-selector balanced, the correction mirrors into n2a and n2b run at four times
-the selector's current with a larger tail, and an 8 pF capacitor CAB between
-n2a and n2b loads only the class-AB mode, which drives the two nodes apart,
-while the main loop moves them together. The class-AB bench opens the loop
-in the drains of the selector and injects antiphase currents into the
-correction nodes, so every gate load stays in place; a voltage injection at
-the mirror gates reads within 1.6 degrees of it at tt (tests/classab.test).
+selector balanced, the correction mirrors into n2a and n2b run at several
+times the selector's current with a larger tail, and CAB between n2a and n2b
+loads only the class-AB mode, which drives the two nodes apart, while the
+main loop moves them together. The class-AB bench opens the loop in the
+drains of the selector and injects antiphase currents into the correction
+nodes, so every gate load stays in place; a voltage injection at the mirror
+gates reads within 1.6 degrees of it at tt (tests/classab.test).
 
 The predictions of the sizer lie within the check's tolerances at every
-corner. The predicted phase margin is 5 to 7.5 degrees above the simulated
-one at every corner, because the small-signal network holds the gate
+corner (`make predict`). The predicted phase margin is 2.8 to 5.5 degrees
+above the simulated one, because the small-signal network holds the gate
 capacitances but neither the gate-drain capacitance of the output devices
-nor the drain junctions.
+nor the drain junctions, and the unity-gain frequency 2 to 21.5 % above it.
 
 6. Crossings outside the locked corners
 =======================================

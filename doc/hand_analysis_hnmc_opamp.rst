@@ -9,7 +9,7 @@ it is not edited by hand.
 1. Dimensioning
 ===============
 
-The compensation is sized for cl = 12.68 pF, the load with Cm3 and the output wiring. The table gives the rules of the HNMC paper with the figures reached (Cm1 2.01 pF, Cm2 1.19 pF, Cm3 2.38 pF).
+The compensation is sized for cl = 12.15 pF, the load with Cm3 and the output wiring. The table gives the rules of the HNMC paper with the figures reached (Cm1 2.01 pF, Cm2 0.92 pF, Cm3 1.85 pF).
 
 .. list-table::
    :header-rows: 1
@@ -20,16 +20,16 @@ The compensation is sized for cl = 12.68 pF, the load with Cm3 and the output wi
      - Ratio
    * - (5)
      - gm20 Cm3 / (Cm1 Cm2) = gm10 / (2 cl)
-     - 1.23e+08 rad/s against 6.51e+07 rad/s
-     - 1.89 times
+     - 1.59e+08 rad/s against 6.46e+07 rad/s
+     - 2.46 times
    * - (6)
      - gm40 / Cm3 <= gm10 / (4 cl)
-     - 2.39e+07 rad/s against 3.25e+07 rad/s
-     - margin 1.36
+     - 3.07e+07 rad/s against 3.23e+07 rad/s
+     - margin 1.05
    * - (7)
      - gm30 / Cm3 > gm10 / cl
-     - 4.09e+08 rad/s against 1.3e+08 rad/s
-     - 3.14 times
+     - 4.08e+08 rad/s against 1.29e+08 rad/s
+     - 3.16 times
 
 2. Devices at tt
 ================
@@ -73,42 +73,42 @@ weak from 20 per volt up, strong under 10.
      - input
    * - M400
      - pmos
-     - 41.04 x 0.5
+     - 38.88 x 0.5
      - 12
-     - 63.08 uA
-     - 12.5
-     - 785.9 uS
-     - 7.816 uS
+     - 59.96 uA
+     - 12.4
+     - 746.8 uS
+     - 7.419 uS
      - moderate
      - output
    * - M560
      - pmos
-     - 10.26 x 0.5
+     - 9.72 x 0.5
      - 3
-     - 15.77 uA
-     - 12.5
-     - 196.5 uS
-     - 1.954 uS
+     - 14.99 uA
+     - 12.4
+     - 186.7 uS
+     - 1.855 uS
      - moderate
      - sense
    * - M410
      - nmos
-     - 14.96 x 0.5
+     - 14.36 x 0.5
      - 4
-     - 63.28 uA
+     - 60.15 uA
      - 13.7
-     - 864.5 uS
-     - 32.970 uS
+     - 824.1 uS
+     - 31.450 uS
      - moderate
      - output
    * - M590
      - nmos
-     - 3.74 x 0.5
+     - 3.59 x 0.5
      - 1
-     - 15.82 uA
+     - 15.04 uA
      - 13.7
-     - 216.1 uS
-     - 8.243 uS
+     - 206.0 uS
+     - 7.863 uS
      - moderate
      - sense
    * - M3
@@ -203,12 +203,12 @@ weak from 20 per volt up, strong under 10.
      - bias
    * - M100
      - pmos
-     - 54.36 x 2
-     - 12
-     - 3.47 uA
+     - 58.89 x 2
+     - 13
+     - 3.76 uA
      - 22.3
-     - 77.4 uS
-     - 0.280 uS
+     - 83.8 uS
+     - 0.303 uS
      - weak
      - tail
    * - M170
@@ -253,69 +253,69 @@ weak from 20 per volt up, strong under 10.
      - cascode
    * - M160
      - pmos
-     - 8.84 x 2
+     - 4.32 x 1
      - 2
-     - 2.52 uA
+     - 2.53 uA
      - 14.1
-     - 35.6 uS
-     - 0.170 uS
+     - 35.8 uS
+     - 0.266 uS
      - moderate
      - mirror
    * - M180
      - pmos
-     - 8.84 x 2
+     - 4.32 x 1
      - 2
-     - 2.55 uA
+     - 2.58 uA
      - 14.1
-     - 36.1 uS
-     - 0.107 uS
+     - 36.4 uS
+     - 0.171 uS
      - moderate
      - mirror
    * - M240
      - nmos
-     - 6.14 x 1
+     - 4.86 x 1
      - 2
-     - 63.24 uA
-     - 7.5
-     - 477.5 uS
-     - 19.430 uS
+     - 48.59 uA
+     - 7.6
+     - 370.8 uS
+     - 15.030 uS
      - strong
      - stage2
    * - M250
      - nmos
-     - 6.14 x 1
+     - 4.86 x 1
      - 2
-     - 67.17 uA
-     - 7.4
-     - 497.0 uS
-     - 15.210 uS
+     - 51.64 uA
+     - 7.5
+     - 386.1 uS
+     - 11.790 uS
      - strong
      - stage2
    * - M570
      - nmos
-     - 11.28 x 1
+     - 10.83 x 1
      - 3
-     - 15.91 uA
-     - 16.1
-     - 256.8 uS
-     - 10.530 uS
+     - 15.09 uA
+     - 16.2
+     - 244.4 uS
+     - 10.020 uS
      - moderate
      - sense
    * - M580
      - nmos
-     - 3.76 x 1
+     - 3.61 x 1
      - 1
-     - 7.17 uA
+     - 6.80 uA
      - 14.7
-     - 105.2 uS
-     - 2.363 uS
+     - 100.2 uS
+     - 2.252 uS
      - moderate
      - sense
    * - R560
      - rppd
-     - 1 x 61.07
+     - 1 x 72.00
      - 1
-     - 15.85 kOhm
+     - 18.68 kOhm
      - -
      - -
      - -
@@ -323,9 +323,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - R561
      - rppd
-     - 1 x 61.07
+     - 1 x 72.00
      - 1
-     - 15.85 kOhm
+     - 18.68 kOhm
      - -
      - -
      - -
@@ -333,9 +333,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - R590
      - rppd
-     - 1 x 61.07
+     - 1 x 72.00
      - 1
-     - 15.85 kOhm
+     - 18.68 kOhm
      - -
      - -
      - -
@@ -413,102 +413,102 @@ weak from 20 per volt up, strong under 10.
      - classab
    * - M504
      - pmos
-     - 56.64 x 0.3
-     - 16
-     - 23.36 uA
+     - 38.94 x 0.3
+     - 11
+     - 16.06 uA
      - 22.1
-     - 516.2 uS
-     - 3.921 uS
+     - 354.9 uS
+     - 2.696 uS
      - weak
      - classab
    * - M514
      - pmos
-     - 56.64 x 0.3
-     - 16
-     - 22.39 uA
+     - 38.94 x 0.3
+     - 11
+     - 15.39 uA
      - 22.0
-     - 493.0 uS
-     - 4.635 uS
+     - 338.9 uS
+     - 3.186 uS
      - weak
      - classab
    * - M502
      - pmos
-     - 10.62 x 0.3
-     - 3
-     - 4.39 uA
+     - 7.08 x 0.3
+     - 2
+     - 2.92 uA
      - 22.1
-     - 97.0 uS
-     - 0.731 uS
+     - 64.6 uS
+     - 0.487 uS
      - weak
      - classab
    * - M512
      - pmos
-     - 14.16 x 0.3
-     - 4
-     - 5.51 uA
+     - 7.08 x 0.3
+     - 2
+     - 2.76 uA
      - 22.0
-     - 121.2 uS
-     - 1.248 uS
+     - 60.6 uS
+     - 0.624 uS
      - weak
      - classab
    * - M260
      - pmos
-     - 65.94 x 2
-     - 14
-     - 39.96 uA
+     - 53.52 x 2
+     - 12
+     - 32.57 uA
      - 10.6
-     - 422.3 uS
-     - 1.329 uS
+     - 343.9 uS
+     - 1.082 uS
      - moderate
      - load
    * - M270
      - pmos
-     - 74.72 x 2
-     - 16
-     - 44.89 uA
+     - 60.45 x 2
+     - 13
+     - 36.34 uA
      - 10.6
-     - 474.7 uS
-     - 2.227 uS
+     - 384.2 uS
+     - 1.803 uS
      - moderate
      - load
    * - M601
      - nmos
-     - 1.64 x 4
+     - 1.57 x 4
      - 1
-     - 0.94 uA
-     - 13.9
-     - 13.1 uS
-     - 0.252 uS
+     - 0.89 uA
+     - 14.0
+     - 12.5 uS
+     - 0.240 uS
      - moderate
      - trim
    * - M602
      - nmos
-     - 3.28 x 4
+     - 3.14 x 4
      - 2
-     - 1.86 uA
+     - 1.77 uA
      - 14.0
-     - 26.1 uS
-     - 0.521 uS
+     - 24.8 uS
+     - 0.494 uS
      - moderate
      - trim
    * - M603
      - nmos
-     - 6.56 x 4
+     - 6.28 x 4
      - 4
-     - 3.85 uA
-     - 13.8
-     - 53.3 uS
-     - 0.951 uS
+     - 3.65 uA
+     - 13.9
+     - 50.7 uS
+     - 0.903 uS
      - moderate
      - trim
    * - M600
      - nmos
-     - 8.20 x 4
+     - 7.85 x 4
      - 5
-     - 5.07 uA
+     - 4.81 uA
      - 13.6
-     - 69.0 uS
-     - 1.017 uS
+     - 65.6 uS
+     - 0.966 uS
      - moderate
      - trim
    * - M611
@@ -543,9 +543,9 @@ weak from 20 per volt up, strong under 10.
      - switch
    * - R500
      - rppd
-     - 1 x 61.07
+     - 1 x 72.00
      - 1
-     - 15.85 kOhm
+     - 18.68 kOhm
      - -
      - -
      - -
@@ -553,9 +553,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - R501
      - rppd
-     - 1 x 61.07
+     - 1 x 72.00
      - 1
-     - 15.85 kOhm
+     - 18.68 kOhm
      - -
      - -
      - -
@@ -563,49 +563,49 @@ weak from 20 per volt up, strong under 10.
      - -
    * - M320
      - pmos
-     - 2.24 x 2
-     - 1
-     - 1.41 uA
-     - 10.5
-     - 14.8 uS
-     - 0.081 uS
+     - 8.20 x 2
+     - 2
+     - 4.94 uA
+     - 10.6
+     - 52.3 uS
+     - 0.289 uS
      - moderate
      - load
    * - M300
      - nmos
-     - 2.18 x 2
+     - 0.73 x 0.3
      - 1
-     - 6.91 uA
-     - 9.4
-     - 65.1 uS
-     - 1.455 uS
-     - strong
+     - 7.68 uA
+     - 11.1
+     - 85.1 uS
+     - 3.277 uS
+     - moderate
      - stage3
    * - M310
      - pmos
-     - 6.80 x 2
-     - 2
-     - 6.92 uA
-     - 8.5
-     - 58.9 uS
-     - 0.224 uS
+     - 1.60 x 0.3
+     - 1
+     - 7.70 uA
+     - 9.6
+     - 74.1 uS
+     - 1.091 uS
      - strong
      - stage3
    * - M330
      - nmos
-     - 19.92 x 4
+     - 18.96 x 4
      - 8
-     - 11.33 uA
-     - 14.0
-     - 158.8 uS
-     - 3.939 uS
+     - 10.66 uA
+     - 14.1
+     - 149.9 uS
+     - 3.715 uS
      - moderate
      - load
    * - CM3
      - cap_cmim
-     - 39.8 x 39.8
+     - 35.1 x 35.1
      - 1
-     - 2.382 pF
+     - 1.854 pF
      - -
      - -
      - -
@@ -613,9 +613,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - CM2A
      - cap_cmim
-     - 19.9 x 19.9
+     - 17.5 x 17.5
      - 1
-     - 0.597 pF
+     - 0.462 pF
      - -
      - -
      - -
@@ -623,9 +623,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - CM2B
      - cap_cmim
-     - 19.9 x 19.9
+     - 17.5 x 17.5
      - 1
-     - 0.597 pF
+     - 0.462 pF
      - -
      - -
      - -
@@ -653,9 +653,19 @@ weak from 20 per volt up, strong under 10.
      - -
    * - CAB
      - cap_cmim
-     - 73.0 x 73.0
+     - 63.2 x 63.2
      - 1
-     - 8.005 pF
+     - 6.001 pF
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - CAB2
+     - cap_cmim
+     - 63.2 x 63.2
+     - 1
+     - 6.001 pF
      - -
      - -
      - -
@@ -680,32 +690,32 @@ of its output node in the sizer's small-signal network.
      - gm40
      - n1
      - 55.9
-     - 49.1
+     - 46.6
    * - 2
      - gm240
      - n2a
-     - 444.0
-     - 25.4
+     - 341.6
+     - 25.6
    * - 2
      - gm250
      - n2b
-     - 462.6
-     - 26.8
+     - 356.1
+     - 27.0
    * - 3
      - gm300
      - gp
-     - 59.1
-     - 26.9
+     - 74.4
+     - 25.9
    * - 3
      - gm310
      - gn
-     - 59.1
-     - 22.5
+     - 74.0
+     - 23.6
    * - 4
      - gm400 + gm410
      - out
-     - 1459.2
-     - 20.7
+     - 1384.1
+     - 20.4
 
 4. Predicted and simulated figures
 ==================================
@@ -724,47 +734,47 @@ schematic at that corner, with the trim code of the benches.
      - sf_cold
      - fs_hot
    * - UGF (MHz)
-     - 4.03 / 3.47
-     - 2.65 / 2.25
-     - 4.79 / 3.76
-     - 6.00 / 5.31
-     - 5.29 / 4.27
-     - 2.92 / 2.67
+     - 5.46 / 5.01
+     - 3.53 / 3.20
+     - 6.61 / 5.44
+     - 8.44 / 7.88
+     - 7.38 / 6.24
+     - 3.90 / 3.82
    * - Phase margin (deg)
-     - 72.9 / 67.5
-     - 73.7 / 69.7
-     - 71.3 / 66.8
-     - 71.2 / 63.7
-     - 71.3 / 65.5
-     - 73.9 / 68.9
+     - 71.3 / 67.0
+     - 73.1 / 69.8
+     - 68.1 / 65.3
+     - 67.4 / 61.8
+     - 67.8 / 63.9
+     - 73.3 / 69.0
    * - DC gain (dB)
-     - 120.8 / 120.1
-     - 113.9 / 112.1
-     - 123.2 / 121.4
-     - 124.7 / 125.6
-     - 123.7 / 121.9
-     - 115.2 / 115.7
+     - 117.9 / 119.5
+     - 111.6 / 111.4
+     - 120.3 / 120.0
+     - 121.7 / 125.3
+     - 120.7 / 120.7
+     - 112.8 / 115.5
    * - Pole gm30/Cm3 (MHz)
-     - 60.6 / 58.0
-     - 40.7 / 40.0
-     - 66.4 / 60.9
-     - 84.2 / 79.6
-     - 73.7 / 67.6
-     - 45.8 / 45.9
+     - 59.9 / 65.4
+     - 40.2 / 44.5
+     - 65.6 / 67.8
+     - 83.3 / 91.1
+     - 72.9 / 76.2
+     - 45.3 / 51.8
    * - Mid-band (dB)
-     - 4.68 / 4.19
-     - 4.44 / 4.04
-     - 4.74 / 4.21
-     - 4.76 / 4.18
-     - 4.75 / 4.18
-     - 4.47 / 4.05
+     - 4.74 / 4.28
+     - 4.50 / 4.17
+     - 4.80 / 4.33
+     - 4.82 / 4.26
+     - 4.81 / 4.29
+     - 4.53 / 4.13
    * - Idle current (uA)
-     - 55.6 / 62.0
-     - 51.0 / 58.7
-     - 53.3 / 56.0
-     - 59.6 / 66.1
-     - 54.6 / 58.1
-     - 56.9 / 66.2
+     - 52.7 / 58.6
+     - 48.6 / 55.7
+     - 50.1 / 51.6
+     - 56.4 / 62.5
+     - 51.3 / 53.9
+     - 54.4 / 63.9
 
 5. Mismatch budget of the idle current
 ======================================
@@ -778,19 +788,19 @@ areas and gm/ID at tt.
    * - Source
      - Sigma of Iq (%)
    * - NMOS sense path, M590 against M410
-     - 4.38
+     - 4.48
    * - PMOS sense path, M560 against M400 and the mirror M570, M580
-     - 3.77
+     - 3.86
    * - selector offset against the sense drop
-     - 1.25
+     - 1.11
    * - stage-2 pair, through the correction mirrors and the selector
-     - 1.33
+     - 1.50
    * - reference legs against M3
-     - 1.07
+     - 1.09
    * - sense and reference resistors
-     - 0.24
+     - 0.22
    * - total, the wider sense path with the common terms
-     - 4.86
+     - 4.98
 
 6. Trim
 =======
@@ -807,32 +817,32 @@ is that of the middle code.
      - Trimmed (uA)
      - Error (%)
    * - tt
-     - 62.0
+     - 58.6
      - 3
-     - 62.0
-     - -1.7
+     - 58.6
+     - -2.2
    * - ss_hot
-     - 58.7
+     - 55.7
      - 3
-     - 58.7
-     - -6.9
+     - 55.7
+     - -7.2
    * - ss_cold
-     - 56.0
+     - 51.6
      - 4
-     - 64.2
-     - +1.7
+     - 59.5
+     - -0.8
    * - ff_cold
-     - 66.1
+     - 62.5
      - 3
-     - 66.1
-     - +4.7
+     - 62.5
+     - +4.3
    * - sf_cold
-     - 58.1
+     - 53.9
      - 4
-     - 66.4
-     - +5.2
+     - 61.8
+     - +3.1
    * - fs_hot
-     - 66.2
+     - 63.9
      - 3
-     - 66.2
-     - +5.0
+     - 63.9
+     - +6.5

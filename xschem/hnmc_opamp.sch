@@ -25,22 +25,22 @@ C {lab_pin.sym} 180 30 0 1 {name=l5 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 180 -30 0 1 {name=l7 sig_type=std_logic lab=cs1}
 C {lab_pin.sym} 180 0 0 1 {name=l8 sig_type=std_logic lab=cs1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M400 l=0.5u w=41.04u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M400 l=0.5u w=38.88u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 1 {name=l9 sig_type=std_logic lab=out}
 C {lab_pin.sym} 300 0 0 0 {name=l10 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 340 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=M560 l=0.5u w=10.26u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=M560 l=0.5u w=9.72u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 30 0 1 {name=l13 sig_type=std_logic lab=isp}
 C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 500 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M410 l=0.5u w=14.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M410 l=0.5u w=14.36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l17 sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 660 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M590 l=0.5u w=3.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M590 l=0.5u w=3.59u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l21 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 820 30 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 2260 -30 0 1 {name=l57 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2220 0 0 0 {name=l58 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2260 30 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2260 0 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M100 l=2u w=54.36u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M100 l=2u w=58.89u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 1 {name=l61 sig_type=std_logic lab=cs1}
 C {lab_pin.sym} 2380 0 0 0 {name=l62 sig_type=std_logic lab=pbt}
 C {lab_pin.sym} 2420 -30 0 1 {name=l63 sig_type=std_logic lab=vdd}
@@ -115,43 +115,43 @@ C {lab_pin.sym} 3060 -30 0 1 {name=l77 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3020 0 0 0 {name=l78 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 3060 30 0 1 {name=l79 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 3060 0 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=M160 l=2u w=8.84u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=M160 l=1u w=4.32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 30 0 1 {name=l81 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3180 0 0 0 {name=l82 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3220 -30 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 0 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=M180 l=2u w=8.84u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=M180 l=1u w=4.32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 30 0 1 {name=l85 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3340 0 0 0 {name=l86 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3380 -30 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3380 0 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 0 0 0 {name=M240 l=1u w=6.14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 0 0 0 {name=M240 l=1u w=4.86u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3540 -30 0 1 {name=l89 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} 3500 0 0 0 {name=l90 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3540 30 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3540 0 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3680 0 0 0 {name=M250 l=1u w=6.14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3680 0 0 0 {name=M250 l=1u w=4.86u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3700 -30 0 1 {name=l93 sig_type=std_logic lab=n2b}
 C {lab_pin.sym} 3660 0 0 0 {name=l94 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3700 30 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3700 0 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3840 0 0 0 {name=M570 l=1u w=11.28u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 0 0 0 {name=M570 l=1u w=10.83u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 -30 0 1 {name=l97 sig_type=std_logic lab=isp}
 C {lab_pin.sym} 3820 0 0 0 {name=l98 sig_type=std_logic lab=isp}
 C {lab_pin.sym} 3860 30 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3860 0 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=M580 l=1u w=3.76u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=M580 l=1u w=3.61u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 1 {name=l101 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 3980 0 0 0 {name=l102 sig_type=std_logic lab=isp}
 C {lab_pin.sym} 4020 30 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 0 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 4160 0 0 0 {name=R560 w=1u l=61.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4160 0 0 0 {name=R560 w=1u l=72u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 4160 -30 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4160 30 0 0 {name=l106 sig_type=std_logic lab=rp}
-C {sg13g2_pr/rppd.sym} 4320 0 0 0 {name=R561 w=1u l=61.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4320 0 0 0 {name=R561 w=1u l=72u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 4320 -30 0 0 {name=l107 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 4320 30 0 0 {name=l108 sig_type=std_logic lab=vsp}
-C {sg13g2_pr/rppd.sym} 4480 0 0 0 {name=R590 w=1u l=61.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4480 0 0 0 {name=R590 w=1u l=72u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 4480 -30 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4480 30 0 0 {name=l110 sig_type=std_logic lab=vsn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4640 0 0 0 {name=M530 l=4u w=18.24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -189,52 +189,52 @@ C {lab_pin.sym} 5620 30 0 1 {name=l135 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 5580 0 0 0 {name=l136 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 5620 -30 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5620 0 0 1 {name=l138 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5760 0 0 0 {name=M504 l=0.3u w=56.64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5760 0 0 0 {name=M504 l=0.3u w=38.94u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5780 30 0 1 {name=l139 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} 5740 0 0 0 {name=l140 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 5780 -30 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5780 0 0 1 {name=l142 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5920 0 0 0 {name=M514 l=0.3u w=56.64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5920 0 0 0 {name=M514 l=0.3u w=38.94u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5940 30 0 1 {name=l143 sig_type=std_logic lab=n2b}
 C {lab_pin.sym} 5900 0 0 0 {name=l144 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 5940 -30 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5940 0 0 1 {name=l146 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6080 0 0 0 {name=M502 l=0.3u w=10.62u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6080 0 0 0 {name=M502 l=0.3u w=7.08u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6100 30 0 1 {name=l147 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 6060 0 0 0 {name=l148 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 6100 -30 0 1 {name=l149 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6100 0 0 1 {name=l150 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6240 0 0 0 {name=M512 l=0.3u w=14.16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6240 0 0 0 {name=M512 l=0.3u w=7.08u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6260 30 0 1 {name=l151 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 6220 0 0 0 {name=l152 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 6260 -30 0 1 {name=l153 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6260 0 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 0 0 0 {name=M260 l=2u w=65.94u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 0 0 0 {name=M260 l=2u w=53.52u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6420 30 0 1 {name=l155 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} 6380 0 0 0 {name=l156 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 6420 -30 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6420 0 0 1 {name=l158 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6560 0 0 0 {name=M270 l=2u w=74.72u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6560 0 0 0 {name=M270 l=2u w=60.45u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6580 30 0 1 {name=l159 sig_type=std_logic lab=n2b}
 C {lab_pin.sym} 6540 0 0 0 {name=l160 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 6580 -30 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6580 0 0 1 {name=l162 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6720 0 0 0 {name=M601 l=4u w=1.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6720 0 0 0 {name=M601 l=4u w=1.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6740 -30 0 1 {name=l163 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 6700 0 0 0 {name=l164 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 6740 30 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6740 0 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6880 0 0 0 {name=M602 l=4u w=3.28u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6880 0 0 0 {name=M602 l=4u w=3.14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6900 -30 0 1 {name=l167 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 6860 0 0 0 {name=l168 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 6900 30 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6900 0 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7040 0 0 0 {name=M603 l=4u w=6.56u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7040 0 0 0 {name=M603 l=4u w=6.28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7060 -30 0 1 {name=l171 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 7020 0 0 0 {name=l172 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 7060 30 0 1 {name=l173 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7060 0 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 0 0 0 {name=M600 l=4u w=8.2u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 0 0 0 {name=M600 l=4u w=7.85u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 -30 0 1 {name=l175 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 7180 0 0 0 {name=l176 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 7220 30 0 1 {name=l177 sig_type=std_logic lab=vss}
@@ -254,39 +254,39 @@ C {lab_pin.sym} 7700 -30 0 1 {name=l187 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 7660 0 0 0 {name=l188 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 7700 30 0 1 {name=l189 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 7700 0 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 7840 0 0 0 {name=R500 w=1u l=61.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 7840 0 0 0 {name=R500 w=1u l=72u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 7840 -30 0 0 {name=l191 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 7840 30 0 0 {name=l192 sig_type=std_logic lab=rr}
-C {sg13g2_pr/rppd.sym} 8000 0 0 0 {name=R501 w=1u l=61.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 8000 0 0 0 {name=R501 w=1u l=72u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 8000 -30 0 0 {name=l193 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 8000 30 0 0 {name=l194 sig_type=std_logic lab=vref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8160 0 0 0 {name=M320 l=2u w=2.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8160 0 0 0 {name=M320 l=2u w=8.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8180 30 0 1 {name=l195 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 8140 0 0 0 {name=l196 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 8180 -30 0 1 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8180 0 0 1 {name=l198 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8320 0 0 0 {name=M300 l=2u w=2.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8320 0 0 0 {name=M300 l=0.3u w=0.73u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8340 -30 0 1 {name=l199 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 8300 0 0 0 {name=l200 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} 8340 30 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8340 0 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8480 0 0 0 {name=M310 l=2u w=6.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8480 0 0 0 {name=M310 l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8500 30 0 1 {name=l203 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 8460 0 0 0 {name=l204 sig_type=std_logic lab=n2b}
 C {lab_pin.sym} 8500 -30 0 1 {name=l205 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8500 0 0 1 {name=l206 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8640 0 0 0 {name=M330 l=4u w=19.92u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8640 0 0 0 {name=M330 l=4u w=18.96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8660 -30 0 1 {name=l207 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 8620 0 0 0 {name=l208 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 8660 30 0 1 {name=l209 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8660 0 0 1 {name=l210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 8800 0 0 0 {name=CM3 w=39.8u l=39.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 8800 0 0 0 {name=CM3 w=35.1u l=35.1u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 8800 -30 0 0 {name=l211 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 8800 30 0 0 {name=l212 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 8960 0 0 0 {name=CM2A w=19.9u l=19.9u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 8960 0 0 0 {name=CM2A w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 8960 -30 0 0 {name=l213 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 8960 30 0 0 {name=l214 sig_type=std_logic lab=n2a}
-C {sg13g2_pr/cap_cmim.sym} 9120 0 0 0 {name=CM2B w=19.9u l=19.9u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9120 0 0 0 {name=CM2B w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 9120 -30 0 0 {name=l215 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 9120 30 0 0 {name=l216 sig_type=std_logic lab=n2b}
 C {sg13g2_pr/cap_cmim.sym} 9280 0 0 0 {name=CM1A w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
@@ -295,6 +295,9 @@ C {lab_pin.sym} 9280 30 0 0 {name=l218 sig_type=std_logic lab=out}
 C {sg13g2_pr/cap_cmim.sym} 9440 0 0 0 {name=CM1B w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 9440 -30 0 0 {name=l219 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 9440 30 0 0 {name=l220 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 9600 0 0 0 {name=CAB w=73u l=73u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9600 0 0 0 {name=CAB w=63.2u l=63.2u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 9600 -30 0 0 {name=l221 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} 9600 30 0 0 {name=l222 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 9760 0 0 0 {name=CAB2 w=63.2u l=63.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 9760 -30 0 0 {name=l223 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 9760 30 0 0 {name=l224 sig_type=std_logic lab=n2b}

@@ -13,42 +13,42 @@ C {iopin.sym} -200 120 0 0 {name=p4 lab=sp}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=sn}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M400 l=0.5u w=41.04u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M400 l=0.5u w=38.88u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M560 l=0.5u w=10.26u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M560 l=0.5u w=9.72u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 30 0 1 {name=l5 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 180 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M410 l=0.5u w=14.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M410 l=0.5u w=14.36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l9 sig_type=std_logic lab=out}
 C {lab_pin.sym} 300 0 0 0 {name=l10 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 340 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M590 l=0.5u w=3.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M590 l=0.5u w=3.59u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l13 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 500 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MDPMOS1 l=0.5u w=3.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MDPMOS1 l=0.5u w=3.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MDPMOS2 l=0.5u w=3.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MDPMOS2 l=0.5u w=3.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MDNMOS1 l=0.5u w=3.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MDNMOS1 l=0.5u w=3.59u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 0 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 30 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=MDNMOS2 l=0.5u w=3.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=MDNMOS2 l=0.5u w=3.59u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -30 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 30 0 1 {name=l31 sig_type=std_logic lab=vss}

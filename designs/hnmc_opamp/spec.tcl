@@ -14,14 +14,16 @@ ibias           5e-6
 # ---------------------------------------------------------------------------
 # Dimensioning
 # ---------------------------------------------------------------------------
-# gm20 sits at 1.9 times the maximally flat value of (5), because M300 and
-# M310 also carry the class-AB direct feed. The network check holds the
-# phase margin.
+# The unity-gain frequency sits at the bound of (6), the maximally flat
+# case, as in the paper's comparison with single Miller compensation. gm20
+# at 2.4 times the maximally flat value of (5) gives back the phase margin
+# that the bound takes, because M300 and M310 also carry the class-AB direct
+# feed. The network check holds the phase margin.
 
 dimensioning {
-    ugf           3.8e6
-    margin_6      1.3
-    factor_5      1.9
+    ugf           4.9e6
+    margin_6      1.0
+    factor_5      2.4
     factor_7      3.0
     cm3_over_cm2  2.0
     cm1           2e-12
@@ -78,12 +80,19 @@ output_stage {
 # from the currents at their nodes with the minimum selector balanced, so
 # the class-AB loop sits at the middle of its range at idle. The sense and
 # reference voltages drop about sense_drop across rppd units of one value.
-# CAB between n2a and n2b loads only the class-AB mode, which drives the two
-# nodes apart, and leaves the main loop, which moves them together, alone.
-# With it the direct feeds into gp and gn carry the class-AB loop at its
-# crossover.
+# CAB, drawn as two capacitors, lies between n2a and n2b and loads only the
+# class-AB mode, which drives the two nodes apart, and leaves the main loop,
+# which moves them together, alone. The direct feeds M502 and M512 into gn
+# and gp take two units of the four-unit diodes: with more, the class-AB
+# loop crossed over above 20 MHz at ff_cold with under 45 degrees of margin.
+# M300 and M310 are short and narrow, so n2a, n2b, gp and gn carry little of
+# their capacitance, and M320 gives M300 enough current that n2a holds
+# M240 in saturation at fs_hot.
+# M100 takes 13 units, because with 12 the pair ran 10 % under its current
+# at tt. The folding mirror M160 and M180 runs at L = 1 um, so its pole
+# lies well above the unity-gain frequency.
 
-sense_drop      0.25
+sense_drop      0.28
 
 amplifier {
     ports {vdd vss inp inn out ibias trim0 trim1 trim2}
@@ -100,12 +109,12 @@ amplifier {
         M171  {model sg13_lv_pmos nets {d nbs g pb s vdd b vdd} like M7 units 1 vds 0.88 role bias}
         M172  {model sg13_lv_nmos nets {d nbs g nbs s vss b vss} current {$i_M171} gmid 14 l 1 vds 0.32 units 1 role bias}
 
-        M100  {model sg13_lv_pmos nets {d cs1 g pbt s vdd b vdd} like M5 units 12 vds 0.31 role tail}
+        M100  {model sg13_lv_pmos nets {d cs1 g pbt s vdd b vdd} like M5 units 13 vds 0.31 role tail}
         M170  {model sg13_lv_nmos nets {d fa g nbs s vss b vss} like M172 units 3 vds 0.22 role sink}
         M190  {model sg13_lv_nmos nets {d fb g nbs s vss b vss} like M172 units 3 vds 0.23 role sink}
         M130  {model sg13_lv_nmos nets {d n1 g vcn s fa b vss} current {$i_M170 - $i_in} gmid 23.5 l 2 vds 0.31 units 2 role cascode}
         M150  {model sg13_lv_nmos nets {d dm g vcn s fb b vss} like M130 ratio 1 vds 0.53 role cascode}
-        M160  {model sg13_lv_pmos nets {d dm g dm s vdd b vdd} current {$i_M150} gmid 14.2 l 2 vds 0.44 units 2 role mirror}
+        M160  {model sg13_lv_pmos nets {d dm g dm s vdd b vdd} current {$i_M150} gmid 14.2 l 1 vds 0.44 units 2 role mirror}
         M180  {model sg13_lv_pmos nets {d n1 g dm s vdd b vdd} like M160 ratio 1 vds 0.67 role mirror}
 
         M240  {model sg13_lv_nmos nets {d n2a g n1 s vss b vss} gm {$gm30 / 2} gmid 7.0 l 1 vds 0.41 units 2 role stage2}
@@ -124,10 +133,10 @@ amplifier {
         M501  {model sg13_lv_nmos nets {d dr g vref s cs5 b vss} like M510 units 1 vds 0.27 role selector}
         M503  {model sg13_lv_pmos nets {d ds g ds s vdd b vdd} current {$i_M530 / 2} gmid 22 l 0.3 vds 0.39 units 4 role classab}
         M513  {model sg13_lv_pmos nets {d dr g dr s vdd b vdd} like M503 units 4 vds 0.39 role classab}
-        M504  {model sg13_lv_pmos nets {d n2a g ds s vdd b vdd} like M503 units 16 vds 0.79 role classab}
-        M514  {model sg13_lv_pmos nets {d n2b g dr s vdd b vdd} like M503 units 16 vds 0.56 role classab}
-        M502  {model sg13_lv_pmos nets {d gn g ds s vdd b vdd} like M503 units 3 vds 0.80 role classab}
-        M512  {model sg13_lv_pmos nets {d gp g dr s vdd b vdd} like M503 units 4 vds 0.49 role classab}
+        M504  {model sg13_lv_pmos nets {d n2a g ds s vdd b vdd} like M503 units 11 vds 0.79 role classab}
+        M514  {model sg13_lv_pmos nets {d n2b g dr s vdd b vdd} like M503 units 11 vds 0.56 role classab}
+        M502  {model sg13_lv_pmos nets {d gn g ds s vdd b vdd} like M503 units 2 vds 0.80 role classab}
+        M512  {model sg13_lv_pmos nets {d gp g dr s vdd b vdd} like M503 units 2 vds 0.49 role classab}
 
         M260  {model sg13_lv_pmos nets {d n2a g pb s vdd b vdd} current {$i_M240 - $i_M504} mirror M7 vds 0.79 role load}
         M270  {model sg13_lv_pmos nets {d n2b g pb s vdd b vdd} current {$i_M250 - $i_M514} mirror M7 vds 0.56 role load}
@@ -142,11 +151,11 @@ amplifier {
         R500  {model rppd nets {p vdd m rr} body vss w 1 resistance {$sense_drop * $sense_ratio / $iq}}
         R501  {model rppd nets {p rr m vref} body vss w 1 resistance {$sense_drop * $sense_ratio / $iq}}
 
-        M320  {model sg13_lv_pmos nets {d gp g pb s vdd b vdd} like M7 units 1 vds 0.49 role load}
+        M320  {model sg13_lv_pmos nets {d gp g pb s vdd b vdd} current {0.88 * $i_M6} mirror M7 vds 0.49 role load}
         M300  {model sg13_lv_nmos nets {d gp g n2a s vss b vss} current {$i_M320 + $i_M512}
-               gmid {$gm20 / 2 / ($i_M320 + $i_M512)} l 2 vds 0.72 units 1 role stage3}
+               gmid {$gm20 / 2 / ($i_M320 + $i_M512)} l 0.3 vds 0.72 units 1 role stage3}
         M310  {model sg13_lv_pmos nets {d gn g n2b s vdd b vdd} current {$i_M300}
-               gmid {$gm20 / 2 / $i_M300} l 2 vds 0.76 units 1 role stage3}
+               gmid {$gm20 / 2 / $i_M300} l 0.3 vds 0.76 units 1 role stage3}
         M330  {model sg13_lv_nmos nets {d gn g ibias s vss b vss} current {$i_M310 + $i_M502} mirror M3 vds 0.40 units 8 role load}
 
         CM3   {model cap_cmim nets {c0 n1 c1 out} capacitance {$cm3} role compensation}
@@ -154,7 +163,8 @@ amplifier {
         CM2B  {model cap_cmim nets {c0 n1 c1 n2b} capacitance {$cm2 / 2} role compensation}
         CM1A  {model cap_cmim nets {c0 gp c1 out} capacitance {$cm1 / 2} role compensation}
         CM1B  {model cap_cmim nets {c0 gn c1 out} capacitance {$cm1 / 2} role compensation}
-        CAB   {model cap_cmim nets {c0 n2a c1 n2b} capacitance {8e-12} role compensation}
+        CAB   {model cap_cmim nets {c0 n2a c1 n2b} capacitance {6e-12} role compensation}
+        CAB2  {model cap_cmim nets {c0 n2a c1 n2b} capacitance {6e-12} role compensation}
     }
 }
 

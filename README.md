@@ -6,7 +6,7 @@ laz-nester is the Tcl tool that designs it. It builds gm/ID tables from the kit'
 
 ## 1. State
 
-The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the hand-analysis report and the layouts of the first two cells are built. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and both own rows are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which does not pass yet. The layout of the whole amplifier and the hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
+The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the hand-analysis report and the layouts of the first two cells are built. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and both own rows are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The layout of the whole amplifier and the hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
 
 ## 2. Commands
 
@@ -17,7 +17,7 @@ On a fresh machine, from the repository's root:
 | `make` | gm/ID tables, sizing, schematics, testbenches, netlists, simulations and trim at every corner, the hand-analysis report and the layouts of every cell built so far, into build/ |
 | `make test` | the test suites, `make`, the operating-point and prediction checks, the guard-ring check, `signoff run signoff/hnmc_opamp.toml`, then the open list |
 
-.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `trim`, `report`, `layout` and `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp), and the checks `margins`, `predict`, `factor`, `check-rings` and `signoff`. Each fails when the output of the step before it is missing. An own check whose item stands in signoff/pending is run and printed by `make test` but does not fail it.
+.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `trim`, `report`, `layout` and `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp), and the checks `margins`, `predict`, `factor`, `check-rings` and `signoff`. Each fails when the output of the step before it is missing.
 
 The steps of the tool are the subcommands of bin/laz-nester.
 
