@@ -86,17 +86,19 @@ The findings are numbered as in the review.
        margin of hnmc_opamp, counts its output-stage gain, and each
        gain-bandwidth is read a decade below the unity-gain frequency.
      - miller_opamp is sized for the same gm10 and load at the phase margin
-       of hnmc_opamp (66.1 against 67.5 degrees at tt) and counts its output
-       stage's gain. The check still misses: read a decade below each
-       predicted unity-gain frequency the gain-bandwidths are 3.33 and 11.04
-       MHz, a ratio of 3.31 at tt, outside 1.6 to 2.5 (`make factor`). On an
-       earlier sizing of the same design (ratio 3.39) the factor split into
-       the paper's 2, 1.23 from Cm3 loading the HNMC output, 1.23 from the
-       two fractions of bound that equal margins need, and 1.12 from the
-       reading points. The equality pair of the finding reads 1.65 and fails
-       on its margins, as does the Miller design with its capacitor doubled,
-       which reads 1.68 with 8.5 degrees more margin. The item stands in
-       signoff/pending.
+       of hnmc_opamp (65.6 against 67.0 degrees at tt) and counts its output
+       stage's gain. hnmc_opamp now sits at the bound of (6), as the paper's
+       comparison does (section 5). Read a decade below each predicted
+       unity-gain frequency the gain-bandwidths are 4.63 and 10.83 MHz, a
+       ratio of 2.34 at tt, inside 1.6 to 2.5 (`make factor`, which fails
+       `make test` outside the window). At the earlier margin of 1.36 below
+       the bound the check read 3.31; that factor split into the paper's 2,
+       1.23 from Cm3 loading the HNMC output, 1.23 from the two fractions of
+       bound that equal margins need, and 1.12 from the reading points. The
+       planted fault doubled_miller_cap doubles the Miller capacitor and is
+       caught by the window (ratio 1.19, with 8.7 degrees more margin) in the
+       sign-off run. The equality pair of the finding reads 1.65 and fails
+       on its margins (tests/miller.test).
    * - 6
      - The pole bench reading v(n2)/v(out) passes a design with gm30 halved.
      - medium
@@ -117,11 +119,11 @@ The findings are numbered as in the review.
        length, mismatch budget from the kit's Pelgrom coefficients.
      - The sizer refuses a sense ratio above 4 and places M400/M560 and
        M410/M590 as unit fingers of one width at L = 0.5 um. It budgets the
-       idle current's sigma from the kit's Pelgrom coefficients (4.9 %) and
+       idle current's sigma from the kit's Pelgrom coefficients (5.0 %) and
        refuses a design whose trim reach misses the corner spread plus 3.5
        sigma (tests/amplifier.test). Thirty fixed-seed mismatch samples at
-       tt gave a sigma of 3.7 % at code 3 before the trim, and the trimmed
-       rows hold on all 30 (section 7).
+       tt gave a sigma of 3.7 % at code 3 before the trim on the earlier
+       sizing, and the trimmed rows hold on all 30 (section 7).
    * - 8
      - gm/ID has a second root in the leakage start and a plateau at short L.
      - low
@@ -172,8 +174,8 @@ the rows hold on the extracted netlist, stands in signoff/pending.
      - The classab bench's classab_pm_deg must be at least 45 degrees on the
        extracted netlist at every locked corner, at idle and at full source
        and sink current. It is the project's own check.
-     - Held on the schematic by the own row classab_pm, at least 53.8
-       degrees (ff_cold, sinking) in the sign-off run (section 5).
+     - Held on the schematic by the own row classab_pm, at least 50.3
+       degrees (ff_cold, sourcing) in the sign-off run (section 5).
    * - 2
      - The calibration picks the code from the internal output-stage current,
        which cannot be measured on a die. The total supply current mixes in
@@ -234,7 +236,7 @@ review holds. With the resistor the tail keeps 0.37 V above its saturation
 voltage. The class-AB control is therefore planned with matched resistors
 (rppd) from VDD for both sense currents and the reference current. The own
 row selector_tail_margin holds the tail at 50 mV above saturation on the
-schematic at every locked corner, with at least 230 mV at ss_hot in the
+schematic at every locked corner, with at least 206 mV at ss_hot in the
 sign-off run (section 5).
 
 4. Narrow fingers
@@ -288,7 +290,7 @@ The whole amplifier is sized by `laz-nester size` from designs/hnmc_opamp
 spec.tcl and simulated on its schematic netlist at every locked corner with
 the trim code held at 3. The table gives the figures of the simulate step
 (build/sim/hnmc_opamp.json of `make` in this repository at the commit that
-added this section). The sign-off run of the same commit (`signoff run
+last changed this section). The sign-off run of the same commit (`signoff run
 signoff/hnmc_opamp.toml`) reads the same worst figures for every row held on
 the schematic.
 
@@ -374,12 +376,11 @@ the schematic.
      - 55.2 (M3)
 
 The stretch rows were measured in the same sign-off run. Settling to 1 % of
-a 100 mV step takes at most 279 ns (ss_hot) against 400 ns, and the
-common-mode rejection at 1 kHz is at least 78.5 dB (ff_cold) against 60 dB.
-Two miss. The supply rejection at 1 kHz is 46.0 dB from VDD and 46.0 dB from
-VSS at ss_hot against 60 dB, about 3 mV of offset per volt of supply at tt,
-and the offset over 30 mismatch samples at tt reaches -10.5 mV at three
-sigma against 8 mV. Stretch rows gate nothing, so they are only printed.
+a 100 mV step takes at most 281 ns (fs_hot) against 400 ns, and the
+common-mode rejection at 1 kHz is at least 75.7 dB (ff_cold) against 60 dB.
+Two miss. The supply rejection at 1 kHz is 44.8 dB from VDD and 44.8 dB from
+VSS at ss_hot against 60 dB, and the offset over 30 mismatch samples at tt
+reaches -10.2 mV at three sigma against 8 mV. Stretch rows gate nothing, so they are only printed.
 
 Among the binding rows the tightest is the phase margin at ff_cold, 61.8
 against 55 degrees; the own row classab_pm is tighter, 50.3 against 45
@@ -404,7 +405,7 @@ spec group; the table gives the steps and what stopped each.
    * - Design point
      - Ratio
      - What stopped it
-   * - margin 1.36 of (6), gm20 1.9 times (5), target 3.8 MHz
+   * - 1/1.36 of the bound of (6), gm20 1.9 times (5), target 3.8 MHz
      - 3.31
      - the window (the earlier sign-off)
    * - gm10 scaled to the bound, gm20 2.8 times (5)
@@ -463,13 +464,13 @@ nor the drain junctions, and the unity-gain frequency 2 to 21.5 % above it.
 6. Crossings outside the locked corners
 =======================================
 
-The crossings that the locked corners leave out were run once on the
-schematic, with designs/hnmc_opamp/studies/run_crossings.tcl at the commit
-that added this text. Every binding row and the class-AB row hold at each of
-them. The operating-point check does not: three crossings leave a device
-under 50 mV of VDS minus VDSAT, so by the plan each of them would become a
-locked corner. The locked specification is not the project's to change, so
-they stand in signoff/pending (laz-nester:crossings).
+The crossings that the locked corners leave out were run on the schematic
+of the present sizing, with designs/hnmc_opamp/studies/run_crossings.tcl at
+the commit that last changed this text. Every binding row and the class-AB
+row hold at each of them. The operating-point check does not: two crossings
+leave the bias diode M3 under 50 mV of VDS minus VDSAT, so by the plan each
+of them would become a locked corner. The locked specification is not the
+project's to change, so they stand in signoff/pending (laz-nester:crossings).
 
 .. list-table::
    :header-rows: 1
@@ -483,66 +484,66 @@ they stand in signoff/pending (laz-nester:crossings).
      - Idle current (uA)
      - Smallest VDS minus VDSAT (mV)
    * - ff, 1.08 V, 125 C
-     - 112.3
-     - 2.58
+     - 111.9
+     - 3.68
      - 69.1
-     - 302.9
-     - 65.7
-     - 65.5
+     - 268.1
+     - 69.4
+     - 63.5
      - 37.2 (M3)
    * - tt, passives bcs
-     - 120.1
-     - 3.87
-     - 66.3
-     - 296.6
-     - 59.1
-     - 61.6
-     - 84.0 (M170)
+     - 119.5
+     - 5.63
+     - 65.7
+     - 259.3
+     - 70.1
+     - 58.1
+     - 85.9 (M170)
    * - tt, passives wcs
-     - 120.1
-     - 3.15
-     - 68.5
-     - 296.8
-     - 60.1
-     - 62.5
-     - 84.0 (M170)
+     - 119.5
+     - 4.52
+     - 67.9
+     - 260.0
+     - 71.5
+     - 59.2
+     - 85.9 (M170)
    * - ss, 1.08 V, 125 C, passives bcs
-     - 112.1
-     - 2.76
+     - 111.3
+     - 3.97
      - 67.8
-     - 280.7
-     - 67.2
-     - 57.1
-     - 49.1 (M510)
+     - 245.6
+     - 67.4
+     - 53.8
+     - 66.5 (M510)
    * - ss, 1.08 V, -40 C, passives bcs
-     - 121.4
-     - 4.63
-     - 64.4
-     - 270.8
-     - 55.5
-     - 54.3
-     - 61.1 (M100)
+     - 119.9
+     - 6.82
+     - 62.5
+     - 233.7
+     - 70.9
+     - 49.6
+     - 59.1 (M100)
    * - ff, 1.32 V, -40 C, passives wcs
-     - 125.6
-     - 4.32
-     - 66.1
-     - 314.9
-     - 57.0
-     - 66.4
-     - 65.0 (M170)
+     - 125.3
+     - 6.30
+     - 64.6
+     - 275.9
+     - 54.4
+     - 63.1
+     - 66.5 (M170)
    * - ff, 1.32 V, 125 C, passives wcs
-     - 115.5
-     - 2.46
+     - 115.4
+     - 3.51
      - 69.9
-     - 318.2
-     - 64.2
-     - 68.9
+     - 281.8
+     - 70.4
+     - 66.9
      - 37.2 (M3)
 
 The bias diode M3 runs at gm/ID 12.5 with L = 4 um, and at ff and 125 C its
-gate-source voltage leaves only 37 mV above its saturation voltage. With the
-resistors at bcs the sense drop falls by a tenth, which leaves M510 49 mV at
-ss and 125 C.
+gate-source voltage leaves only 37 mV above its saturation voltage. On the
+earlier sizing the selector M510 also fell to 49 mV at ss and 125 C with the
+resistors at bcs; on the present sizing it keeps 66.5 mV there.
 
 7. Trim and mismatch
 ====================
@@ -557,8 +558,8 @@ alike, because a slope does not see them (tests/trim.test). The selector's
 offset is not seen either, which is why the mismatch samples trim less well
 than the corners.
 
-The figures below are those of the sign-off run at the commit that added
-this text (`signoff run signoff/hnmc_opamp.toml`, rows trimmed_iq and
+The figures below are those of the sign-off run at the commit that last
+changed this text (`signoff run signoff/hnmc_opamp.toml`, rows trimmed_iq and
 trimmed_iq_mismatch on the schematic) and of the trim step
 (build/trim/hnmc_opamp.json).
 
@@ -568,18 +569,19 @@ trimmed_iq_mismatch on the schematic) and of the trim step
    * - Quantity
      - Figure
    * - target idle current
-     - 63.1 uA, the sizing's current of M400
+     - 60.0 uA, the sizing's current of M400
    * - untrimmed at code 3, six corners
-     - -11.2 % to +5.0 %
+     - -13.9 % (ss_cold) to +6.5 % (fs_hot)
    * - trimmed, six corners
-     - within 6.9 % (ss_hot, code 3)
+     - within 7.2 % (ss_hot, code 3); codes 3 and 4
    * - sizer's sigma budget at tt
-     - 4.9 %
+     - 5.0 %
    * - sigma over 30 fixed-seed samples at tt, untrimmed
-     - 3.7 %
+     - 3.7 % on the sizing before section 5's last revision; not measured
+       again
    * - trimmed, 30 samples at tt
-     - within 7.8 % (sample 10)
+     - within 6.4 % (sample 20)
 
-The sizer's budget lies 30 % above the sampled sigma. It counts the NMOS
+On the earlier sizing the sizer's budget lay 30 % above the sampled sigma. It counts the NMOS
 sense path in full, although the minimum selector follows mostly the PMOS
 path at idle, where M590 carries more than a quarter of M410's current.
