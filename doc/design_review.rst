@@ -122,8 +122,8 @@ The findings are numbered as in the review.
        idle current's sigma from the kit's Pelgrom coefficients (5.0 %) and
        refuses a design whose trim reach misses the corner spread plus 3.5
        sigma (tests/amplifier.test). Thirty fixed-seed mismatch samples at
-       tt gave a sigma of 3.7 % at code 3 before the trim on the earlier
-       sizing, and the trimmed rows hold on all 30 (section 7).
+       tt give a sigma of 3.3 % at code 3 before the trim, and the trimmed
+       rows hold on all 30 (section 7).
    * - 8
      - gm/ID has a second root in the leakage start and a plateau at short L.
      - low
@@ -577,11 +577,13 @@ trimmed_iq_mismatch on the schematic) and of the trim step
    * - sizer's sigma budget at tt
      - 5.0 %
    * - sigma over 30 fixed-seed samples at tt, untrimmed
-     - 3.7 % on the sizing before section 5's last revision; not measured
-       again
+     - 3.3 % (mean 59.0 uA)
    * - trimmed, 30 samples at tt
-     - within 6.4 % (sample 20)
+     - within 6.4 % (sample 20); code 3 on 28 samples, code 4 on 2
 
-On the earlier sizing the sizer's budget lay 30 % above the sampled sigma. It counts the NMOS
-sense path in full, although the minimum selector follows mostly the PMOS
-path at idle, where M590 carries more than a quarter of M410's current.
+The sampled sigma is the standard deviation of the untrimmed idle current
+that the sign-off bench trim printed for the 30 samples (iq_untrimmed_ua) in
+the sign-off run of .ci/run at 9cea512, worked out from those printed
+figures. The sizer's budget lies 50 % above it. It counts the NMOS sense
+path in full, although the minimum selector follows mostly the PMOS path at
+idle, where M590 carries more than a quarter of M410's current.
