@@ -86,18 +86,18 @@ The findings are numbered as in the review.
        margin of hnmc_opamp, counts its output-stage gain, and each
        gain-bandwidth is read a decade below the unity-gain frequency.
      - miller_opamp is sized for the same gm10 and load at the phase margin
-       of hnmc_opamp (65.6 against 67.0 degrees at tt) and counts its output
+       of hnmc_opamp (65.3 against 66.8 degrees at tt) and counts its output
        stage's gain. hnmc_opamp now sits at the bound of (6), as the paper's
        comparison does (section 5). Read a decade below each predicted
-       unity-gain frequency the gain-bandwidths are 4.63 and 10.83 MHz, a
-       ratio of 2.34 at tt, inside 1.6 to 2.5 (`make factor`, which fails
+       unity-gain frequency the gain-bandwidths are 4.67 and 11.01 MHz, a
+       ratio of 2.36 at tt, inside 1.6 to 2.5 (`make factor`, which fails
        `make test` outside the window). At the earlier margin of 1.36 below
        the bound the check read 3.31; that factor split into the paper's 2,
        1.23 from Cm3 loading the HNMC output, 1.23 from the two fractions of
        bound that equal margins need, and 1.12 from the reading points. The
        planted fault doubled_miller_cap doubles the Miller capacitor and is
-       caught by the window (ratio 1.19, with 8.7 degrees more margin) in the
-       sign-off run. The equality pair of the finding reads 1.65 and fails
+       caught by the window (ratio 1.19, with 8.8 degrees more margin, in a
+       `make miller factor` run with the patch applied). The equality pair of the finding reads 1.65 and fails
        on its margins (tests/miller.test).
    * - 6
      - The pole bench reading v(n2)/v(out) passes a design with gm30 halved.
@@ -174,7 +174,7 @@ the rows hold on the extracted netlist, stands in signoff/pending.
      - The classab bench's classab_pm_deg must be at least 45 degrees on the
        extracted netlist at every locked corner, at idle and at full source
        and sink current. It is the project's own check.
-     - Held on the schematic by the own row classab_pm, at least 50.3
+     - Held on the schematic by the own row classab_pm, at least 49.5
        degrees (ff_cold, sourcing) in the sign-off run (section 5).
    * - 2
      - The calibration picks the code from the internal output-stage current,
@@ -305,32 +305,32 @@ the schematic.
      - sf_cold
      - fs_hot
    * - DC gain (dB)
-     - 119.5
-     - 111.4
      - 120.0
-     - 125.3
+     - 112.0
+     - 120.0
+     - 125.6
      - 120.7
-     - 115.5
+     - 116.5
    * - Unity-gain frequency (MHz)
-     - 5.01
-     - 3.20
-     - 5.44
-     - 7.88
-     - 6.24
-     - 3.82
+     - 5.07
+     - 3.24
+     - 5.49
+     - 7.95
+     - 6.30
+     - 3.87
    * - Phase margin (deg)
-     - 67.0
-     - 69.8
-     - 65.3
-     - 61.8
-     - 63.9
-     - 69.0
+     - 66.7
+     - 69.5
+     - 65.2
+     - 61.6
+     - 63.8
+     - 68.7
    * - Supply current (uA)
-     - 259.6
-     - 247.5
-     - 235.7
-     - 276.3
-     - 243.6
+     - 259.8
+     - 247.6
+     - 236.0
+     - 276.5
+     - 243.9
      - 274.9
    * - Low output level (mV)
      - 6.9
@@ -349,9 +349,9 @@ the schematic.
    * - Class-AB phase margin (deg)
      - 71.0
      - 69.9
-     - 71.2
-     - 50.3
-     - 70.9
+     - 71.3
+     - 49.5
+     - 69.2
      - 69.8
    * - Selector tail margin (mV)
      - 370
@@ -368,24 +368,35 @@ the schematic.
      - 53.9
      - 63.9
    * - Smallest VDS minus VDSAT (mV)
-     - 85.9 (M170)
-     - 107.2 (M130)
+     - 81.8 (M170)
+     - 105.2 (M170)
      - 59.1 (M100)
-     - 66.6 (M170)
-     - 92.7 (M170)
-     - 55.2 (M3)
+     - 64.1 (M170)
+     - 89.0 (M170)
+     - 52.8 (M172)
 
 The stretch rows were measured in the same sign-off run. Settling to 1 % of
-a 100 mV step takes at most 281 ns (fs_hot) against 400 ns, and the
-common-mode rejection at 1 kHz is at least 75.7 dB (ff_cold) against 60 dB.
-Two miss. The supply rejection at 1 kHz is 44.8 dB from VDD and 44.8 dB from
-VSS at ss_hot against 60 dB, and the offset over 30 mismatch samples at tt
-reaches -10.2 mV at three sigma against 8 mV. Stretch rows gate nothing, so they are only printed.
+a 100 mV step takes at most 282 ns (fs_hot) against 400 ns, the common-mode
+rejection at 1 kHz is at least 75.9 dB (ff_cold) against 60 dB, and the
+offset over 30 mismatch samples at tt reaches -6.6 mV at three sigma against
+8 mV. The supply rejection misses, 45.4 dB from VDD and 45.3 dB from VSS at
+1 kHz at ss_hot against 60 dB. Stretch rows gate nothing, so they are only
+printed.
 
-Among the binding rows the tightest is the phase margin at ff_cold, 61.8
-against 55 degrees; the own row classab_pm is tighter, 50.3 against 45
+The offset comes from the threshold mismatch of the input pair, the folding
+sinks M170 and M190 and the folding mirror M160 and M180. Each pair's
+threshold difference, from the sizer's Pelgrom coefficients (AVT 3.9 mV um
+for NMOS, 2.2 mV um for PMOS), referred to the input by its gm over gm40,
+gives a sigma of 2.15 mV by hand: 0.50 mV from the pair, 1.87 mV from the
+sinks and 0.94 mV from the mirror. The 30 samples of the sign-off run read
+1.79 mV (mean -1.23 mV). With the sinks at L = 1 um the same estimate gave
+3.75 mV, of which the sinks gave 3.6 mV, against 2.97 mV sampled, so the
+sinks were lengthened.
+
+Among the binding rows the tightest is the phase margin at ff_cold, 61.6
+against 55 degrees; the own row classab_pm is tighter, 49.5 against 45
 degrees at ff_cold with the output sourcing. The unity-gain frequency
-reaches 3.20 MHz at ss_hot against 2 MHz. The supply current reaches 276 uA
+reaches 3.24 MHz at ss_hot against 2 MHz. The supply current reaches 276 uA
 of its 350 uA at ff_cold, still above the plan's 180 uA, mainly because
 stage 2 runs at gm30 of three times the bound of (7).
 
@@ -427,6 +438,9 @@ spec group; the table gives the steps and what stopped each.
    * - gm20 2.4 times (5), sense drop 0.28 V, CAB 12 pF
      - 2.34
      - none; every row, margin and prediction holds
+   * - the same, folding sinks and their diode at L = 2 um
+     - 2.36
+     - none; the offset row is met as well
 
 The higher gm20 made the class-AB loop the limit. With the direct feeds
 M502 and M512 at three and four units of the four-unit diodes, the loop
@@ -456,10 +470,10 @@ nodes, so every gate load stays in place; a voltage injection at the mirror
 gates reads within 1.6 degrees of it at tt (tests/classab.test).
 
 The predictions of the sizer lie within the check's tolerances at every
-corner (`make predict`). The predicted phase margin is 2.8 to 5.5 degrees
+corner (`make predict`). The predicted phase margin is 2.9 to 5.7 degrees
 above the simulated one, because the small-signal network holds the gate
 capacitances but neither the gate-drain capacitance of the output devices
-nor the drain junctions, and the unity-gain frequency 2 to 21.5 % above it.
+nor the drain junctions, and the unity-gain frequency 1 to 20 % above it.
 
 6. Crossings outside the locked corners
 =======================================
@@ -467,10 +481,11 @@ nor the drain junctions, and the unity-gain frequency 2 to 21.5 % above it.
 The crossings that the locked corners leave out were run on the schematic
 of the present sizing, with designs/hnmc_opamp/studies/run_crossings.tcl at
 the commit that last changed this text. Every binding row and the class-AB
-row hold at each of them. The operating-point check does not: two crossings
-leave the bias diode M3 under 50 mV of VDS minus VDSAT, so by the plan each
-of them would become a locked corner. The locked specification is not the
-project's to change, so they stand in signoff/pending (laz-nester:crossings).
+row hold at each of them. The operating-point check does not: at ff and
+125 C two diodes fall under 50 mV of VDS minus VDSAT, so by the plan each of
+these crossings would become a locked corner. The locked specification is
+not the project's to change, so they stand in signoff/pending
+(laz-nester:crossings).
 
 .. list-table::
    :header-rows: 1
@@ -484,66 +499,69 @@ project's to change, so they stand in signoff/pending (laz-nester:crossings).
      - Idle current (uA)
      - Smallest VDS minus VDSAT (mV)
    * - ff, 1.08 V, 125 C
-     - 111.9
-     - 3.68
-     - 69.1
+     - 112.7
+     - 3.72
+     - 68.8
      - 268.1
      - 69.4
      - 63.5
-     - 37.2 (M3)
+     - 31.4 (M172)
    * - tt, passives bcs
-     - 119.5
-     - 5.63
-     - 65.7
-     - 259.3
-     - 70.1
+     - 119.9
+     - 5.69
+     - 65.5
+     - 259.5
+     - 70.2
      - 58.1
-     - 85.9 (M170)
+     - 81.9 (M170)
    * - tt, passives wcs
-     - 119.5
-     - 4.52
-     - 67.9
-     - 260.0
-     - 71.5
+     - 120.0
+     - 4.57
+     - 67.7
+     - 260.2
+     - 71.6
      - 59.2
-     - 85.9 (M170)
+     - 81.8 (M170)
    * - ss, 1.08 V, 125 C, passives bcs
-     - 111.3
-     - 3.97
-     - 67.8
-     - 245.6
-     - 67.4
+     - 111.9
+     - 4.01
+     - 67.5
+     - 245.7
+     - 67.5
      - 53.8
      - 66.5 (M510)
    * - ss, 1.08 V, -40 C, passives bcs
      - 119.9
-     - 6.82
-     - 62.5
-     - 233.7
+     - 6.89
+     - 62.3
+     - 234.0
      - 70.9
      - 49.6
      - 59.1 (M100)
    * - ff, 1.32 V, -40 C, passives wcs
-     - 125.3
-     - 6.30
-     - 64.6
-     - 275.9
-     - 54.4
+     - 125.6
+     - 6.35
+     - 64.4
+     - 276.1
+     - 54.2
      - 63.1
-     - 66.5 (M170)
+     - 64.1 (M170)
    * - ff, 1.32 V, 125 C, passives wcs
-     - 115.4
-     - 3.51
-     - 69.9
+     - 116.3
+     - 3.55
+     - 69.6
      - 281.8
-     - 70.4
-     - 66.9
-     - 37.2 (M3)
+     - 70.5
+     - 67.0
+     - 33.7 (M172)
 
-The bias diode M3 runs at gm/ID 12.5 with L = 4 um, and at ff and 125 C its
-gate-source voltage leaves only 37 mV above its saturation voltage. On the
-earlier sizing the selector M510 also fell to 49 mV at ss and 125 C with the
-resistors at bcs; on the present sizing it keeps 66.5 mV there.
+A diode's VDS minus VDSAT is its gate-source voltage less its saturation
+voltage, which shrinks at ff and 125 C. The sink diode M172 at L = 2 um keeps
+31.4 mV at 1.08 V and 33.7 mV at 1.32 V there, and the bias diode M3
+(gm/ID 12.5, L = 4 um) about 37 mV. At L = 1 um M172 had kept more, but the
+sinks then gave most of the offset (section 5). On the earlier sizing the
+selector M510 also fell to 49 mV at ss and 125 C with the resistors at bcs;
+on the present sizing it keeps 66.5 mV there.
 
 7. Trim and mismatch
 ====================
@@ -577,9 +595,9 @@ trimmed_iq_mismatch on the schematic) and of the trim step
    * - sizer's sigma budget at tt
      - 5.0 %
    * - sigma over 30 fixed-seed samples at tt, untrimmed
-     - 3.3 % (mean 59.0 uA)
+     - 3.3 % (mean 59.0 uA) before the sinks were lengthened
    * - trimmed, 30 samples at tt
-     - within 6.4 % (sample 20); code 3 on 28 samples, code 4 on 2
+     - within 6.5 % (sample 20)
 
 The sampled sigma is the standard deviation of the untrimmed idle current
 that the sign-off bench trim printed for the 30 samples (iq_untrimmed_ua) in

@@ -193,12 +193,12 @@ weak from 20 per volt up, strong under 10.
      - bias
    * - M172
      - nmos
-     - 1.11 x 1
+     - 1.95 x 2
      - 1
-     - 1.44 uA
-     - 16.4
-     - 23.7 uS
-     - 0.941 uS
+     - 1.42 uA
+     - 16.1
+     - 22.9 uS
+     - 0.756 uS
      - moderate
      - bias
    * - M100
@@ -213,62 +213,62 @@ weak from 20 per volt up, strong under 10.
      - tail
    * - M170
      - nmos
-     - 3.33 x 1
+     - 5.85 x 2
      - 3
-     - 4.04 uA
-     - 16.8
-     - 67.6 uS
-     - 3.027 uS
+     - 4.02 uA
+     - 16.4
+     - 66.0 uS
+     - 2.459 uS
      - moderate
      - sink
    * - M190
      - nmos
-     - 3.33 x 1
+     - 5.85 x 2
      - 3
-     - 4.07 uA
-     - 16.7
-     - 68.0 uS
-     - 3.003 uS
+     - 4.04 uA
+     - 16.4
+     - 66.2 uS
+     - 2.438 uS
      - moderate
      - sink
    * - M130
      - nmos
-     - 18.80 x 2
+     - 18.65 x 2
      - 5
-     - 2.15 uA
+     - 2.13 uA
      - 25.7
-     - 55.2 uS
-     - 1.747 uS
+     - 54.6 uS
+     - 1.729 uS
      - weak
      - cascode
    * - M150
      - nmos
-     - 18.80 x 2
+     - 18.65 x 2
      - 5
-     - 2.51 uA
+     - 2.49 uA
      - 25.2
-     - 63.3 uS
-     - 1.543 uS
+     - 62.6 uS
+     - 1.528 uS
      - weak
      - cascode
    * - M160
      - pmos
-     - 4.32 x 1
+     - 4.26 x 1
      - 2
-     - 2.53 uA
+     - 2.51 uA
      - 14.1
-     - 35.8 uS
-     - 0.266 uS
+     - 35.3 uS
+     - 0.263 uS
      - moderate
      - mirror
    * - M180
      - pmos
-     - 4.32 x 1
+     - 4.26 x 1
      - 2
-     - 2.58 uA
+     - 2.56 uA
      - 14.1
-     - 36.4 uS
-     - 0.171 uS
+     - 36.0 uS
+     - 0.169 uS
      - moderate
      - mirror
    * - M240
@@ -690,7 +690,7 @@ of its output node in the sizer's small-signal network.
      - gm40
      - n1
      - 55.9
-     - 46.6
+     - 47.2
    * - 2
      - gm240
      - n2a
@@ -734,33 +734,33 @@ schematic at that corner, with the trim code of the benches.
      - sf_cold
      - fs_hot
    * - UGF (MHz)
-     - 5.46 / 5.01
-     - 3.53 / 3.20
-     - 6.61 / 5.44
-     - 8.44 / 7.88
-     - 7.38 / 6.24
-     - 3.90 / 3.82
+     - 5.46 / 5.07
+     - 3.53 / 3.24
+     - 6.61 / 5.49
+     - 8.44 / 7.95
+     - 7.38 / 6.30
+     - 3.90 / 3.87
    * - Phase margin (deg)
-     - 71.3 / 67.0
-     - 73.1 / 69.8
-     - 68.1 / 65.3
-     - 67.4 / 61.8
-     - 67.8 / 63.9
-     - 73.3 / 69.0
+     - 71.3 / 66.7
+     - 73.1 / 69.5
+     - 68.1 / 65.2
+     - 67.4 / 61.6
+     - 67.8 / 63.8
+     - 73.3 / 68.7
    * - DC gain (dB)
-     - 117.9 / 119.5
-     - 111.6 / 111.4
-     - 120.3 / 120.0
-     - 121.7 / 125.3
-     - 120.7 / 120.7
-     - 112.8 / 115.5
+     - 118.6 / 120.0
+     - 112.3 / 112.0
+     - 120.8 / 120.0
+     - 122.2 / 125.6
+     - 121.2 / 120.7
+     - 113.5 / 116.5
    * - Pole gm30/Cm3 (MHz)
      - 59.9 / 65.4
-     - 40.2 / 44.5
-     - 65.6 / 67.8
-     - 83.3 / 91.1
+     - 40.2 / 44.6
+     - 65.6 / 67.9
+     - 83.3 / 91.2
      - 72.9 / 76.2
-     - 45.3 / 51.8
+     - 45.3 / 51.9
    * - Mid-band (dB)
      - 4.74 / 4.28
      - 4.50 / 4.17

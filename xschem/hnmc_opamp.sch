@@ -85,7 +85,7 @@ C {lab_pin.sym} 2100 30 0 1 {name=l53 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2060 0 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2100 -30 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 0 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=M172 l=1u w=1.11u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=M172 l=2u w=1.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l57 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2220 0 0 0 {name=l58 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2260 30 0 1 {name=l59 sig_type=std_logic lab=vss}
@@ -95,32 +95,32 @@ C {lab_pin.sym} 2420 30 0 1 {name=l61 sig_type=std_logic lab=cs1}
 C {lab_pin.sym} 2380 0 0 0 {name=l62 sig_type=std_logic lab=pbt}
 C {lab_pin.sym} 2420 -30 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 0 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 0 0 0 {name=M170 l=1u w=3.33u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 0 0 0 {name=M170 l=2u w=5.85u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 -30 0 1 {name=l65 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 2540 0 0 0 {name=l66 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2580 30 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 0 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 0 0 0 {name=M190 l=1u w=3.33u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 0 0 0 {name=M190 l=2u w=5.85u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 -30 0 1 {name=l69 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 2700 0 0 0 {name=l70 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2740 30 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2740 0 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 0 0 0 {name=M130 l=2u w=18.8u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 0 0 0 {name=M130 l=2u w=18.65u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l73 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2860 0 0 0 {name=l74 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2900 30 0 1 {name=l75 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 2900 0 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 0 0 0 {name=M150 l=2u w=18.8u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 0 0 0 {name=M150 l=2u w=18.65u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3060 -30 0 1 {name=l77 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3020 0 0 0 {name=l78 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 3060 30 0 1 {name=l79 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 3060 0 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=M160 l=1u w=4.32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=M160 l=1u w=4.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 30 0 1 {name=l81 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3180 0 0 0 {name=l82 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3220 -30 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 0 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=M180 l=1u w=4.32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=M180 l=1u w=4.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 30 0 1 {name=l85 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3340 0 0 0 {name=l86 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3380 -30 0 1 {name=l87 sig_type=std_logic lab=vdd}

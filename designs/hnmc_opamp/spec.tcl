@@ -90,7 +90,9 @@ output_stage {
 # M240 in saturation at fs_hot.
 # M100 takes 13 units, because with 12 the pair ran 10 % under its current
 # at tt. The folding mirror M160 and M180 runs at L = 1 um, so its pole
-# lies well above the unity-gain frequency.
+# lies well above the unity-gain frequency. The folding sinks M170 and M190
+# and their diode M172 run at L = 2 um, because at L = 1 um their mismatch
+# gave most of the input offset.
 
 sense_drop      0.28
 
@@ -107,7 +109,7 @@ amplifier {
         M8    {model sg13_lv_pmos nets {d vcn g pb s vdd b vdd} like M7 units 2 vds 0.74 role bias}
         M9    {model sg13_lv_nmos nets {d vcn g vcn s vss b vss} current {$i_M8} gmid 7.0 l 1 vds 0.46 units 1 role bias}
         M171  {model sg13_lv_pmos nets {d nbs g pb s vdd b vdd} like M7 units 1 vds 0.88 role bias}
-        M172  {model sg13_lv_nmos nets {d nbs g nbs s vss b vss} current {$i_M171} gmid 14 l 1 vds 0.32 units 1 role bias}
+        M172  {model sg13_lv_nmos nets {d nbs g nbs s vss b vss} current {$i_M171} gmid 14 l 2 vds 0.32 units 1 role bias}
 
         M100  {model sg13_lv_pmos nets {d cs1 g pbt s vdd b vdd} like M5 units 13 vds 0.31 role tail}
         M170  {model sg13_lv_nmos nets {d fa g nbs s vss b vss} like M172 units 3 vds 0.22 role sink}
