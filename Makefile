@@ -14,7 +14,7 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size schematic netlist simulate trim report margins predict miller factor layout check-rings signoff test unit clean
+.PHONY: all tables size schematic netlist simulate trim report mc margins predict miller factor layout check-rings signoff test unit clean
 
 all:
 	$(MAKE) tables
@@ -80,6 +80,11 @@ trim:
 
 report:
 	$(NESTER) report $(DESIGN)
+
+# The Monte Carlo run takes minutes, so neither all nor test runs it.
+# SAMPLES sets another count than the command's 200.
+mc:
+	$(NESTER) mc $(DESIGN) $(if $(SAMPLES),-samples $(SAMPLES))
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -602,6 +602,55 @@ trimmed_iq_mismatch on the schematic) and of the trim step
 The sampled sigma is the standard deviation of the untrimmed idle current
 that the sign-off bench trim printed for the 30 samples (iq_untrimmed_ua) in
 the sign-off run of .ci/run at 9cea512, worked out from those printed
-figures. The sizer's budget lies 50 % above it. It counts the NMOS sense
+figures. The sizer's budget lies 50 % above it, and 10 % above the sigma of
+200 samples (section 8). It counts the NMOS sense
 path in full, although the minimum selector follows mostly the PMOS path at
 idle, where M590 carries more than a quarter of M410's current.
+
+8. Monte Carlo at tt
+====================
+
+`make mc` runs 200 fixed-seed mismatch samples (seeds 1 to 200) of the
+offset bench and of the trim routine at tt, with the kit's mismatch model
+sections, and writes build/mc/hnmc_opamp.json. The limits are read from the
+specification's rows offset and trimmed_iq_mismatch. The table gives the run
+at the commit that added this section (146 s with four runs at once).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Outside
+   * - input offset (mV)
+     - -8 to 8
+     - -1.32
+     - 2.25
+     - -8.93
+     - 4.21
+     - 1
+   * - trimmed idle current, distance from target (%)
+     - at most 15
+     - 3.84
+     - 2.66
+     - 0.01
+     - 13.24
+     - 0
+   * - idle current before trim (uA)
+     - none
+     - 58.79
+     - 2.66
+     - 52.02
+     - 66.17
+     - none
+
+The trim picks code 3 on 193 samples and code 4 on 7. The untrimmed sigma is
+4.5 % of the mean, against the sizer's budget of 5.0 %, so the 30 samples of
+section 7 had read it low. One sample in 200 lies outside the offset's
+stretch limit of 8 mV. The first 30 samples are the dies of the sign-off
+offset row, and their mean and sigma (-1.23 and 1.79 mV) are those that the
+row reads.

@@ -154,6 +154,13 @@ test layout-bad-option {an unknown option fails} -body {
     layout_in [file join $out option] hnmc_opamp -sizes x
 } -match glob -result {bad option '-sizes'*}
 
+test layout-default-cells {the sizing's drawn cells, else every cell but the design} -body {
+    set sizing [nester::util::read_dict [file join $cases size_hnmc_opamp.tcl]]
+    set named [dict merge $sizing {drawn_cells {hnmc_output_stage}}]
+    list [nester::layout::default_cells hnmc_opamp $named] \
+         [nester::layout::default_cells hnmc_opamp $sizing]
+} -result {hnmc_output_stage {hnmc_input_pair hnmc_output_stage}}
+
 test layout-no-magic {magic missing from PATH fails} -body {
     set saved $env(PATH)
     set env(PATH) [file join $out empty_path]

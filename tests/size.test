@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# size.test    sizing of the input pair and the output stage
+# size.test    sizing of the input pair, output stage and layout cells
 # ---------------------------------------------------------------------------
 
 package require tcltest
@@ -132,6 +132,59 @@ test size-fit-step-count {} -body {
 test size-fit-unknown-model {} -body {
     nester::size::finger_op fit-nokit nokit_nmos 1 1.0 0.3 0.5 0.6
 } -returnCodes error -match glob -result {no finger simulation*}
+
+# ---------------------------------------------------------------------------
+# Layout cells
+# ---------------------------------------------------------------------------
+
+set cuts [nester::util::read_dict tests/cases/size_cuts.tcl]
+
+# One cut of the small case, or its error message
+proc cut {name {existing {}}} {
+    global cuts
+    set entries [dict create $name [dict get $cuts cuts $name]]
+    if {[catch {nester::size::layout_cells small_amp $entries \
+            [dict get $cuts amplifier] $existing} result]} {
+        return $result
+    }
+    return [dict get $result $name]
+}
+
+test size-cut-ports {the cascode's middle node stays inside, the rest are ports} -body {
+    dict get [cut good] ports
+} -result {in out bias vss}
+
+test size-cut-devices-copied {} -body {
+    expr {[dict get [cut good] devices MB] eq [dict get $cuts amplifier devices MB]}
+} -result 1
+
+test size-cut-unknown-device {} -body {
+    cut unknown
+} -result {layout cell unknown names MZ, which small_amp does not have}
+
+test size-cut-garbled {} -body {
+    list [cut garbled] [cut group_key]
+} -result [list \
+    {layout cell garbled is not a dict} \
+    {layout cell group_key: group sinks has unknown key 'rows'}]
+
+test size-cut-resistor {a device without a unit layout is refused} -body {
+    cut resistor
+} -result {cell resistor: R1 has no d}
+
+test size-cut-taken {a device of a cell sized before is refused} -body {
+    cut good {small_pair {devices {MB {}}}}
+} -result {layout cell good names MB, which is in small_pair already}
+
+test size-cut-drawn {every cell but the whole amplifier is drawn} -body {
+    expr {[dict get $sizing drawn_cells] eq [lrange [dict keys [dict get $sizing cells]] 0 end-1]}
+} -result 1
+
+test size-cut-amplifier-ports {} -body {
+    lmap cell {hnmc_selector hnmc_classab_mirror hnmc_stage2} {
+        dict get $sizing cells $cell ports
+    }
+} -result {{ds vsp cs5 vsn dr vref vss} {ds dr n2a n2b gn gp vdd} {n2a n1 n2b pb vdd vss}}
 
 # ---------------------------------------------------------------------------
 # Missing and garbled inputs

@@ -192,3 +192,36 @@ benches {
     tail_device      M100
     iq_device        M400
 }
+
+# ---------------------------------------------------------------------------
+# Layout cells
+# ---------------------------------------------------------------------------
+# Cuts of the device table that are drawn as cells of their own. The sizer
+# copies their devices from the whole amplifier and makes ports of the nets
+# they share with the rest of it. The selector is listed ds, dr, dr, ds, so
+# that the row puts the two sides of the minimum about one centre. The loads
+# M260 and M270 have fingers of different widths, and M270 is listed first
+# because the dummies of the schematic take the first device's width and
+# those of the layout take their neighbour's, which is M270 at both ends.
+
+layout_cells {
+    hnmc_selector {
+        devices {M510 M520 M500 M501}
+        groups {
+            selector {devices {M510 M500 M501 M520} order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
+        }
+    }
+    hnmc_classab_mirror {
+        devices {M503 M513 M504 M514 M502 M512}
+        groups {
+            mirror {devices {M503 M513 M504 M514 M502 M512} order interdigitated dummies 1 dummy_net vdd ring ntap ring_net vdd}
+        }
+    }
+    hnmc_stage2 {
+        devices {M240 M250 M260 M270}
+        groups {
+            loads {devices {M270 M260} order interdigitated dummies 1 dummy_net vdd ring ntap ring_net vdd}
+            pair  {devices {M240 M250} order common_centroid dummies 1 dummy_net vss ring ptap ring_net vss}
+        }
+    }
+}

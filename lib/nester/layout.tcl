@@ -5,11 +5,6 @@
 namespace eval nester::layout {
     variable magic_dir [file join $::nester::libdir magic]
     variable magic_parts {primitives group cell}
-
-    # Cells drawn today; the rest of a design is skipped until it has a layout
-    variable drawn_cells {
-        hnmc_opamp {hnmc_input_pair hnmc_output_stage}
-    }
 }
 
 # The Magic-side checks are plain Tcl and are shared with tclsh
@@ -68,7 +63,7 @@ proc nester::cmd_layout {args} {
         error "sizing file $size: cells is not a dict"
     }
     if {!$chosen} {
-        set cells [layout::default_cells $design $entries]
+        set cells [layout::default_cells $design $sizing]
     }
     set build {}
     foreach cell $cells {
@@ -137,12 +132,13 @@ proc nester::cmd_layout {args} {
 # Helpers
 # ---------------------------------------------------------------------------
 
-proc nester::layout::default_cells {design entries} {
-    variable drawn_cells
-    if {[dict exists $drawn_cells $design]} {
-        return [dict get $drawn_cells $design]
+# The sizer names the cells that have a layout. A sizing without that list
+# gets every cell but the design itself.
+proc nester::layout::default_cells {design sizing} {
+    if {[dict exists $sizing drawn_cells]} {
+        return [dict get $sizing drawn_cells]
     }
-    return [lsearch -all -inline -not -exact [dict keys $entries] $design]
+    return [lsearch -all -inline -not -exact [dict keys [dict get $sizing cells]] $design]
 }
 
 proc nester::layout::magicrc {} {

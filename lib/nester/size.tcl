@@ -205,6 +205,140 @@ proc nester::size::output_stage {spec corners iq} {
 }
 
 # ---------------------------------------------------------------------------
+# Layout cells
+# ---------------------------------------------------------------------------
+# A layout cell is a cut of the whole amplifier's device table. Its ports
+# are the nets its devices share with the other devices or with the
+# amplifier's ports, signal nets in the order the devices name them, then
+# the ring and body nets.
+
+namespace eval nester::size {
+    variable terminals {
+        sg13_lv_nmos {d g s b}
+        sg13_lv_pmos {d g s b}
+        rppd         {p m body}
+        cap_cmim     {c0 c1}
+    }
+    variable group_keys {devices order dummies dummy_net ring ring_net}
+}
+
+proc nester::size::device_nets {name device} {
+    variable terminals
+    set model [dict get $device model]
+    if {![dict exists $terminals $model]} {
+        error "$name has model '$model', whose terminals are not known"
+    }
+    return [lmap terminal [dict get $terminals $model] { dict get $device $terminal }]
+}
+
+proc nester::size::cut_ports {names amplifier rings} {
+    set devices [dict get $amplifier devices]
+    set outside [dict get $amplifier ports]
+    dict for {name device} $devices {
+        if {$name ni $names} { lappend outside {*}[device_nets $name $device] }
+    }
+
+    # Ring and body nets
+    set bodies {}
+    foreach name $names {
+        set device [dict get $devices $name]
+        foreach terminal {b body} {
+            if {[dict exists $device $terminal]} { lappend bodies [dict get $device $terminal] }
+        }
+    }
+    set supplies {}
+    foreach net [concat $rings $bodies] {
+        if {$net ni $supplies} { lappend supplies $net }
+    }
+
+    # Signal nets
+    set signals {}
+    foreach name $names {
+        foreach net [device_nets $name [dict get $devices $name]] {
+            if {$net in $outside && $net ni $supplies && $net ni $signals} {
+                lappend signals $net
+            }
+        }
+    }
+    return [concat $signals $supplies]
+}
+
+# ENTRIES is the spec's layout_cells dict and AMPLIFIER the whole cell.
+# EXISTING holds the cells sized before, whose names and devices are taken.
+proc nester::size::layout_cells {design entries amplifier existing} {
+    variable group_keys
+    if {[catch {dict size $entries}]} {
+        error "layout_cells of $design is not a dict"
+    }
+    set devices [dict get $amplifier devices]
+    set owner [dict create]
+    dict for {cell data} $existing {
+        foreach name [dict keys [dict get $data devices]] { dict set owner $name $cell }
+    }
+
+    set cells [dict create]
+    dict for {cell entry} $entries {
+        if {[dict exists $existing $cell] || $cell eq $design} {
+            error "layout cell $cell is already a cell of $design"
+        }
+        if {[catch {dict size $entry}]} {
+            error "layout cell $cell is not a dict"
+        }
+        foreach key [dict keys $entry] {
+            if {$key ni {devices groups}} {
+                error "layout cell $cell has unknown key '$key'"
+            }
+        }
+        foreach key {devices groups} {
+            if {![dict exists $entry $key]} {
+                error "layout cell $cell has no $key"
+            }
+        }
+
+        # Devices, each from one cell only
+        set names [dict get $entry devices]
+        if {![llength $names]} {
+            error "layout cell $cell names no device"
+        }
+        set copied [dict create]
+        foreach name $names {
+            if {![dict exists $devices $name]} {
+                error "layout cell $cell names $name, which $design does not have"
+            }
+            if {[dict exists $owner $name]} {
+                error "layout cell $cell names $name, which is in [dict get $owner $name] already"
+            }
+            dict set owner $name $cell
+            dict set copied $name [dict get $devices $name]
+        }
+
+        # Groups keep the spec's keys
+        set groups [dict get $entry groups]
+        if {[catch {dict size $groups}]} {
+            error "layout cell $cell: groups is not a dict"
+        }
+        set rings {}
+        dict for {group data} $groups {
+            if {[catch {dict size $data}]} {
+                error "layout cell $cell: group $group is not a dict"
+            }
+            foreach key [dict keys $data] {
+                if {$key ni $group_keys} {
+                    error "layout cell $cell: group $group has unknown key '$key'"
+                }
+            }
+            if {[dict exists $data ring_net]} { lappend rings [dict get $data ring_net] }
+        }
+
+        set ports [cut_ports $names $amplifier $rings]
+        set cut [dict create ports $ports devices $copied groups $groups]
+        nester::magic::check_cell $cell $cut
+        dict set cells $cell $cut
+    }
+    return $cells
+}
+
+# ---------------------------------------------------------------------------
 # Writer
 # ---------------------------------------------------------------------------
 
@@ -271,11 +405,17 @@ proc nester::cmd_size {args} {
     set output [size::output_stage $spec $corners $iq]
     set whole [amplifier::cell $spec $corners $dimensions $pair $output]
 
+    # Every cell but the whole amplifier has a layout
     set cells [dict create \
         hnmc_input_pair   $pair \
-        hnmc_output_stage $output \
-        $design           [dict get $whole cell]]
-    set sizing [dict create design $design cells $cells]
+        hnmc_output_stage $output]
+    if {[dict exists $spec layout_cells]} {
+        set cells [dict merge $cells [size::layout_cells $design \
+            [dict get $spec layout_cells] [dict get $whole cell] $cells]]
+    }
+    set drawn [dict keys $cells]
+    dict set cells $design [dict get $whole cell]
+    set sizing [dict create design $design drawn_cells $drawn cells $cells]
     foreach key {dimensioning rules predicted mismatch benches} {
         dict set sizing $key [dict get $whole $key]
     }

@@ -332,15 +332,18 @@ proc nester::trim::bench {design options} {
     set reference [run_folder [file join $dir reference] \
         [deck $design [typical $header] $reference_netlist $settings $vdd $seed $reference_devices]]
 
-    # A die whose supply current does not follow the code cannot be trimmed
-    # and leaves at the middle code, which is the figure it is judged by.
-    set target [target $sizing $design]
+    return [bench_figures [judged $die $reference [target $sizing $design]]]
+}
+
+# A die whose supply current does not follow the code cannot be trimmed
+# and leaves at the middle code, which is the figure it is judged by.
+proc nester::trim::judged {die reference target} {
     if {[catch {result $die $reference $target} result]} {
         if {![string match "*does not rise with the code" $result]} { error $result }
         puts "trim: $result, so the code stays at the middle code"
         set result [untrimmed $die $target]
     }
-    return [bench_figures $result]
+    return $result
 }
 
 # The die left at the middle code

@@ -40,27 +40,33 @@ proc nester::util::read_dict {path} {
     return $text
 }
 
-# The [[corner]] tables of a limits file, as a list of dicts
-proc nester::util::corners {path} {
-    set corners {}
-    set corner {}
+# The [[KIND]] tables of a TOML file, as a list of dicts. Only plain
+# key = value lines are read, which is all the limits files hold.
+proc nester::util::tables {path kind} {
+    set tables {}
+    set table {}
     set inside 0
     foreach line [split [read_file $path] \n] {
         set line [string trim [regsub {\s+#.*$} $line ""]]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {[string index $line 0] eq "\["} {
-            if {$inside} { lappend corners $corner }
-            set inside [expr {$line eq "\[\[corner\]\]"}]
-            set corner {}
+            if {$inside} { lappend tables $table }
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
+            set table {}
             continue
         }
         if {!$inside} continue
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key value]} {
-            error "$path: cannot read corner line '$line'"
+            error "$path: cannot read $kind line '$line'"
         }
-        dict set corner $key [string trim $value \"]
+        dict set table $key [string trim $value \"]
     }
-    if {$inside} { lappend corners $corner }
+    if {$inside} { lappend tables $table }
+    return $tables
+}
+
+proc nester::util::corners {path} {
+    set corners [tables $path corner]
     if {[llength $corners] == 0} { error "$path has no corner" }
     return $corners
 }

@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
-# layout_missing_cell.tcl    sizing case without the output stage
+# layout_missing_cell.tcl    sizing case with a drawn cell left out
 # ---------------------------------------------------------------------------
 
-design hnmc_opamp
+design      hnmc_opamp
+drawn_cells {hnmc_input_pair hnmc_output_stage}
 cells {
     hnmc_input_pair {
         ports {inp inn d1 d2 s}

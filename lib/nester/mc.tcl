@@ -1,0 +1,314 @@
+# ---------------------------------------------------------------------------
+# mc.tcl    mismatch samples of the offset and the trimmed idle current
+# ---------------------------------------------------------------------------
+
+namespace eval nester::mc {
+    variable samples  200
+    variable corner   tt
+
+    # Each judged figure and the row of the limits file that judges it
+    variable rows {
+        vos_mv        {row offset               figure offset.vos_mv}
+        iq_error_pct  {row trimmed_iq_mismatch  figure trim.iq_error_pct}
+    }
+    variable figures  {vos_mv iq_error_pct iq_ua iq_untrimmed_ua}
+}
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+proc nester::mc::usage {design} {
+    return "usage: laz-nester mc $design ?-samples N? ?-size FILE? ?-netlist FILE?\
+        ?-offset FILE? ?-limits FILE? ?-out FILE?"
+}
+
+proc nester::mc::options {design arguments defaults} {
+    set options $defaults
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments key]
+        if {![dict exists $options $key] || ![llength $arguments]} {
+            error [usage $design]
+        }
+        set arguments [lassign $arguments value]
+        dict set options $key $value
+    }
+    return $options
+}
+
+# A count of one is refused too, because a standard deviation takes two
+# samples. The count is scanned as decimal, since expr reads 010 as octal.
+proc nester::mc::count {text} {
+    if {![regexp {^[0-9]+$} $text] || [scan $text %d] < 2} {
+        error "-samples needs a whole number of at least 2, not '$text'"
+    }
+    return [scan $text %d]
+}
+
+proc nester::mc::corner {path name} {
+    foreach corner [nester::util::corners $path] {
+        if {[dict get $corner name] eq $name} { return $corner }
+    }
+    error "$path has no corner $name"
+}
+
+# The bounds of each judged figure, from its row of the limits file
+proc nester::mc::limits {path} {
+    variable rows
+    set specs [nester::util::tables $path spec]
+    set limits {}
+    dict for {figure wanted} $rows {
+        set name [dict get $wanted row]
+        set found {}
+        foreach spec $specs {
+            if {[dict exists $spec name] && [dict get $spec name] eq $name} { set found $spec }
+        }
+        if {$found eq ""} { error "$path has no row $name" }
+        if {![dict exists $found figure] || [dict get $found figure] ne [dict get $wanted figure]} {
+            error "row $name of $path does not judge [dict get $wanted figure]"
+        }
+        set bounds [dict create row $name]
+        foreach key {min max} {
+            if {![dict exists $found $key]} continue
+            set value [dict get $found $key]
+            if {![nester::util::is_number $value]} { error "row $name of $path has $key '$value'" }
+            dict set bounds $key $value
+        }
+        if {![dict exists $bounds min] && ![dict exists $bounds max]} {
+            error "row $name of $path has neither min nor max"
+        }
+        dict set limits $figure $bounds
+    }
+    return $limits
+}
+
+proc nester::mc::bench {path} {
+    if {![file isfile $path]} { error "offset bench $path is missing (run make netlist)" }
+    set text [nester::util::read_file $path]
+    if {[regexp -nocase -line {^\s*\.options?\s.*\mseed\s*=} $text]} {
+        error "offset bench $path sets its own seed, so every sample would draw the same die"
+    }
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+# The corner's model sections in their mismatch variants
+proc nester::mc::header {corner} {
+    return [lmap line [nester::simulate::header $corner] {
+        regsub {^(\.lib \S+ \S+)$} $line {\1_mismatch}
+    }]
+}
+
+# The seed and the header go after the title line of the bench
+proc nester::mc::offset_deck {bench header seed} {
+    set lines [split [string trim $bench \n] \n]
+    if {[llength $lines] < 2} { error "offset bench has no body" }
+    if {![regexp -nocase -line {^\.end\s*$} $bench]} { error "offset bench has no .end line" }
+    return [join [linsert $lines 1 ".option seed=$seed" {*}$header] \n]\n
+}
+
+# ---------------------------------------------------------------------------
+# Samples
+# ---------------------------------------------------------------------------
+
+# The figures of one seed, from its offset run and its trim run, the trim
+# picked as the sign-off bench picks it
+proc nester::mc::sample {seed offset die reference target} {
+    if {![dict exists $offset vos_mv]} { error "sample $seed: vos_mv missing from the offset run" }
+    set offset_mv [dict get $offset vos_mv]
+    if {![nester::util::is_number $offset_mv]} {
+        error "sample $seed: vos_mv is not a number: '$offset_mv'"
+    }
+    if {[catch {nester::trim::readings $die} readings]} { error "sample $seed: $readings" }
+    set figures [nester::trim::bench_figures [nester::trim::judged $readings $reference $target]]
+    return [dict create seed $seed vos_mv $offset_mv {*}$figures]
+}
+
+# Mean, sample standard deviation, least and greatest value, and the count
+# outside the bounds, which are inclusive
+proc nester::mc::statistics {values {bounds {}}} {
+    set count [llength $values]
+    if {$count < 2} { error "a standard deviation needs two values, not $count" }
+    foreach value $values {
+        if {![nester::util::is_number $value]} { error "'$value' is not a number" }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    set outside 0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+        if {([dict exists $bounds min] && $value < [dict get $bounds min]) ||
+                ([dict exists $bounds max] && $value > [dict get $bounds max])} {
+            incr outside
+        }
+    }
+    set result [dict create count $count mean $mean sigma [expr {sqrt($squares / ($count - 1))}] \
+        least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]]
+    if {[dict size $bounds]} { dict set result outside $outside }
+    return $result
+}
+
+proc nester::mc::summary {samples limits} {
+    variable figures
+    set summary {}
+    foreach figure $figures {
+        set bounds [expr {[dict exists $limits $figure] ? [dict get $limits $figure] : {}}]
+        set values {}
+        foreach sample $samples {
+            if {![dict exists $sample $figure]} { error "sample [dict get $sample seed] has no $figure" }
+            lappend values [dict get $sample $figure]
+        }
+        if {[catch {statistics $values [dict remove $bounds row]} result]} {
+            error "$figure over the samples: $result"
+        }
+        dict set summary $figure [dict merge $bounds $result]
+    }
+    return $summary
+}
+
+proc nester::mc::codes {samples} {
+    set codes {}
+    foreach sample $samples { dict incr codes [dict get $sample code] }
+    return [lsort -integer -stride 2 -index 0 $codes]
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+# Every failed run is reported and the command fails, so no sample is
+# skipped. The runner's message lists each failure, and only the first few
+# are kept.
+proc nester::mc::run {jobs} {
+    try {
+        return [nester::spice::run_many $jobs]
+    } trap {NESTER SPICE} {message} {
+        set lines [lrange [split $message \n] 1 end]
+        set shown [join [lrange $lines 0 2] \n]
+        error "[llength $lines] of [llength $jobs] runs failed\n$shown"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+# Seeds 1 to N at the tt corner, each an offset run and a trim run, against
+# one typical die. The report is written only when every run has succeeded.
+proc nester::cmd_mc {args} {
+    set design [lindex $args 0]
+    if {$design eq "" || [string index $design 0] eq "-"} {
+        error [mc::usage DESIGN]
+    }
+    set defaults [dict create \
+        -samples   $mc::samples \
+        -size      [file join $nester::root build size $design.tcl] \
+        -netlist   [file join $nester::root build spice $design.spice] \
+        -offset    [file join $nester::root build benches tb_offset.spice] \
+        -limits    [file join $nester::root signoff $design.limits.toml] \
+        -out       [file join $nester::root build mc $design.json]]
+    set options [mc::options $design [lrange $args 1 end] $defaults]
+    set count [mc::count [dict get $options -samples]]
+    set out [file normalize [dict get $options -out]]
+    file delete -force $out
+
+    # Inputs
+    set sizing [trim::sizing [dict get $options -size] $design]
+    set settings [dict get $sizing benches]
+    set target [trim::target $sizing $design]
+    set netlist [trim::netlist [dict get $options -netlist]]
+    set devices [trim::output_devices [nester::util::read_file $netlist] $design]
+    set bench [mc::bench [dict get $options -offset]]
+    set limits [mc::limits [dict get $options -limits]]
+    set corner [mc::corner [dict get $options -limits] $mc::corner]
+    set vdd [dict get $corner vdd]
+    set header [mc::header $corner]
+
+    # Runs
+    set folder [file rootname $out]
+    set jobs [list [list mc-$design-reference \
+        [trim::deck $design [nester::simulate::header $corner] $netlist $settings $vdd 1 $devices] \
+        [list -expect [trim::printed] -dir [file join $folder reference]]]]
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        lappend jobs \
+            [list mc-$design-offset-$seed [mc::offset_deck $bench $header $seed] \
+                [list -expect vos_mv -dir [file join $folder offset-$seed]]] \
+            [list mc-$design-trim-$seed \
+                [trim::deck $design $header $netlist $settings $vdd $seed $devices] \
+                [list -expect [trim::printed] -dir [file join $folder trim-$seed]]]
+    }
+    set results [mc::run $jobs]
+
+    # Samples
+    set reference [trim::readings [dict get $results mc-$design-reference]]
+    set samples {}
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        lappend samples [mc::sample $seed [dict get $results mc-$design-offset-$seed] \
+            [dict get $results mc-$design-trim-$seed] $reference $target]
+    }
+    set report [dict create design $design corner [dict get $corner name] count $count \
+        target_ua [expr {1e6 * $target}] figures [mc::summary $samples $limits] \
+        codes [mc::codes $samples] samples $samples]
+    nester::util::write_file $out [mc::json $report]\n
+    foreach line [mc::table $report] { puts $line }
+    return
+}
+
+# ---------------------------------------------------------------------------
+# Table and JSON
+# ---------------------------------------------------------------------------
+
+proc nester::mc::bounds {figure} {
+    if {[dict exists $figure min] && [dict exists $figure max]} {
+        return "[dict get $figure min] to [dict get $figure max]"
+    }
+    if {[dict exists $figure max]} { return "at most [dict get $figure max]" }
+    if {[dict exists $figure min]} { return "at least [dict get $figure min]" }
+    return -
+}
+
+proc nester::mc::table {report} {
+    set lines [list [format "%s at %s, %d mismatch samples (seeds 1 to %d), trim target %.2f uA" \
+        [dict get $report design] [dict get $report corner] [dict get $report count] \
+        [dict get $report count] [dict get $report target_ua]]]
+    lappend lines [format "%-16s %-20s %-11s %10s %10s %10s %10s %8s" \
+        figure row limits mean sigma least greatest outside]
+    dict for {name figure} [dict get $report figures] {
+        set row [expr {[dict exists $figure row] ? [dict get $figure row] : "-"}]
+        set outside [expr {[dict exists $figure outside] ? [dict get $figure outside] : "-"}]
+        lappend lines [format "%-16s %-20s %-11s %10.4g %10.4g %10.4g %10.4g %8s" $name $row \
+            [bounds $figure] [dict get $figure mean] [dict get $figure sigma] \
+            [dict get $figure least] [dict get $figure greatest] $outside]
+    }
+    set codes [lmap {code number} [dict get $report codes] { format "%d on %d" $code $number }]
+    lappend lines "trim codes: [join $codes {, }]"
+    return $lines
+}
+
+proc nester::mc::json {report} {
+    package require json::write
+    set figures {}
+    dict for {name figure} [dict get $report figures] {
+        set fields {}
+        dict for {key value} $figure {
+            switch -- $key {
+                row                                         { set value [json::write string $value] }
+                min - max - mean - sigma - least - greatest { set value [format %.7g $value] }
+            }
+            lappend fields $key $value
+        }
+        lappend figures $name [json::write object {*}$fields]
+    }
+    set samples [lmap sample [dict get $report samples] { json::write object {*}$sample }]
+    return [json::write object \
+        design     [json::write string [dict get $report design]] \
+        corner     [json::write string [dict get $report corner]] \
+        count      [dict get $report count] \
+        target_ua  [format %.6g [dict get $report target_ua]] \
+        figures    [json::write object {*}$figures] \
+        codes      [json::write object {*}[dict get $report codes]] \
+        samples    [json::write array {*}$samples]]
+}

@@ -6,7 +6,7 @@ laz-nester is the Tcl tool that designs it. It builds gm/ID tables from the kit'
 
 ## 1. State
 
-The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the hand-analysis report and the layouts of the first two cells are built. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and both own rows are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The layout of the whole amplifier and the hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
+The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the Monte Carlo characterisation of the offset and the trimmed idle current, the hand-analysis report and the layouts of five sub-cells are built. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and both own rows are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off, and so are three cuts of the whole amplifier's device table that designs/hnmc_opamp/spec.tcl names under layout_cells: the minimum selector hnmc_selector, the class-AB mirrors hnmc_classab_mirror and the second stage with its loads hnmc_stage2. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The layout of the whole amplifier and the hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
 
 ## 2. Commands
 
@@ -17,7 +17,7 @@ On a fresh machine, from the repository's root:
 | `make` | gm/ID tables, sizing, schematics, testbenches, netlists, simulations and trim at every corner, the hand-analysis report and the layouts of every cell built so far, into build/ |
 | `make test` | the test suites, `make`, the operating-point and prediction checks, the guard-ring check, `signoff run signoff/hnmc_opamp.toml`, then the open list |
 
-.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `trim`, `report`, `layout` and `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp), and the checks `margins`, `predict`, `factor`, `check-rings` and `signoff`. Each fails when the output of the step before it is missing.
+.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `trim`, `report`, `layout` and `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp), and the checks `margins`, `predict`, `factor`, `check-rings` and `signoff`. Each fails when the output of the step before it is missing. `make mc` draws 200 mismatch samples of the offset and the trimmed idle current at tt (`make mc SAMPLES=N` draws another count). It takes minutes, so neither `make` nor `make test` runs it.
 
 The steps of the tool are the subcommands of bin/laz-nester.
 
@@ -31,6 +31,7 @@ The steps of the tool are the subcommands of bin/laz-nester.
 | `predict DESIGN` | sizing, build/sim | build/sim/DESIGN.prediction.txt, fails outside the tolerances |
 | `classab DESIGN` | the netlist that sign-off hands it | the class-AB loop's phase margin and the selector's tail margin |
 | `trim DESIGN ?-bench?` | sizing, netlist (or the netlist that sign-off hands it) | build/trim/DESIGN.json: the code picked from the supply current at every corner, the idle current before and after |
+| `mc DESIGN ?-samples N? ?-out FILE?` | sizing, netlist, build/benches/tb_offset.spice, limits | build/mc/DESIGN.json: the offset and the trimmed idle current of the mismatch samples with seeds 1 to N (200 unless set) at tt, with their mean, standard deviation, least and greatest value and the count outside the rows offset and trimmed_iq_mismatch |
 | `report DESIGN` | sizing, build/sim, build/trim | build/doc/hand_analysis_DESIGN.rst, committed as doc/hand_analysis_DESIGN.rst |
 | `factor HNMC MILLER -benches {...}` | both sizings, their openloop and loop benches | gain, UGF, phase margin and gain-bandwidth of each and their ratio; fails outside 1.6 to 2.5, on margins more than 3 degrees apart, gm10 more than 5 % apart or another load |
 | `layout DESIGN` | sizing | build/gds |
