@@ -72,12 +72,38 @@ test schematic-garbled-sizing {} -setup {
 test netlist-input-pair {} -body {
     set text [netlist $out/xschem/hnmc_input_pair.sch]
     list [regexp -line {^\.subckt hnmc_input_pair inp inn d1 d2 s$} $text] [widths $text]
-} -result {1 {M110 {40 0.5 8} M120 {40 0.5 8} MDPAIR1 {5 0.5 1} MDPAIR2 {5 0.5 1}}}
+} -result {1 {M110 {40 0.5 8} M120 {40 0.5 8} MDPAIR1 {5 0.5 1} MDPAIR2 {5 0.5 1} MDPAIR3 {5 0.5 1} MDPAIR4 {5 0.5 1}}}
 
 test netlist-input-pair-nets {} -body {
     set text [netlist $out/xschem/hnmc_input_pair.sch]
-    regexp -line -all {^XM110 d1 inp s s sg13_lv_pmos |^XM120 d2 inn s s sg13_lv_pmos |^XMDPAIR[12] s s s s sg13_lv_pmos } $text
-} -result 4
+    regexp -line -all {^XM110 d1 inp s s sg13_lv_pmos |^XM120 d2 inn s s sg13_lv_pmos |^XMDPAIR[1-4] s s s s sg13_lv_pmos } $text
+} -result 6
+
+# Two units of different widths in one row: each dummy takes the width of
+# the unit beside it, as the layout draws it, whichever device is listed
+# first
+proc dummy_widths {order kind units} {
+    set devices [dict create \
+        MA [dict create model sg13_lv_nmos d a g x s vss b vss units [lindex $units 0] w 2.0 l 1] \
+        MB [dict create model sg13_lv_nmos d b g x s vss b vss units [lindex $units 1] w 3.0 l 1]]
+    set cell [dict create devices $devices groups [dict create row \
+        [dict create devices $order order $kind dummies 1 dummy_net vss ring ptap ring_net vss]]]
+    set widths {}
+    foreach {name device} [nester::xschem::cell_devices $cell] {
+        if {[dict exists $device role]} { lappend widths $name [dict get $device w] }
+    }
+    return $widths
+}
+
+test schematic-dummies-take-neighbour-width {} -body {
+    list [dummy_widths {MA MB} interdigitated {1 3}] [dummy_widths {MB MA} interdigitated {1 3}]
+} -result {{MDROW1 3.0 MDROW2 3.0} {MDROW1 3.0 MDROW2 3.0}}
+
+# A common-centroid group of four units a device has two rows, ABBA above
+# BAAB, so each row ends on one device
+test schematic-dummies-per-row {} -body {
+    list [dummy_widths {MA MB} common_centroid {4 4}] [dummy_widths {MB MA} common_centroid {4 4}]
+} -result {{MDROW1 2.0 MDROW2 2.0 MDROW3 3.0 MDROW4 3.0} {MDROW1 3.0 MDROW2 3.0 MDROW3 2.0 MDROW4 2.0}}
 
 test netlist-output-stage {} -body {
     set text [netlist $out/xschem/hnmc_output_stage.sch]

@@ -31,3 +31,13 @@ C {lab_pin.sym} 500 30 0 1 {name=l13 sig_type=std_logic lab=s}
 C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=s}
 C {lab_pin.sym} 500 -30 0 1 {name=l15 sig_type=std_logic lab=s}
 C {lab_pin.sym} 500 0 0 1 {name=l16 sig_type=std_logic lab=s}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MDPAIR3 l=0.5u w=4.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 30 0 1 {name=l17 sig_type=std_logic lab=s}
+C {lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=s}
+C {lab_pin.sym} 660 -30 0 1 {name=l19 sig_type=std_logic lab=s}
+C {lab_pin.sym} 660 0 0 1 {name=l20 sig_type=std_logic lab=s}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MDPAIR4 l=0.5u w=4.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l21 sig_type=std_logic lab=s}
+C {lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=s}
+C {lab_pin.sym} 820 -30 0 1 {name=l23 sig_type=std_logic lab=s}
+C {lab_pin.sym} 820 0 0 1 {name=l24 sig_type=std_logic lab=s}

@@ -52,3 +52,13 @@ C {lab_pin.sym} 1140 -30 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 0 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MDPAIR3 l=1u w=2.43u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 0 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 30 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 0 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MDPAIR4 l=1u w=2.43u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 0 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 30 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 0 0 1 {name=l40 sig_type=std_logic lab=vss}

@@ -199,10 +199,7 @@ benches {
 # Cuts of the device table that are drawn as cells of their own. The sizer
 # copies their devices from the whole amplifier and makes ports of the nets
 # they share with the rest of it. The selector is listed ds, dr, dr, ds, so
-# that the row puts the two sides of the minimum about one centre. The loads
-# M260 and M270 have fingers of different widths, and M270 is listed first
-# because the dummies of the schematic take the first device's width and
-# those of the layout take their neighbour's, which is M270 at both ends.
+# that the row puts the two sides of the minimum about one centre.
 
 layout_cells {
     hnmc_selector {

@@ -38,7 +38,8 @@ proc nester::xschem::banner {cell} {
 # ---------------------------------------------------------------------------
 
 # Dummies are written as their own devices with every terminal on the dummy
-# net, one a unit, in the order the layout places them.
+# net, one a unit. They are taken from the layout's rows, so each has the
+# size of the unit beside it and every row has its own pair.
 proc nester::xschem::cell_devices {celldict} {
     set devices [dict get $celldict devices]
     set list {}
@@ -47,15 +48,18 @@ proc nester::xschem::cell_devices {celldict} {
     }
     if {[dict exists $celldict groups]} {
         dict for {group settings} [dict get $celldict groups] {
-            set count [dict get $settings dummies]
-            if {$count <= 0} continue
-            set first [dict get $devices [lindex [dict get $settings devices] 0]]
             set net [dict get $settings dummy_net]
-            for {set index 1} {$index <= 2 * $count} {incr index} {
-                set dummy [dict create model [dict get $first model] \
-                    d $net g $net s $net b $net units 1 \
-                    w [dict get $first w] l [dict get $first l] role dummy]
-                lappend list MD[string toupper $group]$index $dummy
+            set index 0
+            foreach row [nester::magic::group_rows $group $settings $devices] {
+                foreach entry $row {
+                    lassign $entry kind neighbour
+                    if {$kind ne "dummy"} continue
+                    set unit [dict get $devices $neighbour]
+                    set dummy [dict create model [dict get $unit model] \
+                        d $net g $net s $net b $net units 1 \
+                        w [dict get $unit w] l [dict get $unit l] role dummy]
+                    lappend list MD[string toupper $group][incr index] $dummy
+                }
             }
         }
     }
