@@ -563,6 +563,15 @@ sinks then gave most of the offset (section 5). On the earlier sizing the
 selector M510 also fell to 49 mV at ss and 125 C with the resistors at bcs;
 on the present sizing it keeps 66.5 mV there.
 
+A 10 um NMOS diode alone (designs/hnmc_opamp/studies/run_diode_margin.tcl)
+keeps 50 mV at ff and 125 C only in strong inversion. At L = 2 um it keeps
+42.7 mV at 1.6 uA/um and 9.3 mV at 0.8 uA/um, and at L = 4 um 66.7 mV at
+1.6 uA/um. In a scratch copy of the design, M3 at gm/ID 9.6 left the
+crossings. M172 at gm/ID 11 took the sinks M170 and M190, which share its
+gate voltage, to 41.5 mV at ff_cold, and raising the cascode bias to give
+them room took the cascode M130 to -49 mV at fs_hot. At 1.08 V the folded
+stage has no room for sinks in strong inversion, so the crossings stay open.
+
 7. Trim and mismatch
 ====================
 
