@@ -181,10 +181,18 @@ test size-cut-drawn {every cell but the whole amplifier is drawn} -body {
 } -result 1
 
 test size-cut-amplifier-ports {} -body {
-    lmap cell {hnmc_selector hnmc_classab_mirror hnmc_stage2} {
+    lmap cell {hnmc_selector hnmc_classab_mirror hnmc_stage2 hnmc_folding hnmc_stage3
+               hnmc_trim hnmc_bias} {
         dict get $sizing cells $cell ports
     }
-} -result {{ds vsp cs5 vsn dr vref vss} {ds dr n2a n2b gn gp vdd} {n2a n1 n2b pb vdd vss}}
+} -result [list \
+    {ds vsp cs5 vsn dr vref vss} \
+    {ds dr n2a n2b gn gp vdd} \
+    {n2a n1 n2b pb vdd vss} \
+    {n1 vcn fa fb nbs vdd vss} \
+    {gn n2b gp pb n2a ibias vdd vss} \
+    {vref ibias trim0 trim1 trim2 vss} \
+    {cs1 pb vcn nbs ibias cs5 vdd vss}]
 
 # ---------------------------------------------------------------------------
 # Missing and garbled inputs

@@ -200,6 +200,10 @@ benches {
 # copies their devices from the whole amplifier and makes ports of the nets
 # they share with the rest of it. The selector is listed ds, dr, dr, ds, so
 # that the row puts the two sides of the minimum about one centre.
+# M300, M310, M9 and M172 would each be alone in a group, so each shares a
+# row with devices of another size, as the wider switch M613 does. Every
+# unit keeps its own width and length, the units of a row line up at their
+# gate contacts, and the end dummies take the size of the unit beside them.
 
 layout_cells {
     hnmc_selector {
@@ -219,6 +223,37 @@ layout_cells {
         groups {
             loads {devices {M270 M260} order interdigitated dummies 1 dummy_net vdd ring ntap ring_net vdd}
             pair  {devices {M240 M250} order common_centroid dummies 1 dummy_net vss ring ptap ring_net vss}
+        }
+    }
+    hnmc_folding {
+        devices {M160 M180 M130 M150 M170 M190}
+        groups {
+            mirror   {devices {M160 M180} order common_centroid dummies 1 dummy_net vdd ring ntap ring_net vdd}
+            cascodes {devices {M130 M150} order interdigitated  dummies 1 dummy_net vss ring ptap ring_net vss}
+            sinks    {devices {M170 M190} order interdigitated  dummies 1 dummy_net vss ring ptap ring_net vss}
+        }
+    }
+    hnmc_stage3 {
+        devices {M310 M320 M300 M330}
+        groups {
+            pmos {devices {M320 M310} order interdigitated dummies 1 dummy_net vdd ring ntap ring_net vdd}
+            nmos {devices {M330 M300} order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
+        }
+    }
+    hnmc_trim {
+        devices {M600 M601 M602 M603 M611 M612 M613}
+        groups {
+            legs     {devices {M600 M603 M602 M601} order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
+            switches {devices {M611 M612 M613}      order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
+        }
+    }
+    hnmc_bias {
+        devices {M5 M100 M7 M8 M171 M3 M4 M6 M530 M9 M172}
+        groups {
+            tail    {devices {M100 M5}         order interdigitated dummies 1 dummy_net vdd ring ntap ring_net vdd}
+            pmirror {devices {M7 M8 M171}      order interdigitated dummies 1 dummy_net vdd ring ntap ring_net vdd}
+            nmirror {devices {M530 M3 M6 M4}   order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
+            diodes  {devices {M172 M9}         order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
         }
     }
 }

@@ -6,7 +6,7 @@ laz-nester is the Tcl tool that designs it. It builds gm/ID tables from the kit'
 
 ## 1. State
 
-The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the Monte Carlo characterisation of the offset and the trimmed idle current, the hand-analysis report and the layouts of five sub-cells are built. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and both own rows are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off, and so are three cuts of the whole amplifier's device table that designs/hnmc_opamp/spec.tcl names under layout_cells: the minimum selector hnmc_selector, the class-AB mirrors hnmc_classab_mirror and the second stage with its loads hnmc_stage2. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The layout of the whole amplifier and the hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
+The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the Monte Carlo characterisation of the offset and the trimmed idle current, the hand-analysis report and the layouts of nine sub-cells are built. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and both own rows are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off, and so are three cuts of the whole amplifier's device table that designs/hnmc_opamp/spec.tcl names under layout_cells: the minimum selector hnmc_selector, the class-AB mirrors hnmc_classab_mirror and the second stage with its loads hnmc_stage2. Four more cuts, the folded-cascode stage hnmc_folding, the third stage hnmc_stage3, the trim legs with their switches hnmc_trim and the bias hnmc_bias, are carried through layout to sign-off in the same way. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The layout of the whole amplifier and the hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
 
 ## 2. Commands
 
