@@ -381,7 +381,13 @@ rejection at 1 kHz is at least 75.9 dB (ff_cold) against 60 dB, and the
 offset over 30 mismatch samples at tt reaches -6.6 mV at three sigma against
 8 mV. The supply rejection misses, 45.4 dB from VDD and 45.3 dB from VSS at
 1 kHz at ss_hot against 60 dB. Stretch rows gate nothing, so they are only
-printed.
+printed. The supply rejection is set mostly by the output conductance of
+M180, whose drain-source voltage follows VDD while n1 stays at the gate
+voltage of stage 2. In a scratch copy a PMOS cascode on M180, biased from a
+PMOS diode, raised it to 53.8 dB and the DC gain at ss_hot to 120 dB, but
+the offset at three sigma rose to 7.7 mV, and with the cascode bias moved to
+match the mirror's drain voltages the cascode lost its margin at ss_hot. It
+is not in the design.
 
 The offset comes from the threshold mismatch of the input pair, the folding
 sinks M170 and M190 and the folding mirror M160 and M180. Each pair's
