@@ -393,8 +393,9 @@ The offset comes from the threshold mismatch of the input pair, the folding
 sinks M170 and M190 and the folding mirror M160 and M180. Each pair's
 threshold difference, from the sizer's Pelgrom coefficients (AVT 3.9 mV um
 for NMOS, 2.2 mV um for PMOS), referred to the input by its gm over gm40,
-gives a sigma of 2.15 mV by hand: 0.50 mV from the pair, 1.87 mV from the
-sinks and 0.94 mV from the mirror. The 30 samples of the sign-off run read
+gives a sigma of 2.15 mV: 0.50 mV from the pair, 1.87 mV from the sinks and
+0.94 mV from the mirror. The estimate was worked out from the areas and gm
+of build/size/hnmc_opamp.tcl by a short script outside the repository. The 30 samples of the sign-off run read
 1.79 mV (mean -1.23 mV). With the sinks at L = 1 um the same estimate gave
 3.75 mV, of which the sinks gave 3.6 mV, against 2.97 mV sampled, so the
 sinks were lengthened.

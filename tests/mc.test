@@ -259,4 +259,25 @@ test mc-trim-as-signoff-bench {} -body {
     }
 } -result {1 1 1 1}
 
+# ---------------------------------------------------------------------------
+# Options
+# ---------------------------------------------------------------------------
+
+test options-defaults-values-and-flags {} -body {
+    list [nester::util::options {} {-out a -size b} usage -bench] \
+        [nester::util::options {-size c -bench} {-out a -size b} usage -bench]
+} -result {{-out a -size b -bench 0} {-out a -size c -bench 1}}
+
+test options-unknown-key {} -body {
+    nester::util::options {-sizes c} {-out a -size b} "usage: x"
+} -returnCodes error -result {usage: x}
+
+test options-missing-value {} -body {
+    nester::util::options {-size} {-out a -size b} "usage: x"
+} -returnCodes error -result {usage: x}
+
+test options-flag-is-no-key {} -body {
+    nester::util::options {-bench 1} {-out a} "usage: x" -bench
+} -returnCodes error -result {usage: x}
+
 cleanupTests

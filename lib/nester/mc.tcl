@@ -23,19 +23,6 @@ proc nester::mc::usage {design} {
         ?-offset FILE? ?-limits FILE? ?-out FILE?"
 }
 
-proc nester::mc::options {design arguments defaults} {
-    set options $defaults
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments key]
-        if {![dict exists $options $key] || ![llength $arguments]} {
-            error [usage $design]
-        }
-        set arguments [lassign $arguments value]
-        dict set options $key $value
-    }
-    return $options
-}
-
 # A count of one is refused too, because a standard deviation takes two
 # samples. The count is scanned as decimal, since expr reads 010 as octal.
 proc nester::mc::count {text} {
@@ -210,7 +197,7 @@ proc nester::cmd_mc {args} {
         -offset    [file join $nester::root build benches tb_offset.spice] \
         -limits    [file join $nester::root signoff $design.limits.toml] \
         -out       [file join $nester::root build mc $design.json]]
-    set options [mc::options $design [lrange $args 1 end] $defaults]
+    set options [nester::util::options [lrange $args 1 end] $defaults [mc::usage $design]]
     set count [mc::count [dict get $options -samples]]
     set out [file normalize [dict get $options -out]]
     file delete -force $out

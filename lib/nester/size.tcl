@@ -372,6 +372,12 @@ proc nester::size::nested {key} {
         || [string match miller_* $key]}]
 }
 
+proc nester::size::write {path design sizing} {
+    set text "# [file tail $path]    sizing of $design, written by laz-nester size\n"
+    append text [dict_text $sizing]\n
+    nester::util::write_file $path $text
+}
+
 proc nester::cmd_size {args} {
     set design [lindex $args 0]
     set usage "usage: laz-nester size DESIGN ?-out FILE? ?-spec FILE? ?-limits FILE?"
@@ -391,10 +397,7 @@ proc nester::cmd_size {args} {
         set sizer ::nester::[dict get $spec topology]::size
         if {[info commands $sizer] eq ""} { error "no sizer for topology '[dict get $spec topology]'" }
         set sizing [$sizer $spec $corners]
-        set text "# [file tail [dict get $options -out]]    sizing of $design,\
-            written by laz-nester size\n"
-        append text [size::dict_text $sizing]\n
-        nester::util::write_file [dict get $options -out] $text
+        size::write [dict get $options -out] $design $sizing
         return
     }
 
@@ -420,9 +423,6 @@ proc nester::cmd_size {args} {
         dict set sizing $key [dict get $whole $key]
     }
 
-    set text "# [file tail [dict get $options -out]]    sizing of $design,\
-        written by laz-nester size\n"
-    append text [size::dict_text $sizing]\n
-    nester::util::write_file [dict get $options -out] $text
+    size::write [dict get $options -out] $design $sizing
     return
 }

@@ -253,19 +253,8 @@ proc nester::trim::usage {design} {
 
 # The typical die is the die's own netlist unless -reference names another
 proc nester::trim::options {design arguments defaults} {
-    set options [dict merge $defaults [dict create -bench 0 -reference {}]]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments key]
-        if {$key eq "-bench"} {
-            dict set options -bench 1
-            continue
-        }
-        if {![dict exists $options $key] || ![llength $arguments]} {
-            error [usage $design]
-        }
-        set arguments [lassign $arguments value]
-        dict set options $key $value
-    }
+    set options [nester::util::options $arguments [dict merge $defaults {-reference {}}] \
+        [usage $design] -bench]
     if {[dict get $options -reference] eq ""} {
         dict set options -reference [dict get $options -netlist]
     }

@@ -29,6 +29,25 @@ proc nester::util::write_file {path text} {
 }
 
 # A Tcl dict file, with whole-line comments
+# Command options as KEY VALUE pairs over DEFAULTS, and FLAGS, which take
+# no value and are set to 1. An unknown key or a missing value is the
+# USAGE error.
+proc nester::util::options {arguments defaults usage {flags {}}} {
+    set options $defaults
+    foreach flag $flags { dict set options $flag 0 }
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments key]
+        if {$key in $flags} {
+            dict set options $key 1
+            continue
+        }
+        if {![dict exists $defaults $key] || ![llength $arguments]} { error $usage }
+        set arguments [lassign $arguments value]
+        dict set options $key $value
+    }
+    return $options
+}
+
 proc nester::util::read_dict {path} {
     set lines {}
     foreach line [split [read_file $path] \n] {
