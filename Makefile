@@ -25,6 +25,7 @@ all:
 	$(MAKE) trim
 	$(MAKE) report
 	$(MAKE) layout
+	$(MAKE) miller
 
 # ---------------------------------------------------------------------------
 # Steps
@@ -82,9 +83,10 @@ report:
 	$(NESTER) report $(DESIGN)
 
 # The Monte Carlo run takes minutes, so neither all nor test runs it.
-# SAMPLES sets another count than the command's 200.
+# SAMPLES sets another count than the command's 200, FIRST another first
+# seed than 1.
 mc:
-	$(NESTER) mc $(DESIGN) $(if $(SAMPLES),-samples $(SAMPLES))
+	$(NESTER) mc $(DESIGN) $(if $(SAMPLES),-samples $(SAMPLES)) $(if $(FIRST),-first $(FIRST))
 
 # ---------------------------------------------------------------------------
 # Checks
@@ -131,7 +133,6 @@ test:
 	$(MAKE) all || status=1; \
 	$(MAKE) margins || status=1; \
 	$(MAKE) predict || status=1; \
-	$(MAKE) miller || status=1; \
 	$(MAKE) factor || status=1; \
 	$(MAKE) check-rings || status=1; \
 	$(MAKE) signoff || status=1; \

@@ -846,3 +846,114 @@ is that of the middle code.
      - 3
      - 63.9
      - +6.5
+
+7. Operating-point margins
+==========================
+
+Every device whose drain is not tied to its gate is held to 50 mV of
+VDS minus VDSAT at every corner, with the trim code of the benches. A
+diode is saturated whenever it conducts, and a trim switch passes the
+current that the leg below it sets, so both are listed apart and not
+held. A switched-off leg is not held either. Figures are in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - Least of the held devices
+     - 81.8 (M170)
+     - 105.2 (M170)
+     - 59.1 (M100)
+     - 64.1 (M170)
+     - 89.0 (M170)
+     - 67.1 (M130)
+   * - M3 (diode)
+     - 163.6
+     - 111.5
+     - 256.7
+     - 182.3
+     - 237.6
+     - 55.2
+   * - M5 (diode)
+     - 246.9
+     - 186.0
+     - 350.9
+     - 259.1
+     - 281.0
+     - 165.0
+   * - M7 (diode)
+     - 327.4
+     - 293.6
+     - 414.4
+     - 322.2
+     - 343.7
+     - 273.2
+   * - M9 (diode)
+     - 248.9
+     - 229.4
+     - 353.8
+     - 241.0
+     - 325.0
+     - 144.5
+   * - M160 (diode)
+     - 297.5
+     - 255.9
+     - 389.0
+     - 298.1
+     - 318.6
+     - 237.1
+   * - M172 (diode)
+     - 166.4
+     - 112.1
+     - 265.2
+     - 185.9
+     - 244.8
+     - 52.8
+   * - M503 (diode)
+     - 267.3
+     - 210.2
+     - 379.3
+     - 278.2
+     - 305.6
+     - 181.4
+   * - M513 (diode)
+     - 265.5
+     - 200.3
+     - 369.0
+     - 283.1
+     - 299.0
+     - 185.9
+   * - M570 (diode)
+     - 177.8
+     - 125.9
+     - 277.6
+     - 195.7
+     - 256.2
+     - 65.8
+   * - M611 (switch)
+     - 147.3
+     - 103.7
+     - 250.0
+     - 161.6
+     - 236.5
+     - 30.5
+   * - M612 (switch)
+     - 169.6
+     - 130.0
+     - 266.7
+     - 180.3
+     - 254.2
+     - 58.1
+   * - M613 (switch)
+     - 794.5
+     - 632.1
+     - 709.0
+     - 947.5
+     - 722.1
+     - 860.8

@@ -72,19 +72,51 @@ test classab-opened-two-tails {} -body {
 # Summary
 # ---------------------------------------------------------------------------
 
+# Figures of one run, every condition a healthy loop unless given
+proc run_values {args} {
+    set values {tail_idle 300 tail_source 300 tail_sink 301}
+    foreach condition {idle source sink} {
+        dict set values pm_$condition 70
+        dict set values xo_$condition 1e7
+        dict set values ph0_$condition 0.001
+        dict set values gain0_$condition 49
+    }
+    return [dict merge $values $args]
+}
+
 test classab-summary-worst-either-order {} -body {
-    set a [nester::classab::summary {pm_idle 70 xo_idle 1e7 tail_idle 300 pm_source 55 xo_source 2e7
-        tail_source 300 pm_sink 60 xo_sink 3e7 tail_sink 301}]
-    set b [nester::classab::summary {pm_idle 70 xo_idle 1e7 tail_idle 300 pm_source 60 xo_source 2e7
-        tail_source 300 pm_sink 55 xo_sink 3e7 tail_sink 301}]
+    set a [nester::classab::summary [run_values pm_source 55 xo_source 2e7 pm_sink 60 xo_sink 3e7]]
+    set b [nester::classab::summary [run_values pm_source 60 xo_source 2e7 pm_sink 55 xo_sink 3e7]]
     list [dict get $a classab_pm_deg] [dict get $a classab_crossover_hz] [dict get $a classab_worst] \
         [dict get $b classab_pm_deg] [dict get $b classab_crossover_hz] [dict get $b classab_worst] \
         [dict get $a selector_tail_margin_mv]
 } -result {55 2e7 source 55 3e7 sink 300}
 
+test classab-summary-least-gain-either-order {} -body {
+    list [dict get [nester::classab::summary [run_values gain0_idle 30 gain0_sink 45]] classab_loop_gain_db] \
+        [dict get [nester::classab::summary [run_values gain0_idle 45 gain0_sink 30]] classab_loop_gain_db]
+} -result {30 30}
+
+# A reversed loop starts at 180 degrees: 180 + 70 at crossover reads
+# 250 degrees, which is -110 counted from -180
+test classab-summary-reversed-start {} -body {
+    lmap start {89.9 90.1 179.99 -179.99} {
+        set summary [nester::classab::summary [run_values ph0_source $start pm_source 250]]
+        list [dict get $summary classab_pm_deg] [dict get $summary classab_worst]
+    }
+} -result {{70 idle} {-110 source} {-110 source} {70 idle}}
+
+test classab-summary-reversed-negative-start {} -body {
+    dict get [nester::classab::summary [run_values ph0_sink -179.99 pm_sink -69]] classab_pm_deg
+} -result -69
+
 test classab-summary-missing {} -body {
-    nester::classab::summary {pm_idle 70 xo_idle 1e7 tail_idle 300 pm_source 55 xo_source 2e7}
-} -returnCodes error -match glob -result {*pm_sink*}
+    nester::classab::summary [dict remove [run_values] pm_sink]
+} -returnCodes error -result {pm_sink missing}
+
+test classab-summary-no-start-phase {} -body {
+    nester::classab::summary [dict remove [run_values] ph0_idle]
+} -returnCodes error -result {ph0_idle missing}
 
 test classab-command-outside-signoff {} -body {
     set saved [array get ::env SIGNOFF_*]
@@ -156,5 +188,85 @@ test classab-against-gate-break {} -body {
     }
     set errors
 } -result {1 1 1}
+
+# The drains of the minimum selector and of the reference side exchanged, as
+# the planted fault swapped_selector exchanges them in the device table
+proc swapped {text} {
+    lassign [nester::classab::subcircuit $text hnmc_opamp] lines first last
+    for {set index [expr {$first + 1}]} {$index < $last} {incr index} {
+        set device [nester::classab::transistor [lindex $lines $index]]
+        if {$device eq ""} continue
+        lassign $device name d g
+        set words [regexp -all -inline {\S+} [lindex $lines $index]]
+        switch -- [string tolower $d]/[string tolower $g] {
+            ds/vsp - ds/vsn { lset lines $index [join [lreplace $words 1 1 dr]] }
+            dr/vref         { lset lines $index [join [lreplace $words 1 1 ds]] }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# The class-AB bench of TEXT at tt, with the operating point started from
+# ds and dr at START volts when START is given
+proc classab_run {name text start} {
+    global out tt settings
+    lassign [nester::classab::opened $text hnmc_opamp {ds dr} cs5] opened tail
+    nester::util::write_file $out/$name.spice $opened
+    set deck [nester::classab::deck hnmc_opamp [nester::simulate::header $tt] $out/$name.spice $settings $tail]
+    if {$start ne ""} {
+        set deck [string map [list "\n.control\n" "\n.nodeset v(x1.ds)=$start v(x1.dr)=$start\n.control\n"] $deck]
+    }
+    return [nester::spice::run test-classab-$name $deck -expect [nester::classab::printed]]
+}
+
+# Without a start the swapped loop settles on a railed root, where its
+# gain stays under 0 dB, so no margin can be read and the run is an error
+test classab-swapped-selector-railed {} -body {
+    classab_run swapped-railed [swapped $netlist] {}
+} -returnCodes error -match glob -result {*meas ac xo_idle when tdb=0 fall=last failed*}
+
+# Started near ds and dr of the sound amplifier, the swapped loop can settle
+# on its unstable balanced root, where its gain is high and its phase starts
+# at 180 degrees. Which start lands there depends on the netlist, so a fixed
+# list of starts is tried on the idle condition alone, and the first that
+# gives a loop gain above 20 dB is read. Its margin must be negative.
+test classab-swapped-selector-balanced-root {} -body {
+    set found {}
+    foreach start {0.800 0.805 0.810 0.815 0.820 0.825} {
+        set name swapped-[string map {. _} $start]
+        lassign [nester::classab::opened [swapped $netlist] hnmc_opamp {ds dr} cs5] opened tail
+        nester::util::write_file $out/$name.spice $opened
+        set deck [nester::classab::deck hnmc_opamp [nester::simulate::header $tt] $out/$name.spice \
+            $settings $tail]
+        set deck [string map [list "\n.control\n" "\n.nodeset v(x1.ds)=$start v(x1.dr)=$start\n.control\n"] \
+            [string range $deck 0 [string first "alter iload dc=[dict get $settings drive]" $deck]-1]]
+        if {[catch {nester::spice::run test-classab-$name "$deck.endc\n.end\n" \
+                -expect {pm_idle ph0_idle gain0_idle}} values]} continue
+        if {[dict get $values gain0_idle] > 20} {
+            set found [list $start [dict get $values ph0_idle] \
+                [nester::classab::margin [dict get $values pm_idle] [dict get $values ph0_idle]]]
+            break
+        }
+    }
+    if {$found eq ""} { error "no start reached the balanced root" }
+    lassign $found start phase margin
+    puts [format "classab swapped at tt from %s V: phase starts at %.1f deg, margin %.1f deg" \
+        $start $phase $margin]
+    list [expr {abs($phase) > 90}] [expr {$margin < 0}]
+} -result {1 1}
+
+test classab-margin-garbled {} -body {
+    nester::classab::margin 70 nan
+} -returnCodes error -result {'nan' is not a phase}
+
+# The start only guides the operating point, so the sound loop must read the
+# same margins with it as without it
+test classab-start-leaves-sound-loop {} -body {
+    set with [nester::classab::summary [classab_run sound-start $netlist 0.810]]
+    set without [nester::classab::summary [classab_run sound $netlist {}]]
+    puts [format "classab at tt: %.2f deg from a start, %.2f deg without" \
+        [dict get $with classab_pm_deg] [dict get $without classab_pm_deg]]
+    expr {abs([dict get $with classab_pm_deg] - [dict get $without classab_pm_deg]) < 0.1}
+} -result 1
 
 cleanupTests

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# make.test    flow steps stop on a missing input
+# make.test    flow steps stop on a missing input; fresh make and sign-off
 # ---------------------------------------------------------------------------
 
 package require tcltest
@@ -11,6 +11,11 @@ cd $root
 set copy [file join $root build test-make]
 file delete -force $copy
 exec rsync -a --exclude /build --exclude /.git $root/ $copy/
+
+proc nester_read {path} {
+    set handle [open $path]
+    try { return [read $handle] } finally { close $handle }
+}
 
 proc step {target} {
     global copy
@@ -49,5 +54,31 @@ test make-size-without-tables {} -body {
     set status [catch {exec make -C $copy size 2>@1} output]
     list $status [file exists $copy/build/size/hnmc_opamp.tcl]
 } -result {1 0}
+
+# A fresh make followed by make signoff, as the README gives them. Every
+# planted fault must be caught or stand in signoff/pending, and none may
+# fail for want of a file that make left out.
+test make-then-signoff-faults {} -body {
+    package require json
+    set fresh [file join $root build test-make-fresh]
+    file delete -force $fresh
+    exec rsync -a --exclude /build --exclude /.git $root/ $fresh/
+    set log [file join $root build test-make-fresh.log]
+    set status [catch {exec make -C $fresh >& $log} message]
+    if {$status} { error "make failed, see $log" }
+    catch {exec make -C $fresh signoff >>& $log}
+    set path [file join $fresh build signoff hnmc_opamp report.json]
+    if {![file isfile $path]} { error "make signoff wrote no $path, see $log" }
+    set report [json::json2dict [nester_read $path]]
+    if {![dict exists $report checks faults items]} { error "$path has no faults section" }
+    set items [dict get $report checks faults items]
+    set missed [lmap item $items {
+        set text [dict get $item text]
+        if {![string match "*without the fault*" $text] &&
+                ([dict get $item status] eq "pass" || [dict exists $item pending])} continue
+        list [dict get $item name] [dict get $item status] $text
+    }]
+    list [expr {[llength $items] > 0}] $missed
+} -result {1 {}}
 
 cleanupTests

@@ -137,6 +137,32 @@ test mc-offset-deck-seed-and-header {} -body {
         [lindex $lines end]
 } -result {{* bench} {.option seed=17} {mos_tt_mismatch res_typ_mismatch cap_typ_mismatch} .end}
 
+# Three sigma of 2.66 mV about 0 lies inside 8 mV, of 2.67 mV past it; the
+# mean of -1.32 or +1.32 mV moves one end past with a sigma of 2.23 mV
+test mc-three-sigma-edges-both-signs {} -body {
+    lmap {mean sigma} {0 2.66 0 2.67 -1.32 2.22 -1.32 2.23 1.32 2.22 1.32 2.23} {
+        set three [nester::mc::three_sigma [dict create mean $mean sigma $sigma min -8 max 8]]
+        list [format %.2f [dict get $three low]] [format %.2f [dict get $three high]] [dict get $three inside]
+    }
+} -result {{-7.98 7.98 1} {-8.01 8.01 0} {-7.98 5.34 1} {-8.01 5.37 0} {-5.34 7.98 1} {-5.37 8.01 0}}
+
+test mc-three-sigma-one-bound {} -body {
+    list [dict get [nester::mc::three_sigma {mean 10 sigma 1.6 max 15}] inside] \
+        [dict get [nester::mc::three_sigma {mean 10 sigma 1.7 max 15}] inside]
+} -result {1 0}
+
+test mc-three-sigma-no-sigma {} -body {
+    nester::mc::three_sigma {mean 1 min -8 max 8}
+} -returnCodes error -result {no sigma to take three sigma about}
+
+test mc-three-sigma-garbled {} -body {
+    nester::mc::three_sigma {mean 1 sigma x min -8 max 8}
+} -returnCodes error -result {no sigma to take three sigma about}
+
+test mc-three-sigma-no-bounds {} -body {
+    nester::mc::three_sigma {mean 1 sigma 1}
+} -returnCodes error -result {no bounds to judge three sigma by}
+
 test mc-offset-bench-own-seed {} -body {
     nester::util::write_file $out/seeded.spice "* bench\n.option seed=5\nv1 a 0 1\n.end\n"
     nester::mc::bench $out/seeded.spice
@@ -160,6 +186,14 @@ test mc-samples-abc {} -body {
 test mc-samples-one {} -body {
     nester::cmd_mc hnmc_opamp -samples 1 -out $out/one.json
 } -returnCodes error -result {-samples needs a whole number of at least 2, not '1'}
+
+test mc-first-seed-zero {} -body {
+    nester::cmd_mc hnmc_opamp -samples 2 -first 0 -out $out/zero.json
+} -returnCodes error -result {-first needs a whole number of at least 1, not '0'}
+
+test mc-first-seed-garbled {} -body {
+    nester::cmd_mc hnmc_opamp -samples 2 -first 7a -out $out/abc.json
+} -returnCodes error -result {-first needs a whole number of at least 1, not '7a'}
 
 test mc-missing-sizing {} -body {
     refused nosize -samples 3 -size $out/nokit.tcl
@@ -210,7 +244,20 @@ test mc-repeat-identical {} -body {
     list [expr {[dict get $first samples] eq [dict get $second samples]}] \
         [expr {[dict get $first figures] eq [dict get $second figures]}] \
         [lmap sample [dict get $first samples] { dict get $sample seed }]
-} -match glob -output {*hnmc_opamp at tt, 3 mismatch samples*} -result {1 1 {1 2 3}}
+} -match glob -output {*hnmc_opamp at tt, 3 mismatch samples (seeds 1 to 3)*} -result {1 1 {1 2 3}}
+
+# Seeds 2 and 3 drawn from a first seed of 2 are the dies of seeds 2 and 3
+# of the run from seed 1
+test mc-first-seed-same-dies {} -body {
+    nester::cmd_mc hnmc_opamp -samples 2 -first 2 {*}$inputs -limits $cases/mc_limits.toml \
+        -out $out/later.json
+    set later [json_file $out/later.json]
+    set earlier [lrange [dict get [json_file $out/first.json] samples] 1 2]
+    list [dict get $later first_seed] [dict get $later last_seed] \
+        [lmap sample [dict get $later samples] { dict get $sample seed }] \
+        [expr {[dict get $later samples] eq $earlier}]
+} -match glob -output {*2 mismatch samples (seeds 2 to 3)*vos_mv three sigma about the mean:*the row offset (-0.5 to 0.5)*} \
+    -result {2 3 {2 3} 1}
 
 test mc-seeds-differ {} -body {
     set samples [dict get [json_file $out/first.json] samples]

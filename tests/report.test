@@ -54,6 +54,34 @@ test report-prediction-missing {} -body {
     nester::report::predictions {tt {ugf_hz 1e6}} {tt {openloop {ugf_hz 1e6}}}
 } -returnCodes error -result {no predicted ugf_hz at ss_hot}
 
+proc simulated_op {exempt margins} {
+    set corners {}
+    foreach corner {tt ss_hot ss_cold ff_cold sf_cold fs_hot} {
+        dict set corners $corner op [dict create worst_device M1 worst_margin_v 0.0701 \
+            exempt $exempt margins_v $margins]
+    }
+    return $corners
+}
+
+test report-margins-exempt-apart {} -body {
+    set lines [nester::report::margins [simulated_op {M9 diode M3 diode M611 switch} \
+        {M1 0.0701 M3 0.0372 M9 0.1 M611 -0.41}]]
+    lmap index {10 17 24 31} { lindex $lines $index }
+} -result {{   * - Least of the held devices} {   * - M3 (diode)} {   * - M9 (diode)} {   * - M611 (switch)}}
+
+test report-margins-figures {} -body {
+    set lines [nester::report::margins [simulated_op {M3 diode} {M1 0.0701 M3 0.0314}]]
+    list [lindex $lines 11] [lindex $lines 18]
+} -result {{     - 70.1 (M1)} {     - 31.4}}
+
+test report-margins-missing-corner {} -body {
+    nester::report::margins [dict remove [simulated_op {} {M1 0.07}] ff_cold]
+} -returnCodes error -result {no operating-point margins at ff_cold}
+
+test report-margins-exempt-without-figure {} -body {
+    nester::report::margins [simulated_op {M3 diode} {M1 0.07}]
+} -returnCodes error -result {no margin of M3 at tt}
+
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------

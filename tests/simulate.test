@@ -15,9 +15,16 @@ proc celldict {} {
             M1 {model sg13_lv_nmos d a g b s vss b vss role device}
             M2 {model sg13_lv_pmos d a g c s vdd b vdd role device}
             M3 {model sg13_lv_nmos d e g f s vss b vss role switch}
+            M4 {model sg13_lv_nmos d h g h s vss b vss role bias}
+            M5 {model sg13_lv_nmos d vss g vss s vss b vss role dummy}
             R1 {model rppd p vdd m a body vss}
         }
     }
+}
+
+# Operating-point figures with the exempt devices well inside the limit
+proc op {args} {
+    return [dict merge {margin_m3 0.3 margin_m4 0.3} $args]
 }
 
 # ---------------------------------------------------------------------------
@@ -62,26 +69,49 @@ test simulate-at-corner-empty {} -body {
 # Margins
 # ---------------------------------------------------------------------------
 
-test simulate-transistors-leave-out-switches {} -body {
+test simulate-transistors-leave-out-dummies {} -body {
     nester::simulate::transistors [celldict]
-} -result {M1 sg13_lv_nmos M2 sg13_lv_pmos}
+} -result {M1 sg13_lv_nmos M2 sg13_lv_pmos M3 sg13_lv_nmos M4 sg13_lv_nmos}
 
 test simulate-margin-worst-either-order {} -body {
-    set first [nester::simulate::margins [celldict] {margin_m1 0.120 margin_m2 0.080}]
-    set second [nester::simulate::margins [celldict] {margin_m1 0.080 margin_m2 0.120}]
+    set first [nester::simulate::margins [celldict] [op margin_m1 0.120 margin_m2 0.080]]
+    set second [nester::simulate::margins [celldict] [op margin_m1 0.080 margin_m2 0.120]]
     list [dict get $first worst_device] [dict get $first worst_margin] \
         [dict get $second worst_device] [dict get $second worst_margin]
 } -result {M2 0.080 M1 0.080}
 
 test simulate-margin-just-past-limit {} -body {
-    set under [nester::simulate::margins [celldict] {margin_m1 0.0499 margin_m2 0.2}]
-    set at [nester::simulate::margins [celldict] {margin_m1 0.0500 margin_m2 0.2}]
-    list [dict get $under under_limit] [dict get $at under_limit]
+    set under [nester::simulate::margins [celldict] [op margin_m1 0.0499 margin_m2 0.2]]
+    set above [nester::simulate::margins [celldict] [op margin_m1 0.0501 margin_m2 0.2]]
+    list [dict get $under under_limit] [dict get $above under_limit]
 } -result {M1 {}}
 
+test simulate-margin-diode-exempt {} -body {
+    set result [nester::simulate::margins [celldict] [op margin_m1 0.2 margin_m2 0.2 margin_m4 0.031]]
+    list [dict get $result under_limit] [dict get $result worst_device] [dict get $result exempt] \
+        [nester::simulate::least_exempt $result diode]
+} -result {{} M1 {M3 switch M4 diode} {M4 0.031}}
+
+test simulate-margin-switch-exempt {} -body {
+    set result [nester::simulate::margins [celldict] [op margin_m1 0.2 margin_m2 0.2 margin_m3 -0.4]]
+    list [dict get $result under_limit] [nester::simulate::least_exempt $result switch]
+} -result {{} {M3 -0.4}}
+
+test simulate-exemption-kinds {} -body {
+    lmap name {M1 M2 M3 M4} { nester::simulate::exemption [dict get [celldict] devices $name] }
+} -result {{} {} switch diode}
+
+test simulate-exemption-no-nets {} -body {
+    nester::simulate::exemption {model sg13_lv_nmos s vss b vss}
+} -returnCodes error -match glob -result {device has no d net*}
+
 test simulate-margin-missing {} -body {
-    nester::simulate::margins [celldict] {margin_m1 0.1}
-} -returnCodes error -match glob -result {*margin_m2*}
+    nester::simulate::margins [celldict] [op margin_m1 0.1]
+} -returnCodes error -result {margin_m2 missing from the operating point}
+
+test simulate-margin-garbled {} -body {
+    nester::simulate::margins [celldict] [op margin_m1 0.1 margin_m2 nan]
+} -returnCodes error -result {margin_m2 is not a number: 'nan'}
 
 test simulate-op-deck-probes {} -body {
     set deck [nester::simulate::op_deck amp [celldict] /tmp/amp.spice \
@@ -90,7 +120,7 @@ test simulate-op-deck-probes {} -body {
         [regexp -line {^vtrim0 trim0 0 \{vdd\}$} $deck] \
         [regexp -line {^vtrim1 trim1 0 0$} $deck] \
         [regexp -line {^vtrim2 trim2 0 \{vdd\}$} $deck] \
-        [regexp {@n.x1.xm2.nsg13_lv_pmos\[vdss\]} $deck] [regexp {xm3} $deck] \
+        [regexp {@n.x1.xm2.nsg13_lv_pmos\[vdss\]} $deck] [regexp {xm5} $deck] \
         [regexp -line {^x1 vdd 0 inp out out ibias trim0 trim1 trim2 amp$} $deck]
 } -result {1 1 1 1 1 0 1}
 
@@ -140,6 +170,29 @@ test simulate-margins-pass {} -body {
 test simulate-margins-fail {} -body {
     margins_in fail [report {"M3 at fs_hot: VDS minus VDSAT 20.9 mV"}]
 } -returnCodes error -result {1 under the limit: M3 at fs_hot: VDS minus VDSAT 20.9 mV}
+
+test simulate-margins-lists-exempt {} -body {
+    margins_in exempt {{"corners": {"tt": {"op": {"worst_device": "M1", "worst_margin_v": 0.07,
+        "exempt": {"M4": "diode", "M6": "diode", "M3": "switch"},
+        "margins_v": {"M1": 0.07, "M3": -0.4, "M4": 0.031, "M6": 0.045}}}},
+        "tail": {"device": "M100", "fraction": 0.95}, "failures": []}}
+} -output "tt       worst VDS minus VDSAT   70.0 mV (M1), exempt diode 31.0 mV (M4), exempt switch -400.0 mV (M3)
+ss_cold  tail M100 at 95.0 % of its current with the input low
+"
+
+test simulate-least-diode-either-order {} -body {
+    lmap pair {{0.031 0.045} {0.045 0.031}} {
+        lassign $pair first second
+        nester::simulate::least_exempt [dict create exempt {M4 diode M6 diode} \
+            margins [dict create M4 $first M6 $second]] diode
+    }
+} -result {{M4 0.031} {M6 0.031}}
+
+test simulate-margins-exempt-without-figure {} -body {
+    margins_in nofigure {{"corners": {"tt": {"op": {"worst_device": "M1", "worst_margin_v": 0.07,
+        "exempt": {"M4": "diode"}, "margins_v": {"M1": 0.07}}}},
+        "tail": {"device": "M100", "fraction": 0.95}, "failures": []}}
+} -returnCodes error -result {build/sim/hnmc_opamp.json: corner tt: exempt devices without a margin}
 
 test simulate-margins-missing {} -body {
     margins_in missing ""

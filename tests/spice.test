@@ -153,7 +153,44 @@ test spice-log-singular-recovered {} -body {
 
 test spice-log-singular-not-recovered {} -body {
     nester::spice::parse_log "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node n.x1.r1#i1\nid = 2e-6\n" id
-} -returnCodes error -result {error in log: Warning: singular matrix:  check node n.x1.r1#i1}
+} -returnCodes error -result {error in log: before the first analysis: Warning: singular matrix:  check node n.x1.r1#i1}
+
+# ---------------------------------------------------------------------------
+# Convergence of each analysis
+# ---------------------------------------------------------------------------
+
+proc case_log {name} {
+    return [nester::util::read_file [file join $::root tests cases $name.txt]]
+}
+
+# The eighth operating point of this trim run fails dynamic and true gmin
+# stepping and converges by source stepping
+test spice-log-source-stepping-completed {} -body {
+    set figures [nester::spice::parse_log [case_log spice_log_source_completed] {idd_7 iq_7 witness_0}]
+    list [dict get $figures idd_7] [dict get $figures iq_7]
+} -result {3.152375e-04 9.702159e-05}
+
+test spice-log-source-stepping-failed-last {} -body {
+    nester::spice::run test_spice_stepping_failed [deck spice_stepping_failed] -expect v(a)
+} -returnCodes error -match glob \
+    -result {*error in log: analysis 1 ends on a failed stepping: Warning: source stepping failed*}
+
+test spice-log-singular-no-stepping-after {} -body {
+    nester::spice::parse_log [case_log spice_log_singular_unstepped] {va vb}
+} -returnCodes error -result {error in log: analysis 2: Warning: singular matrix:  check node a}
+
+test spice-log-first-analysis-failed-last-converged {} -body {
+    nester::spice::run test_spice_first_op_failed [deck spice_first_op_failed] -expect vb
+} -returnCodes error -match glob \
+    -result {*error in log: analysis 1 ends on a failed stepping: Warning: source stepping failed | analysis 1: Warning: singular matrix*}
+
+test spice-log-gmin-failed-source-completed {} -body {
+    nester::spice::parse_log "Doing analysis at TEMP = 27\nWarning: singular matrix:  check node a\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\nid = 2e-6\n" id
+} -result {id 2e-6}
+
+test spice-log-completed-then-failed {} -body {
+    nester::spice::parse_log "Doing analysis at TEMP = 27\nNote: Dynamic gmin stepping completed\nid = 2e-6\nDoing analysis at TEMP = 27\nWarning: spice3 gmin stepping failed\nNote: Transient op finished successfully\n" id
+} -returnCodes error -result {error in log: analysis 2 ends on a failed stepping: Warning: spice3 gmin stepping failed}
 
 test spice-log-garbled-unexpected {} -body {
     nester::spice::parse_log "$clean\ngain = 1.2.3\n" id

@@ -381,6 +381,21 @@ test trim-mismatch-repeat-identical {} -body {
         [lsort [dict keys $first]]
 } -result {1 1 24 {code iq_error_pct iq_ua iq_untrimmed_ua}}
 
+# The die of seed 7058 reaches its operating point at code 7 only by source
+# stepping, after dynamic and true gmin stepping have failed
+test trim-seed-7058-source-stepping {} -body {
+    set header [signoff_header $out/seed7058.spice 7058 1]
+    with_signoff [list SIGNOFF_NETLIST $netlist {*}[bench_env $out/seed7058 $header 7058]] {
+        set figures [nester::trim::bench hnmc_opamp [dict create -size $out/size.tcl -reference $netlist]]
+    }
+    set log [nester::util::read_file $out/seed7058/die/run.log]
+    puts [format "trim seed 7058: code %d, %.2f uA, %.2f %% from target" [dict get $figures code] \
+        [dict get $figures iq_ua] [dict get $figures iq_error_pct]]
+    list [regexp {True gmin stepping failed\s+Note: Starting source stepping\s+Note: Source stepping completed} $log] \
+        [expr {[dict get $figures code] in {0 1 2 3 4 5 6 7}}] \
+        [expr {[dict get $figures iq_error_pct] <= 15}]
+} -result {1 1 1}
+
 test trim-bench-error-by-hand {} -body {
     set header [signoff_header $out/typical.spice 1 0]
     with_signoff [list SIGNOFF_NETLIST $netlist {*}[bench_env $out/typical $header 1]] {

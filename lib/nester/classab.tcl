@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval nester::classab {
-    variable figures    {classab_pm_deg classab_crossover_hz selector_tail_margin_mv}
+    variable figures    {classab_pm_deg classab_crossover_hz classab_loop_gain_db selector_tail_margin_mv}
     variable conditions {idle source sink}
     variable mos     {sg13_lv_nmos sg13_lv_pmos}
     variable start   1
@@ -124,10 +124,12 @@ proc nester::classab::deck {cell header netlist settings tail} {
             "let tloop = -(is - ir) / ((is + 1) - (ir - 1))" \
             "let tdb = db(tloop)" \
             "let tph = 180 / pi * cph(tloop)" \
+            "let ph0_$condition = tph\[0\]" \
+            "let gain0_$condition = tdb\[0\]" \
             "meas ac xo_$condition when tdb=0 fall=last" \
             "meas ac ph_$condition find tph when tdb=0 fall=last" \
             "let pm_$condition = 180 + ph_$condition" \
-            "print pm_$condition xo_$condition"
+            "print pm_$condition xo_$condition ph0_$condition gain0_$condition"
     }
     lappend lines .endc .end
     return [join $lines \n]\n
@@ -137,25 +139,48 @@ proc nester::classab::deck {cell header netlist settings tail} {
 proc nester::classab::printed {} {
     variable conditions
     set names {}
-    foreach condition $conditions { lappend names pm_$condition xo_$condition tail_$condition }
+    foreach condition $conditions {
+        lappend names pm_$condition xo_$condition tail_$condition ph0_$condition gain0_$condition
+    }
     return $names
 }
 
-# The worst margin of the three conditions, with its crossover, and the
-# tail margin at idle. Of equal margins the first condition is kept.
+# The margin of one condition from 180 degrees plus the phase at crossover.
+# A loop whose phase starts beyond 90 degrees from zero feeds back
+# positively, so its margin is counted from a start at -180 degrees and
+# reads negative.
+proc nester::classab::margin {margin start} {
+    foreach value [list $margin $start] {
+        if {![nester::util::is_number $value]} { error "'$value' is not a phase" }
+    }
+    if {$start > 90} { return [expr {$margin - 360}] }
+    return $margin
+}
+
+# The worst margin of the three conditions, with its crossover, the least
+# loop gain at the lowest frequency, and the tail margin at idle. Of equal
+# margins the first condition is kept.
 proc nester::classab::summary {values} {
     variable conditions
     set worst {}
+    set gain {}
     foreach condition $conditions {
-        set margin [dict get $values pm_$condition]
+        foreach key {pm xo ph0 gain0} {
+            if {![dict exists $values ${key}_$condition]} { error "${key}_$condition missing" }
+        }
+        set margin [margin [dict get $values pm_$condition] [dict get $values ph0_$condition]]
         if {$worst eq "" || $margin < [lindex $worst 1]} {
             set worst [list $condition $margin [dict get $values xo_$condition]]
         }
+        set low [dict get $values gain0_$condition]
+        if {$gain eq "" || $low < $gain} { set gain $low }
     }
+    if {![dict exists $values tail_idle]} { error "tail_idle missing" }
     return [dict create \
         classab_pm_deg          [lindex $worst 1] \
         classab_crossover_hz    [lindex $worst 2] \
         classab_worst           [lindex $worst 0] \
+        classab_loop_gain_db    $gain \
         selector_tail_margin_mv [dict get $values tail_idle]]
 }
 

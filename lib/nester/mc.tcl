@@ -19,7 +19,7 @@ namespace eval nester::mc {
 # ---------------------------------------------------------------------------
 
 proc nester::mc::usage {design} {
-    return "usage: laz-nester mc $design ?-samples N? ?-size FILE? ?-netlist FILE?\
+    return "usage: laz-nester mc $design ?-samples N? ?-first SEED? ?-size FILE? ?-netlist FILE?\
         ?-offset FILE? ?-limits FILE? ?-out FILE?"
 }
 
@@ -28,6 +28,13 @@ proc nester::mc::usage {design} {
 proc nester::mc::count {text} {
     if {![regexp {^[0-9]+$} $text] || [scan $text %d] < 2} {
         error "-samples needs a whole number of at least 2, not '$text'"
+    }
+    return [scan $text %d]
+}
+
+proc nester::mc::first_seed {text} {
+    if {![regexp {^[0-9]+$} $text] || [scan $text %d] < 1} {
+        error "-first needs a whole number of at least 1, not '$text'"
     }
     return [scan $text %d]
 }
@@ -156,6 +163,22 @@ proc nester::mc::summary {samples limits} {
     return $summary
 }
 
+# Mean minus and plus three sigma of one figure, and whether both lie
+# within the bounds of its row, which are inclusive
+proc nester::mc::three_sigma {figure} {
+    foreach key {mean sigma} {
+        if {![dict exists $figure $key] || ![nester::util::is_number [dict get $figure $key]]} {
+            error "no $key to take three sigma about"
+        }
+    }
+    if {![dict exists $figure min] && ![dict exists $figure max]} { error "no bounds to judge three sigma by" }
+    set low [expr {[dict get $figure mean] - 3 * [dict get $figure sigma]}]
+    set high [expr {[dict get $figure mean] + 3 * [dict get $figure sigma]}]
+    set inside [expr {!([dict exists $figure min] && $low < [dict get $figure min]) &&
+        !([dict exists $figure max] && $high > [dict get $figure max])}]
+    return [dict create low $low high $high inside $inside]
+}
+
 proc nester::mc::codes {samples} {
     set codes {}
     foreach sample $samples { dict incr codes [dict get $sample code] }
@@ -183,8 +206,8 @@ proc nester::mc::run {jobs} {
 # Command
 # ---------------------------------------------------------------------------
 
-# Seeds 1 to N at the tt corner, each an offset run and a trim run, against
-# one typical die. The report is written only when every run has succeeded.
+# N seeds from the first at the tt corner, each an offset run and a trim
+# run, against one typical die. The report is written only when every run has succeeded.
 proc nester::cmd_mc {args} {
     set design [lindex $args 0]
     if {$design eq "" || [string index $design 0] eq "-"} {
@@ -192,6 +215,7 @@ proc nester::cmd_mc {args} {
     }
     set defaults [dict create \
         -samples   $mc::samples \
+        -first     1 \
         -size      [file join $nester::root build size $design.tcl] \
         -netlist   [file join $nester::root build spice $design.spice] \
         -offset    [file join $nester::root build benches tb_offset.spice] \
@@ -199,6 +223,8 @@ proc nester::cmd_mc {args} {
         -out       [file join $nester::root build mc $design.json]]
     set options [nester::util::options [lrange $args 1 end] $defaults [mc::usage $design]]
     set count [mc::count [dict get $options -samples]]
+    set first [mc::first_seed [dict get $options -first]]
+    set last [expr {$first + $count - 1}]
     set out [file normalize [dict get $options -out]]
     file delete -force $out
 
@@ -219,7 +245,7 @@ proc nester::cmd_mc {args} {
     set jobs [list [list mc-$design-reference \
         [trim::deck $design [nester::simulate::header $corner] $netlist $settings $vdd 1 $devices] \
         [list -expect [trim::printed] -dir [file join $folder reference]]]]
-    for {set seed 1} {$seed <= $count} {incr seed} {
+    for {set seed $first} {$seed <= $last} {incr seed} {
         lappend jobs \
             [list mc-$design-offset-$seed [mc::offset_deck $bench $header $seed] \
                 [list -expect vos_mv -dir [file join $folder offset-$seed]]] \
@@ -232,12 +258,14 @@ proc nester::cmd_mc {args} {
     # Samples
     set reference [trim::readings [dict get $results mc-$design-reference]]
     set samples {}
-    for {set seed 1} {$seed <= $count} {incr seed} {
+    for {set seed $first} {$seed <= $last} {incr seed} {
         lappend samples [mc::sample $seed [dict get $results mc-$design-offset-$seed] \
             [dict get $results mc-$design-trim-$seed] $reference $target]
     }
+    set figures [mc::summary $samples $limits]
+    dict set figures vos_mv three_sigma [mc::three_sigma [dict get $figures vos_mv]]
     set report [dict create design $design corner [dict get $corner name] count $count \
-        target_ua [expr {1e6 * $target}] figures [mc::summary $samples $limits] \
+        first_seed $first last_seed $last target_ua [expr {1e6 * $target}] figures $figures \
         codes [mc::codes $samples] samples $samples]
     nester::util::write_file $out [mc::json $report]\n
     foreach line [mc::table $report] { puts $line }
@@ -258,9 +286,9 @@ proc nester::mc::bounds {figure} {
 }
 
 proc nester::mc::table {report} {
-    set lines [list [format "%s at %s, %d mismatch samples (seeds 1 to %d), trim target %.2f uA" \
+    set lines [list [format "%s at %s, %d mismatch samples (seeds %d to %d), trim target %.2f uA" \
         [dict get $report design] [dict get $report corner] [dict get $report count] \
-        [dict get $report count] [dict get $report target_ua]]]
+        [dict get $report first_seed] [dict get $report last_seed] [dict get $report target_ua]]]
     lappend lines [format "%-16s %-20s %-11s %10s %10s %10s %10s %8s" \
         figure row limits mean sigma least greatest outside]
     dict for {name figure} [dict get $report figures] {
@@ -269,6 +297,13 @@ proc nester::mc::table {report} {
         lappend lines [format "%-16s %-20s %-11s %10.4g %10.4g %10.4g %10.4g %8s" $name $row \
             [bounds $figure] [dict get $figure mean] [dict get $figure sigma] \
             [dict get $figure least] [dict get $figure greatest] $outside]
+    }
+    dict for {name figure} [dict get $report figures] {
+        if {![dict exists $figure three_sigma]} continue
+        set three [dict get $figure three_sigma]
+        lappend lines [format "%s three sigma about the mean: %.4g to %.4g, %s the row %s (%s)" $name \
+            [dict get $three low] [dict get $three high] \
+            [expr {[dict get $three inside] ? "inside" : "outside"}] [dict get $figure row] [bounds $figure]]
     }
     set codes [lmap {code number} [dict get $report codes] { format "%d on %d" $code $number }]
     lappend lines "trim codes: [join $codes {, }]"
@@ -284,6 +319,10 @@ proc nester::mc::json {report} {
             switch -- $key {
                 row                                         { set value [json::write string $value] }
                 min - max - mean - sigma - least - greatest { set value [format %.7g $value] }
+                three_sigma {
+                    set value [json::write object low [format %.7g [dict get $value low]] \
+                        high [format %.7g [dict get $value high]] inside [dict get $value inside]]
+                }
             }
             lappend fields $key $value
         }
@@ -294,6 +333,8 @@ proc nester::mc::json {report} {
         design     [json::write string [dict get $report design]] \
         corner     [json::write string [dict get $report corner]] \
         count      [dict get $report count] \
+        first_seed [dict get $report first_seed] \
+        last_seed  [dict get $report last_seed] \
         target_ua  [format %.6g [dict get $report target_ua]] \
         figures    [json::write object {*}$figures] \
         codes      [json::write object {*}[dict get $report codes]] \

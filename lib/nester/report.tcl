@@ -167,6 +167,43 @@ proc nester::report::trim {trim} {
     return [table {Corner {Untrimmed (uA)} Code {Trimmed (uA)} {Error (%)}} $rows]
 }
 
+# VDS minus VDSAT at every corner: the least of the devices held to the
+# limit, and each exempt device apart
+proc nester::report::margins {simulated} {
+    variable corners
+    set exempt {}
+    foreach corner $corners {
+        if {![dict exists $simulated $corner op worst_margin_v] ||
+                ![dict exists $simulated $corner op worst_device] ||
+                ![dict exists $simulated $corner op margins_v] ||
+                ![dict exists $simulated $corner op exempt]} {
+            error "no operating-point margins at $corner"
+        }
+        dict for {name kind} [dict get $simulated $corner op exempt] { dict set exempt $name $kind }
+    }
+    set row [list {Least of the held devices}]
+    foreach corner $corners {
+        set op [dict get $simulated $corner op]
+        lappend row "[number [expr {1000 * [dict get $op worst_margin_v]}] %.1f]\
+            ([dict get $op worst_device])"
+    }
+    set rows [list $row]
+    foreach kind {diode switch} {
+        foreach name [lsort -dictionary [dict keys $exempt]] {
+            if {[dict get $exempt $name] ne $kind} continue
+            set row [list "$name ($kind)"]
+            foreach corner $corners {
+                if {![dict exists $simulated $corner op margins_v $name]} {
+                    error "no margin of $name at $corner"
+                }
+                lappend row [number [expr {1000 * [dict get $simulated $corner op margins_v $name]}] %.1f]
+            }
+            lappend rows $row
+        }
+    }
+    return [table [list Device {*}$corners] $rows]
+}
+
 # ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
@@ -228,6 +265,14 @@ proc nester::cmd_report {args} {
     lappend lines "The calibration picks the code at every corner. The untrimmed current" \
         "is that of the middle code." ""
     lappend lines {*}[report::trim [dict get $documents trim]] ""
+
+    lappend lines {*}[report::title "7. Operating-point margins" =] ""
+    lappend lines "Every device whose drain is not tied to its gate is held to 50 mV of" \
+        "VDS minus VDSAT at every corner, with the trim code of the benches. A" \
+        "diode is saturated whenever it conducts, and a trim switch passes the" \
+        "current that the leg below it sets, so both are listed apart and not" \
+        "held. A switched-off leg is not held either. Figures are in mV." ""
+    lappend lines {*}[report::margins [dict get $documents sim corners]] ""
 
     nester::util::write_file [dict get $options -out] [join $lines \n]
     return

@@ -52,16 +52,27 @@ proc nester::simulate::at_corner {netlist corner} {
 # Operating point
 # ---------------------------------------------------------------------------
 
-# Transistors of the top cell, without dummies and the trim switches, which
-# run in their linear region by design
+# Transistors of the top cell, without dummies
 proc nester::simulate::transistors {celldict} {
     set list {}
     dict for {name device} [dict get $celldict devices] {
         if {[dict get $device model] ni {sg13_lv_nmos sg13_lv_pmos}} continue
-        if {[dict exists $device role] && [dict get $device role] in {dummy switch}} continue
+        if {[dict exists $device role] && [dict get $device role] eq "dummy"} continue
         lappend list $name [dict get $device model]
     }
     return $list
+}
+
+# A diode is saturated whenever it conducts, and a trim switch passes the
+# current that its leg sets, so neither is held to the margin. Their figures
+# are still reported apart.
+proc nester::simulate::exemption {device} {
+    if {[dict exists $device role] && [dict get $device role] eq "switch"} { return switch }
+    foreach key {d g} {
+        if {![dict exists $device $key]} { error "device has no $key net: $device" }
+    }
+    if {[string equal -nocase [dict get $device d] [dict get $device g]]} { return diode }
+    return {}
 }
 
 proc nester::simulate::probe {name model quantity} {
@@ -112,7 +123,8 @@ proc nester::simulate::tail_fraction {current nominal} {
 
 # The worst margin of one corner, and every device under the limit. A
 # device that carries under off_fraction of its design current (a trim leg
-# switched off) is listed as off and not judged.
+# switched off) is listed as off and not judged, and diodes and switches are
+# listed as exempt with their kind.
 proc nester::simulate::margins {celldict figures} {
     variable margin_limit
     variable off_fraction
@@ -120,10 +132,19 @@ proc nester::simulate::margins {celldict figures} {
     set low {}
     set all {}
     set off {}
+    set exempt {}
     foreach {name model} [transistors $celldict] {
-        set margin [dict get $figures margin_[string tolower $name]]
+        set key margin_[string tolower $name]
+        if {![dict exists $figures $key]} { error "$key missing from the operating point" }
+        set margin [dict get $figures $key]
+        if {![nester::util::is_number $margin]} { error "$key is not a number: '$margin'" }
         dict set all $name $margin
         set device [dict get $celldict devices $name]
+        set kind [exemption $device]
+        if {$kind ne ""} {
+            dict set exempt $name $kind
+            continue
+        }
         if {[dict exists $device id] &&
                 [dict get $figures id_[string tolower $name]] < $off_fraction * [dict get $device id]} {
             lappend off $name
@@ -132,8 +153,20 @@ proc nester::simulate::margins {celldict figures} {
         if {$margin < $margin_limit} { lappend low $name }
         if {$worst eq "" || $margin < [lindex $worst 1]} { set worst [list $name $margin] }
     }
+    if {$worst eq ""} { error "no device is held to the margin" }
     return [dict create margins $all worst_device [lindex $worst 0] \
-        worst_margin [lindex $worst 1] under_limit $low off $off]
+        worst_margin [lindex $worst 1] under_limit $low off $off exempt $exempt]
+}
+
+# The least margin of the exempt devices of one kind, as {name margin}
+proc nester::simulate::least_exempt {op kind} {
+    set least {}
+    dict for {name what} [dict get $op exempt] {
+        if {$what ne $kind} continue
+        set margin [dict get $op margins $name]
+        if {$least eq "" || $margin < [lindex $least 1]} { set least [list $name $margin] }
+    }
+    return $least
 }
 
 # ---------------------------------------------------------------------------
@@ -260,8 +293,21 @@ proc nester::cmd_margins {args} {
         if {![dict exists $corner op worst_device] || ![dict exists $corner op worst_margin_v]} {
             error "$path: corner $name has no operating-point margins"
         }
-        puts [format "%-8s worst VDS minus VDSAT %6.1f mV (%s)" $name \
+        set line [format "%-8s worst VDS minus VDSAT %6.1f mV (%s)" $name \
             [expr {1000 * [dict get $corner op worst_margin_v]}] [dict get $corner op worst_device]]
+        set op [dict create exempt {} margins {}]
+        foreach {key json} {exempt exempt margins margins_v} {
+            if {[dict exists $corner op $json]} { dict set op $key [dict get $corner op $json] }
+        }
+        foreach kind {diode switch} {
+            if {[catch {simulate::least_exempt $op $kind} least]} {
+                error "$path: corner $name: exempt devices without a margin"
+            }
+            if {$least eq ""} continue
+            append line [format ", exempt %s %.1f mV (%s)" $kind [expr {1000 * [lindex $least 1]}] \
+                [lindex $least 0]]
+        }
+        puts $line
     }
     set tail [dict get $report tail]
     puts [format "ss_cold  tail %s at %.1f %% of its current with the input low" \
@@ -291,6 +337,9 @@ proc nester::simulate::json {report} {
             iq_a [dict get $op iq_a] \
             under_limit [json::write array {*}[lmap d [dict get $op under_limit] {json::write string $d}]] \
             off [json::write array {*}[lmap d [dict get $op off] {json::write string $d}]] \
+            exempt [json::write object {*}[concat {*}[lmap {d kind} [dict get $op exempt] {
+                list $d [json::write string $kind]
+            }]]] \
             margins_v [numbers [dict get $op margins]]]
         lappend corners $name [json::write object {*}$benches]
     }

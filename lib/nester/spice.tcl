@@ -68,6 +68,29 @@ proc nester::spice::error_line {line} {
     return [regexp -nocase $pattern $line]
 }
 
+# ngspice may reach an operating point only by gmin or source stepping, and
+# warns of a singular matrix before each retry. Every analysis, from its
+# 'Doing analysis' line to the next, is judged alone: it has converged when
+# the last stepping it started reports completion. A failed stepping with no
+# completed one after it, or a singular matrix that no completed stepping
+# follows, is an error of that analysis. A transient operating point after
+# failed stepping does not count.
+proc nester::spice::stepping {line} {
+    if {[regexp -nocase {^\s*(?:warning|note):\s*((?:dynamic gmin|true gmin|spice3 gmin|source) stepping)\s+(completed|failed)\s*$} \
+            $line -> kind outcome]} {
+        return [list [string tolower $kind] [string tolower $outcome]]
+    }
+    return {}
+}
+
+proc nester::spice::analysis_errors {number failed singular} {
+    set where [expr {$number ? "analysis $number" : "before the first analysis"}]
+    set errors {}
+    if {$failed ne ""} { lappend errors "$where ends on a failed stepping: $failed" }
+    foreach line $singular { lappend errors "$where: $line" }
+    return $errors
+}
+
 # Figures are 'name = number' lines, as print and meas write them. A name seen
 # twice with two values is ambiguous and is left out.
 proc nester::spice::parse_log {text expect} {
@@ -75,17 +98,29 @@ proc nester::spice::parse_log {text expect} {
     set garbled {}
     set twice {}
     set errors {}
-    set pending {}
+    set analysis 0
+    set failed {}
+    set singular {}
     foreach line [split $text \n] {
-        # ngspice warns of a singular matrix when its first Newton attempt
-        # fails and then retries by gmin stepping. The warning stands as an
-        # error unless the stepping that follows it reports completion.
-        if {[regexp -nocase {^\s*warning: singular matrix} $line]} {
-            lappend pending [string trim $line]
+        if {[regexp -nocase {^\s*doing analysis at temp} $line]} {
+            lappend errors {*}[analysis_errors $analysis $failed $singular]
+            incr analysis
+            set failed {}
+            set singular {}
             continue
         }
-        if {[regexp -nocase {^\s*note: dynamic gmin stepping completed} $line]} {
-            set pending {}
+        if {[regexp -nocase {^\s*warning: singular matrix} $line]} {
+            lappend singular [string trim $line]
+            continue
+        }
+        set step [stepping $line]
+        if {[llength $step]} {
+            if {[lindex $step 1] eq "completed"} {
+                set failed {}
+                set singular {}
+            } else {
+                set failed [string trim $line]
+            }
             continue
         }
         if {[regexp {^\s*([A-Za-z_@][^\s=]*)\s*=\s*(\S+)} $line -> name value]} {
@@ -100,7 +135,7 @@ proc nester::spice::parse_log {text expect} {
         }
         if {[error_line $line]} { lappend errors [string trim $line] }
     }
-    lappend errors {*}$pending
+    lappend errors {*}[analysis_errors $analysis $failed $singular]
     foreach name [lsort -unique $twice] { dict unset figures $name }
 
     set problems {}

@@ -45,20 +45,39 @@ foreach corner $crossings {
 }
 set results [nester::spice::run_many $jobs -jobs 6]
 
-puts [format "%-12s %8s %8s %8s %8s %7s %7s %8s %8s %12s" crossing gain_db ugf_mhz pm_deg \
-    idd_ua low_mv high_mv cab_deg iq_ua "margin_mv"]
+# Trim at every crossing, by the routine of the trim step
+set lines {}
+foreach corner $crossings {
+    lappend lines {[[corner]]}
+    dict for {key value} $corner {
+        lappend lines [format "%-8s= %s" $key [expr {[string is double -strict $value] ? $value : "\"$value\""}]]
+    }
+    lappend lines ""
+}
+set corners_file [file normalize build/study/crossings.toml]
+nester::util::write_file $corners_file [join $lines \n]
+nester::cmd_trim $design -limits $corners_file -out [file normalize build/study/crossings_trim.json]
+package require json
+set trim [json::json2dict [nester::util::read_file build/study/crossings_trim.json]]
+puts ""
+
+puts [format "%-12s %8s %8s %8s %8s %7s %7s %8s %8s %10s %8s %15s %15s" crossing gain_db ugf_mhz \
+    pm_deg idd_ua low_mv high_mv cab_deg tail_mv iq_ua trim_pct held_mv diode_mv]
 foreach corner $crossings {
     set name [dict get $corner name]
     set op [nester::simulate::margins $celldict [dict get $results cross-op-$name]]
     set cab [nester::classab::summary [dict get $results cross-classab-$name]]
-    puts [format "%-12s %8.1f %8.2f %8.1f %8.1f %7.1f %7.1f %8.1f %8.1f %7.1f %s" $name \
+    lassign [nester::simulate::least_exempt $op diode] diode diode_margin
+    puts [format "%-12s %8.1f %8.2f %8.1f %8.1f %7.1f %7.1f %8.1f %8.1f %10.1f %8.1f %7.1f %-7s %7.1f %-7s" $name \
         [dict get $results cross-openloop-$name gain_db] \
         [expr {[dict get $results cross-openloop-$name ugf_hz] / 1e6}] \
         [dict get $results cross-loop-$name phase_margin_deg] \
         [dict get $results cross-supply-$name idd_ua] \
         [expr {1000 * [dict get $results cross-swing-$name low_v]}] \
         [expr {1000 * [dict get $results cross-swing-$name high_v]}] \
-        [dict get $cab classab_pm_deg] \
+        [dict get $cab classab_pm_deg] [dict get $cab selector_tail_margin_mv] \
         [expr {1e6 * [dict get $results cross-op-$name id_[string tolower [dict get $settings iq_device]]]}] \
-        [expr {1000 * [dict get $op worst_margin]}] [dict get $op worst_device]]
+        [dict get $trim corners $name error_pct] \
+        [expr {1000 * [dict get $op worst_margin]}] [dict get $op worst_device] \
+        [expr {1000 * $diode_margin}] $diode]
 }
