@@ -88,11 +88,11 @@ The findings are numbered as in the review.
        margin of hnmc_opamp, counts its output-stage gain, and each
        gain-bandwidth is read a decade below the unity-gain frequency.
      - miller_opamp is sized for the same gm10 and load at the phase margin
-       of hnmc_opamp (65.3 against 66.8 degrees at tt) and counts its output
+       of hnmc_opamp (65.3 against 66.7 degrees at tt) and counts its output
        stage's gain. hnmc_opamp now sits at the bound of (6), as the paper's
        comparison does (section 5). Read a decade below each predicted
-       unity-gain frequency the gain-bandwidths are 4.67 and 11.01 MHz, a
-       ratio of 2.36 at tt, inside 1.6 to 2.5 (`make factor`, which fails
+       unity-gain frequency the gain-bandwidths are 4.69 and 11.01 MHz, a
+       ratio of 2.35 at tt with the capacitors as drawn in their arrays, inside 1.6 to 2.5 (`make factor`, which fails
        `make test` outside the window). At the earlier margin of 1.36 below
        the bound the check read 3.31; that factor split into the paper's 2,
        1.23 from Cm3 loading the HNMC output, 1.23 from the two fractions of
@@ -176,7 +176,7 @@ the rows hold on the extracted netlist, stands in signoff/pending.
      - The classab bench's classab_pm_deg must be at least 45 degrees on the
        extracted netlist at every locked corner, at idle and at full source
        and sink current. It is the project's own check.
-     - Held on the schematic by the own row classab_pm, at least 49.5
+     - Held on the schematic by the own row classab_pm, at least 49.3
        degrees (ff_cold, sourcing) in the sign-off run (section 5).
    * - 2
      - The calibration picks the code from the internal output-stage current,
@@ -290,7 +290,8 @@ temperature; the simulate step will measure them.
 
 The whole amplifier is sized by `laz-nester size` from designs/hnmc_opamp
 spec.tcl and simulated on its schematic netlist at every locked corner with
-the trim code held at 3. The table gives the figures of the simulate step
+the trim code held at 3, with the capacitors as drawn in their arrays
+(section 10). The table gives the figures of the simulate step
 (build/sim/hnmc_opamp.json of `make` in this repository at the commit that
 last changed this section). The sign-off run of the same commit (`signoff run
 signoff/hnmc_opamp.toml`) reads the same worst figures for every row held on
@@ -314,19 +315,19 @@ the schematic.
      - 120.7
      - 116.5
    * - Unity-gain frequency (MHz)
-     - 5.07
-     - 3.24
-     - 5.49
-     - 7.95
-     - 6.30
-     - 3.87
+     - 5.08
+     - 3.25
+     - 5.51
+     - 7.98
+     - 6.32
+     - 3.88
    * - Phase margin (deg)
      - 66.7
-     - 69.5
-     - 65.2
+     - 69.4
+     - 65.1
      - 61.6
-     - 63.8
-     - 68.7
+     - 63.7
+     - 68.6
    * - Supply current (uA)
      - 259.8
      - 247.6
@@ -352,8 +353,8 @@ the schematic.
      - 71.0
      - 69.9
      - 71.3
-     - 49.5
-     - 69.2
+     - 49.3
+     - 69.0
      - 69.8
    * - Selector tail margin (mV)
      - 370
@@ -403,9 +404,9 @@ of build/size/hnmc_opamp.tcl by a short script outside the repository. The 30 sa
 sinks were lengthened.
 
 Among the binding rows the tightest is the phase margin at ff_cold, 61.6
-against 55 degrees; the own row classab_pm is tighter, 49.5 against 45
+against 55 degrees; the own row classab_pm is tighter, 49.3 against 45
 degrees at ff_cold with the output sourcing. The unity-gain frequency
-reaches 3.24 MHz at ss_hot against 2 MHz. The supply current reaches 276 uA
+reaches 3.25 MHz at ss_hot against 2 MHz. The supply current reaches 276 uA
 of its 350 uA at ff_cold, still above the plan's 180 uA, mainly because
 stage 2 runs at gm30 of three times the bound of (7).
 
@@ -450,6 +451,9 @@ spec group; the table gives the steps and what stopped each.
    * - the same, folding sinks and their diode at L = 2 um
      - 2.36
      - none; the offset row is met as well
+   * - the same, capacitors drawn as arrays of equal units
+     - 2.35
+     - none
 
 The higher gm20 made the class-AB loop the limit. With the direct feeds
 M502 and M512 at three and four units of the four-unit diodes, the loop
@@ -767,11 +771,13 @@ numbered as in the review.
        in signoff/pending. The swapped netlist settles on a railed root,
        where the loop gain stays under 0 dB (-24.8 dB at 1 Hz at tt), so the
        bench reads no crossover and sign-off counts the row as not measured,
-       which is no catch. Started from ds and dr at 0.81 V, the same netlist
-       settles on its balanced root with 49 dB of loop gain and a phase that
-       starts at 180 degrees, where the bench of the time read 248.6 degrees
-       and passed. The bench now counts such a margin from -180 degrees and
-       reads -111.4 degrees (tests/classab.test).
+       which is no catch. At its balanced root the swapped loop carries the
+       currents of the sound amplifier, so started from every node of the
+       sound amplifier's operating point the same netlist settles there,
+       with 49.1 dB of loop gain and a phase that starts at 180 degrees.
+       The bench of the time read 248.5 degrees there and passed. It now
+       counts such a margin from -180 degrees and reads -111.5 degrees
+       (tests/classab.test).
    * - 18
      - Halving the Verilog-A model's second pole moves its unity-gain
        frequency by about 16 %, inside a 20 % window, while the phase margin
@@ -794,3 +800,119 @@ numbered as in the review.
      - Not built. The views step stands in signoff/pending (laz-nester:views).
        `laz-nester mc` already writes its first and last seed into its
        report.
+
+10. Passive cells and the area of the parts
+===========================================
+
+Every device of hnmc_opamp now lies in a laid-out cell. The sense mirror
+M570 and M580 is a second group of hnmc_selector (M570, M580, M570 with a
+dummy at each end and a ptap ring), because it drives the selector's gate
+vsp. The five resistors and the seven MIM capacitors are cells of their own.
+Each passes the kit DRC, LVS with device sizes and extraction in the
+sign-off run (`signoff run signoff/hnmc_opamp.toml`).
+
+The resistors are one row of equal rppd units of 1 x 72 um, ordered R560,
+R500, R590, R501, R561, so that both halves of the PMOS sense drop and of
+the reference drop lie about R590 in the middle, with a dummy at each end
+on vss and a ptap ring on vss. The units sit at the generator's own poly
+gap of 0.48 um, and the ring keeps 0.6 um from the poly, so that its
+implant stays 0.31 um clear of the resistors' EXTBlock (EXTB.c). Magic
+writes rppd without EXTBlock, so the layout step adds it with
+lib/nester/extblock.py as the kit's PCell draws it: the resistor poly grown
+by 0.18 um, with gaps under 0.31 um closed. A second GDS write of an rppd
+in one Magic session leaves its pSD out, and the same step restores pSD
+under the block. The sizer gives each unit 18.68 kOhm, and an ngspice
+operating point of one unit with the kit's res_typ section gives
+18.57 kOhm. LVS merges R560 with R561 and R500 with R501 in series on both
+sides and compares the lengths.
+
+The capacitors are three arrays, each drawn from one square cap_cmim unit,
+so that Cm3 against Cm2a and Cm2b and Cm1a against Cm1b keep their ratios
+over process. The sizer splits the smallest capacitor of a family into as
+few equal units as keep each at most the family's unit_max (0.5 pF for the
+Miller families, 1.2 pF for CAB) and gives every capacitor the nearest
+whole number of units. A unit is at most 30 um square, the largest that
+Magic's generator draws. The table gives the sizing of `make size`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Cell
+     - Units
+     - Unit (um)
+     - Target (pF)
+     - Drawn (pF)
+     - Deviation (%)
+   * - CM3
+     - hnmc_cap_miller
+     - 4
+     - 17.5 x 17.5
+     - 1.8500
+     - 1.8490
+     - -0.07
+   * - CM2A, CM2B
+     - hnmc_cap_miller
+     - 1 each
+     - 17.5 x 17.5
+     - 0.4625
+     - 0.4622
+     - -0.07
+   * - CM1A, CM1B
+     - hnmc_cap_output
+     - 2 each
+     - 18.2 x 18.2
+     - 1.0000
+     - 0.9995
+     - -0.05
+   * - CAB, CAB2
+     - hnmc_cap_classab
+     - 5 each
+     - 28.2 x 28.2
+     - 6.0000
+     - 5.9870
+     - -0.22
+
+In the Miller array the units run down one column and up the next, CM2A,
+then CM3, then CM2B, so that all top plates on n1 touch and are joined by
+TopMetal1 straps, while each capacitor's bottom plates are joined by Metal5
+tabs of their own. The rules, the network check and the predictions take
+the drawn values.
+
+`laz-nester layout` prints each cell's area against the budget of its kind
+(Architecture, section 1.6). The table gives its roll-up at the commit
+that added this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cells
+     - Area (um2)
+     - Budget (um2)
+   * - transistor cells
+     - nine, the sense mirror in hnmc_selector
+     - 13,673
+     - 14,000
+   * - MIM capacitors
+     - hnmc_cap_miller 2,177, hnmc_cap_output 1,552, hnmc_cap_classab 8,874
+     - 12,604
+     - 11,800
+   * - rppd resistors with dummies
+     - hnmc_resistors
+     - 1,143
+     - 1,000
+   * - rings, routing channels, straps and pins
+     - the top cell, not drawn yet
+     - -
+     - 8,200
+   * - total
+     -
+     - 27,420 without the top cell
+     - 35,000
+
+The capacitors run 7 % over their line, because the units with their
+Metal5 margin and gap fill only 84 to 89 % of their pitch with MIM, and the
+resistors 14 %, because the Metal2 tracks and the exit to the right widen
+the ring. The budget of the whole block holds if the top cell's routing
+stays within 7,580 um2.

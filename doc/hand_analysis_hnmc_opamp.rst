@@ -9,7 +9,7 @@ it is not edited by hand.
 1. Dimensioning
 ===============
 
-The compensation is sized for cl = 12.15 pF, the load with Cm3 and the output wiring. The table gives the rules of the HNMC paper with the figures reached (Cm1 2.01 pF, Cm2 0.92 pF, Cm3 1.85 pF).
+The compensation is sized for cl = 12.15 pF, the load with Cm3 and the output wiring. The table gives the rules of the HNMC paper with the figures reached (Cm1 2.00 pF, Cm2 0.92 pF, Cm3 1.85 pF).
 
 .. list-table::
    :header-rows: 1
@@ -24,12 +24,12 @@ The compensation is sized for cl = 12.15 pF, the load with Cm3 and the output wi
      - 2.46 times
    * - (6)
      - gm40 / Cm3 <= gm10 / (4 cl)
-     - 3.07e+07 rad/s against 3.23e+07 rad/s
+     - 3.08e+07 rad/s against 3.23e+07 rad/s
      - margin 1.05
    * - (7)
      - gm30 / Cm3 > gm10 / cl
-     - 4.08e+08 rad/s against 1.29e+08 rad/s
-     - 3.16 times
+     - 4.09e+08 rad/s against 1.29e+08 rad/s
+     - 3.17 times
 
 2. Devices at tt
 ================
@@ -603,9 +603,9 @@ weak from 20 per volt up, strong under 10.
      - load
    * - CM3
      - cap_cmim
-     - 35.1 x 35.1
-     - 1
-     - 1.854 pF
+     - 17.5 x 17.5
+     - 4
+     - 1.849 pF
      - -
      - -
      - -
@@ -633,9 +633,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - CM1A
      - cap_cmim
-     - 25.8 x 25.8
-     - 1
-     - 1.003 pF
+     - 18.2 x 18.2
+     - 2
+     - 0.999 pF
      - -
      - -
      - -
@@ -643,9 +643,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - CM1B
      - cap_cmim
-     - 25.8 x 25.8
-     - 1
-     - 1.003 pF
+     - 18.2 x 18.2
+     - 2
+     - 0.999 pF
      - -
      - -
      - -
@@ -653,9 +653,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - CAB
      - cap_cmim
-     - 63.2 x 63.2
-     - 1
-     - 6.001 pF
+     - 28.2 x 28.2
+     - 5
+     - 5.987 pF
      - -
      - -
      - -
@@ -663,16 +663,83 @@ weak from 20 per volt up, strong under 10.
      - -
    * - CAB2
      - cap_cmim
-     - 63.2 x 63.2
-     - 1
-     - 6.001 pF
+     - 28.2 x 28.2
+     - 5
+     - 5.987 pF
      - -
      - -
      - -
      - -
      - -
 
-3. Stage gains at tt
+3. Capacitor arrays
+===================
+
+Each array is drawn from one square cap_cmim unit, and each capacitor
+takes the whole number of units nearest its target. The rules, the
+network check and the predictions take the drawn values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Array
+     - Units
+     - Unit (um)
+     - Target (pF)
+     - Drawn (pF)
+     - Deviation (%)
+   * - CM3
+     - miller
+     - 4
+     - 17.5 x 17.5
+     - 1.8500
+     - 1.8490
+     - -0.07
+   * - CM2A
+     - miller
+     - 1
+     - 17.5 x 17.5
+     - 0.4625
+     - 0.4622
+     - -0.07
+   * - CM2B
+     - miller
+     - 1
+     - 17.5 x 17.5
+     - 0.4625
+     - 0.4622
+     - -0.07
+   * - CM1A
+     - output
+     - 2
+     - 18.2 x 18.2
+     - 1.0000
+     - 0.9995
+     - -0.05
+   * - CM1B
+     - output
+     - 2
+     - 18.2 x 18.2
+     - 1.0000
+     - 0.9995
+     - -0.05
+   * - CAB
+     - classab
+     - 5
+     - 28.2 x 28.2
+     - 6.0000
+     - 5.9870
+     - -0.22
+   * - CAB2
+     - classab
+     - 5
+     - 28.2 x 28.2
+     - 6.0000
+     - 5.9870
+     - -0.22
+
+4. Stage gains at tt
 ====================
 
 The gain of each stage is its transconductance over the conductance
@@ -717,7 +784,7 @@ of its output node in the sizer's small-signal network.
      - 1384.1
      - 20.4
 
-4. Predicted and simulated figures
+5. Predicted and simulated figures
 ==================================
 
 Each cell gives the sizer's prediction and the simulated figure of the
@@ -734,19 +801,19 @@ schematic at that corner, with the trim code of the benches.
      - sf_cold
      - fs_hot
    * - UGF (MHz)
-     - 5.46 / 5.07
-     - 3.53 / 3.24
-     - 6.61 / 5.49
-     - 8.44 / 7.95
-     - 7.38 / 6.30
-     - 3.90 / 3.87
+     - 5.48 / 5.08
+     - 3.54 / 3.25
+     - 6.63 / 5.51
+     - 8.48 / 7.98
+     - 7.41 / 6.32
+     - 3.91 / 3.88
    * - Phase margin (deg)
-     - 71.3 / 66.7
-     - 73.1 / 69.5
-     - 68.1 / 65.2
-     - 67.4 / 61.6
-     - 67.8 / 63.8
-     - 73.3 / 68.7
+     - 71.2 / 66.7
+     - 73.0 / 69.4
+     - 68.0 / 65.1
+     - 67.3 / 61.6
+     - 67.7 / 63.7
+     - 73.3 / 68.6
    * - DC gain (dB)
      - 118.6 / 120.0
      - 112.3 / 112.0
@@ -755,19 +822,19 @@ schematic at that corner, with the trim code of the benches.
      - 121.2 / 120.7
      - 113.5 / 116.5
    * - Pole gm30/Cm3 (MHz)
-     - 59.9 / 65.4
-     - 40.2 / 44.6
-     - 65.6 / 67.9
-     - 83.3 / 91.2
-     - 72.9 / 76.2
-     - 45.3 / 51.9
+     - 60.1 / 65.6
+     - 40.4 / 44.7
+     - 65.8 / 68.1
+     - 83.5 / 91.4
+     - 73.1 / 76.4
+     - 45.4 / 52.0
    * - Mid-band (dB)
-     - 4.74 / 4.28
-     - 4.50 / 4.17
-     - 4.80 / 4.33
-     - 4.82 / 4.26
-     - 4.81 / 4.29
-     - 4.53 / 4.13
+     - 4.72 / 4.26
+     - 4.48 / 4.15
+     - 4.78 / 4.31
+     - 4.80 / 4.24
+     - 4.79 / 4.27
+     - 4.51 / 4.11
    * - Idle current (uA)
      - 52.7 / 58.6
      - 48.6 / 55.7
@@ -776,7 +843,7 @@ schematic at that corner, with the trim code of the benches.
      - 51.3 / 53.9
      - 54.4 / 63.9
 
-5. Mismatch budget of the idle current
+6. Mismatch budget of the idle current
 ======================================
 
 The sigmas come from the kit's Pelgrom coefficients for the devices'
@@ -802,7 +869,7 @@ areas and gm/ID at tt.
    * - total, the wider sense path with the common terms
      - 4.98
 
-6. Trim
+7. Trim
 =======
 
 The calibration picks the code at every corner. The untrimmed current
@@ -847,7 +914,7 @@ is that of the middle code.
      - 63.9
      - +6.5
 
-7. Operating-point margins
+8. Operating-point margins
 ==========================
 
 Every device whose drain is not tied to its gate is held to 50 mV of

@@ -69,18 +69,86 @@ test amplifier-resistor-against-ngspice {} -body {
 } -result 1
 
 test amplifier-capacitor-against-ngspice {} -body {
-    set device [nester::amplifier::capacitor C1 {c0 a c1 b} 2.5e-12]
+    set device [nester::amplifier::capacitor C1 {c0 a c1 b} 1.2e-12]
     set deck "* cmim check\n.lib cornerCAP.lib cap_typ\nv1 a 0 dc 0 ac 1\n"
     append deck "xc1 a 0 cap_cmim w=[dict get $device w]u l=[dict get $device l]u m=1\n"
     append deck ".control\nac lin 1 1e6 1e6\nlet c = abs(i(v1)) / (2 * pi * 1e6)\nprint c\n.endc\n.end\n"
     set c [dict get [nester::spice::run test-amplifier-cmim $deck -expect c] c]
     puts [format "cap_cmim of %s um: sizer %.4g F, ngspice %.4g F" [dict get $device w] [dict get $device c] $c]
-    list [near $c 2.5e-12 0.01] [near $c [dict get $device c] 0.005]
+    list [near $c 1.2e-12 0.01] [near $c [dict get $device c] 0.005]
 } -result {1 1}
 
+# 1.35 pF needs a side of 29.9 um, 1.36 pF one of 30.1 um, past the 30 um
+# that Magic's generator draws
 test amplifier-capacitor-too-large {} -body {
-    nester::amplifier::capacitor C1 {c0 a c1 b} 10e-12
-} -returnCodes error -match glob -result {C1: a square of 81.* um *outside 7.0 to 75.0 um}
+    list [dict get [nester::amplifier::capacitor C1 {c0 a c1 b} 1.35e-12] w] \
+        [catch {nester::amplifier::capacitor C1 {c0 a c1 b} 1.36e-12} message] $message
+} -result {29.9 1 {C1: a square of 30.1 um for 1.36e-12 F is outside 7.0 to 30.0 um}}
+
+# ---------------------------------------------------------------------------
+# Capacitor arrays
+# ---------------------------------------------------------------------------
+
+proc targets {args} {
+    set devices {}
+    foreach {name value} $args {
+        dict set devices $name [dict create model cap_cmim c0 a c1 $name c_target $value role compensation]
+    }
+    return $devices
+}
+
+test amplifier-arrays-one-unit {} -body {
+    set devices [nester::amplifier::arrays {family {capacitors CA unit_max 1e-12}} [targets CA 0.5e-12]]
+    lmap key {units w l array} { dict get $devices CA $key }
+} -result {1 18.2 18.2 family}
+
+# A unit of 1 pF is 25.8 um square, 1.00259 pF by the area and edge terms.
+# 2.1 pF takes the nearest count, 2 units, 4.52 % under; 1 pF one unit.
+test amplifier-arrays-ratio-rounded {} -body {
+    set devices [nester::amplifier::arrays {family {capacitors {CA CB} unit_max 1e-12}} \
+        [targets CA 2.1e-12 CB 1.0e-12]]
+    list [dict get $devices CA units] [dict get $devices CA w] [dict get $devices CA deviation_pct] \
+        [dict get $devices CB units] [dict get $devices CB deviation_pct] \
+        [expr {abs([dict get $devices CA c] / 2.00518e-12 - 1) < 1e-4}]
+} -result {2 25.8 -4.52 1 0.26 1}
+
+# The least capacitor is split into as few parts as keep each at most
+# unit_max, either order of listing
+test amplifier-arrays-parts-at-limit {} -body {
+    lmap {most order} {0.5e-12 {CA CB} 0.4999e-12 {CA CB} 0.5e-12 {CB CA}} {
+        set devices [nester::amplifier::arrays [dict create family [dict create capacitors $order unit_max $most]] \
+            [targets CA 1e-12 CB 3e-12]]
+        list [dict get $devices CA units] [dict get $devices CB units]
+    }
+} -result {{2 6} {3 9} {2 6}}
+
+# A capacitor in no family is one square up to 30 um, 1.3548 pF, and past
+# that an array of its own
+test amplifier-drawn-lone-capacitors {} -body {
+    set devices [nester::amplifier::drawn [targets CA 1.3548e-12 CB 1.3549e-12 CC 2.0e-12] {}]
+    lmap name {CA CB CC} { list [dict get $devices $name units] [dict get $devices $name w] }
+} -result {{1 30.0} {2 21.2} {2 25.8}}
+
+test amplifier-arrays-missing-device {} -body {
+    nester::amplifier::arrays {family {capacitors {CA CX} unit_max 1e-12}} [targets CA 1e-12]
+} -returnCodes error -result {capacitor array family: no device CX}
+
+test amplifier-arrays-garbled-unit {} -body {
+    nester::amplifier::arrays {family {capacitors CA unit_max 1pF}} [targets CA 1e-12]
+} -returnCodes error -result {capacitor array family: unit_max '1pF' is not a capacitance}
+
+test amplifier-arrays-no-unit {} -body {
+    nester::amplifier::arrays {family {capacitors CA}} [targets CA 1e-12]
+} -returnCodes error -result {capacitor array family needs capacitors and unit_max}
+
+test amplifier-arrays-twice {} -body {
+    nester::amplifier::arrays {one {capacitors CA unit_max 1e-12} two {capacitors CA unit_max 1e-12}} \
+        [targets CA 1e-12]
+} -returnCodes error -result {capacitor array two: CA is in one already}
+
+test amplifier-arrays-not-capacitor {} -body {
+    nester::amplifier::arrays {family {capacitors M1 unit_max 1e-12}} {M1 {model sg13_lv_nmos}}
+} -returnCodes error -result {capacitor array family: M1 is not a cap_cmim}
 
 test amplifier-resistor-too-short {} -body {
     nester::amplifier::resistor R1 {p a m b} vss 100 1
@@ -258,6 +326,16 @@ test amplifier-sense-copies {} -body {
         [expr {[dict get $devices M410 units] == 4 * [dict get $devices M590 units]}] \
         [dict get $devices M560 d] [dict get $devices M590 d] [dict get $devices M110 d]
 } -result {1 1 isp vsn fa}
+
+# The rules and the network take the drawn capacitors
+test amplifier-drawn-capacitors {} -body {
+    set cm3 [dict get $sizing dimensioning cm3]
+    set cm2 [dict get $sizing dimensioning cm2]
+    list [expr {abs($cm3 / [dict get $devices CM3 c] - 1) < 1e-3}] \
+        [expr {abs($cm2 / ([dict get $devices CM2A c] + [dict get $devices CM2B c]) - 1) < 1e-3}] \
+        [dict get $devices CM3 units] [dict get $devices CM2A units] \
+        [expr {[dict get $devices CM3 w] == [dict get $devices CM2A w]}]
+} -result {1 1 4 1 1}
 
 test amplifier-trim-legs {} -body {
     lmap name {M600 M601 M602 M603} { dict get $devices $name units }

@@ -225,35 +225,35 @@ test classab-swapped-selector-railed {} -body {
     classab_run swapped-railed [swapped $netlist] {}
 } -returnCodes error -match glob -result {*meas ac xo_idle when tdb=0 fall=last failed*}
 
-# Started near ds and dr of the sound amplifier, the swapped loop can settle
-# on its unstable balanced root, where its gain is high and its phase starts
-# at 180 degrees. Which start lands there depends on the netlist, so a fixed
-# list of starts is tried on the idle condition alone, and the first that
-# gives a loop gain above 20 dB is read. Its margin must be negative.
+# At its balanced root the swapped loop carries the currents of the sound
+# amplifier, whose operating point therefore lies on that root. Started from
+# every node of the sound amplifier, the swapped netlist settles there, with
+# a high loop gain whose phase starts at 180 degrees, and its margin must
+# read negative.
 test classab-swapped-selector-balanced-root {} -body {
-    set found {}
-    foreach start {0.800 0.805 0.810 0.815 0.820 0.825} {
-        set name swapped-[string map {. _} $start]
-        lassign [nester::classab::opened [swapped $netlist] hnmc_opamp {ds dr} cs5] opened tail
-        nester::util::write_file $out/$name.spice $opened
-        set deck [nester::classab::deck hnmc_opamp [nester::simulate::header $tt] $out/$name.spice \
-            $settings $tail]
-        set deck [string map [list "\n.control\n" "\n.nodeset v(x1.ds)=$start v(x1.dr)=$start\n.control\n"] \
-            [string range $deck 0 [string first "alter iload dc=[dict get $settings drive]" $deck]-1]]
-        if {[catch {nester::spice::run test-classab-$name "$deck.endc\n.end\n" \
-                -expect {pm_idle ph0_idle gain0_idle}} values]} continue
-        if {[dict get $values gain0_idle] > 20} {
-            set found [list $start [dict get $values ph0_idle] \
-                [nester::classab::margin [dict get $values pm_idle] [dict get $values ph0_idle]]]
-            break
-        }
+    lassign [nester::classab::opened $netlist hnmc_opamp {ds dr} cs5] opened tail
+    nester::util::write_file $out/sound.spice $opened
+    set deck [nester::classab::deck hnmc_opamp [nester::simulate::header $tt] $out/sound.spice $settings $tail]
+    set deck "[string range $deck 0 [string first "let tail_idle" $deck]-1]print all\n.endc\n.end\n"
+    set nodes {}
+    dict for {node value} [nester::spice::run test-classab-sound-nodes $deck] {
+        if {[string match x1.* $node] || $node eq "out"} { lappend nodes "v($node)=$value" }
     }
-    if {$found eq ""} { error "no start reached the balanced root" }
-    lassign $found start phase margin
-    puts [format "classab swapped at tt from %s V: phase starts at %.1f deg, margin %.1f deg" \
-        $start $phase $margin]
-    list [expr {abs($phase) > 90}] [expr {$margin < 0}]
-} -result {1 1}
+
+    lassign [nester::classab::opened [swapped $netlist] hnmc_opamp {ds dr} cs5] opened tail
+    nester::util::write_file $out/swapped.spice $opened
+    set deck [nester::classab::deck hnmc_opamp [nester::simulate::header $tt] $out/swapped.spice $settings $tail]
+    set deck [string map [list "\n.control\n" "\n.nodeset [join $nodes]\n.control\n"] \
+        [string range $deck 0 [string first "alter iload dc=[dict get $settings drive]" $deck]-1]]
+    set values [nester::spice::run test-classab-swapped-balanced "$deck.endc\n.end\n" \
+        -expect {pm_idle ph0_idle gain0_idle}]
+    set margin [nester::classab::margin [dict get $values pm_idle] [dict get $values ph0_idle]]
+    puts [format "classab swapped at tt from %d nodes of the sound amplifier: loop gain %.1f dB,\
+        phase starts at %.1f deg, %.1f deg read from 180, margin %.1f deg" [llength $nodes] \
+        [dict get $values gain0_idle] [dict get $values ph0_idle] [dict get $values pm_idle] $margin]
+    list [expr {[dict get $values gain0_idle] > 20}] [expr {abs([dict get $values ph0_idle]) > 90}] \
+        [expr {$margin < 0}]
+} -result {1 1 1}
 
 test classab-margin-garbled {} -body {
     nester::classab::margin 70 nan

@@ -84,6 +84,15 @@ proc small_build {} {
     return [file join $folder build gds]
 }
 
+proc passives_build {} {
+    set folder [file join $::out passives]
+    if {![file exists [file join $folder build gds layout_test_row.gds]]} {
+        set result [layout_in $folder layout_test -size [file join $::cases layout_passives.tcl]]
+        if {$result ne "ok"} { error $result }
+    }
+    return [file join $folder build gds]
+}
+
 proc mim_build {} {
     set folder [file join $::out mim]
     set gds [file join $folder layout_test_mim.gds]
@@ -91,7 +100,7 @@ proc mim_build {} {
     file mkdir $folder
     set script [file join $folder mim.tcl]
     set lines [list \
-        "foreach part {primitives group cell} \{" \
+        "foreach part [list $nester::layout::magic_parts] \{" \
         "    source \[file join [list [file join $::root lib nester magic]] \$part.tcl\]" \
         "\}" \
         "if \{\[catch \{" \
@@ -302,6 +311,199 @@ test layout-check-order {an unknown order fails} -body {
 } -result {group sinks: unknown order 'stacked'}
 
 # ---------------------------------------------------------------------------
+# Resistor rows
+# ---------------------------------------------------------------------------
+
+proc resistors {args} {
+    set devices [dict create \
+        RA {model rppd p a m b body vss w 1 l 72.00 bends 0} \
+        RB {model rppd p b m c body vss w 1 l 72.00 bends 0}]
+    foreach {path value} $args { dict set devices {*}$path $value }
+    return $devices
+}
+
+proc row_entry {args} {
+    set entry [dict create ports {a c vss} devices [resistors] \
+        rows {row {resistors {RA RB} dummies 1 dummy_net vss ring ptap ring_net vss}}]
+    foreach {path value} $args { dict set entry {*}$path $value }
+    return $entry
+}
+
+proc check_row {args} {
+    if {[catch {nester::magic::check_cell layout_test_row [row_entry {*}$args]} message]} {
+        return $message
+    }
+    return ok
+}
+
+test layout-row-entries {a dummy at each end, each beside its neighbour} -body {
+    nester::magic::resistor_row row [dict get [row_entry] rows row] [resistors]
+} -result {{dummy RA} {resistor RA} {resistor RB} {dummy RB}}
+
+test layout-row-one-unit {a row of one resistor and no dummies} -body {
+    nester::magic::resistor_row row {resistors RA dummies 0 dummy_net vss ring ptap ring_net vss} [resistors]
+} -result {{resistor RA}}
+
+test layout-row-ends-turned {a resistor turns to meet its shared end, in both orders} -body {
+    set settings [dict get [row_entry] rows row]
+    list [nester::magic::row_ends [nester::magic::resistor_row row $settings [resistors]] [resistors] vss] \
+        [nester::magic::row_ends [nester::magic::resistor_row row \
+            [dict replace $settings resistors {RB RA}] [resistors]] [resistors] vss]
+} -result {{{vss vss} {a b} {c b} {vss vss}} {{vss vss} {b c} {b a} {vss vss}}}
+
+test layout-check-row {the row passes the checks} -body {
+    check_row
+} -result ok
+
+test layout-check-row-unequal {units of two lengths fail in both orders} -body {
+    list [check_row {devices RB l} 36.00] [check_row {devices RA l} 36.00]
+} -result [list \
+    {row row: RB is 1 x 36.00 um, the row's unit 1 x 72.00 um} \
+    {row row: RB is 1 x 72.00 um, the row's unit 1 x 36.00 um}]
+
+test layout-check-row-body {a body off the ring net fails} -body {
+    check_row {devices RA body} vdd
+} -result {row row: body of RA is vdd, the ring is on vss}
+
+test layout-check-row-ring {an ntap ring fails} -body {
+    check_row {rows row ring} ntap
+} -result {row row: an rppd row needs a ptap ring, not 'ntap'}
+
+test layout-check-row-bent {a bent unit fails} -body {
+    check_row {devices RA bends} 1
+} -result {row row: RA has 1 bends, and a row unit is straight}
+
+test layout-check-row-garbled {a garbled length fails} -body {
+    check_row {devices RA l} 72u
+} -result {row row: RA has l '72u', not a size}
+
+test layout-check-row-missing {a resistor without its body fails} -body {
+    set entry [row_entry]
+    dict unset entry devices RB body
+    catch {nester::magic::check_cell layout_test_row $entry} message
+    set message
+} -result {row row: RB has no body}
+
+test layout-check-row-unplaced {a resistor in no row fails} -body {
+    check_row {devices RC} {model rppd p c m d body vss w 1 l 72.00 bends 0}
+} -result {cell layout_test_row: RC is in no row, and only rows have a layout}
+
+test layout-check-row-dummy-net {dummies off the ring net fail} -body {
+    check_row {rows row dummy_net} vdd
+} -result {row row: dummy_net vdd must be the ring net vss}
+
+# ---------------------------------------------------------------------------
+# Area roll-up
+# ---------------------------------------------------------------------------
+
+proc rollup_cells {} {
+    return {
+        mos  {groups {g {}}}
+        caps {arrays {a {}}}
+        row  {rows {r {}}}
+    }
+}
+
+# 10 x 20 + 5 x 4 um of transistors is 220 um2, 55 % of 400; 30 x 30 um of
+# capacitors 900, 90 % of 1,000; 2 x 50 um of resistors 100, 200 % of 50;
+# 1,220 of the 1,650 planned is 74 %
+test layout-rollup-by-hand {} -body {
+    set lines [nester::layout::rollup [dict merge [rollup_cells] {mos2 {groups {h {}}}}] \
+        {mos {10 20} caps {30 30} row {2 50} mos2 {5 4}} \
+        {transistors 400 capacitors 1000 resistors 50 routing 200}]
+    lmap line [lrange $lines 5 end] { regsub -all {\s+} [string trim $line] { } }
+} -result {{sum of transistors 220 of 400 ( 55 %)} {sum of capacitors 900 of 1000 ( 90 %)} {sum of resistors 100 of 50 (200 %)} {sum of routing not drawn of 200} {sum of the cells 1220 of 1650 ( 74 %), routing not drawn}}
+
+test layout-rollup-missing-line {} -body {
+    nester::layout::rollup [rollup_cells] {mos {1 1}} {transistors 400 capacitors 1000 routing 200}
+} -returnCodes error -result {area budget has no resistors}
+
+test layout-rollup-garbled-line {} -body {
+    nester::layout::rollup [rollup_cells] {mos {1 1}} {transistors 4e2um capacitors 1000 resistors 50 routing 200}
+} -returnCodes error -result {area budget of transistors is '4e2um', not an area}
+
+# ---------------------------------------------------------------------------
+# Capacitor arrays
+# ---------------------------------------------------------------------------
+
+# Three capacitors of one unit, the top plates of all on n1
+proc caps {args} {
+    set devices [dict create \
+        CA {model cap_cmim c0 n1 c1 n2a units 1 w 17.5 l 17.5} \
+        CB {model cap_cmim c0 n1 c1 out units 4 w 17.5 l 17.5} \
+        CC {model cap_cmim c0 n1 c1 n2b units 1 w 17.5 l 17.5}]
+    foreach {path value} $args { dict set devices {*}$path $value }
+    return $devices
+}
+
+proc mim_entry {args} {
+    set entry [dict create ports {n1 n2a out n2b} devices [caps] \
+        arrays {miller {capacitors {CA CB CC} rows 2}}]
+    foreach {path value} $args { dict set entry {*}$path $value }
+    return $entry
+}
+
+proc check_mim {args} {
+    if {[catch {nester::magic::check_cell layout_test_mim [mim_entry {*}$args]} message]} {
+        return $message
+    }
+    return ok
+}
+
+test layout-mim-slots-snake {units run down one column and up the next} -body {
+    nester::magic::mim_slots miller {capacitors {CA CB CC} rows 2} [caps]
+} -result {{0 0 CA} {0 1 CB} {1 1 CB} {1 0 CB} {2 0 CB} {2 1 CC}}
+
+test layout-mim-slots-one-unit {a single unit is an array of one} -body {
+    nester::magic::mim_slots one {capacitors CA rows 1} [caps]
+} -result {{0 0 CA}}
+
+test layout-mim-joins-by-plate {tops on n1 all join, bottoms join within a capacitor} -body {
+    set slots [nester::magic::mim_slots miller {capacitors {CA CB CC} rows 2} [caps]]
+    list [llength [nester::magic::mim_joins $slots [caps] c0]] \
+        [llength [nester::magic::mim_joins $slots [caps] c1]]
+} -result {7 3}
+
+test layout-check-mim {the miller array passes the checks} -body {
+    check_mim
+} -result ok
+
+test layout-check-mim-split-net {a net whose units do not touch fails} -body {
+    check_mim {devices CC c1} n2a
+} -result {array miller: net n2a lies on 2 pieces of the c1 plates}
+
+test layout-check-mim-split-top {a top net cut by another capacitor fails} -body {
+    check_mim {devices CB c0} out
+} -result {array miller: net n1 lies on 2 pieces of the c0 plates}
+
+test layout-check-mim-unit-size {units of two sizes fail} -body {
+    check_mim {devices CC w} 18.0
+} -result {array miller: CC has units of 18.0 x 17.5 um, not 17.5 x 17.5 um}
+
+test layout-check-mim-rows {more rows than units fail, as do zero rows} -body {
+    list [check_mim {arrays miller rows} 7] [check_mim {arrays miller rows} 0]
+} -result {{array miller: 7 rows for 6 units} {array miller: rows must be a positive count, not '0'}}
+
+test layout-check-mim-garbled-units {fractional units fail} -body {
+    check_mim {devices CB units} 2.5
+} -result {array miller: CB has units '2.5', not a positive count}
+
+test layout-check-mim-missing {a capacitor without its plate net fails} -body {
+    set entry [mim_entry]
+    dict unset entry devices CA c1
+    catch {nester::magic::check_cell layout_test_mim $entry} message
+    set message
+} -result {array miller: CA has no c1}
+
+test layout-check-mim-unarrayed {a capacitor in no array fails} -body {
+    check_mim {devices CD} {model cap_cmim c0 n1 c1 out units 1 w 17.5 l 17.5}
+} -result {cell layout_test_mim: CD is in no array, and only arrays have a layout}
+
+test layout-check-two-kinds {a cell of groups and arrays fails} -body {
+    check_mim groups {g {devices CA}}
+} -result {cell layout_test_mim needs one of groups, arrays or rows, not groups and arrays}
+
+# ---------------------------------------------------------------------------
 # Unit order
 # ---------------------------------------------------------------------------
 
@@ -396,6 +598,15 @@ test layout-small-build {the small case gives a GDS, its ports and boxes inside 
     list [dict get $geometry top] [lsort [dict get $geometry labels]] $inside
 } -result {layout_test_pair {ga gb gc n1 n2 vdd vss} {sinks ptap 1 sources ntap 1}}
 
+test layout-passives-build {the row and the array give GDS with their ports, the row its ring box} -body {
+    set gds_dir [passives_build]
+    set row [geometry [file join $gds_dir layout_test_row.gds]]
+    set caps [geometry [file join $gds_dir layout_test_caps.gds]]
+    set groups [nester::layout::read_groups [file join $gds_dir layout_test_row.groups]]
+    list [lsort [dict get $row labels]] [lsort [dict get $caps labels]] [dict keys $groups] \
+        [file exists [file join $gds_dir layout_test_caps.groups]]
+} -result {{a c vss} {left right top} row 0}
+
 test layout-mim-build {the 2 x 2 MIM array gives a GDS with both plates labelled} -body {
     set geometry [geometry [mim_build]]
     list [dict get $geometry top] [lsort [dict get $geometry labels]]
@@ -407,9 +618,11 @@ test layout-mim-count {a MIM array of no columns fails} -body {
 } -result {MIM array bad: columns must be a positive integer, not '0'}
 
 # Kit DRC and LVS of both built cells in one signoff run, from this root
-test layout-signoff {the small cell and the MIM array pass kit DRC and LVS} -body {
+test layout-signoff {the small cell, the MIM arrays and the rppd row pass kit DRC and LVS} -body {
     set small_gds [file join [small_build] layout_test_pair.gds]
     set mim_gds [mim_build]
+    set row_gds [file join [passives_build] layout_test_row.gds]
+    set caps_gds [file join [passives_build] layout_test_caps.gds]
     set config [file join $out layout_test.toml]
     set relative [string length $root/]
     nester::util::write_file $config [join [list \
@@ -423,11 +636,19 @@ test layout-signoff {the small cell and the MIM array pass kit DRC and LVS} -bod
         {name = "layout_test_mim"} \
         "layout = \"[string range $mim_gds $relative end]\"" \
         {schematic = "tests/cases/layout_mim.spice"} \
+        {[[cell]]} \
+        {name = "layout_test_row"} \
+        "layout = \"[string range $row_gds $relative end]\"" \
+        {schematic = "tests/cases/layout_row.spice"} \
+        {[[cell]]} \
+        {name = "layout_test_caps"} \
+        "layout = \"[string range $caps_gds $relative end]\"" \
+        {schematic = "tests/cases/layout_caps.spice"} \
     ] \n]\n
     catch {exec signoff run [string range $config $relative end] --only drc,lvs 2>@1} output
     puts $output
-    list [regexp -line {^PASS\s+drc\s+2 of 2} $output] \
-         [regexp -line {^PASS\s+lvs\s+2 of 2} $output]
+    list [regexp -line {^PASS\s+drc\s+4 of 4} $output] \
+         [regexp -line {^PASS\s+lvs\s+4 of 4} $output]
 } -result {1 1}
 
 tcltest::cleanupTests

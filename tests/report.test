@@ -82,6 +82,22 @@ test report-margins-exempt-without-figure {} -body {
     nester::report::margins [simulated_op {M3 diode} {M1 0.07}]
 } -returnCodes error -result {no margin of M3 at tt}
 
+test report-capacitors-drawn {} -body {
+    set lines [nester::report::capacitors {devices {
+        CM3 {model cap_cmim units 4 w 17.5 l 17.5 c 1.849e-12 c_target 1.85e-12 deviation_pct -0.06 array miller}
+        CX  {model cap_cmim units 1 w 10.0 l 10.0 c 1.6e-13}
+    }}]
+    lrange $lines 10 16
+} -result {{   * - CM3} {     - miller} {     - 4} {     - 17.5 x 17.5} {     - 1.8500} {     - 1.8490} {     - -0.06}}
+
+test report-capacitors-missing-key {} -body {
+    nester::report::capacitors {devices {CM3 {model cap_cmim units 4 w 17.5 l 17.5 c 1.849e-12 array miller}}}
+} -returnCodes error -result {capacitor CM3 has no c_target}
+
+test report-capacitors-none {} -body {
+    nester::report::capacitors {devices {CX {model cap_cmim units 1 w 10.0 l 10.0 c 1.6e-13}}}
+} -returnCodes error -result {no capacitor is drawn in an array}
+
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------

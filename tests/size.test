@@ -186,13 +186,20 @@ test size-cut-amplifier-ports {} -body {
         dict get $sizing cells $cell ports
     }
 } -result [list \
-    {ds vsp cs5 vsn dr vref vss} \
+    {ds vsp cs5 vsn dr vref isp vss} \
     {ds dr n2a n2b gn gp vdd} \
     {n2a n1 n2b pb vdd vss} \
     {n1 vcn fa fb nbs vdd vss} \
     {gn n2b gp pb n2a ibias vdd vss} \
     {vref ibias trim0 trim1 trim2 vss} \
     {cs1 pb vcn nbs ibias cs5 vdd vss}]
+
+# The internal nodes rp and rr of the two series drops stay inside the row
+test size-cut-passive-ports {} -body {
+    lmap cell {hnmc_resistors hnmc_cap_miller hnmc_cap_output hnmc_cap_classab} {
+        dict get $sizing cells $cell ports
+    }
+} -result {{vdd vsp vsn vref vss} {n1 n2a out n2b} {gp out gn} {n2a n2b}}
 
 # ---------------------------------------------------------------------------
 # Missing and garbled inputs

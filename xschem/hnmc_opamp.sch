@@ -280,24 +280,63 @@ C {lab_pin.sym} 8660 -30 0 1 {name=l207 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 8620 0 0 0 {name=l208 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 8660 30 0 1 {name=l209 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8660 0 0 1 {name=l210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 8800 0 0 0 {name=CM3 w=35.1u l=35.1u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 8800 0 0 0 {name=CM3_1 w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 8800 -30 0 0 {name=l211 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 8800 30 0 0 {name=l212 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 8960 0 0 0 {name=CM2A w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 8960 0 0 0 {name=CM3_2 w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 8960 -30 0 0 {name=l213 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 8960 30 0 0 {name=l214 sig_type=std_logic lab=n2a}
-C {sg13g2_pr/cap_cmim.sym} 9120 0 0 0 {name=CM2B w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 8960 30 0 0 {name=l214 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 9120 0 0 0 {name=CM3_3 w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 9120 -30 0 0 {name=l215 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 9120 30 0 0 {name=l216 sig_type=std_logic lab=n2b}
-C {sg13g2_pr/cap_cmim.sym} 9280 0 0 0 {name=CM1A w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 9280 -30 0 0 {name=l217 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 9120 30 0 0 {name=l216 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 9280 0 0 0 {name=CM3_4 w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 9280 -30 0 0 {name=l217 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 9280 30 0 0 {name=l218 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 9440 0 0 0 {name=CM1B w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 9440 -30 0 0 {name=l219 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 9440 30 0 0 {name=l220 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 9600 0 0 0 {name=CAB w=63.2u l=63.2u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 9600 -30 0 0 {name=l221 sig_type=std_logic lab=n2a}
+C {sg13g2_pr/cap_cmim.sym} 9440 0 0 0 {name=CM2A w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 9440 -30 0 0 {name=l219 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 9440 30 0 0 {name=l220 sig_type=std_logic lab=n2a}
+C {sg13g2_pr/cap_cmim.sym} 9600 0 0 0 {name=CM2B w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 9600 -30 0 0 {name=l221 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 9600 30 0 0 {name=l222 sig_type=std_logic lab=n2b}
-C {sg13g2_pr/cap_cmim.sym} 9760 0 0 0 {name=CAB2 w=63.2u l=63.2u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 9760 -30 0 0 {name=l223 sig_type=std_logic lab=n2a}
-C {lab_pin.sym} 9760 30 0 0 {name=l224 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 9760 0 0 0 {name=CM1A_1 w=18.2u l=18.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 9760 -30 0 0 {name=l223 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 9760 30 0 0 {name=l224 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 9920 0 0 0 {name=CM1A_2 w=18.2u l=18.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 9920 -30 0 0 {name=l225 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 9920 30 0 0 {name=l226 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 10080 0 0 0 {name=CM1B_1 w=18.2u l=18.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 10080 -30 0 0 {name=l227 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 10080 30 0 0 {name=l228 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 10240 0 0 0 {name=CM1B_2 w=18.2u l=18.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 10240 -30 0 0 {name=l229 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 10240 30 0 0 {name=l230 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 10400 0 0 0 {name=CAB_1 w=28.2u l=28.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 10400 -30 0 0 {name=l231 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 10400 30 0 0 {name=l232 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 10560 0 0 0 {name=CAB_2 w=28.2u l=28.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 10560 -30 0 0 {name=l233 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 10560 30 0 0 {name=l234 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 10720 0 0 0 {name=CAB_3 w=28.2u l=28.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 10720 -30 0 0 {name=l235 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 10720 30 0 0 {name=l236 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 10880 0 0 0 {name=CAB_4 w=28.2u l=28.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 10880 -30 0 0 {name=l237 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 10880 30 0 0 {name=l238 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 11040 0 0 0 {name=CAB_5 w=28.2u l=28.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 11040 -30 0 0 {name=l239 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 11040 30 0 0 {name=l240 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 11200 0 0 0 {name=CAB2_1 w=28.2u l=28.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 11200 -30 0 0 {name=l241 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 11200 30 0 0 {name=l242 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 11360 0 0 0 {name=CAB2_2 w=28.2u l=28.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 11360 -30 0 0 {name=l243 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 11360 30 0 0 {name=l244 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 11520 0 0 0 {name=CAB2_3 w=28.2u l=28.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 11520 -30 0 0 {name=l245 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 11520 30 0 0 {name=l246 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 11680 0 0 0 {name=CAB2_4 w=28.2u l=28.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 11680 -30 0 0 {name=l247 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 11680 30 0 0 {name=l248 sig_type=std_logic lab=n2b}
+C {sg13g2_pr/cap_cmim.sym} 11840 0 0 0 {name=CAB2_5 w=28.2u l=28.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 11840 -30 0 0 {name=l249 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 11840 30 0 0 {name=l250 sig_type=std_logic lab=n2b}

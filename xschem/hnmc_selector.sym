@@ -10,9 +10,9 @@ V {}
 S {}
 E {}
 L 4 -40 0 40 0 {}
-L 4 -40 160 40 160 {}
-L 4 -40 0 -40 160 {}
-L 4 40 0 40 160 {}
+L 4 -40 180 40 180 {}
+L 4 -40 0 -40 180 {}
+L 4 40 0 40 180 {}
 B 5 -62.5 17.5 -57.5 22.5 {name=ds dir=inout}
 L 4 -60 20 -40 20 {}
 T {ds} -35 15 0 0 0.2 0.2 {}
@@ -31,8 +31,11 @@ T {dr} -35 95 0 0 0.2 0.2 {}
 B 5 -62.5 117.5 -57.5 122.5 {name=vref dir=inout}
 L 4 -60 120 -40 120 {}
 T {vref} -35 115 0 0 0.2 0.2 {}
-B 5 -62.5 137.5 -57.5 142.5 {name=vss dir=inout}
+B 5 -62.5 137.5 -57.5 142.5 {name=isp dir=inout}
 L 4 -60 140 -40 140 {}
-T {vss} -35 135 0 0 0.2 0.2 {}
+T {isp} -35 135 0 0 0.2 0.2 {}
+B 5 -62.5 157.5 -57.5 162.5 {name=vss dir=inout}
+L 4 -60 160 -40 160 {}
+T {vss} -35 155 0 0 0.2 0.2 {}
 T {@symname} -40 -15 0 0 0.2 0.2 {}
-T {@name} -40 165 0 0 0.2 0.2 {}
+T {@name} -40 185 0 0 0.2 0.2 {}

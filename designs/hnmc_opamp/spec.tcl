@@ -171,6 +171,19 @@ amplifier {
 }
 
 # ---------------------------------------------------------------------------
+# Capacitor arrays
+# ---------------------------------------------------------------------------
+# Each family is drawn from one square cap_cmim unit, so that Cm3 against
+# Cm2a and Cm2b and Cm1a against Cm1b hold their ratios over process. A
+# unit is at most 30 um square, the largest that Magic's generator draws.
+
+capacitor_arrays {
+    miller   {capacitors {CM3 CM2A CM2B} unit_max 0.5e-12}
+    output   {capacitors {CM1A CM1B}     unit_max 0.5e-12}
+    classab  {capacitors {CAB CAB2}      unit_max 1.2e-12}
+}
+
+# ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
 # The trim code is held at 3 until the calibration exists. The fixed leg
@@ -194,6 +207,18 @@ benches {
 }
 
 # ---------------------------------------------------------------------------
+# Area budget (um2)
+# ---------------------------------------------------------------------------
+# Routing holds the rings, routing channels, straps and pins of the top cell.
+
+area_budget {
+    transistors  14000
+    capacitors   11800
+    resistors     1000
+    routing       8200
+}
+
+# ---------------------------------------------------------------------------
 # Layout cells
 # ---------------------------------------------------------------------------
 # Cuts of the device table that are drawn as cells of their own. The sizer
@@ -201,15 +226,21 @@ benches {
 # they share with the rest of it. The selector is listed ds, dr, dr, ds, so
 # that the row puts the two sides of the minimum about one centre.
 # M300, M310, M9 and M172 would each be alone in a group, so each shares a
-# row with devices of another size, as the wider switch M613 does. Every
+# row with devices of another size, as the wider switch M613 does. The sense
+# mirror M570 and M580 sits beside the selector, whose gate vsp it drives.
+# Each capacitor family is one array, its units placed column by column, so
+# that the top plates on n1 of Cm3, Cm2a and Cm2b touch and join. The five
+# resistors are one row of equal units, the two halves of each sense and
+# reference drop placed about the middle with R590 there. Every
 # unit keeps its own width and length, the units of a row line up at their
 # gate contacts, and the end dummies take the size of the unit beside them.
 
 layout_cells {
     hnmc_selector {
-        devices {M510 M520 M500 M501}
+        devices {M510 M520 M500 M501 M570 M580}
         groups {
             selector {devices {M510 M500 M501 M520} order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
+            sense    {devices {M570 M580}           order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
         }
     }
     hnmc_classab_mirror {
@@ -246,6 +277,22 @@ layout_cells {
             legs     {devices {M600 M603 M602 M601} order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
             switches {devices {M611 M612 M613}      order interdigitated dummies 1 dummy_net vss ring ptap ring_net vss}
         }
+    }
+    hnmc_cap_miller {
+        devices {CM2A CM3 CM2B}
+        arrays {miller {capacitors {CM2A CM3 CM2B} rows 2}}
+    }
+    hnmc_cap_output {
+        devices {CM1A CM1B}
+        arrays {output {capacitors {CM1A CM1B} rows 2}}
+    }
+    hnmc_cap_classab {
+        devices {CAB CAB2}
+        arrays {classab {capacitors {CAB CAB2} rows 2}}
+    }
+    hnmc_resistors {
+        devices {R560 R561 R590 R500 R501}
+        rows {matched {resistors {R560 R500 R590 R501 R561} dummies 1 dummy_net vss ring ptap ring_net vss}}
     }
     hnmc_bias {
         devices {M5 M100 M7 M8 M171 M3 M4 M6 M530 M9 M172}

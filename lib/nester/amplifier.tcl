@@ -5,12 +5,14 @@
 namespace eval nester::amplifier {
     variable pi [expr {acos(-1)}]
 
-    # rppd and cap_cmim, as the kit's models give them at the typical corner
+    # rppd and cap_cmim, as the kit's models give them at the typical corner.
+    # A cap_cmim is at most 30 um square, the largest that Magic's generator
+    # draws.
     variable rppd_sheet   260.0
     variable rppd_head    70e-6
     variable cmim_area    1.5e-15
     variable cmim_edge    40e-18
-    variable cmim_max     75.0
+    variable cmim_max     30.0
     variable cmim_min     7.0
 }
 
@@ -92,10 +94,91 @@ proc nester::amplifier::capacitor {name nets capacitance} {
     }
     set device [dict create model cap_cmim]
     foreach {terminal net} $nets { dict set device $terminal $net }
+    dict set device units 1
     dict set device w [format %.1f $side]
     dict set device l [format %.1f $side]
-    dict set device c [nester::size::fmt [expr {$a * $side * $side + $b * $side}]]
+    dict set device c [nester::size::fmt [cmim_value $side]]
+    dict set device c_target [nester::size::fmt $capacitance]
     return $device
+}
+
+# Capacitance of a square cap_cmim of SIDE um
+proc nester::amplifier::cmim_value {side} {
+    variable cmim_area
+    variable cmim_edge
+    return [expr {$cmim_area * $side * $side + 4 * $cmim_edge * $side}]
+}
+
+# ---------------------------------------------------------------------------
+# Capacitor arrays
+# ---------------------------------------------------------------------------
+
+# Every family of capacitors is drawn from one square cap_cmim unit, so that
+# their ratios hold over process. The unit is the smallest capacitor of the
+# family split into as few equal parts as keep each at most unit_max, and
+# every capacitor takes the whole number of units nearest its target. The
+# drawn value replaces the square's, and the deviation from the target is
+# kept.
+proc nester::amplifier::arrays {families devices} {
+    if {[catch {dict size $families}]} { error "capacitor_arrays is not a dict" }
+    set owner {}
+    dict for {family entry} $families {
+        if {[catch {dict size $entry}] || ![dict exists $entry capacitors] || ![dict exists $entry unit_max]} {
+            error "capacitor array $family needs capacitors and unit_max"
+        }
+        set most [dict get $entry unit_max]
+        if {![nester::util::is_number $most] || $most <= 0} {
+            error "capacitor array $family: unit_max '$most' is not a capacitance"
+        }
+        set names [dict get $entry capacitors]
+        if {![llength $names]} { error "capacitor array $family names no capacitor" }
+        set least {}
+        foreach name $names {
+            if {![dict exists $devices $name]} { error "capacitor array $family: no device $name" }
+            if {[dict get $devices $name model] ne "cap_cmim"} {
+                error "capacitor array $family: $name is not a cap_cmim"
+            }
+            if {[dict exists $owner $name]} {
+                error "capacitor array $family: $name is in [dict get $owner $name] already"
+            }
+            dict set owner $name $family
+            set value [dict get $devices $name c_target]
+            if {$least eq "" || $value < $least} { set least $value }
+        }
+        set parts [expr {int(ceil($least / $most - 1e-9))}]
+        set unit [capacitor $family {} [expr {$least / $parts}]]
+        set unit_c [cmim_value [dict get $unit w]]
+        foreach name $names {
+            set device [dict get $devices $name]
+            set sized [dict get $device c_target]
+            set count [expr {max(1, int(round($sized / $unit_c)))}]
+            set drawn [expr {$count * $unit_c}]
+            dict set device units $count
+            dict set device w [dict get $unit w]
+            dict set device l [dict get $unit l]
+            dict set device c [nester::size::fmt $drawn]
+            dict set device deviation_pct [format %.2f [expr {100 * ($drawn / $sized - 1)}]]
+            dict set device array $family
+            dict set devices $name $device
+        }
+    }
+    return $devices
+}
+
+# The capacitors as drawn: those of FAMILIES in their arrays, and every
+# other one as an array of its own, of as few units as the largest square
+# allows
+proc nester::amplifier::drawn {devices families} {
+    variable cmim_max
+    set covered {}
+    dict for {family entry} $families {
+        if {![catch {dict get $entry capacitors} names]} { lappend covered {*}$names }
+    }
+    dict for {name device} $devices {
+        if {[dict get $device model] ne "cap_cmim" || $name in $covered} continue
+        dict set families $name [dict create capacitors $name unit_max [cmim_value $cmim_max]]
+    }
+    return [arrays $families $devices]
 }
 
 # ---------------------------------------------------------------------------
@@ -135,9 +218,11 @@ proc nester::amplifier::size_devices {table values corners} {
                 continue
             }
             cap_cmim {
-                dict set devices $name [capacitor $name $nets \
-                    [value $name [dict get $entry capacitance] $values]]
-                dict set devices $name role $role
+                set device [dict create model cap_cmim]
+                foreach {terminal net} $nets { dict set device $terminal $net }
+                dict set device c_target [nester::size::fmt [value $name [dict get $entry capacitance] $values]]
+                dict set device role $role
+                dict set devices $name $device
                 continue
             }
             sg13_lv_nmos - sg13_lv_pmos {}
@@ -406,6 +491,8 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
     dict for {name device} [size_devices [dict get $target devices] $values $corners] {
         dict set devices $name $device
     }
+    set devices [drawn $devices [expr {[dict exists $spec capacitor_arrays] ? \
+        [dict get $spec capacitor_arrays] : {}}]]
 
     # Rules with the figures reached
     set stages [dict get $spec dimensioning stages]

@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 
 namespace eval nester::layout {
+    variable libdir $::nester::libdir
     variable magic_dir [file join $::nester::libdir magic]
-    variable magic_parts {primitives group cell}
+    variable magic_parts {primitives group mim resistor cell}
 }
 
 # The Magic-side checks are plain Tcl and are shared with tclsh
@@ -81,6 +82,11 @@ proc nester::cmd_layout {args} {
         error "no cell to build"
     }
     set rcfile [layout::magicrc]
+    set blocked [lmap cell $build {
+        if {![dict exists $entries $cell rows]} continue
+        set cell
+    }]
+    if {[llength $blocked]} { set python [layout::python] }
 
     # Run folder and Magic
     set rundir [file join $root build layout $design]
@@ -96,20 +102,35 @@ proc nester::cmd_layout {args} {
     set log [layout::run_magic $rcfile $script $rundir]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
+    # rppd rows get their EXTBlock, which Magic does not write
+    foreach cell $blocked {
+        set path [file join $rundir $cell.gds]
+        if {![file isfile $path]} { error "Magic wrote no $cell.gds (log: [file join $rundir magic.log])" }
+        if {[catch {exec $python [file join $layout::libdir extblock.py] $path $path 2>@1} message]} {
+            error "EXTBlock of $cell failed: $message"
+        }
+        puts "layout: $message"
+    }
+
     # Outputs
     file mkdir $gdsdir
     set sizes [dict create]
     foreach cell $build {
-        foreach suffix {gds groups} {
+        set expected [layout::ringed [dict get $entries $cell]]
+        set suffixes [expr {[llength $expected] ? {gds groups} : {gds}}]
+        foreach suffix $suffixes {
             set path [file join $rundir $cell.$suffix]
             if {![file isfile $path] || [file size $path] == 0} {
                 error "Magic wrote no $cell.$suffix (log: [file join $rundir magic.log])"
             }
         }
-        set groups [layout::read_groups [file join $rundir $cell.groups]]
-        set expected [dict keys [dict get $entries $cell groups]]
-        if {[lsort [dict keys $groups]] ne [lsort $expected]} {
-            error "$cell.groups lists [dict keys $groups], the sizing has $expected"
+        if {[llength $expected]} {
+            set groups [layout::read_groups [file join $rundir $cell.groups]]
+            if {[lsort [dict keys $groups]] ne [lsort $expected]} {
+                error "$cell.groups lists [dict keys $groups], the sizing has $expected"
+            }
+        } elseif {[file exists [file join $rundir $cell.groups]]} {
+            error "Magic wrote $cell.groups, but the sizing gives $cell no ring"
         }
         if {![regexp -line "^nester: $cell box (\\S+) (\\S+) (\\S+) (\\S+)\$" $log \
                 -> x1 y1 x2 y2]} {
@@ -119,18 +140,83 @@ proc nester::cmd_layout {args} {
     }
     foreach cell $build {
         foreach suffix {gds groups} {
-            file copy -force [file join $rundir $cell.$suffix] [file join $gdsdir $cell.$suffix]
+            set path [file join $rundir $cell.$suffix]
+            if {[file exists $path]} { file copy -force $path [file join $gdsdir $cell.$suffix] }
         }
         puts [format "layout: %-20s %7.2f x %6.2f um  build/gds/%s.gds" $cell \
             {*}[dict get $sizes $cell] $cell]
     }
     puts [format "layout: Magic took %.1f s" $seconds]
+    if {[dict exists $sizing area_budget]} {
+        foreach line [layout::rollup $entries $sizes [dict get $sizing area_budget]] {
+            puts "layout: $line"
+        }
+    }
     return
+}
+
+# ---------------------------------------------------------------------------
+# Area roll-up
+# ---------------------------------------------------------------------------
+
+proc nester::layout::kind {entry} {
+    foreach {key kind} {groups transistors arrays capacitors rows resistors} {
+        if {[dict exists $entry $key]} { return $kind }
+    }
+    error "cell has no groups, arrays or rows"
+}
+
+# Each built cell's area and the sum of each kind against its line of the
+# budget. The routing line stays open until the top cell is drawn.
+proc nester::layout::rollup {entries sizes budget} {
+    set kinds {transistors capacitors resistors routing}
+    foreach kind $kinds {
+        if {![dict exists $budget $kind]} { error "area budget has no $kind" }
+        set value [dict get $budget $kind]
+        if {![nester::util::is_number $value] || $value <= 0} {
+            error "area budget of $kind is '$value', not an area"
+        }
+    }
+    set lines [list [format "%-20s %-12s %16s %12s" cell kind "size (um)" "area (um2)"]]
+    set sums [dict create transistors 0.0 capacitors 0.0 resistors 0.0]
+    dict for {cell size} $sizes {
+        lassign $size width height
+        set kind [kind [dict get $entries $cell]]
+        set area [expr {$width * $height}]
+        dict set sums $kind [expr {[dict get $sums $kind] + $area}]
+        lappend lines [format "%-20s %-12s %7.2f x %6.2f %12.0f" $cell $kind $width $height $area]
+    }
+    set total 0.0
+    set planned 0.0
+    foreach kind $kinds {
+        set planned [expr {$planned + [dict get $budget $kind]}]
+        if {$kind eq "routing"} {
+            lappend lines [format "%-33s %16s %12s of %6.0f" "sum of $kind" "" "not drawn" \
+                [dict get $budget $kind]]
+            continue
+        }
+        set sum [dict get $sums $kind]
+        set total [expr {$total + $sum}]
+        lappend lines [format "%-33s %16s %12.0f of %6.0f (%3.0f %%)" "sum of $kind" "" $sum \
+            [dict get $budget $kind] [expr {100 * $sum / [dict get $budget $kind]}]]
+    }
+    lappend lines [format "%-33s %16s %12.0f of %6.0f (%3.0f %%), routing not drawn" "sum of the cells" "" \
+        $total $planned [expr {100 * $total / $planned}]]
+    return $lines
 }
 
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
+
+# The groups and resistor rows of a cell that have a guard ring
+proc nester::layout::ringed {entry} {
+    set names {}
+    foreach key {groups rows} {
+        if {[dict exists $entry $key]} { lappend names {*}[dict keys [dict get $entry $key]] }
+    }
+    return $names
+}
 
 # The sizer names the cells that have a layout. A sizing without that list
 # gets every cell but the design itself.
@@ -139,6 +225,18 @@ proc nester::layout::default_cells {design sizing} {
         return [dict get $sizing drawn_cells]
     }
     return [lsearch -all -inline -not -exact [dict keys [dict get $sizing cells]] $design]
+}
+
+# The Python with the klayout module, which adds EXTBlock to rppd rows
+proc nester::layout::python {} {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        error "PYTHON_EXE is not set, and rppd rows need its klayout module"
+    }
+    set python $::env(PYTHON_EXE)
+    if {[catch {exec $python -c {import klayout.db} 2>@1} message]} {
+        error "$python has no klayout module: $message"
+    }
+    return $python
 }
 
 proc nester::layout::magicrc {} {

@@ -322,7 +322,8 @@ proc nester::miller::size {spec corners} {
     set cc [solve miller-$design $stage $target [dict get $compensation cc_range] \
         [dict get $compensation steps]]
     dict set values cc $cc
-    dict for {name device} [nester::amplifier::size_devices $passives $values $corners] {
+    dict for {name device} [nester::amplifier::drawn \
+            [nester::amplifier::size_devices $passives $values $corners] {}] {
         dict set devices $name $device
     }
     set capacitance 0.0

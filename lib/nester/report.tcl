@@ -54,7 +54,8 @@ proc nester::report::devices {celldict} {
                 continue
             }
             cap_cmim {
-                lappend rows [list $name cap_cmim "[dict get $device w] x [dict get $device l]" 1 \
+                set units [expr {[dict exists $device units] ? [dict get $device units] : 1}]
+                lappend rows [list $name cap_cmim "[dict get $device w] x [dict get $device l]" $units \
                     "[number [expr {[dict get $device c] * 1e12}] %.3f] pF" - - - - -]
                 continue
             }
@@ -167,6 +168,24 @@ proc nester::report::trim {trim} {
     return [table {Corner {Untrimmed (uA)} Code {Trimmed (uA)} {Error (%)}} $rows]
 }
 
+# Each capacitor of an array: its unit, count, target and drawn value
+proc nester::report::capacitors {celldict} {
+    set rows {}
+    dict for {name device} [dict get $celldict devices] {
+        if {[dict get $device model] ne "cap_cmim" || ![dict exists $device array]} continue
+        foreach key {units w l c c_target deviation_pct} {
+            if {![dict exists $device $key]} { error "capacitor $name has no $key" }
+        }
+        lappend rows [list $name [dict get $device array] [dict get $device units] \
+            "[dict get $device w] x [dict get $device l]" \
+            [number [expr {1e12 * [dict get $device c_target]}] %.4f] \
+            [number [expr {1e12 * [dict get $device c]}] %.4f] \
+            [number [dict get $device deviation_pct] %+.2f]]
+    }
+    if {![llength $rows]} { error "no capacitor is drawn in an array" }
+    return [table {Capacitor Array Units {Unit (um)} {Target (pF)} {Drawn (pF)} {Deviation (%)}} $rows]
+}
+
 # VDS minus VDSAT at every corner: the least of the devices held to the
 # limit, and each exempt device apart
 proc nester::report::margins {simulated} {
@@ -246,27 +265,33 @@ proc nester::cmd_report {args} {
         "weak from 20 per volt up, strong under 10." ""
     lappend lines {*}[report::devices $celldict] ""
 
-    lappend lines {*}[report::title "3. Stage gains at tt" =] ""
+    lappend lines {*}[report::title "3. Capacitor arrays" =] ""
+    lappend lines "Each array is drawn from one square cap_cmim unit, and each capacitor" \
+        "takes the whole number of units nearest its target. The rules, the" \
+        "network check and the predictions take the drawn values." ""
+    lappend lines {*}[report::capacitors $celldict] ""
+
+    lappend lines {*}[report::title "4. Stage gains at tt" =] ""
     lappend lines "The gain of each stage is its transconductance over the conductance" \
         "of its output node in the sizer's small-signal network." ""
     lappend lines {*}[report::stages [dict get $predicted tt network] [dict get $sizing benches load_r]] ""
 
-    lappend lines {*}[report::title "4. Predicted and simulated figures" =] ""
+    lappend lines {*}[report::title "5. Predicted and simulated figures" =] ""
     lappend lines "Each cell gives the sizer's prediction and the simulated figure of the" \
         "schematic at that corner, with the trim code of the benches." ""
     lappend lines {*}[report::predictions $predicted [dict get $documents sim corners]] ""
 
-    lappend lines {*}[report::title "5. Mismatch budget of the idle current" =] ""
+    lappend lines {*}[report::title "6. Mismatch budget of the idle current" =] ""
     lappend lines "The sigmas come from the kit's Pelgrom coefficients for the devices'" \
         "areas and gm/ID at tt." ""
     lappend lines {*}[report::mismatch [dict get $sizing mismatch]] ""
 
-    lappend lines {*}[report::title "6. Trim" =] ""
+    lappend lines {*}[report::title "7. Trim" =] ""
     lappend lines "The calibration picks the code at every corner. The untrimmed current" \
         "is that of the middle code." ""
     lappend lines {*}[report::trim [dict get $documents trim]] ""
 
-    lappend lines {*}[report::title "7. Operating-point margins" =] ""
+    lappend lines {*}[report::title "8. Operating-point margins" =] ""
     lappend lines "Every device whose drain is not tied to its gate is held to 50 mV of" \
         "VDS minus VDSAT at every corner, with the trim code of the benches. A" \
         "diode is saturated whenever it conducts, and a trim switch passes the" \

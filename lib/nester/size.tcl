@@ -220,6 +220,8 @@ namespace eval nester::size {
         cap_cmim     {c0 c1}
     }
     variable group_keys {devices order dummies dummy_net ring ring_net}
+    variable array_keys {capacitors rows}
+    variable row_keys   {resistors dummies dummy_net ring ring_net}
 }
 
 proc nester::size::device_nets {name device} {
@@ -267,6 +269,8 @@ proc nester::size::cut_ports {names amplifier rings} {
 # EXISTING holds the cells sized before, whose names and devices are taken.
 proc nester::size::layout_cells {design entries amplifier existing} {
     variable group_keys
+    variable array_keys
+    variable row_keys
     if {[catch {dict size $entries}]} {
         error "layout_cells of $design is not a dict"
     }
@@ -285,14 +289,12 @@ proc nester::size::layout_cells {design entries amplifier existing} {
             error "layout cell $cell is not a dict"
         }
         foreach key [dict keys $entry] {
-            if {$key ni {devices groups}} {
+            if {$key ni {devices groups arrays rows}} {
                 error "layout cell $cell has unknown key '$key'"
             }
         }
-        foreach key {devices groups} {
-            if {![dict exists $entry $key]} {
-                error "layout cell $cell has no $key"
-            }
+        if {![dict exists $entry devices]} {
+            error "layout cell $cell has no devices"
         }
 
         # Devices, each from one cell only
@@ -312,26 +314,29 @@ proc nester::size::layout_cells {design entries amplifier existing} {
             dict set copied $name [dict get $devices $name]
         }
 
-        # Groups keep the spec's keys
-        set groups [dict get $entry groups]
-        if {[catch {dict size $groups}]} {
-            error "layout cell $cell: groups is not a dict"
-        }
+        # Groups, arrays and rows keep the spec's keys
+        set cut [dict create ports {} devices $copied]
         set rings {}
-        dict for {group data} $groups {
-            if {[catch {dict size $data}]} {
-                error "layout cell $cell: group $group is not a dict"
+        foreach {kind keys} [list groups $group_keys arrays $array_keys rows $row_keys] {
+            if {![dict exists $entry $kind]} continue
+            set parts [dict get $entry $kind]
+            if {[catch {dict size $parts}]} {
+                error "layout cell $cell: $kind is not a dict"
             }
-            foreach key [dict keys $data] {
-                if {$key ni $group_keys} {
-                    error "layout cell $cell: group $group has unknown key '$key'"
+            dict for {part data} $parts {
+                if {[catch {dict size $data}]} {
+                    error "layout cell $cell: [string range $kind 0 end-1] $part is not a dict"
                 }
+                foreach key [dict keys $data] {
+                    if {$key ni $keys} {
+                        error "layout cell $cell: [string range $kind 0 end-1] $part has unknown key '$key'"
+                    }
+                }
+                if {[dict exists $data ring_net]} { lappend rings [dict get $data ring_net] }
             }
-            if {[dict exists $data ring_net]} { lappend rings [dict get $data ring_net] }
+            dict set cut $kind $parts
         }
-
-        set ports [cut_ports $names $amplifier $rings]
-        set cut [dict create ports $ports devices $copied groups $groups]
+        dict set cut ports [cut_ports $names $amplifier $rings]
         nester::magic::check_cell $cell $cut
         dict set cells $cell $cut
     }
@@ -422,6 +427,7 @@ proc nester::cmd_size {args} {
     foreach key {dimensioning rules predicted mismatch benches} {
         dict set sizing $key [dict get $whole $key]
     }
+    if {[dict exists $spec area_budget]} { dict set sizing area_budget [dict get $spec area_budget] }
 
     size::write [dict get $options -out] $design $sizing
     return

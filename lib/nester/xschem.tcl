@@ -37,13 +37,19 @@ proc nester::xschem::banner {cell} {
 # Device list with dummies
 # ---------------------------------------------------------------------------
 
-# Dummies are written as their own devices with every terminal on the dummy
-# net, one a unit. They are taken from the layout's rows, so each has the
+# A capacitor array is written as one cap_cmim a unit, so that each unit
+# draws its own mismatch. Dummies are written as their own devices with
+# every terminal on the dummy net, one a unit. They are taken from the layout's rows, so each has the
 # size of the unit beside it and every row has its own pair.
 proc nester::xschem::cell_devices {celldict} {
     set devices [dict get $celldict devices]
     set list {}
     dict for {name device} $devices {
+        set units [expr {[dict exists $device units] ? [dict get $device units] : 1}]
+        if {[dict get $device model] eq "cap_cmim" && $units > 1} {
+            for {set unit 1} {$unit <= $units} {incr unit} { lappend list ${name}_$unit $device }
+            continue
+        }
         lappend list $name $device
     }
     if {[dict exists $celldict groups]} {
@@ -60,6 +66,20 @@ proc nester::xschem::cell_devices {celldict} {
                         w [dict get $unit w] l [dict get $unit l] role dummy]
                     lappend list MD[string toupper $group][incr index] $dummy
                 }
+            }
+        }
+    }
+    if {[dict exists $celldict rows]} {
+        dict for {row settings} [dict get $celldict rows] {
+            set net [dict get $settings dummy_net]
+            set index 0
+            foreach entry [nester::magic::resistor_row $row $settings $devices] {
+                lassign $entry kind neighbour
+                if {$kind ne "dummy"} continue
+                set unit [dict get $devices $neighbour]
+                set dummy [dict create model rppd p $net m $net body $net \
+                    w [dict get $unit w] l [dict get $unit l] bends 0 role dummy]
+                lappend list RD[string toupper $row][incr index] $dummy
             }
         }
     }

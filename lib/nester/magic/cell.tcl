@@ -8,25 +8,53 @@
 # Pure Tcl like the group check. Returns the nets that get a track.
 
 proc nester::magic::check_cell {cell entry} {
-    foreach key {ports devices groups} {
+    foreach key {ports devices} {
         if {![dict exists $entry $key]} {
             error "cell $cell has no $key"
         }
     }
     set devices [dict get $entry devices]
-    set groups [dict get $entry groups]
     if {[catch {dict size $devices}] || [dict size $devices] == 0} {
         error "cell $cell: devices is not a dict of devices"
     }
-    if {[catch {dict size $groups}] || [dict size $groups] == 0} {
-        error "cell $cell: groups is not a dict of groups"
-    }
-
-    set number {^[+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     dict for {device data} $devices {
         if {[catch {dict size $data}]} {
             error "cell $cell: $device is not a dict"
         }
+    }
+    set kinds {}
+    foreach key {groups arrays rows} {
+        if {[dict exists $entry $key]} { lappend kinds $key }
+    }
+    if {[llength $kinds] != 1} {
+        error "cell $cell needs one of groups, arrays or rows, not [expr {[llength $kinds] ? [join $kinds { and }] : {none}}]"
+    }
+    set parts [dict get $entry [lindex $kinds 0]]
+    if {[catch {dict size $parts}] || [dict size $parts] == 0} {
+        error "cell $cell: [lindex $kinds 0] is not a dict of [lindex $kinds 0]"
+    }
+    switch -- [lindex $kinds 0] {
+        groups { set nets [check_groups $cell $devices $parts] }
+        arrays { set nets [check_arrays $cell $devices $parts] }
+        rows   { set nets [check_rows $cell $devices $parts] }
+    }
+
+    set ports [dict get $entry ports]
+    if {[llength $ports] == 0} {
+        error "cell $cell has no ports"
+    }
+    foreach port $ports {
+        if {$port ni $nets} {
+            error "cell $cell: port $port is on no device terminal or ring"
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# Transistors in matched groups. Returns the nets that get a track.
+proc nester::magic::check_groups {cell devices groups} {
+    set number {^[+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    dict for {device data} $devices {
         foreach key {model d g s b units w l} {
             if {![dict exists $data $key]} {
                 error "cell $cell: $device has no $key"
@@ -71,17 +99,37 @@ proc nester::magic::check_cell {cell entry} {
             error "cell $cell: $device is in no group, and only groups have a layout"
         }
     }
+    return $nets
+}
 
-    set ports [dict get $entry ports]
-    if {[llength $ports] == 0} {
-        error "cell $cell has no ports"
+# Capacitors in arrays of equal units, each net of a plate in one piece.
+# Returns the nets of the plates.
+proc nester::magic::check_arrays {cell devices arrays} {
+    if {[dict size $arrays] != 1} {
+        error "cell $cell has [dict size $arrays] arrays, and a cell holds one"
     }
-    foreach port $ports {
-        if {$port ni $nets} {
-            error "cell $cell: port $port is on no device terminal or ring"
+    set owner [dict create]
+    set nets {}
+    dict for {array data} $arrays {
+        if {[catch {dict size $data}]} {
+            error "cell $cell: array $array is not a dict"
+        }
+        set slots [mim_slots $array $data $devices]
+        mim_check $array $slots $devices
+        foreach capacitor [dict get $data capacitors] {
+            if {[dict exists $owner $capacitor]} {
+                error "cell $cell: $capacitor is in arrays [dict get $owner $capacitor] and $array"
+            }
+            dict set owner $capacitor $array
+            lappend nets [dict get $devices $capacitor c0] [dict get $devices $capacitor c1]
         }
     }
-    return [lsort -unique $nets]
+    foreach device [dict keys $devices] {
+        if {![dict exists $owner $device]} {
+            error "cell $cell: $device is in no array, and only arrays have a layout"
+        }
+    }
+    return $nets
 }
 
 # ---------------------------------------------------------------------------
@@ -94,15 +142,26 @@ proc nester::magic::check_cell {cell entry} {
 proc nester::magic::draw_cell {cell entry} {
     check_cell $cell $entry
     set devices [dict get $entry devices]
-    set groups [dict get $entry groups]
+    if {[dict exists $entry arrays]} {
+        load $cell -silent
+        dict for {array data} [dict get $entry arrays] {
+            set bbox [mim_draw $array [mim_slots $array $data $devices] $devices [dict get $entry ports]]
+        }
+        return [dict create groups {} bbox $bbox]
+    }
+    set kind [expr {[dict exists $entry rows] ? "rows" : "groups"}]
 
     load $cell -silent
     set top 0
     set drawn [dict create]
     set tracks {}
     set right {}
-    dict for {group data} $groups {
-        set result [draw_group $group $data $devices 0 $top]
+    dict for {group data} [dict get $entry $kind] {
+        if {$kind eq "rows"} {
+            set result [draw_resistor_row $group $data $devices 0 $top]
+        } else {
+            set result [draw_group $group $data $devices 0 $top]
+        }
         dict set drawn $group $result
         lappend tracks {*}[dict get $result tracks]
         lassign [dict get $result outer] x1 y1 x2 y2
@@ -182,7 +241,9 @@ proc nester::magic::build {sizing cells outdir} {
         }
         set result [draw_cell $cell [dict get $entries $cell]]
         gds write [file join $outdir $cell.gds]
-        write_groups [file join $outdir $cell.groups] $cell [dict get $result groups]
+        if {[dict size [dict get $result groups]]} {
+            write_groups [file join $outdir $cell.groups] $cell [dict get $result groups]
+        }
         set size [lmap value [dict get $result bbox] { to_um $value }]
         puts "nester: $cell box $size"
     }

@@ -289,15 +289,19 @@ proc nester::magic::draw_group {name group devices left top} {
         dict for {net ty} $channel_y { lappend tracks [list $net $ty] }
     }
 
-    # Tracks start just left of the first via
-    set track_left [expr {[tcl::mathfunc::min {*}$vias] - $half_via \
-                          - [distance via_end] - [distance track_space]}]
-    set content [union $device_box \
-        [list $track_left [expr {$y + [distance track_space]}] \
-              [lindex $device_box 2] [expr {$top - $inset}]]]
+    return [enclose $ring $ring_net $tracks $vias $device_box \
+        [expr {$y + [distance track_space]}] [expr {$top - $inset}] [distance ring_clearance]]
+}
 
-    # Ring, joined to its net where that net's track crosses the right side
-    set inner [grow $content [distance ring_clearance]]
+# The ring around a group's devices and tracks, BOTTOM to TOP, at CLEARANCE
+# from them, joined to its net where that net's track crosses the right
+# side. The tracks start just left of the first via. Returns the group's
+# tracks, outer box, device box and ring.
+proc nester::magic::enclose {ring ring_net tracks vias devices bottom top clearance} {
+    set track_left [expr {[tcl::mathfunc::min {*}$vias] - [distance via_size] / 2 \
+                          - [distance via_end] - [distance track_space]}]
+    set content [union $devices [list $track_left $bottom [lindex $devices 2] $top]]
+    set inner [grow $content $clearance]
     lassign [ring_extent $ring $inner] outer ring_x
     guard_ring $ring $inner
     foreach track $tracks {
@@ -307,11 +311,10 @@ proc nester::magic::draw_group {name group devices left top} {
             break
         }
     }
-
     return [dict create \
         tracks  [lmap track $tracks { linsert $track end $track_left }] \
         outer   $outer \
-        devices $device_box \
+        devices $devices \
         ring    $ring \
     ]
 }

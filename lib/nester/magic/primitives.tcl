@@ -9,7 +9,9 @@ namespace eval nester::magic {
     # -----------------------------------------------------------------------
     # unit_space is the Activ gap between neighbouring unit devices. It is
     # twice the kit rule (0.21 um), which leaves room between the Metal1
-    # stubs and their vias.
+    # stubs and their vias. resistor_gap is the rppd generator's own poly
+    # gap, and resistor_space keeps a ring's implant 0.31 um clear of the
+    # EXTBlock over an rppd row (EXTB.c).
 
     variable distances [dict create \
         unit_space      0.42 \
@@ -29,6 +31,8 @@ namespace eval nester::magic {
         join_width      0.30 \
         join_pitch      0.70 \
         label_run       1.00 \
+        resistor_gap    0.48 \
+        resistor_space  0.60 \
         mim_gap         0.60 \
         mim_tab         1.00 \
         mim_strap       1.64 \
@@ -333,84 +337,6 @@ proc nester::magic::guard_ring {type inner} {
     if {$type eq "ntap"} {
         paint_box nwell {*}[lindex [ring_extent $type $inner] 0]
     }
-}
-
-# ---------------------------------------------------------------------------
-# MIM capacitor array
-# ---------------------------------------------------------------------------
-# COLUMNS x ROWS cap_cmim units of W x L um in the new cell NAME. Neighbours
-# are joined by a Metal5 tab between the bottom plates and a TopMetal1
-# strap between the top plates, as the generator joins its own columns.
-# The plates are labelled TOP and BOTTOM.
-
-proc nester::magic::mim_array {name columns rows w l top bottom} {
-    foreach {what value} [list columns $columns rows $rows] {
-        if {![string is integer -strict $value] || $value < 1} {
-            error "MIM array $name: $what must be a positive integer, not '$value'"
-        }
-    }
-    set parameters [sg13g2::cap_cmim_defaults]
-    foreach {what value} [list w $w l $l] {
-        if {![string is double -strict $value] \
-                || $value < [dict get $parameters ${what}min] \
-                || $value > [dict get $parameters ${what}max]} {
-            error "MIM array $name: unit $what '$value' is outside the generator's range"
-        }
-    }
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters doports 0
-
-    set unit [generate cap_cmim $parameters]
-    set rects [dict get $unit rects]
-    foreach layer {metal5 mimcapcontact} {
-        if {![dict exists $rects $layer] || [llength [dict get $rects $layer]] != 1} {
-            error "generated [dict get $unit cell] has no single $layer plate"
-        }
-    }
-    lassign [lindex [dict get $rects metal5] 0] px1 py1 px2 py2
-    lassign [lindex [dict get $rects mimcapcontact] 0] tx1 ty1 tx2 ty2
-    set pitch_x [expr {$px2 - $px1 + [distance mim_gap]}]
-    set pitch_y [expr {$py2 - $py1 + [distance mim_gap]}]
-    set tab [expr {[distance mim_tab] / 2}]
-    set strap [expr {[distance mim_strap] / 2}]
-
-    load $name -silent
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            set x [expr {$column * $pitch_x}]
-            set y [expr {$row * $pitch_y}]
-            box values $x $y $x $y
-            getcell [dict get $unit cell] child 0 0
-            identify C${column}_$row
-
-            # Joins to the right and upwards
-            set cx [expr {$x + ($px1 + $px2) / 2}]
-            set cy [expr {$y + ($py1 + $py2) / 2}]
-            if {$column + 1 < $columns} {
-                paint_box m5 [expr {$x + $px2}] [expr {$cy - $tab}] \
-                             [expr {$x + $pitch_x + $px1}] [expr {$cy + $tab}]
-                paint_box m6 [expr {$x + $tx2}] [expr {$cy - $strap}] \
-                             [expr {$x + $pitch_x + $tx1}] [expr {$cy + $strap}]
-            }
-            if {$row + 1 < $rows} {
-                paint_box m5 [expr {$cx - $tab}] [expr {$y + $py2}] \
-                             [expr {$cx + $tab}] [expr {$y + $pitch_y + $py1}]
-                paint_box m6 [expr {$cx - $strap}] [expr {$y + $ty2}] \
-                             [expr {$cx + $strap}] [expr {$y + $pitch_y + $ty1}]
-            }
-        }
-    }
-
-    # Top plate label in the middle of the first unit, bottom plate label
-    # on its margin outside the MIM
-    port_label $top m6 [expr {($tx1 + $tx2) / 2}] [expr {($ty1 + $ty2) / 2}]
-    port_label $bottom m5 [expr {$px1 + [distance mim_gap] / 2}] [expr {($py1 + $py2) / 2}]
-
-    select top cell
-    set bbox [box values]
-    select clear
-    return $bbox
 }
 
 # Port label on a patch of LAYER painted in the current cell, so that the
