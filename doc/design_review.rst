@@ -704,9 +704,13 @@ the row is missed on the larger draw although the 30 samples of sign-off
 meet it (-6.60 mV). A second draw on seeds 7001 to 7100 (`make mc SAMPLES=100
 FIRST=7001`, 34 s on eight cores) reads a mean of -1.18 mV and a sigma of
 2.52 mV, so -8.72 to 6.37 mV, with the trimmed idle current within 13.7 % of
-target on every sample. Its trim run of seed 7058 reaches the operating point
-at code 7 only by source stepping; under the earlier log rule that voided the
-whole draw. The missed offset stands in signoff/pending
+target on every sample. On the netlist of that draw, with each capacitor a
+single square, the trim run of seed 7058 reached its operating point at code
+7 only by source stepping, which under the earlier log rule voided the whole
+draw. With the capacitors drawn as arrays the same die (61.27 uA at code 3)
+converges by dynamic gmin stepping at every code, and no seed of 7001 to
+7100 needs source stepping; the draw's figures are unchanged, because the
+capacitors play no part at DC. The missed offset stands in signoff/pending
 (laz-nester:stretch-rows).
 
 9. Findings of the review of the layout, extraction and views plan
@@ -757,7 +761,9 @@ numbered as in the review.
        every stepping fails, a log with a singular matrix and no stepping
        after it, and a deck whose first operating point fails and whose second
        converges are errors. tests/trim.test runs the trim bench on seed 7058
-       at tt, which now picks a code.
+       at tt, which picks code 3. Since the capacitors are drawn as arrays
+       that die converges by dynamic gmin stepping, so the live case is a
+       listed miss (tests/misses) and the log stands for it.
    * - 17
      - With the selector sides exchanged, the operating point may settle on
        the balanced but unstable root of the reversed loop, where the trim
