@@ -116,7 +116,7 @@ test mc-sample-trim-code-missing {} -body {
 
 test mc-limits-from-rows {} -body {
     nester::mc::limits $cases/mc_limits.toml
-} -result {vos_mv {row offset min -0.5 max 0.5} iq_error_pct {row trimmed_iq_mismatch max 1.0}}
+} -result {vos_mv {row offset min -0.5 max 0.5 statistic 3sigma} iq_error_pct {row trimmed_iq_mismatch max 1.0}}
 
 test mc-limits-row-missing {} -body {
     set text [string map {{"offset"} {"offset_dc"}} [nester::util::read_file $cases/mc_limits.toml]]
@@ -285,6 +285,15 @@ test mc-report-against-samples {} -body {
     }
     list $checks [dict get $report count] [dict get $report corner]
 } -result {{1 1 1 1 1 1 1 1} 3 tt}
+
+# Only the row whose statistic is 3sigma gets three sigma about its mean
+test mc-three-sigma-by-row {} -body {
+    set figures [dict get [json_file $out/first.json] figures]
+    set vos [dict get $figures vos_mv]
+    list [dict get $vos statistic] \
+        [expr {abs([dict get $vos three_sigma low] - ([dict get $vos mean] - 3 * [dict get $vos sigma])) < 1e-5}] \
+        [dict exists $figures iq_error_pct three_sigma] [dict exists $figures iq_error_pct statistic]
+} -result {3sigma 1 0 0}
 
 # The sign-off bench on the same netlist, with the command's mismatch header
 # and seed in a header file, must read the same die

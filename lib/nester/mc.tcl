@@ -46,7 +46,8 @@ proc nester::mc::corner {path name} {
     error "$path has no corner $name"
 }
 
-# The bounds of each judged figure, from its row of the limits file
+# The bounds of each judged figure, and the row's statistic where it names
+# one, from its row of the limits file
 proc nester::mc::limits {path} {
     variable rows
     set specs [nester::util::tables $path spec]
@@ -71,6 +72,7 @@ proc nester::mc::limits {path} {
         if {![dict exists $bounds min] && ![dict exists $bounds max]} {
             error "row $name of $path has neither min nor max"
         }
+        if {[dict exists $found statistic]} { dict set bounds statistic [dict get $found statistic] }
         dict set limits $figure $bounds
     }
     return $limits
@@ -155,7 +157,7 @@ proc nester::mc::summary {samples limits} {
             if {![dict exists $sample $figure]} { error "sample [dict get $sample seed] has no $figure" }
             lappend values [dict get $sample $figure]
         }
-        if {[catch {statistics $values [dict remove $bounds row]} result]} {
+        if {[catch {statistics $values [dict remove $bounds row statistic]} result]} {
             error "$figure over the samples: $result"
         }
         dict set summary $figure [dict merge $bounds $result]
@@ -207,7 +209,8 @@ proc nester::mc::run {jobs} {
 # ---------------------------------------------------------------------------
 
 # N seeds from the first at the tt corner, each an offset run and a trim
-# run, against one typical die. The report is written only when every run has succeeded.
+# run, against one typical die. The report is written only when every run
+# has succeeded.
 proc nester::cmd_mc {args} {
     set design [lindex $args 0]
     if {$design eq "" || [string index $design 0] eq "-"} {
@@ -263,7 +266,11 @@ proc nester::cmd_mc {args} {
             [dict get $results mc-$design-trim-$seed] $reference $target]
     }
     set figures [mc::summary $samples $limits]
-    dict set figures vos_mv three_sigma [mc::three_sigma [dict get $figures vos_mv]]
+    dict for {name figure} $figures {
+        if {[dict exists $figure statistic] && [dict get $figure statistic] eq "3sigma"} {
+            dict set figures $name three_sigma [mc::three_sigma $figure]
+        }
+    }
     set report [dict create design $design corner [dict get $corner name] count $count \
         first_seed $first last_seed $last target_ua [expr {1e6 * $target}] figures $figures \
         codes [mc::codes $samples] samples $samples]
@@ -317,7 +324,7 @@ proc nester::mc::json {report} {
         set fields {}
         dict for {key value} $figure {
             switch -- $key {
-                row                                         { set value [json::write string $value] }
+                row - statistic                             { set value [json::write string $value] }
                 min - max - mean - sigma - least - greatest { set value [format %.7g $value] }
                 three_sigma {
                     set value [json::write object low [format %.7g [dict get $value low]] \

@@ -39,8 +39,9 @@ proc nester::xschem::banner {cell} {
 
 # A capacitor array is written as one cap_cmim a unit, so that each unit
 # draws its own mismatch. Dummies are written as their own devices with
-# every terminal on the dummy net, one a unit. They are taken from the layout's rows, so each has the
-# size of the unit beside it and every row has its own pair.
+# every terminal on the dummy net, one a unit. They are taken from the
+# layout's rows, so each has the size of the unit beside it and every row
+# has its own pair.
 proc nester::xschem::cell_devices {celldict} {
     set devices [dict get $celldict devices]
     set list {}
