@@ -718,8 +718,8 @@ capacitors play no part at DC. The missed offset stands in signoff/pending
 
 The review of the plan for the whole layout, the checks after extraction and
 the views (Design review of the hnmc_opamp plan, section 'Review of the
-layout, extraction and views plan') found five cases. The findings are
-numbered as in the review.
+layout, extraction and views plan') found five cases, and a sixth was found
+on the landed design. The findings are numbered as in the review.
 
 .. list-table::
    :header-rows: 1
@@ -773,11 +773,10 @@ numbered as in the review.
      - swapped_selector is also entered against classab_pm, whose loop-gain
        bench sees the reversed sign.
      - The fault swapped_selector_classab in signoff/hnmc_opamp.toml plants
-       the same patch against spec:classab_pm/schematic, and is a listed miss
-       in signoff/pending. The swapped netlist settles on a railed root,
-       where the loop gain stays under 0 dB (-24.8 dB at 1 Hz at tt), so the
-       bench reads no crossover and sign-off counts the row as not measured,
-       which is no catch. At its balanced root the swapped loop carries the
+       the same patch. The swapped netlist settles on a railed root, where
+       the loop gain stays under 0 dB (-24.8 dB at 1 Hz at tt), so no margin
+       is measured there, and the entry is held against classab_loop_gain
+       (finding 20). At its balanced root the swapped loop carries the
        currents of the sound amplifier, so started from every node of the
        sound amplifier's operating point the same netlist settles there,
        with 49.1 dB of loop gain and a phase that starts at 180 degrees.
@@ -806,6 +805,63 @@ numbered as in the review.
      - Not built. The views step stands in signoff/pending (laz-nester:views).
        `laz-nester mc` already writes its first and last seed into its
        report.
+   * - 20
+     - A reversed class-AB loop on its railed root has no crossover, so the
+       classab bench measured no phase margin, the run ended on the failed
+       crossing measurement, and sign-off counted the fault as no catch.
+     - medium
+     - Own row classab_loop_gain on the bench's loop gain at 1 Hz, least of
+       idle, full source and full sink, with its least figure of 40 dB
+       worked out from the trimmed idle-current row in section 9 of the
+       hand-analysis report. The bench measures the crossover only where
+       the loop gain starts above 0 dB and falls under it, and prints the
+       loop gain in every case. swapped_selector_classab is entered against
+       the new row.
+     - `signoff run signoff/hnmc_opamp.toml` on the change that adds the row
+       catches swapped_selector_classab (faults 8 of 8), and the sound
+       amplifier reads 45.4 dB (ss_hot) to 52.3 dB (ss_cold) on the
+       schematic. tests/classab.test reads -24.8 dB
+       on the swapped netlist and compares the loop gain with a second
+       method (section 9.1).
+
+9.1 Class-AB loop gain by two methods
+-------------------------------------
+
+The classab bench injects antiphase currents at the selector's drains ds
+and dr. The second method breaks the loop at the gates of the correction
+mirrors instead, which the PMOS diodes on ds and dr drive, and injects
+antiphase voltages there. Both were run at tt on the schematic by
+tests/classab.test (case classab-against-gate-break), which holds the
+loop gain within 3 dB and the margin within 8 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Current injection (dB)
+     - Gate break (dB)
+     - Current injection (deg)
+     - Gate break (deg)
+   * - idle
+     - 48.99
+     - 50.92
+     - 71.7
+     - 71.6
+   * - full source
+     - 49.52
+     - 51.67
+     - 76.2
+     - 75.8
+   * - full sink
+     - 48.65
+     - 50.64
+     - 71.0
+     - 71.2
+
+The gate break reads about 2 dB more. Each single injection assumes an
+infinite impedance on one side of the break, the selector's output
+resistance for the current and the gate for the voltage. A factor of two
+in the loop gain would show as 6 dB.
 
 10. Passive cells and the area of the parts
 ===========================================

@@ -1024,3 +1024,32 @@ held. A switched-off leg is not held either. Figures are in mV.
      - 947.5
      - 722.1
      - 860.8
+
+9. Class-AB loop gain
+=====================
+
+Without the class-AB loop nothing but the levels of n2a and n2b sets
+the idle current, so the loop is held against a disturbance of the whole
+idle current and leaves 1/(1 + T) of it. The residue must fit into the
+trimmed idle-current row beside the half code step of the calibration.
+This needs a loop gain of at least 39.9 dB, which the own row
+classab_loop_gain holds at its least figure of idle, full source and full
+sink at 1 Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - trimmed idle-current row
+     - 15.0 %
+   * - half code step at the middle code
+     - 6.25 %
+   * - half code step at the lowest code
+     - 10.00 %
+   * - disturbance without the loop
+     - 100 %
+   * - residue allowed to the loop
+     - 1.0 %
+   * - least loop gain T
+     - 99.0, 39.9 dB

@@ -112,7 +112,19 @@ test classab-summary-reversed-negative-start {} -body {
 
 test classab-summary-missing {} -body {
     nester::classab::summary [dict remove [run_values] pm_sink]
-} -returnCodes error -result {pm_sink missing}
+} -returnCodes error -result {pm_sink and xo_sink must come together}
+
+# A condition without a crossover leaves the margin unmeasured, and the
+# loop gain is still read
+test classab-summary-uncrossed {} -body {
+    set summary [nester::classab::summary [dict remove [run_values gain0_sink -24.8] pm_sink xo_sink]]
+    list [dict exists $summary classab_pm_deg] [dict get $summary classab_uncrossed] \
+        [dict get $summary classab_loop_gain_db]
+} -result {0 sink -24.8}
+
+test classab-summary-garbled-gain {} -body {
+    nester::classab::summary [run_values gain0_source 4x9]
+} -returnCodes error -result {gain0_source '4x9' is not a gain}
 
 test classab-summary-no-start-phase {} -body {
     nester::classab::summary [dict remove [run_values] ph0_idle]
@@ -183,11 +195,14 @@ test classab-against-gate-break {} -body {
     foreach condition {idle source sink} {
         set a [dict get $injected pm_$condition]
         set b [dict get $voltage pm_$condition]
-        puts [format "classab %s at tt: current injection %.1f deg, gate break %.1f deg" $condition $a $b]
-        lappend errors [expr {abs($a - $b) < 8}]
+        set ga [dict get $injected gain0_$condition]
+        set gb [dict get $voltage gain0_$condition]
+        puts [format "classab %s at tt: current injection %.1f deg and %.2f dB at 1 Hz,\
+            gate break %.1f deg and %.2f dB" $condition $a $ga $b $gb]
+        lappend errors [expr {abs($a - $b) < 8}] [expr {abs($ga - $gb) < 3}]
     }
     set errors
-} -result {1 1 1}
+} -result {1 1 1 1 1 1}
 
 # The drains of the minimum selector and of the reference side exchanged, as
 # the planted fault swapped_selector exchanges them in the device table
@@ -220,10 +235,15 @@ proc classab_run {name text start} {
 }
 
 # Without a start the swapped loop settles on a railed root, where its
-# gain stays under 0 dB, so no margin can be read and the run is an error
+# gain stays under 0 dB, so no margin can be read, and the loop gain is
+# the figure that fails
 test classab-swapped-selector-railed {} -body {
-    classab_run swapped-railed [swapped $netlist] {}
-} -returnCodes error -match glob -result {*meas ac xo_idle when tdb=0 fall=last failed*}
+    set summary [nester::classab::summary [classab_run swapped-railed [swapped $netlist] {}]]
+    puts [format "classab swapped at tt without a start: loop gain %.1f dB, no crossover at %s" \
+        [dict get $summary classab_loop_gain_db] [dict get $summary classab_uncrossed]]
+    list [dict exists $summary classab_pm_deg] [dict get $summary classab_uncrossed] \
+        [expr {[dict get $summary classab_loop_gain_db] < 0}]
+} -result {0 {idle source sink} 1}
 
 # At its balanced root the swapped loop carries the currents of the sound
 # amplifier, whose operating point therefore lies on that root. Started from

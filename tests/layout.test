@@ -410,17 +410,29 @@ proc rollup_cells {} {
 test layout-rollup-by-hand {} -body {
     set lines [nester::layout::rollup [dict merge [rollup_cells] {mos2 {groups {h {}}}}] \
         {mos {10 20} caps {30 30} row {2 50} mos2 {5 4}} \
-        {transistors 400 capacitors 1000 resistors 50 routing 200}]
+        {transistors 400 capacitors 1000 resistors 50 routing 200} {mos caps row mos2}]
     lmap line [lrange $lines 5 end] { regsub -all {\s+} [string trim $line] { } }
 } -result {{sum of transistors 220 of 400 ( 55 %)} {sum of capacitors 900 of 1000 ( 90 %)} {sum of resistors 100 of 50 (200 %)} {sum of routing not drawn of 200} {sum of the cells 1220 of 1650 ( 74 %), routing not drawn}}
 
+# Two of the four cells built: the sum is partial and names the others
+test layout-rollup-partial {} -body {
+    set lines [nester::layout::rollup [dict merge [rollup_cells] {mos2 {groups {h {}}}}] \
+        {mos {10 20} row {2 50}} \
+        {transistors 400 capacitors 1000 resistors 50 routing 200} {mos caps row mos2}]
+    regsub -all {\s+} [string trim [lindex $lines end]] { }
+} -result {sum of the cells 300 of 1650 ( 18 %), routing not drawn, partial: caps, mos2 left out}
+
 test layout-rollup-missing-line {} -body {
-    nester::layout::rollup [rollup_cells] {mos {1 1}} {transistors 400 capacitors 1000 routing 200}
+    nester::layout::rollup [rollup_cells] {mos {1 1}} {transistors 400 capacitors 1000 routing 200} {mos}
 } -returnCodes error -result {area budget has no resistors}
 
 test layout-rollup-garbled-line {} -body {
-    nester::layout::rollup [rollup_cells] {mos {1 1}} {transistors 4e2um capacitors 1000 resistors 50 routing 200}
+    nester::layout::rollup [rollup_cells] {mos {1 1}} {transistors 4e2um capacitors 1000 resistors 50 routing 200} {mos}
 } -returnCodes error -result {area budget of transistors is '4e2um', not an area}
+
+test layout-rollup-cell-without-kind {} -body {
+    nester::layout::rollup {mos {devices {}}} {mos {1 1}} {transistors 400 capacitors 1000 resistors 50 routing 200} {mos}
+} -returnCodes error -result {cell mos needs one of groups, arrays or rows, not none}
 
 # ---------------------------------------------------------------------------
 # Capacitor arrays

@@ -99,6 +99,61 @@ test report-capacitors-none {} -body {
 } -returnCodes error -result {no capacitor is drawn in an array}
 
 # ---------------------------------------------------------------------------
+# Class-AB loop gain
+# ---------------------------------------------------------------------------
+
+# A residue of 1 % of a whole disturbance needs T = 99, 39.91 dB; 2 % of
+# half of it needs T = 24, 27.60 dB
+test report-loop-gain-by-hand {} -body {
+    lmap budget {{disturbance 1.0 share 0.01} {disturbance 0.5 share 0.02}} {
+        set needed [nester::report::loop_gain_min $budget]
+        format "%.2f %.2f" [dict get $needed loop] [dict get $needed db]
+    }
+} -result {{99.00 39.91} {24.00 27.60}}
+
+test report-loop-gain-share-too-large {} -body {
+    nester::report::loop_gain_min {disturbance 0.5 share 0.5}
+} -returnCodes error -result {class-AB loop budget: the share is not below the disturbance}
+
+test report-loop-gain-missing {} -body {
+    nester::report::loop_gain_min {disturbance 1.0}
+} -returnCodes error -result {class-AB loop budget has no share}
+
+test report-loop-gain-garbled {} -body {
+    nester::report::loop_gain_min {disturbance 1.0 share 1%}
+} -returnCodes error -result {class-AB loop budget: share '1%' is not a positive fraction}
+
+# A fixed leg of 5 units and unit steps: 1/16 at code 3, 1/10 at code 0
+test report-half-step-by-hand {} -body {
+    set cell {devices {
+        M600 {model sg13_lv_nmos role trim d vref units 5}
+        M603 {model sg13_lv_nmos role trim d t3 units 4}
+        M601 {model sg13_lv_nmos role trim d t1 units 1}
+        M602 {model sg13_lv_nmos role trim d t2 units 2}
+        M3   {model sg13_lv_nmos role bias d ibias units 4}}}
+    list [nester::report::half_step $cell 3] [nester::report::half_step $cell 0]
+} -result {0.0625 0.1}
+
+test report-half-step-no-fixed-leg {} -body {
+    nester::report::half_step {devices {M601 {model sg13_lv_nmos role trim d t1 units 1}}} 3
+} -returnCodes error -result {the device table has no fixed and switched trim legs}
+
+# The own row in the sign-off configuration is the report's least loop
+# gain, rounded up to a whole decibel
+test report-loop-gain-row {} -body {
+    set budget [dict get [nester::util::read_dict designs/hnmc_opamp/spec.tcl] classab_loop]
+    set needed [dict get [nester::report::loop_gain_min $budget] db]
+    set row [lsearch -inline -index 1 [lmap row [nester::util::tables signoff/hnmc_opamp.toml spec] {
+        list [dict get $row name] [dict get $row name] [dict get $row min]
+    }] classab_loop_gain]
+    expr {[lindex $row 2] == ceil($needed)}
+} -result 1
+
+test report-row-max-missing {} -body {
+    nester::report::row_max signoff/hnmc_opamp.limits.toml nokit_row
+} -returnCodes error -result {signoff/hnmc_opamp.limits.toml has no row nokit_row}
+
+# ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
 

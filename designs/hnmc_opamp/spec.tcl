@@ -207,6 +207,20 @@ benches {
 }
 
 # ---------------------------------------------------------------------------
+# Class-AB loop gain
+# ---------------------------------------------------------------------------
+# Without the loop nothing but the levels of the high-impedance nodes n2a
+# and n2b sets the idle current, so the loop is held against a disturbance
+# of the whole idle current. Its residue may take 1 % of the target, a
+# fifteenth of the trimmed idle-current row, which leaves the rest of the
+# row to the calibration's half code step and to margin.
+
+classab_loop {
+    disturbance  1.0
+    share        0.01
+}
+
+# ---------------------------------------------------------------------------
 # Area budget (um2)
 # ---------------------------------------------------------------------------
 # Routing holds the rings, routing channels, straps and pins of the top cell.

@@ -126,21 +126,26 @@ proc nester::classab::deck {cell header netlist settings tail} {
             "let tph = 180 / pi * cph(tloop)" \
             "let ph0_$condition = tph\[0\]" \
             "let gain0_$condition = tdb\[0\]" \
+            "print ph0_$condition gain0_$condition" \
+            "let least = vecmin(tdb)" \
+            "if gain0_$condition gt 0 and least lt 0" \
             "meas ac xo_$condition when tdb=0 fall=last" \
             "meas ac ph_$condition find tph when tdb=0 fall=last" \
             "let pm_$condition = 180 + ph_$condition" \
-            "print pm_$condition xo_$condition ph0_$condition gain0_$condition"
+            "print pm_$condition xo_$condition" \
+            "end"
     }
     lappend lines .endc .end
     return [join $lines \n]\n
 }
 
-# Names the deck prints
+# Names the deck always prints. A condition whose loop gain does not start
+# above 0 dB and fall under it prints no crossover and no margin.
 proc nester::classab::printed {} {
     variable conditions
     set names {}
     foreach condition $conditions {
-        lappend names pm_$condition xo_$condition tail_$condition ph0_$condition gain0_$condition
+        lappend names tail_$condition ph0_$condition gain0_$condition
     }
     return $names
 }
@@ -159,29 +164,43 @@ proc nester::classab::margin {margin start} {
 
 # The worst margin of the three conditions, with its crossover, the least
 # loop gain at the lowest frequency, and the tail margin at idle. Of equal
-# margins the first condition is kept.
+# margins the first condition is kept. Where a condition has no crossover
+# the margin is not measured, so the summary holds no margin and names the
+# conditions in classab_uncrossed.
 proc nester::classab::summary {values} {
     variable conditions
     set worst {}
     set gain {}
+    set uncrossed {}
     foreach condition $conditions {
-        foreach key {pm xo ph0 gain0} {
+        foreach key {ph0 gain0} {
             if {![dict exists $values ${key}_$condition]} { error "${key}_$condition missing" }
         }
+        set low [dict get $values gain0_$condition]
+        if {![nester::util::is_number $low]} { error "gain0_$condition '$low' is not a gain" }
+        if {$gain eq "" || $low < $gain} { set gain $low }
+        set crossed [lmap key {pm xo} { dict exists $values ${key}_$condition }]
+        if {$crossed eq {0 0}} {
+            lappend uncrossed $condition
+            continue
+        }
+        if {$crossed ne {1 1}} { error "pm_$condition and xo_$condition must come together" }
         set margin [margin [dict get $values pm_$condition] [dict get $values ph0_$condition]]
         if {$worst eq "" || $margin < [lindex $worst 1]} {
             set worst [list $condition $margin [dict get $values xo_$condition]]
         }
-        set low [dict get $values gain0_$condition]
-        if {$gain eq "" || $low < $gain} { set gain $low }
     }
     if {![dict exists $values tail_idle]} { error "tail_idle missing" }
-    return [dict create \
-        classab_pm_deg          [lindex $worst 1] \
-        classab_crossover_hz    [lindex $worst 2] \
-        classab_worst           [lindex $worst 0] \
+    set summary [dict create \
         classab_loop_gain_db    $gain \
-        selector_tail_margin_mv [dict get $values tail_idle]]
+        selector_tail_margin_mv [dict get $values tail_idle] \
+        classab_uncrossed       $uncrossed]
+    if {![llength $uncrossed]} {
+        dict set summary classab_pm_deg       [lindex $worst 1]
+        dict set summary classab_crossover_hz [lindex $worst 2]
+        dict set summary classab_worst        [lindex $worst 0]
+    }
+    return $summary
 }
 
 # ---------------------------------------------------------------------------
@@ -211,6 +230,12 @@ proc nester::cmd_classab {args} {
     set values [nester::spice::run classab-bench $deck -expect [classab::printed] \
         -dir [file normalize [file join $dir classab]]]
     set summary [classab::summary $values]
-    foreach name $figures { puts "$name = [dict get $summary $name]" }
+    foreach name $figures {
+        if {[dict exists $summary $name]} { puts "$name = [dict get $summary $name]" }
+    }
+    if {[llength [dict get $summary classab_uncrossed]]} {
+        puts stderr "laz-nester classab: no crossover at [join [dict get $summary classab_uncrossed] {, }],\
+            so the phase margin is not measured"
+    }
     return
 }

@@ -116,7 +116,7 @@ proc nester::cmd_layout {args} {
     file mkdir $gdsdir
     set sizes [dict create]
     foreach cell $build {
-        set expected [layout::ringed [dict get $entries $cell]]
+        set expected [layout::ringed $cell [dict get $entries $cell]]
         set suffixes [expr {[llength $expected] ? {gds groups} : {gds}}]
         foreach suffix $suffixes {
             set path [file join $rundir $cell.$suffix]
@@ -148,7 +148,8 @@ proc nester::cmd_layout {args} {
     }
     puts [format "layout: Magic took %.1f s" $seconds]
     if {[dict exists $sizing area_budget]} {
-        foreach line [layout::rollup $entries $sizes [dict get $sizing area_budget]] {
+        set drawn [lsearch -all -inline -not -exact [layout::default_cells $design $sizing] $design]
+        foreach line [layout::rollup $entries $sizes [dict get $sizing area_budget] $drawn] {
             puts "layout: $line"
         }
     }
@@ -159,16 +160,16 @@ proc nester::cmd_layout {args} {
 # Area roll-up
 # ---------------------------------------------------------------------------
 
-proc nester::layout::kind {entry} {
-    foreach {key kind} {groups transistors arrays capacitors rows resistors} {
-        if {[dict exists $entry $key]} { return $kind }
-    }
-    error "cell has no groups, arrays or rows"
+proc nester::layout::kind {cell entry} {
+    return [dict get {groups transistors arrays capacitors rows resistors} \
+        [nester::magic::cell_kind $cell $entry]]
 }
 
 # Each built cell's area and the sum of each kind against its line of the
-# budget. The routing line stays open until the top cell is drawn.
-proc nester::layout::rollup {entries sizes budget} {
+# budget. The routing line stays open until the top cell is drawn. A sum
+# over fewer cells than DRAWN, the cells that the design lays out, is
+# partial and names the cells left out.
+proc nester::layout::rollup {entries sizes budget drawn} {
     set kinds {transistors capacitors resistors routing}
     foreach kind $kinds {
         if {![dict exists $budget $kind]} { error "area budget has no $kind" }
@@ -181,7 +182,7 @@ proc nester::layout::rollup {entries sizes budget} {
     set sums [dict create transistors 0.0 capacitors 0.0 resistors 0.0]
     dict for {cell size} $sizes {
         lassign $size width height
-        set kind [kind [dict get $entries $cell]]
+        set kind [kind $cell [dict get $entries $cell]]
         set area [expr {$width * $height}]
         dict set sums $kind [expr {[dict get $sums $kind] + $area}]
         lappend lines [format "%-20s %-12s %7.2f x %6.2f %12.0f" $cell $kind $width $height $area]
@@ -200,8 +201,16 @@ proc nester::layout::rollup {entries sizes budget} {
         lappend lines [format "%-33s %16s %12.0f of %6.0f (%3.0f %%)" "sum of $kind" "" $sum \
             [dict get $budget $kind] [expr {100 * $sum / [dict get $budget $kind]}]]
     }
-    lappend lines [format "%-33s %16s %12.0f of %6.0f (%3.0f %%), routing not drawn" "sum of the cells" "" \
+    set left {}
+    foreach cell $drawn {
+        if {![dict exists $sizes $cell]} { lappend left $cell }
+    }
+    set last [format "%-33s %16s %12.0f of %6.0f (%3.0f %%), routing not drawn" "sum of the cells" "" \
         $total $planned [expr {100 * $total / $planned}]]
+    if {[llength $left]} {
+        append last ", partial: [join $left {, }] left out"
+    }
+    lappend lines $last
     return $lines
 }
 
@@ -210,12 +219,10 @@ proc nester::layout::rollup {entries sizes budget} {
 # ---------------------------------------------------------------------------
 
 # The groups and resistor rows of a cell that have a guard ring
-proc nester::layout::ringed {entry} {
-    set names {}
-    foreach key {groups rows} {
-        if {[dict exists $entry $key]} { lappend names {*}[dict keys [dict get $entry $key]] }
-    }
-    return $names
+proc nester::layout::ringed {cell entry} {
+    set kind [nester::magic::cell_kind $cell $entry]
+    if {$kind eq "arrays"} { return {} }
+    return [dict keys [dict get $entry $kind]]
 }
 
 # The sizer names the cells that have a layout. A sizing without that list

@@ -223,6 +223,67 @@ proc nester::report::margins {simulated} {
     return [table [list Device {*}$corners] $rows]
 }
 
+# Half a code step of the calibration at CODE, as a fraction of the
+# current there. The fixed leg drives vref alone, and each switched leg
+# adds its units to it.
+proc nester::report::half_step {celldict code} {
+    set fixed {}
+    set unit {}
+    dict for {name device} [dict get $celldict devices] {
+        if {![dict exists $device role] || [dict get $device role] ne "trim"} continue
+        set units [dict get $device units]
+        if {[dict get $device d] eq "vref"} {
+            set fixed $units
+        } elseif {$unit eq "" || $units < $unit} {
+            set unit $units
+        }
+    }
+    if {$fixed eq "" || $unit eq ""} { error "the device table has no fixed and switched trim legs" }
+    return [expr {0.5 * $unit / ($fixed + $code * $unit)}]
+}
+
+# Least class-AB loop gain that keeps the residue of a disturbance of the
+# idle current within its share: the loop leaves 1/(1 + T) of it
+proc nester::report::loop_gain_min {budget} {
+    foreach key {disturbance share} {
+        if {![dict exists $budget $key]} { error "class-AB loop budget has no $key" }
+        set value [dict get $budget $key]
+        if {![nester::util::is_number $value] || $value <= 0} {
+            error "class-AB loop budget: $key '$value' is not a positive fraction"
+        }
+    }
+    set loop [expr {[dict get $budget disturbance] / double([dict get $budget share]) - 1}]
+    if {$loop <= 0} { error "class-AB loop budget: the share is not below the disturbance" }
+    return [dict create loop $loop db [expr {20 * log10($loop)}]]
+}
+
+proc nester::report::loop_gain {budget celldict row} {
+    set needed [loop_gain_min $budget]
+    set middle [expr {100 * [half_step $celldict $nester::trim::middle]}]
+    set lowest [expr {100 * [half_step $celldict 0]}]
+    set rows [list \
+        [list {trimmed idle-current row} [format "%.1f %%" $row]] \
+        [list {half code step at the middle code} [format "%.2f %%" $middle]] \
+        [list {half code step at the lowest code} [format "%.2f %%" $lowest]] \
+        [list {disturbance without the loop} [format "%.0f %%" [expr {100 * [dict get $budget disturbance]}]]] \
+        [list {residue allowed to the loop} [format "%.1f %%" [expr {100 * [dict get $budget share]}]]] \
+        [list {least loop gain T} [format "%.1f, %.1f dB" [dict get $needed loop] [dict get $needed db]]]]
+    return [table {Quantity Value} $rows]
+}
+
+# The max of the limits row NAME
+proc nester::report::row_max {path name} {
+    foreach row [nester::util::tables $path spec] {
+        if {[dict exists $row name] && [dict get $row name] eq $name} {
+            if {![dict exists $row max] || ![nester::util::is_number [dict get $row max]]} {
+                error "$path: row $name has no max"
+            }
+            return [dict get $row max]
+        }
+    }
+    error "$path has no row $name"
+}
+
 # ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
@@ -231,7 +292,8 @@ proc nester::cmd_report {args} {
     package require json
     set design [lindex $args 0]
     if {$design eq ""} { error "usage: laz-nester report DESIGN ?-out FILE?" }
-    set options [dict merge [dict create -out build/doc/hand_analysis_$design.rst] [lrange $args 1 end]]
+    set options [dict merge [dict create -out build/doc/hand_analysis_$design.rst \
+        -limits signoff/$design.limits.toml] [lrange $args 1 end]]
     set sizing [nester::util::read_dict build/size/$design.tcl]
     set documents {}
     foreach {key path} [list sim build/sim/$design.json trim build/trim/$design.json] {
@@ -298,6 +360,19 @@ proc nester::cmd_report {args} {
         "current that the leg below it sets, so both are listed apart and not" \
         "held. A switched-off leg is not held either. Figures are in mV." ""
     lappend lines {*}[report::margins [dict get $documents sim corners]] ""
+
+    lappend lines {*}[report::title "9. Class-AB loop gain" =] ""
+    if {![dict exists $sizing classab_loop]} { error "the sizing has no class-AB loop budget" }
+    set needed [report::loop_gain_min [dict get $sizing classab_loop]]
+    lappend lines "Without the class-AB loop nothing but the levels of n2a and n2b sets" \
+        "the idle current, so the loop is held against a disturbance of the whole" \
+        "idle current and leaves 1/(1 + T) of it. The residue must fit into the" \
+        "trimmed idle-current row beside the half code step of the calibration." \
+        [format "This needs a loop gain of at least %.1f dB, which the own row" [dict get $needed db]] \
+        "classab_loop_gain holds at its least figure of idle, full source and full" \
+        "sink at 1 Hz." ""
+    lappend lines {*}[report::loop_gain [dict get $sizing classab_loop] $celldict \
+        [report::row_max [dict get $options -limits] trimmed_iq]] ""
 
     nester::util::write_file [dict get $options -out] [join $lines \n]
     return

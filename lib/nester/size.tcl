@@ -365,7 +365,7 @@ proc nester::size::dict_text {value {indent ""}} {
 # Keys whose values are dicts of their own: sections, cells, devices and
 # the corners of the limits file
 namespace eval nester::size {
-    variable sections {cells devices groups corners dimensioning rules predicted mismatch benches margins network reach}
+    variable sections {cells devices groups corners dimensioning rules predicted mismatch benches margins network reach classab_loop area_budget}
     variable corner_names {}
 }
 
@@ -427,7 +427,9 @@ proc nester::cmd_size {args} {
     foreach key {dimensioning rules predicted mismatch benches} {
         dict set sizing $key [dict get $whole $key]
     }
-    if {[dict exists $spec area_budget]} { dict set sizing area_budget [dict get $spec area_budget] }
+    foreach key {area_budget classab_loop} {
+        if {[dict exists $spec $key]} { dict set sizing $key [dict get $spec $key] }
+    }
 
     size::write [dict get $options -out] $design $sizing
     return

@@ -22,18 +22,12 @@ proc nester::magic::check_cell {cell entry} {
             error "cell $cell: $device is not a dict"
         }
     }
-    set kinds {}
-    foreach key {groups arrays rows} {
-        if {[dict exists $entry $key]} { lappend kinds $key }
-    }
-    if {[llength $kinds] != 1} {
-        error "cell $cell needs one of groups, arrays or rows, not [expr {[llength $kinds] ? [join $kinds { and }] : {none}}]"
-    }
-    set parts [dict get $entry [lindex $kinds 0]]
+    set kind [cell_kind $cell $entry]
+    set parts [dict get $entry $kind]
     if {[catch {dict size $parts}] || [dict size $parts] == 0} {
-        error "cell $cell: [lindex $kinds 0] is not a dict of [lindex $kinds 0]"
+        error "cell $cell: $kind is not a dict of $kind"
     }
-    switch -- [lindex $kinds 0] {
+    switch -- $kind {
         groups { set nets [check_groups $cell $devices $parts] }
         arrays { set nets [check_arrays $cell $devices $parts] }
         rows   { set nets [check_rows $cell $devices $parts] }
@@ -49,6 +43,18 @@ proc nester::magic::check_cell {cell entry} {
         }
     }
     return [lsort -unique $nets]
+}
+
+# The one key of groups, arrays or rows that a cell entry is drawn from
+proc nester::magic::cell_kind {cell entry} {
+    set kinds {}
+    foreach key {groups arrays rows} {
+        if {[dict exists $entry $key]} { lappend kinds $key }
+    }
+    if {[llength $kinds] != 1} {
+        error "cell $cell needs one of groups, arrays or rows, not [expr {[llength $kinds] ? [join $kinds { and }] : {none}}]"
+    }
+    return [lindex $kinds 0]
 }
 
 # Transistors in matched groups. Returns the nets that get a track.
@@ -142,14 +148,14 @@ proc nester::magic::check_arrays {cell devices arrays} {
 proc nester::magic::draw_cell {cell entry} {
     check_cell $cell $entry
     set devices [dict get $entry devices]
-    if {[dict exists $entry arrays]} {
+    set kind [cell_kind $cell $entry]
+    if {$kind eq "arrays"} {
         load $cell -silent
         dict for {array data} [dict get $entry arrays] {
             set bbox [mim_draw $array [mim_slots $array $data $devices] $devices [dict get $entry ports]]
         }
         return [dict create groups {} bbox $bbox]
     }
-    set kind [expr {[dict exists $entry rows] ? "rows" : "groups"}]
 
     load $cell -silent
     set top 0

@@ -6,7 +6,7 @@ laz-nester is the Tcl tool that designs it. It builds gm/ID tables from the kit'
 
 ## 1. State
 
-The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the Monte Carlo characterisation of the offset and the trimmed idle current, the hand-analysis report and the layouts of thirteen sub-cells are built. The ngspice runner judges each analysis of a run on its own, so an operating point that only source stepping reaches is kept, and an analysis that ends on a failed stepping voids the run. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and both own rows are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off, and so are three cuts of the whole amplifier's device table that designs/hnmc_opamp/spec.tcl names under layout_cells: the minimum selector with the sense mirror hnmc_selector, the class-AB mirrors hnmc_classab_mirror and the second stage with its loads hnmc_stage2. Four more cuts, the folded-cascode stage hnmc_folding, the third stage hnmc_stage3, the trim legs with their switches hnmc_trim and the bias hnmc_bias, are carried through layout to sign-off in the same way. The passives are too: the five sense and reference resistors as one matched row of equal rppd units with a dummy at each end (hnmc_resistors), and the seven MIM capacitors as three arrays of equal cap_cmim units, one unit for Cm3, Cm2a and Cm2b (hnmc_cap_miller), one for Cm1a and Cm1b (hnmc_cap_output) and one for the class-AB capacitors (hnmc_cap_classab). The sizer picks each array's unit and counts, and the network check and the predictions take the drawn values. Every device of the amplifier now lies in a laid-out cell, and `laz-nester layout` prints the area of each cell against the budget of its kind. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The layout of the whole amplifier and the hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
+The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the Monte Carlo characterisation of the offset and the trimmed idle current, the hand-analysis report and the layouts of thirteen sub-cells are built. The ngspice runner judges each analysis of a run on its own, so an operating point that only source stepping reaches is kept, and an analysis that ends on a failed stepping voids the run. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and the three own rows of the class-AB loop (its phase margin, its loop gain and the selector's tail margin) are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off, and so are three cuts of the whole amplifier's device table that designs/hnmc_opamp/spec.tcl names under layout_cells: the minimum selector with the sense mirror hnmc_selector, the class-AB mirrors hnmc_classab_mirror and the second stage with its loads hnmc_stage2. Four more cuts, the folded-cascode stage hnmc_folding, the third stage hnmc_stage3, the trim legs with their switches hnmc_trim and the bias hnmc_bias, are carried through layout to sign-off in the same way. The passives are too: the five sense and reference resistors as one matched row of equal rppd units with a dummy at each end (hnmc_resistors), and the seven MIM capacitors as three arrays of equal cap_cmim units, one unit for Cm3, Cm2a and Cm2b (hnmc_cap_miller), one for Cm1a and Cm1b (hnmc_cap_output) and one for the class-AB capacitors (hnmc_cap_classab). The sizer picks each array's unit and counts, and the network check and the predictions take the drawn values. Every device of the amplifier now lies in a laid-out cell, and `laz-nester layout` prints the area of each cell against the budget of its kind. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The layout of the whole amplifier and the hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
 
 ## 2. Commands
 
@@ -29,7 +29,7 @@ The steps of the tool are the subcommands of bin/laz-nester.
 | `simulate DESIGN` | netlists | build/sim/DESIGN.json: bench figures and operating-point margins at every corner |
 | `margins DESIGN` | build/sim | fails below 50 mV of VDS minus VDSAT on a device whose drain is not tied to its gate, or with the input-pair tail under 90 % at ss_cold; prints the least figure of the diodes and the trim switches apart |
 | `predict DESIGN` | sizing, build/sim | build/sim/DESIGN.prediction.txt, fails outside the tolerances |
-| `classab DESIGN` | the netlist that sign-off hands it | the class-AB loop's phase margin and the selector's tail margin |
+| `classab DESIGN` | the netlist that sign-off hands it | the class-AB loop's phase margin (where its gain crosses 0 dB), its loop gain at 1 Hz and the selector's tail margin |
 | `trim DESIGN ?-bench?` | sizing, netlist (or the netlist that sign-off hands it) | build/trim/DESIGN.json: the code picked from the supply current at every corner, the idle current before and after |
 | `mc DESIGN ?-samples N? ?-first SEED? ?-out FILE?` | sizing, netlist, build/benches/tb_offset.spice, limits | build/mc/DESIGN.json: the offset and the trimmed idle current of N mismatch samples (200 unless set) with seeds from SEED (1 unless set) at tt, with their mean, standard deviation, least and greatest value, the count outside the rows offset and trimmed_iq_mismatch, and the offset's mean minus and plus three sigma against its row |
 | `report DESIGN` | sizing, build/sim, build/trim | build/doc/hand_analysis_DESIGN.rst, committed as doc/hand_analysis_DESIGN.rst |
