@@ -14,7 +14,7 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size schematic netlist simulate trim report mc margins predict miller factor layout check-rings signoff test unit clean
+.PHONY: all tables size schematic netlist simulate trim report mc margins predict miller factor layout picture check-rings check-labels signoff test unit clean
 
 all:
 	$(MAKE) tables
@@ -113,6 +113,23 @@ factor:
 layout:
 	$(NESTER) layout $(DESIGN)
 
+# A picture of the top cell for the datasheet
+picture:
+	@test -f build/gds/$(DESIGN).gds || \
+		{ echo "picture: no build/gds/$(DESIGN).gds (run make layout)" >&2; exit 1; }
+	mkdir -p build/doc
+	$(PYTHON) lib/nester/picture.py build/gds/$(DESIGN).gds build/doc/$(DESIGN).png
+
+# The pins, and the inner nets that benches probe, which under a layout
+# fault can be probed only where the top cell labels them
+PINS   := vdd vss inp inn out ibias trim0 trim1 trim2
+PROBED := n1 n2a n2b gp gn ds dr cs5
+
+check-labels:
+	@test -f build/gds/$(DESIGN).gds || \
+		{ echo "check-labels: no build/gds/$(DESIGN).gds (run make layout)" >&2; exit 1; }
+	$(PYTHON) checks/labels.py build/gds/$(DESIGN).gds $(PINS) $(PROBED)
+
 check-rings:
 	@test -n "$(wildcard build/gds/*.groups)" || \
 		{ echo "check-rings: no groups file in build/gds (run make layout)" >&2; exit 1; }
@@ -135,6 +152,8 @@ test:
 	$(MAKE) predict || status=1; \
 	$(MAKE) factor || status=1; \
 	$(MAKE) check-rings || status=1; \
+	$(MAKE) check-labels || status=1; \
+	$(MAKE) picture || status=1; \
 	$(MAKE) signoff || status=1; \
 	echo "---- open items (signoff/pending)"; \
 	cat signoff/pending; \

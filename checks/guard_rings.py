@@ -85,7 +85,8 @@ def parse_arguments(argv):
     return arguments
 
 
-def read_layers():
+def read_layers(names=None):
+    names = LAYER_NAMES if names is None else names
     kit = os.environ.get("PDK_ROOT", "")
     if not kit:
         raise InputError("PDK_ROOT is not set, so the kit's layer properties "
@@ -111,7 +112,7 @@ def read_layers():
 
     # A layer named twice with two sources is an error rather than a choice.
     layers = {}
-    for name, kit_name in LAYER_NAMES.items():
+    for name, kit_name in names.items():
         found = sources.get(kit_name)
         if not found:
             raise InputError(f"layer {kit_name} is missing from layer "

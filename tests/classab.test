@@ -63,10 +63,28 @@ test classab-opened-no-ends {} -body {
     nester::classab::opened [string map {.ends {}} [small]] amp {ds dr} cs5
 } -returnCodes error -result {subcircuit amp has no .ends}
 
+# The fingers of an extracted tail lie in parallel, and the first is read
 test classab-opened-two-tails {} -body {
     set text [string map [list ".ends" "XM531 cs5 ibias vss vss sg13_lv_nmos w=1u l=2u\n.ends"] [small]]
+    lindex [nester::classab::opened $text amp {ds dr} cs5] 1
+} -result XM530
+
+test classab-opened-no-tail {} -body {
+    set text [string map [list "XM530 cs5 ibias vss vss" "XM530 cs6 ibias vss vss"] [small]]
     nester::classab::opened $text amp {ds dr} cs5
-} -returnCodes error -result {amp has 2 NMOS devices from cs5 to vss, not one tail}
+} -returnCodes error -result {amp has no NMOS device from cs5 to vss, the selector's tail}
+
+# Extraction writes a transistor's source first at times: the selector's
+# drain on ds moves all the same, the diode stays, and the tail is found
+test classab-opened-source-first {} -body {
+    set text [string map [list \
+        "XM510 ds vsp cs5 vss" "XM510 cs5 vsp ds vss" \
+        "XM503 ds ds vdd vdd" "XM503 vdd ds ds vdd" \
+        "XM530 cs5 ibias vss vss" "XM530 vss ibias cs5 vss"] [small]]
+    lassign [nester::classab::opened $text amp {ds dr} cs5] opened tail
+    set lines [split $opened \n]
+    list $tail [lsearch -inline -glob $lines {XM510 *}] [lsearch -inline -glob $lines {XM503 *}]
+} -result {XM530 {XM510 cs5 vsp ds_sel vss sg13_lv_nmos w=1u l=1u ng=1 m=1} {XM503 vdd ds ds vdd sg13_lv_pmos w=1u l=0.3u ng=1 m=1}}
 
 # ---------------------------------------------------------------------------
 # Summary

@@ -57,7 +57,8 @@ test make-size-without-tables {} -body {
 
 # A fresh make followed by make signoff, as the README gives them. Every
 # planted fault must be caught or stand in signoff/pending, and none may
-# fail for want of a file that make left out.
+# fail for want of a file that make left out, which sign-off reports as a
+# command that fails without the fault.
 test make-then-signoff-faults {} -body {
     package require json
     set fresh [file join $root build test-make-fresh]
@@ -74,7 +75,7 @@ test make-then-signoff-faults {} -body {
     set items [dict get $report checks faults items]
     set missed [lmap item $items {
         set text [dict get $item text]
-        if {![string match "*without the fault*" $text] &&
+        if {![string match "*command fails without the fault*" $text] &&
                 ([dict get $item status] eq "pass" || [dict exists $item pending])} continue
         list [dict get $item name] [dict get $item status] $text
     }]

@@ -113,6 +113,19 @@ test trim-readings-witness-held {} -body {
     dict get [nester::trim::readings [values [lrepeat 8 2.906e-06]]] witness
 } -result [lrepeat 8 2.906e-06]
 
+# A spread of 1e-4 of the witness current is numerical, just past it another die
+test trim-readings-witness-spread-limit {} -body {
+    set inside [nester::trim::readings [values [list 1.0e-05 {*}[lrepeat 6 1.00005e-05] 1.0001e-05]]]
+    set inside_reversed [nester::trim::readings [values [list 1.0001e-05 {*}[lrepeat 6 1.00005e-05] 1.0e-05]]]
+    set past [catch {nester::trim::readings [values [list 1.0e-05 {*}[lrepeat 6 1.00005e-05] 1.00011e-05]]}]
+    set past_reversed [catch {nester::trim::readings [values [list 1.00011e-05 {*}[lrepeat 6 1.00005e-05] 1.0e-05]]}]
+    list [llength [dict get $inside witness]] [llength [dict get $inside_reversed witness]] $past $past_reversed
+} -result {8 8 1 1}
+
+test trim-readings-witness-not-positive {} -body {
+    nester::trim::readings [values [lrepeat 8 0]]
+} -returnCodes error -match glob -result {witness current is not positive (0, 0, *)}
+
 test trim-readings-witness-moved {} -body {
     nester::trim::readings [values {2.518e-06 2.663e-06 2.529e-06 2.5e-06 2.5e-06 2.5e-06 2.5e-06 2.5e-06}]
 } -returnCodes error -match glob -result {witness current changed between codes (2.518e-06, 2.663e-06, *), so the codes saw different dies}
@@ -133,6 +146,13 @@ test trim-typical-header-unknown-section {} -body {
 
 test trim-output-fingers-summed-decoys-left-out {} -body {
     nester::trim::output_devices [nester::util::read_file $cases/trim_standin_fingers.spice] trim_standin
+} -result {XM400A XM400B}
+
+# Extraction writes the source first at times
+test trim-output-source-first {} -body {
+    set text [string map {"XM400B out    gp     vdd" "XM400B vdd    gp     out"} \
+        [nester::util::read_file $cases/trim_standin_fingers.spice]]
+    nester::trim::output_devices $text trim_standin
 } -result {XM400A XM400B}
 
 test trim-output-none {} -body {

@@ -207,6 +207,53 @@ benches {
 }
 
 # ---------------------------------------------------------------------------
+# Floorplan of the top cell
+# ---------------------------------------------------------------------------
+# Stacks are placed left to right above and below one routing channel, the
+# first cell of a stack next to the channel. Stage 1 lies on the left of the
+# lower row, stages 2 and 3 in the middle and the output stage on the right.
+# The capacitors lie along the upper row: Cm3 with Cm2a and Cm2b at the left
+# end, its n1 plate taken down next to the gap between the folding stage and
+# stage 2, the class-AB capacitors over the bias and the trim legs, and Cm1
+# above stage 3, beside the class-AB control over the output stage. Stage 2
+# is mirrored so that its ports face those of the folding stage, and the
+# resistor row is turned so that its ports face the channel. Tracks are
+# listed from the upper row down. Each of out, gp, gn, n2a and n2b has
+# quiet neighbours, because a coupling from out to n2b or gn, or between gp
+# and gn, took the class-AB loop of the extracted netlist from 58 to -9
+# degrees at full source current at ff_cold. n1 lies between cs1 and fb,
+# and inp and inn are a pair at the lower edge. drops names the place of
+# the unit that takes a plate down, along the edge next to the channel.
+
+floorplan {
+    pitch      0.6
+    clearance  1.5
+    strip      2.5
+    strap      2.0
+    straps     {vdd vss}
+    tracks {
+        out trim2 trim1 trim0 ibias gp vref gn pb n2b vcn n2a nbs
+        vsp ds cs5 dr vsn isp cs1 n1 fb fa inn inp
+    }
+    left   {inp inn ibias trim0 trim1 trim2}
+    right  {out}
+    labels {n1 n2a n2b gp gn ds dr cs5}
+    above {
+        {cells {hnmc_cap_miller} drops {hnmc_cap_miller {n1 last}}}
+        {cells {hnmc_bias hnmc_trim} over hnmc_cap_classab}
+        {cells {hnmc_cap_output}}
+        {cells {hnmc_resistors hnmc_selector hnmc_classab_mirror} orient {hnmc_resistors 90}}
+    }
+    below {
+        {cells {hnmc_input_pair}}
+        {cells {hnmc_folding}}
+        {cells {hnmc_stage2} orient {hnmc_stage2 h}}
+        {cells {hnmc_stage3}}
+        {cells {hnmc_output_stage}}
+    }
+}
+
+# ---------------------------------------------------------------------------
 # Class-AB loop gain
 # ---------------------------------------------------------------------------
 # Without the loop nothing but the levels of the high-impedance nodes n2a

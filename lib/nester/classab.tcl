@@ -54,35 +54,41 @@ proc nester::classab::transistor {line} {
 
 # The loop is opened in the drains of the devices that feed each net of
 # OPEN without being its diode: they move to NET_sel, and a 0 V source
-# v_NET carries their current into NET. Returns the netlist and the name
-# of the tail device, the NMOS from TAIL to vss.
+# v_NET carries their current into NET. An extracted netlist writes a
+# transistor's source first at times, so drain and source are found by
+# their nets. Returns the netlist and the name of the tail device, the
+# NMOS between TAIL and vss; of several in parallel (the fingers of an
+# extracted tail) the first.
 proc nester::classab::opened {text cell open tail} {
     lassign [subcircuit $text $cell] lines first last
+    set open [string tolower $open]
     set moved [dict create]
     set tails {}
     for {set index [expr {$first + 1}]} {$index < $last} {incr index} {
         set line [lindex $lines $index]
         set device [transistor $line]
         if {$device eq ""} continue
-        lassign $device name d g s b model
-        set d [string tolower $d]
-        if {[string tolower $s] eq "vss" && $d eq [string tolower $tail] && $model eq "sg13_lv_nmos"} {
-            lappend tails $name
+        lassign [string tolower $device] name d g s b model
+        if {[lsort [list $d $s]] eq [lsort [list vss [string tolower $tail]]] && $model eq "sg13_lv_nmos"} {
+            lappend tails [lindex $device 0]
         }
-        if {$d ni [string tolower $open] || [string tolower $g] eq $d} continue
-        set words [regexp -all -inline {\S+} $line]
-        lset lines $index [join [lreplace $words 1 1 ${d}_sel]]
-        dict lappend moved $d $name
+        foreach {position net} [list 1 $d 3 $s] {
+            if {$net ni $open || $g eq $net} continue
+            set words [regexp -all -inline {\S+} $line]
+            lset lines $index [join [lreplace $words $position $position ${net}_sel]]
+            dict lappend moved $net [lindex $device 0]
+            break
+        }
     }
     foreach net $open {
-        if {![dict exists $moved [string tolower $net]]} {
+        if {![dict exists $moved $net]} {
             error "no device of $cell feeds $net, so the class-AB loop cannot be opened there"
         }
     }
-    if {[llength $tails] != 1} {
-        error "$cell has [llength $tails] NMOS devices from $tail to vss, not one tail"
+    if {![llength $tails]} {
+        error "$cell has no NMOS device from $tail to vss, the selector's tail"
     }
-    set probes [lmap net $open { set net [string tolower $net]; list v_$net ${net}_sel $net 0 }]
+    set probes [lmap net $open { list v_$net ${net}_sel $net 0 }]
     set lines [linsert $lines $last {*}[lmap probe $probes { join $probe }]]
     return [list [join $lines \n]\n [lindex $tails 0]]
 }

@@ -5,7 +5,7 @@
 namespace eval nester::layout {
     variable libdir $::nester::libdir
     variable magic_dir [file join $::nester::libdir magic]
-    variable magic_parts {primitives group mim resistor cell}
+    variable magic_parts {primitives group mim resistor cell top}
 }
 
 # The Magic-side checks are plain Tcl and are shared with tclsh
@@ -67,9 +67,19 @@ proc nester::cmd_layout {args} {
         set cells [layout::default_cells $design $sizing]
     }
     set build {}
+    set placed {}
     foreach cell $cells {
         if {$cell eq $design} {
-            puts "layout: $cell skipped, the whole amplifier has no layout yet"
+            if {![dict exists $sizing floorplan]} {
+                puts "layout: $cell skipped, the sizing has no floorplan for it"
+                continue
+            }
+            set placed [magic::floorplan_cells [dict get $sizing floorplan]]
+            foreach part $placed {
+                if {![dict exists $entries $part]} { error "the floorplan places $part, which $size does not have" }
+                magic::check_cell $part [dict get $entries $part]
+            }
+            lappend build $cell
             continue
         }
         if {![dict exists $entries $cell]} {
@@ -82,10 +92,18 @@ proc nester::cmd_layout {args} {
         error "no cell to build"
     }
     set rcfile [layout::magicrc]
-    set blocked [lmap cell $build {
-        if {![dict exists $entries $cell rows]} continue
-        set cell
-    }]
+
+    # The top cell holds the rppd row of its resistor cell
+    set blocked {}
+    foreach cell $build {
+        set parts [expr {$cell eq $design ? $placed : [list $cell]}]
+        foreach part $parts {
+            if {[dict exists $entries $part rows]} {
+                lappend blocked $cell
+                break
+            }
+        }
+    }
     if {[llength $blocked]} { set python [layout::python] }
 
     # Run folder and Magic
@@ -116,7 +134,14 @@ proc nester::cmd_layout {args} {
     file mkdir $gdsdir
     set sizes [dict create]
     foreach cell $build {
-        set expected [layout::ringed $cell [dict get $entries $cell]]
+        if {$cell eq $design} {
+            set expected {}
+            foreach part $placed {
+                foreach group [layout::ringed $part [dict get $entries $part]] { lappend expected $part.$group }
+            }
+        } else {
+            set expected [layout::ringed $cell [dict get $entries $cell]]
+        }
         set suffixes [expr {[llength $expected] ? {gds groups} : {gds}}]
         foreach suffix $suffixes {
             set path [file join $rundir $cell.$suffix]
@@ -148,8 +173,12 @@ proc nester::cmd_layout {args} {
     }
     puts [format "layout: Magic took %.1f s" $seconds]
     if {[dict exists $sizing area_budget]} {
-        set drawn [lsearch -all -inline -not -exact [layout::default_cells $design $sizing] $design]
-        foreach line [layout::rollup $entries $sizes [dict get $sizing area_budget] $drawn] {
+        set drawn [layout::default_cells $design $sizing]
+        set overlap 0
+        if {$design in $build && ![regexp -line "^nester: $design overlap (\\S+)\$" $log -> overlap]} {
+            error "Magic log gives no overlap of the cells of $design"
+        }
+        foreach line [layout::rollup $design $entries $sizes [dict get $sizing area_budget] $drawn $overlap] {
             puts "layout: $line"
         }
     }
@@ -166,10 +195,11 @@ proc nester::layout::kind {cell entry} {
 }
 
 # Each built cell's area and the sum of each kind against its line of the
-# budget. The routing line stays open until the top cell is drawn. A sum
-# over fewer cells than DRAWN, the cells that the design lays out, is
-# partial and names the cells left out.
-proc nester::layout::rollup {entries sizes budget drawn} {
+# budget. Once the top cell DESIGN is built, its area less the cells' is
+# the routing, with the cells that lie under capacitors (OVERLAP) counted
+# once. A sum over fewer cells than DRAWN, the cells that the design lays
+# out, is partial and names the cells left out.
+proc nester::layout::rollup {design entries sizes budget drawn {overlap 0}} {
     set kinds {transistors capacitors resistors routing}
     foreach kind $kinds {
         if {![dict exists $budget $kind]} { error "area budget has no $kind" }
@@ -180,10 +210,15 @@ proc nester::layout::rollup {entries sizes budget drawn} {
     }
     set lines [list [format "%-20s %-12s %16s %12s" cell kind "size (um)" "area (um2)"]]
     set sums [dict create transistors 0.0 capacitors 0.0 resistors 0.0]
+    set top {}
     dict for {cell size} $sizes {
         lassign $size width height
-        set kind [kind $cell [dict get $entries $cell]]
         set area [expr {$width * $height}]
+        if {$cell eq $design} {
+            set top $area
+            continue
+        }
+        set kind [kind $cell [dict get $entries $cell]]
         dict set sums $kind [expr {[dict get $sums $kind] + $area}]
         lappend lines [format "%-20s %-12s %7.2f x %6.2f %12.0f" $cell $kind $width $height $area]
     }
@@ -191,11 +226,7 @@ proc nester::layout::rollup {entries sizes budget drawn} {
     set planned 0.0
     foreach kind $kinds {
         set planned [expr {$planned + [dict get $budget $kind]}]
-        if {$kind eq "routing"} {
-            lappend lines [format "%-33s %16s %12s of %6.0f" "sum of $kind" "" "not drawn" \
-                [dict get $budget $kind]]
-            continue
-        }
+        if {$kind eq "routing"} continue
         set sum [dict get $sums $kind]
         set total [expr {$total + $sum}]
         lappend lines [format "%-33s %16s %12.0f of %6.0f (%3.0f %%)" "sum of $kind" "" $sum \
@@ -205,12 +236,21 @@ proc nester::layout::rollup {entries sizes budget drawn} {
     foreach cell $drawn {
         if {![dict exists $sizes $cell]} { lappend left $cell }
     }
-    set last [format "%-33s %16s %12.0f of %6.0f (%3.0f %%), routing not drawn" "sum of the cells" "" \
-        $total $planned [expr {100 * $total / $planned}]]
-    if {[llength $left]} {
-        append last ", partial: [join $left {, }] left out"
+    set partial [expr {[llength $left] ? ", partial: [join $left {, }] left out" : ""}]
+    if {$top eq ""} {
+        lappend lines [format "%-33s %16s %12s of %6.0f" "sum of routing" "" "not drawn" \
+            [dict get $budget routing]]
+        lappend lines [format "%-33s %16s %12.0f of %6.0f (%3.0f %%), routing not drawn%s" "sum of the cells" "" \
+            $total $planned [expr {100 * $total / $planned}] $partial]
+        return $lines
     }
-    lappend lines $last
+    set routing [expr {$top - $total + $overlap}]
+    lappend lines [format "%-33s %16s %12.0f" "cells under capacitors" "" [expr {-$overlap}]]
+    lappend lines [format "%-33s %16s %12.0f of %6.0f (%3.0f %%)" "routing, rings and spacing" "" $routing \
+        [dict get $budget routing] [expr {100 * $routing / [dict get $budget routing]}]]
+    lassign [dict get $sizes $design] width height
+    lappend lines [format "%-20s %-12s %7.2f x %6.2f %12.0f of %6.0f (%3.0f %%)%s" $design top $width $height \
+        $top $planned [expr {100 * $top / $planned}] $partial]
     return $lines
 }
 

@@ -431,6 +431,16 @@ proc nester::cmd_size {args} {
         if {[dict exists $spec $key]} { dict set sizing $key [dict get $spec $key] }
     }
 
+    # The top cell renames the ports of the two cells that have their own
+    if {[dict exists $spec floorplan]} {
+        set floorplan [dict get $spec floorplan]
+        dict set floorplan nets [dict create \
+            hnmc_input_pair   [dict get $spec amplifier pair_nets] \
+            hnmc_output_stage [dict get $spec amplifier output_nets]]
+        dict set sizing floorplan $floorplan
+        dict lappend sizing drawn_cells $design
+    }
+
     size::write [dict get $options -out] $design $sizing
     return
 }

@@ -8,6 +8,7 @@ namespace eval nester::trim {
     variable output_nets       {out gp vdd}
     variable typical_sections  {mos tt res typ cap typ hbt typ dio tt}
     variable most_jobs         6
+    variable witness_spread    1e-4
 }
 
 # ---------------------------------------------------------------------------
@@ -15,8 +16,8 @@ namespace eval nester::trim {
 # ---------------------------------------------------------------------------
 
 # Every finger of the output PMOS of CELL, with its drain on out, gate on
-# gp and source on vdd. An extracted netlist renumbers devices, so they are
-# found by their nets.
+# gp and source on vdd. An extracted netlist renumbers devices and writes
+# the source first at times, so they are found by their nets.
 proc nester::trim::output_devices {text cell} {
     variable output_nets
     lassign $output_nets drain gate source
@@ -27,8 +28,8 @@ proc nester::trim::output_devices {text cell} {
         if {$device eq ""} continue
         lassign $device name d g s b model
         if {$model ne "sg13_lv_pmos"} continue
-        if {[string tolower $d] ne $drain || [string tolower $g] ne $gate ||
-                [string tolower $s] ne $source} continue
+        if {[string tolower $g] ne $gate ||
+                [lsort [string tolower [list $d $s]]] ne [lsort [list $drain $source]]} continue
         if {![string match -nocase x* $name]} {
             error "output device $name of $cell is not a subcircuit instance, so its current cannot be probed"
         }
@@ -109,9 +110,12 @@ proc nester::trim::printed {} {
 }
 
 # The readings of one run as lists over the codes. A witness that moved
-# means the codes saw different dies, and the run is refused.
+# means the codes saw different dies, and the run is refused. Another die
+# moves it by a percent or more, while the operating points of an
+# extracted netlist leave it within a few parts per million.
 proc nester::trim::readings {values} {
     variable codes
+    variable witness_spread
     set readings [dict create idd {} iq {} witness {}]
     for {set code 0} {$code < $codes} {incr code} {
         foreach key {idd iq witness} {
@@ -120,7 +124,10 @@ proc nester::trim::readings {values} {
         }
     }
     set witness [dict get $readings witness]
-    if {[llength [lsort -unique -real $witness]] != 1} {
+    set least [tcl::mathfunc::min {*}$witness]
+    set most [tcl::mathfunc::max {*}$witness]
+    if {$most <= 0} { error "witness current is not positive ([join $witness {, }])" }
+    if {($most - $least) / $most > $witness_spread} {
         error "witness current changed between codes ([join $witness {, }]), so the codes saw different dies"
     }
     return $readings

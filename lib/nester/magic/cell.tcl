@@ -152,9 +152,11 @@ proc nester::magic::draw_cell {cell entry} {
     if {$kind eq "arrays"} {
         load $cell -silent
         dict for {array data} [dict get $entry arrays] {
-            set bbox [mim_draw $array [mim_slots $array $data $devices] $devices [dict get $entry ports]]
+            set slots [mim_slots $array $data $devices]
+            set bbox [mim_draw $array $slots $devices [dict get $entry ports]]
+            set units [mim_units $array $slots $devices]
         }
-        return [dict create groups {} bbox $bbox]
+        return [dict create groups {} bbox $bbox units $units]
     }
 
     load $cell -silent
@@ -210,17 +212,20 @@ proc nester::magic::draw_cell {cell entry} {
 
     # Ports on the first track of their net
     set label_x [expr {$end - [distance label_run] / 2}]
+    set pins {}
     foreach port [dict get $entry ports] {
         if {![dict exists $levels $port]} {
             error "cell $cell: port $port has no track"
         }
-        port_label $port m2 $label_x [lindex [dict get $levels $port] 0]
+        set y [lindex [dict get $levels $port] 0]
+        port_label $port m2 $label_x $y
+        lappend pins [list $port m2 $label_x $y]
     }
 
     select top cell
     set bbox [box values]
     select clear
-    return [dict create groups $drawn bbox $bbox]
+    return [dict create groups $drawn bbox $bbox pins $pins]
 }
 
 # ---------------------------------------------------------------------------
@@ -237,15 +242,28 @@ proc nester::magic::write_groups {path cell drawn} {
     close $handle
 }
 
-# Builds CELLS of the sizing dict into CELL.gds and CELL.groups in OUTDIR
+# Builds CELLS of the sizing dict into CELL.gds and CELL.groups in OUTDIR.
+# The design itself is the top cell, drawn from its floorplan once every
+# cell that it places is drawn.
 proc nester::magic::build {sizing cells outdir} {
     setup $outdir
     set entries [dict get $sizing cells]
-    foreach cell $cells {
+    set design [dict get $sizing design]
+    set order [lsearch -all -inline -not -exact $cells $design]
+    if {$design in $cells} {
+        set placed [floorplan_cells [dict get $sizing floorplan]]
+        foreach cell $placed {
+            if {$cell ni $order} { lappend order $cell }
+        }
+    }
+    set results [dict create]
+    foreach cell $order {
         if {![dict exists $entries $cell]} {
             error "cell $cell is not in the sizing"
         }
         set result [draw_cell $cell [dict get $entries $cell]]
+        dict set results $cell $result
+        if {$cell ni $cells} continue
         gds write [file join $outdir $cell.gds]
         if {[dict size [dict get $result groups]]} {
             write_groups [file join $outdir $cell.groups] $cell [dict get $result groups]
@@ -253,4 +271,31 @@ proc nester::magic::build {sizing cells outdir} {
         set size [lmap value [dict get $result bbox] { to_um $value }]
         puts "nester: $cell box $size"
     }
+    if {$design ni $cells} return
+
+    set plan [top_plan $design [dict get $sizing floorplan] [dict filter $results script {cell result} {
+        expr {$cell in $placed}
+    }]]
+    set bbox [draw_top $plan]
+    gds write [file join $outdir $design.gds]
+    set drawn [dict create]
+    dict for {cell result} $results { dict set drawn $cell [dict get $result groups] }
+    write_groups [file join $outdir $design.groups] $design [top_groups $plan $drawn]
+    set size [lmap value $bbox { to_um $value }]
+    puts "nester: $design box $size"
+    puts "nester: $design overlap [top_overlap $plan]"
+}
+
+# The cells that a floorplan places, in its order
+proc nester::magic::floorplan_cells {floorplan} {
+    set cells {}
+    foreach row {above below} {
+        if {![dict exists $floorplan $row]} { error "floorplan has no $row" }
+        foreach stack [dict get $floorplan $row] {
+            if {[catch {dict get $stack cells} members]} { error "floorplan: a stack of row $row has no cells" }
+            lappend cells {*}$members
+            if {[dict exists $stack over]} { lappend cells [dict get $stack over] }
+        }
+    }
+    return $cells
 }

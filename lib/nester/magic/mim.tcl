@@ -121,14 +121,9 @@ proc nester::magic::mim_root {parent key} {
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
-# Each slot holds one cap_cmim unit. Neighbours whose bottom plates share a
-# net are joined by a Metal5 tab, and those whose top plates share one by a
-# TopMetal1 strap, as the generator joins its own columns. Each net is
-# labelled once: a top plate in the middle of its first unit, a bottom plate
-# on the unit's margin outside the MIM. Returns the cell box.
-
-proc nester::magic::mim_draw {name slots devices labels} {
-    mim_check $name $slots $devices
+# The generated unit of an array with its Metal5 plate, its top plate and
+# the pitch of the slots
+proc nester::magic::mim_unit {name slots devices} {
     set first [lindex $slots 0 2]
     set w [dict get $devices $first w]
     set l [dict get $devices $first l]
@@ -151,10 +146,42 @@ proc nester::magic::mim_draw {name slots devices labels} {
             error "generated [dict get $unit cell] has no single $layer plate"
         }
     }
-    lassign [lindex [dict get $rects metal5] 0] px1 py1 px2 py2
-    lassign [lindex [dict get $rects mimcapcontact] 0] tx1 ty1 tx2 ty2
-    set pitch_x [expr {$px2 - $px1 + [distance mim_gap]}]
-    set pitch_y [expr {$py2 - $py1 + [distance mim_gap]}]
+    set plate [lindex [dict get $rects metal5] 0]
+    set top [lindex [dict get $rects mimcapcontact] 0]
+    lassign $plate px1 py1 px2 py2
+    return [dict create cell [dict get $unit cell] plate $plate top $top \
+        pitch_x [expr {$px2 - $px1 + [distance mim_gap]}] \
+        pitch_y [expr {$py2 - $py1 + [distance mim_gap]}]]
+}
+
+# Every unit of an array with its nets, plate and top plate, relative to
+# the cell, for the drops of the top cell
+proc nester::magic::mim_units {name slots devices} {
+    set unit [mim_unit $name $slots $devices]
+    set units {}
+    foreach slot $slots {
+        lassign $slot column row capacitor
+        set dx [expr {$column * [dict get $unit pitch_x]}]
+        set dy [expr {$row * [dict get $unit pitch_y]}]
+        lappend units [dict create c0 [dict get $devices $capacitor c0] c1 [dict get $devices $capacitor c1] \
+            plate [shift [dict get $unit plate] $dx $dy] top [shift [dict get $unit top] $dx $dy]]
+    }
+    return $units
+}
+
+# Each slot holds one cap_cmim unit. Neighbours whose bottom plates share a
+# net are joined by a Metal5 tab, and those whose top plates share one by a
+# TopMetal1 strap, as the generator joins its own columns. Each net is
+# labelled once: a top plate in the middle of its first unit, a bottom plate
+# on the unit's margin outside the MIM. Returns the cell box.
+
+proc nester::magic::mim_draw {name slots devices labels} {
+    mim_check $name $slots $devices
+    set unit [mim_unit $name $slots $devices]
+    lassign [dict get $unit plate] px1 py1 px2 py2
+    lassign [dict get $unit top] tx1 ty1 tx2 ty2
+    set pitch_x [dict get $unit pitch_x]
+    set pitch_y [dict get $unit pitch_y]
     set tab [expr {[distance mim_tab] / 2}]
     set strap [expr {[distance mim_strap] / 2}]
 
