@@ -738,13 +738,14 @@ on the landed design. The findings are numbered as in the review.
      - high
      - The inner nets n1, n2a, n2b, gp, gn, ds, dr and cs5 are labelled in the
        top cell, and a bench finds a device by its nets.
-     - Partly built. The classab bench finds the devices that feed ds and dr,
-       and the selector's tail, by their nets, and the trim bench finds the
-       output PMOS fingers by their nets (tests/classab.test,
-       tests/trim.test). The tail's VDSAT is still read through a device
-       probe under the name found. Neither bench has run on an extracted
-       netlist, because the top cell is not built. The labels and the test
-       that fails on a missing label come with the top cell.
+     - The classab bench finds the devices that feed ds and dr, and the
+       selector's tail, by their nets, with drain and source in either
+       order as extraction writes them, and reads the tail's VDSAT through a
+       device probe under the name found; the trim bench finds the output
+       PMOS fingers the same way (tests/classab.test, tests/trim.test). Both
+       run on the extracted netlist in the sign-off run of `make test`. The
+       top cell labels the eight nets, and checks/labels.py fails on a
+       missing label (tests/labels.test, `make check-labels`).
    * - 16
      - The trim deck runs eight operating points. A rule that looks only at
        the last stepping of a whole run accepts an earlier operating point
@@ -978,3 +979,222 @@ Metal5 margin and gap fill only 84 to 89 % of their pitch with MIM, and the
 resistors 14 %, because the Metal2 tracks and the exit to the right widen
 the ring. The budget of the whole block holds if the top cell's routing
 stays within 7,580 um2.
+
+11. Top cell and the rows after extraction
+==========================================
+
+11.1 Floorplan
+--------------
+
+The top cell hnmc_opamp places every cell of the device table by Tcl in
+Magic (lib/nester/magic/top.tcl) from the floorplan of the design's
+specification. The cells stand in two rows about one horizontal routing
+channel, each stack with its first cell next to the channel. Stage 1 lies
+on the left of the lower row, stage 2 (mirrored, so that its ports face
+those of the folding stage) and stage 3 in the middle, and the output stage
+on the right. The upper row holds Cm3 with Cm2a and Cm2b at the left end,
+the class-AB capacitors over the bias and the trim legs, Cm1 above stage 3,
+and the resistor row (turned so that its ports face the channel) with the
+selector and the class-AB mirrors above the output stage. Every signal net
+has one Metal2 track in the channel, and every port reaches it by a Metal3
+column, from a port on a cell's side through a Metal2 stub into the gap
+beside its stack. A capacitor plate comes down from Metal5, or from
+TopMetal1 through TopVia1 onto an island of Metal5, to a Metal3 pad in the
+strip between the array and the channel. The supplies are Metal4 straps
+over the channel. The pins are labelled at the block's edges and the inner
+nets n1, n2a, n2b, gp, gn, ds, dr and cs5 on their tracks, which
+checks/labels.py holds in `make test`.
+
+The roll-up of `make layout` at the commit that adds this section gives
+the parts below. The class-AB array lies over the bias and the trim legs,
+which it covers with 6,701 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+     - Budget (um2)
+   * - transistor cells
+     - 15,645
+     - 14,000
+   * - MIM capacitors
+     - 12,604
+     - 11,800
+   * - rppd resistors with dummies
+     - 920
+     - 1,000
+   * - cells under capacitors
+     - -6,701
+     -
+   * - rings, routing channels, straps, pins and the space between stacks
+     - 17,186
+     - 8,200
+   * - hnmc_opamp, 339.16 x 116.92 um
+     - 39,655
+     - 35,000
+
+Sign-off reads 39,675 um2 for hnmc_opamp, inside the stretch row of
+40,000 um2 and 13 % over the budget. The channel and the gaps beside the
+stacks take the routing line twice over, because every port has a column
+of its own and the cells of a row differ in height by up to 2.5 times.
+
+11.2 Extracted capacitance
+--------------------------
+
+The table gives the capacitance of the sensitive nets in the netlist that
+sign-off extracts from the top cell (parasitics "c"), summed over every
+coupling, and the part of it to the supplies. The sizer's network takes
+150 fF on each inner node and 300 fF on out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To vdd and vss (fF)
+   * - n1
+     - 145
+     - 88
+   * - n2a
+     - 290
+     - 100
+   * - n2b
+     - 445
+     - 186
+   * - gp
+     - 129
+     - 46
+   * - gn
+     - 126
+     - 36
+   * - out
+     - 139
+     - 70
+
+n2a and n2b carry 102 fF between each other, which lies beside CAB, and n2b
+carries the bottom plate of the class-AB array over the bias cell.
+
+11.3 The class-AB loop and the main loop after extraction
+---------------------------------------------------------
+
+The first extraction of the top cell met every binding row but the phase
+margin, and missed classab_pm. At full source current at ff_cold the
+class-AB loop read -9.1 degrees and the main loop -57.3 degrees (its gain
+came back to 0 dB near 19 MHz), where the schematic read 49.3 and 61.6
+degrees. Two findings led the repair.
+
+- The track order put out between gn and n2b over the whole channel. A
+  coupling from out to n2b feeds stages 3 and 4 back in phase, and one from
+  out to gn adds to Cm1b. With every one of out, gp, gn, n2a and n2b given
+  quiet neighbours, and Cm1 moved next to the output stage, the couplings
+  from out fell from 40 and 51 fF to under 9 fF, and the class-AB loop read
+  -3.2 degrees.
+- The class-AB loop crosses over where the direct feeds M502 and M512 carry
+  it, not where CAB does. Doubling CAB in the schematic left the crossover
+  at 18.5 MHz, and removing the extracted capacitance of any one of n2b,
+  gn, n2a, vsn or ds gained 15 to 30 degrees. The loop had too little margin
+  at full source for any wiring.
+
+The design was mended in the device table and the dimensioning, each change
+run through the whole flow on a copy of the tree and judged by sign-off on
+the extracted netlist. The table gives the worst figure over the six
+corners of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (from the first top cell)
+     - classab_pm (deg)
+     - phase_margin (deg)
+     - classab_loop_gain (dB)
+     - Other
+   * - none
+     - -9.1
+     - -57.3
+     - 45.4
+     -
+   * - track order and Cm1 beside the output stage
+     - -3.2
+     - -65.1
+     - 45.4
+     -
+   * - six-unit diodes M503, M513 and a sense drop of 0.196 V
+     - 57.1
+     - -54.9
+     - 39.8
+     - refused by the trim reach of the sizer, run with the refusal lifted
+   * - the same with gm30 at 4 times (7), a drop of 0.21 V
+     - 57.4
+     - 53.6
+     - 38.0
+     - the resonance near 19 MHz is gone
+   * - and gm20 at 2.8 times (5), M530 at 10 units
+     - 56.1
+     - 57.3
+     - 39.5
+     -
+   * - and M530 at 12 units
+     - 57.8
+     - 57.5
+     - 41.4
+     - M240 keeps 35.7 mV of VDS minus VDSAT at fs_hot
+   * - and M320 at 1.1 times M6
+     - 58.4
+     - 57.3
+     - 41.6
+     - supply current 341 uA at ff_cold
+   * - and the idle-current model mended (11.4), drop 0.21 V
+     - -
+     - -
+     - -
+     - every row met, figures not kept; M510 keeps 45.6 mV of VDS minus VDSAT at ss_hot
+   * - drop 0.25 V
+     - 28.3
+     - 56.6
+     - 42.4
+     - a peak near 18 MHz at full source crosses 0 dB
+   * - drop 0.22 V (the design)
+     - 58.1
+     - 56.7
+     - 41.4
+     - supply current 324 uA at ff_cold
+
+The design reads 58.1 degrees of class-AB margin and 56.7 degrees of phase
+margin at ff_cold after extraction. At full source current at ff_cold its
+class-AB loop gain stays within 1 dB of 0 dB from 12 to 19 MHz, so a
+change that lifts the loop there by 1 dB moves the crossover to the peak
+near 18 MHz, as the drop of 0.25 V shows. That flat stretch is the loop's
+weakness and is not mended here.
+
+11.4 The idle-current model
+---------------------------
+
+Every change to the class-AB loop above was refused by the sizer's trim
+reach, because the idle current that the sizer predicted lay 10 to 17 %
+under the simulated one at every corner (52.7 uA at tt against 58.6 uA).
+The model took the PMOS sense path as one resistor of R590's value, while
+its current, mirrored by M570 and M580 in the 3 to 1 that the finger fit
+drew, drops across R560 and R561 in series, so the PMOS path was the weaker
+one and set the idle current. It also put the selector's current into both
+selected devices at one gate voltage, while the gate of the weaker sense
+path lies higher by the difference of the two sense drops. The mended model
+takes the mirror's current ratio and both resistors, and solves the split of
+the selected current between the two gates with the idle current that sets
+their difference. It predicts 58.5 uA at tt with the reference unscaled,
+against 58.4 uA simulated. The sizer then scales the reference legs so that
+the predicted idle current at tt meets the target (reference_scale, 1.026 in
+the design).
+
+11.5 Faults on the top cell
+---------------------------
+
+The fault output_gate_short joins out to gp by one Metal3 piece in the top
+cell's routing, with the schematic unchanged, and fails LVS. The swapped
+selector settles on a railed root, where at ss_cold its operating point is
+missed at trim code 3 by every stepping, and a run without an operating
+point is no catch. The entry swapped_selector is therefore held against the
+same trim figure on the 30 mismatch samples at tt, and the class-AB bench
+puts a shunt of 10 GOhm on every node, with which the railed root converges
+(-23.6 dB of loop gain at ss_cold) and the sound loop reads the same to
+0.002 dB and 0.01 degrees at tt (tests/classab.test).

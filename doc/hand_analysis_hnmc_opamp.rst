@@ -20,16 +20,16 @@ The compensation is sized for cl = 12.15 pF, the load with Cm3 and the output wi
      - Ratio
    * - (5)
      - gm20 Cm3 / (Cm1 Cm2) = gm10 / (2 cl)
-     - 1.59e+08 rad/s against 6.46e+07 rad/s
-     - 2.46 times
+     - 1.86e+08 rad/s against 6.46e+07 rad/s
+     - 2.87 times
    * - (6)
      - gm40 / Cm3 <= gm10 / (4 cl)
      - 3.08e+07 rad/s against 3.23e+07 rad/s
      - margin 1.05
    * - (7)
      - gm30 / Cm3 > gm10 / cl
-     - 4.09e+08 rad/s against 1.29e+08 rad/s
-     - 3.17 times
+     - 5.39e+08 rad/s against 1.29e+08 rad/s
+     - 4.17 times
 
 2. Devices at tt
 ================
@@ -273,22 +273,22 @@ weak from 20 per volt up, strong under 10.
      - mirror
    * - M240
      - nmos
-     - 4.86 x 1
+     - 6.26 x 1
      - 2
-     - 48.59 uA
-     - 7.6
-     - 370.8 uS
-     - 15.030 uS
+     - 64.77 uA
+     - 7.5
+     - 488.1 uS
+     - 19.880 uS
      - strong
      - stage2
    * - M250
      - nmos
-     - 4.86 x 1
+     - 6.26 x 1
      - 2
-     - 51.64 uA
-     - 7.5
-     - 386.1 uS
-     - 11.790 uS
+     - 68.79 uA
+     - 7.4
+     - 508.1 uS
+     - 15.550 uS
      - strong
      - stage2
    * - M570
@@ -313,9 +313,9 @@ weak from 20 per volt up, strong under 10.
      - sense
    * - R560
      - rppd
-     - 1 x 72.00
+     - 1 x 56.52
      - 1
-     - 18.68 kOhm
+     - 14.68 kOhm
      - -
      - -
      - -
@@ -323,9 +323,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - R561
      - rppd
-     - 1 x 72.00
+     - 1 x 56.52
      - 1
-     - 18.68 kOhm
+     - 14.68 kOhm
      - -
      - -
      - -
@@ -333,9 +333,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - R590
      - rppd
-     - 1 x 72.00
+     - 1 x 56.52
      - 1
-     - 18.68 kOhm
+     - 14.68 kOhm
      - -
      - -
      - -
@@ -343,72 +343,72 @@ weak from 20 per volt up, strong under 10.
      - -
    * - M530
      - nmos
-     - 18.24 x 4
-     - 8
-     - 10.73 uA
+     - 27.36 x 4
+     - 12
+     - 16.09 uA
      - 13.8
-     - 148.6 uS
-     - 3.154 uS
+     - 222.9 uS
+     - 4.731 uS
      - moderate
      - tail
    * - M510
      - nmos
-     - 1.56 x 1
+     - 2.25 x 1
      - 1
-     - 2.66 uA
-     - 15.0
-     - 40.1 uS
-     - 1.733 uS
+     - 4.04 uA
+     - 14.8
+     - 59.9 uS
+     - 2.619 uS
      - moderate
      - selector
    * - M520
      - nmos
-     - 1.56 x 1
+     - 2.25 x 1
      - 1
-     - 2.66 uA
-     - 15.0
-     - 40.1 uS
-     - 1.733 uS
+     - 4.04 uA
+     - 14.8
+     - 59.9 uS
+     - 2.619 uS
      - moderate
      - selector
    * - M500
      - nmos
-     - 1.56 x 1
+     - 2.25 x 1
      - 1
-     - 2.66 uA
-     - 15.0
-     - 40.1 uS
-     - 1.733 uS
+     - 4.04 uA
+     - 14.8
+     - 59.9 uS
+     - 2.619 uS
      - moderate
      - selector
    * - M501
      - nmos
-     - 1.56 x 1
+     - 2.25 x 1
      - 1
-     - 2.66 uA
-     - 15.0
-     - 40.1 uS
-     - 1.733 uS
+     - 4.04 uA
+     - 14.8
+     - 59.9 uS
+     - 2.619 uS
      - moderate
      - selector
    * - M503
      - pmos
-     - 14.16 x 0.3
-     - 4
-     - 5.38 uA
+     - 21.24 x 0.3
+     - 6
+     - 8.07 uA
      - 21.9
-     - 117.9 uS
-     - 1.434 uS
+     - 176.7 uS
+     - 2.151 uS
      - weak
      - classab
    * - M513
      - pmos
-     - 14.16 x 0.3
-     - 4
-     - 5.38 uA
+     - 21.24 x 0.3
+     - 6
+     - 8.07 uA
      - 21.9
-     - 117.9 uS
-     - 1.434 uS
+     - 176.7 uS
+     - 2.151 uS
      - weak
      - classab
    * - M504
@@ -417,8 +417,8 @@ weak from 20 per volt up, strong under 10.
      - 11
      - 16.06 uA
      - 22.1
-     - 354.9 uS
-     - 2.696 uS
+     - 354.8 uS
+     - 2.695 uS
      - weak
      - classab
    * - M514
@@ -428,7 +428,7 @@ weak from 20 per volt up, strong under 10.
      - 15.39 uA
      - 22.0
      - 338.9 uS
-     - 3.186 uS
+     - 3.185 uS
      - weak
      - classab
    * - M502
@@ -453,62 +453,62 @@ weak from 20 per volt up, strong under 10.
      - classab
    * - M260
      - pmos
-     - 53.52 x 2
-     - 12
-     - 32.57 uA
+     - 80.41 x 2
+     - 17
+     - 48.81 uA
      - 10.6
-     - 343.9 uS
-     - 1.082 uS
+     - 515.3 uS
+     - 1.623 uS
      - moderate
      - load
    * - M270
      - pmos
-     - 60.45 x 2
-     - 13
-     - 36.34 uA
+     - 89.11 x 2
+     - 19
+     - 53.52 uA
      - 10.6
-     - 384.2 uS
-     - 1.803 uS
+     - 566.0 uS
+     - 2.656 uS
      - moderate
      - load
    * - M601
      - nmos
-     - 1.57 x 4
+     - 1.60 x 4
      - 1
-     - 0.89 uA
+     - 0.92 uA
      - 14.0
-     - 12.5 uS
-     - 0.240 uS
+     - 12.8 uS
+     - 0.245 uS
      - moderate
      - trim
    * - M602
      - nmos
-     - 3.14 x 4
+     - 3.20 x 4
      - 2
-     - 1.77 uA
+     - 1.81 uA
      - 14.0
-     - 24.8 uS
-     - 0.494 uS
+     - 25.4 uS
+     - 0.506 uS
      - moderate
      - trim
    * - M603
      - nmos
-     - 6.28 x 4
+     - 6.40 x 4
      - 4
-     - 3.65 uA
+     - 3.74 uA
      - 13.9
-     - 50.7 uS
-     - 0.903 uS
+     - 51.9 uS
+     - 0.925 uS
      - moderate
      - trim
    * - M600
      - nmos
-     - 7.85 x 4
+     - 8.00 x 4
      - 5
-     - 4.81 uA
+     - 4.93 uA
      - 13.6
-     - 65.6 uS
-     - 0.966 uS
+     - 67.1 uS
+     - 0.989 uS
      - moderate
      - trim
    * - M611
@@ -543,9 +543,9 @@ weak from 20 per volt up, strong under 10.
      - switch
    * - R500
      - rppd
-     - 1 x 72.00
+     - 1 x 56.52
      - 1
-     - 18.68 kOhm
+     - 14.68 kOhm
      - -
      - -
      - -
@@ -553,9 +553,9 @@ weak from 20 per volt up, strong under 10.
      - -
    * - R501
      - rppd
-     - 1 x 72.00
+     - 1 x 56.52
      - 1
-     - 18.68 kOhm
+     - 14.68 kOhm
      - -
      - -
      - -
@@ -563,42 +563,42 @@ weak from 20 per volt up, strong under 10.
      - -
    * - M320
      - pmos
-     - 8.20 x 2
-     - 2
-     - 4.94 uA
+     - 10.11 x 2
+     - 3
+     - 6.17 uA
      - 10.6
-     - 52.3 uS
-     - 0.289 uS
+     - 65.1 uS
+     - 0.358 uS
      - moderate
      - load
    * - M300
      - nmos
-     - 0.73 x 0.3
+     - 0.85 x 0.3
      - 1
-     - 7.68 uA
+     - 8.93 uA
      - 11.1
-     - 85.1 uS
-     - 3.277 uS
+     - 99.1 uS
+     - 3.854 uS
      - moderate
      - stage3
    * - M310
      - pmos
-     - 1.60 x 0.3
+     - 1.90 x 0.3
      - 1
-     - 7.70 uA
-     - 9.6
-     - 74.1 uS
-     - 1.091 uS
+     - 8.96 uA
+     - 9.7
+     - 86.6 uS
+     - 1.283 uS
      - strong
      - stage3
    * - M330
      - nmos
-     - 18.96 x 4
+     - 20.80 x 4
      - 8
-     - 10.66 uA
-     - 14.1
-     - 149.9 uS
-     - 3.715 uS
+     - 11.91 uA
+     - 14.0
+     - 166.6 uS
+     - 4.135 uS
      - moderate
      - load
    * - CM3
@@ -761,28 +761,28 @@ of its output node in the sizer's small-signal network.
    * - 2
      - gm240
      - n2a
-     - 341.6
-     - 25.6
+     - 454.7
+     - 25.8
    * - 2
      - gm250
      - n2b
-     - 356.1
-     - 27.0
+     - 473.7
+     - 27.3
    * - 3
      - gm300
      - gp
-     - 74.4
-     - 25.9
+     - 86.8
+     - 26.0
    * - 3
      - gm310
      - gn
-     - 74.0
-     - 23.6
+     - 86.5
+     - 24.0
    * - 4
      - gm400 + gm410
      - out
-     - 1384.1
-     - 20.4
+     - 1498.8
+     - 20.9
 
 5. Predicted and simulated figures
 ==================================
@@ -801,47 +801,47 @@ schematic at that corner, with the trim code of the benches.
      - sf_cold
      - fs_hot
    * - UGF (MHz)
-     - 5.48 / 5.08
-     - 3.54 / 3.25
-     - 6.63 / 5.51
-     - 8.48 / 7.98
-     - 7.41 / 6.32
-     - 3.91 / 3.88
+     - 5.25 / 5.00
+     - 3.44 / 3.21
+     - 6.28 / 5.44
+     - 7.89 / 7.76
+     - 6.95 / 6.21
+     - 3.79 / 3.82
    * - Phase margin (deg)
-     - 71.2 / 66.7
-     - 73.0 / 69.4
-     - 68.0 / 65.1
-     - 67.3 / 61.6
-     - 67.7 / 63.7
-     - 73.3 / 68.6
+     - 75.0 / 69.2
+     - 76.1 / 71.5
+     - 72.7 / 67.8
+     - 72.6 / 65.2
+     - 72.7 / 66.6
+     - 76.5 / 70.9
    * - DC gain (dB)
-     - 118.6 / 120.0
-     - 112.3 / 112.0
-     - 120.8 / 120.0
-     - 122.2 / 125.6
-     - 121.2 / 120.7
-     - 113.5 / 116.5
+     - 119.6 / 120.5
+     - 113.2 / 112.2
+     - 121.9 / 120.4
+     - 123.2 / 126.4
+     - 122.3 / 121.2
+     - 114.6 / 117.0
    * - Pole gm30/Cm3 (MHz)
-     - 60.1 / 65.6
-     - 40.4 / 44.7
-     - 65.8 / 68.1
-     - 83.5 / 91.4
-     - 73.1 / 76.4
-     - 45.4 / 52.0
+     - 79.9 / 83.1
+     - 53.7 / 57.1
+     - 87.6 / 87.9
+     - 111.1 / 114.5
+     - 97.2 / 97.5
+     - 60.4 / 65.8
    * - Mid-band (dB)
-     - 4.72 / 4.26
-     - 4.48 / 4.15
-     - 4.78 / 4.31
-     - 4.80 / 4.24
-     - 4.79 / 4.27
-     - 4.51 / 4.11
+     - 4.75 / 4.26
+     - 4.51 / 4.07
+     - 4.82 / 4.27
+     - 4.83 / 4.31
+     - 4.82 / 4.27
+     - 4.54 / 4.06
    * - Idle current (uA)
-     - 52.7 / 58.6
-     - 48.6 / 55.7
-     - 50.1 / 51.6
-     - 56.4 / 62.5
-     - 51.3 / 53.9
-     - 54.4 / 63.9
+     - 59.9 / 58.5
+     - 53.7 / 53.4
+     - 56.5 / 48.9
+     - 64.1 / 64.6
+     - 58.6 / 52.2
+     - 62.1 / 65.9
 
 6. Mismatch budget of the idle current
 ======================================
@@ -859,21 +859,23 @@ areas and gm/ID at tt.
    * - PMOS sense path, M560 against M400 and the mirror M570, M580
      - 3.86
    * - selector offset against the sense drop
-     - 1.11
+     - 1.18
    * - stage-2 pair, through the correction mirrors and the selector
-     - 1.50
+     - 2.23
    * - reference legs against M3
-     - 1.09
+     - 1.08
    * - sense and reference resistors
-     - 0.22
+     - 0.24
    * - total, the wider sense path with the common terms
-     - 4.98
+     - 5.26
 
 7. Trim
 =======
 
 The calibration picks the code at every corner. The untrimmed current
-is that of the middle code.
+is that of the middle code. The sizer scales the reference legs by
+1.022, which puts the idle current that it predicts at tt with the
+middle code on the target.
 
 .. list-table::
    :header-rows: 1
@@ -884,35 +886,35 @@ is that of the middle code.
      - Trimmed (uA)
      - Error (%)
    * - tt
-     - 58.6
+     - 58.5
      - 3
-     - 58.6
-     - -2.2
+     - 58.5
+     - -2.4
    * - ss_hot
-     - 55.7
+     - 53.4
      - 3
-     - 55.7
-     - -7.2
+     - 53.4
+     - -10.9
    * - ss_cold
-     - 51.6
+     - 48.9
      - 4
-     - 59.5
-     - -0.8
+     - 56.5
+     - -5.8
    * - ff_cold
-     - 62.5
+     - 64.6
      - 3
-     - 62.5
-     - +4.3
+     - 64.6
+     - +7.7
    * - sf_cold
-     - 53.9
+     - 52.2
      - 4
-     - 61.8
-     - +3.1
+     - 59.9
+     - -0.1
    * - fs_hot
-     - 63.9
-     - 3
-     - 63.9
-     - +6.5
+     - 65.9
+     - 2
+     - 57.1
+     - -4.8
 
 8. Operating-point margins
 ==========================
@@ -934,12 +936,12 @@ held. A switched-off leg is not held either. Figures are in mV.
      - sf_cold
      - fs_hot
    * - Least of the held devices
-     - 81.8 (M170)
-     - 105.2 (M170)
+     - 81.9 (M170)
+     - 54.5 (M510)
      - 59.1 (M100)
      - 64.1 (M170)
      - 89.0 (M170)
-     - 67.1 (M130)
+     - 70.0 (M130)
    * - M3 (diode)
      - 163.6
      - 111.5
@@ -983,47 +985,47 @@ held. A switched-off leg is not held either. Figures are in mV.
      - 244.8
      - 52.8
    * - M503 (diode)
-     - 267.3
-     - 210.2
-     - 379.3
-     - 278.2
-     - 305.6
-     - 181.4
+     - 267.9
+     - 211.8
+     - 380.8
+     - 277.9
+     - 306.8
+     - 181.1
    * - M513 (diode)
-     - 265.5
-     - 200.3
-     - 369.0
-     - 283.1
-     - 299.0
-     - 185.9
+     - 265.8
+     - 199.7
+     - 368.0
+     - 284.0
+     - 298.5
+     - 187.1
    * - M570 (diode)
-     - 177.8
-     - 125.9
-     - 277.6
-     - 195.7
-     - 256.2
-     - 65.8
+     - 177.7
+     - 123.9
+     - 276.1
+     - 196.6
+     - 255.3
+     - 67.3
    * - M611 (switch)
-     - 147.3
-     - 103.7
-     - 250.0
-     - 161.6
-     - 236.5
-     - 30.5
+     - 199.3
+     - 158.9
+     - 301.7
+     - 211.6
+     - 285.1
+     - 85.4
    * - M612 (switch)
-     - 169.6
-     - 130.0
-     - 266.7
-     - 180.3
-     - 254.2
-     - 58.1
+     - 222.2
+     - 185.8
+     - 318.7
+     - 230.7
+     - 303.0
+     - 113.8
    * - M613 (switch)
-     - 794.5
-     - 632.1
-     - 709.0
-     - 947.5
-     - 722.1
-     - 860.8
+     - 848.4
+     - 689.7
+     - 761.6
+     - 998.9
+     - 771.6
+     - 918.9
 
 9. Class-AB loop gain
 =====================

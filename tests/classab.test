@@ -307,4 +307,23 @@ test classab-start-leaves-sound-loop {} -body {
     expr {abs([dict get $with classab_pm_deg] - [dict get $without classab_pm_deg]) < 0.1}
 } -result 1
 
+# The shunt that lets a railed loop converge leaves the sound loop as it is
+test classab-shunt-leaves-sound-loop {} -body {
+    lassign [nester::classab::opened $netlist hnmc_opamp {ds dr} cs5] opened tail
+    nester::util::write_file $out/shunt.spice $opened
+    set deck [nester::classab::deck hnmc_opamp [nester::simulate::header $tt] $out/shunt.spice $settings $tail]
+    set with [nester::spice::run test-classab-shunt $deck -expect [nester::classab::printed]]
+    set without [nester::spice::run test-classab-noshunt [string map {".option rshunt=1e10\n" ""} $deck] \
+        -expect [nester::classab::printed]]
+    set rows {}
+    foreach condition {idle source sink} {
+        puts [format "classab %s at tt: %.3f dB and %.2f deg with the shunt, %.3f dB and %.2f deg without" \
+            $condition [dict get $with gain0_$condition] [dict get $with pm_$condition] \
+            [dict get $without gain0_$condition] [dict get $without pm_$condition]]
+        lappend rows [expr {abs([dict get $with gain0_$condition] - [dict get $without gain0_$condition]) < 0.1}] \
+            [expr {abs([dict get $with pm_$condition] - [dict get $without pm_$condition]) < 0.2}]
+    }
+    set rows
+} -result {1 1 1 1 1 1}
+
 cleanupTests

@@ -408,7 +408,7 @@ proc rollup_cells {} {
 # capacitors 900, 90 % of 1,000; 2 x 50 um of resistors 100, 200 % of 50;
 # 1,220 of the 1,650 planned is 74 %
 test layout-rollup-by-hand {} -body {
-    set lines [nester::layout::rollup [dict merge [rollup_cells] {mos2 {groups {h {}}}}] \
+    set lines [nester::layout::rollup top [dict merge [rollup_cells] {mos2 {groups {h {}}}}] \
         {mos {10 20} caps {30 30} row {2 50} mos2 {5 4}} \
         {transistors 400 capacitors 1000 resistors 50 routing 200} {mos caps row mos2}]
     lmap line [lrange $lines 5 end] { regsub -all {\s+} [string trim $line] { } }
@@ -416,22 +416,32 @@ test layout-rollup-by-hand {} -body {
 
 # Two of the four cells built: the sum is partial and names the others
 test layout-rollup-partial {} -body {
-    set lines [nester::layout::rollup [dict merge [rollup_cells] {mos2 {groups {h {}}}}] \
+    set lines [nester::layout::rollup top [dict merge [rollup_cells] {mos2 {groups {h {}}}}] \
         {mos {10 20} row {2 50}} \
         {transistors 400 capacitors 1000 resistors 50 routing 200} {mos caps row mos2}]
     regsub -all {\s+} [string trim [lindex $lines end]] { }
 } -result {sum of the cells 300 of 1650 ( 18 %), routing not drawn, partial: caps, mos2 left out}
 
+# With the top cell of 40 x 40 um, 1,600 um2, over the cells' 1,220, of
+# which 100 lie under a capacitor: 480 of routing, 240 % of 200, and the
+# top cell 97 % of the 1,650 planned
+test layout-rollup-top-by-hand {} -body {
+    set lines [nester::layout::rollup top [dict merge [rollup_cells] {mos2 {groups {h {}}}}] \
+        {mos {10 20} caps {30 30} row {2 50} mos2 {5 4} top {40 40}} \
+        {transistors 400 capacitors 1000 resistors 50 routing 200} {mos caps row mos2 top} 100]
+    lmap line [lrange $lines end-2 end] { regsub -all {\s+} [string trim $line] { } }
+} -result {{cells under capacitors -100} {routing, rings and spacing 480 of 200 (240 %)} {top top 40.00 x 40.00 1600 of 1650 ( 97 %)}}
+
 test layout-rollup-missing-line {} -body {
-    nester::layout::rollup [rollup_cells] {mos {1 1}} {transistors 400 capacitors 1000 routing 200} {mos}
+    nester::layout::rollup top [rollup_cells] {mos {1 1}} {transistors 400 capacitors 1000 routing 200} {mos}
 } -returnCodes error -result {area budget has no resistors}
 
 test layout-rollup-garbled-line {} -body {
-    nester::layout::rollup [rollup_cells] {mos {1 1}} {transistors 4e2um capacitors 1000 resistors 50 routing 200} {mos}
+    nester::layout::rollup top [rollup_cells] {mos {1 1}} {transistors 4e2um capacitors 1000 resistors 50 routing 200} {mos}
 } -returnCodes error -result {area budget of transistors is '4e2um', not an area}
 
 test layout-rollup-cell-without-kind {} -body {
-    nester::layout::rollup {mos {devices {}}} {mos {1 1}} {transistors 400 capacitors 1000 resistors 50 routing 200} {mos}
+    nester::layout::rollup top {mos {devices {}}} {mos {1 1}} {transistors 400 capacitors 1000 resistors 50 routing 200} {mos}
 } -returnCodes error -result {cell mos needs one of groups, arrays or rows, not none}
 
 # ---------------------------------------------------------------------------

@@ -176,9 +176,22 @@ test size-cut-taken {a device of a cell sized before is refused} -body {
     cut good {small_pair {devices {MB {}}}}
 } -result {layout cell good names MB, which is in small_pair already}
 
-test size-cut-drawn {every cell but the whole amplifier is drawn} -body {
-    expr {[dict get $sizing drawn_cells] eq [lrange [dict keys [dict get $sizing cells]] 0 end-1]}
-} -result 1
+# The reference is scaled until the idle current predicted at tt lies
+# within 1 % of the output stage's current
+test size-reference-centred {} -body {
+    set iq [dict get $sizing cells hnmc_opamp devices M400 id]
+    set predicted [dict get $sizing predicted tt iq_a]
+    set scale [dict get $sizing dimensioning reference_scale]
+    puts [format "size reference: scale %.3f, idle current at tt %.2f uA against %.2f uA" \
+        $scale [expr {1e6 * $predicted}] [expr {1e6 * $iq}]]
+    list [expr {abs($predicted / $iq - 1) <= 0.0101}] [expr {$scale > 0}]
+} -result {1 1}
+
+# The whole amplifier comes last, as the top cell that places the others
+test size-cut-drawn {every cell is drawn, the whole amplifier last} -body {
+    list [expr {[dict get $sizing drawn_cells] eq [dict keys [dict get $sizing cells]]}] \
+        [lindex [dict get $sizing drawn_cells] end]
+} -result {1 hnmc_opamp}
 
 test size-cut-amplifier-ports {} -body {
     lmap cell {hnmc_selector hnmc_classab_mirror hnmc_stage2 hnmc_folding hnmc_stage3

@@ -54,7 +54,7 @@ C {lab_pin.sym} 1140 -30 0 1 {name=l29 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1100 0 0 0 {name=l30 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1140 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M530 l=4u w=18.24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M530 l=4u w=27.36u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l33 sig_type=std_logic lab=cs5}
 C {lab_pin.sym} 1260 0 0 0 {name=l34 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1300 30 0 1 {name=l35 sig_type=std_logic lab=vss}

@@ -13,12 +13,12 @@ C {iopin.sym} -200 120 0 0 {name=p4 lab=n2b}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=gn}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=gp}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M503 l=0.3u w=14.16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M503 l=0.3u w=21.24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ds}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M513 l=0.3u w=14.16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M513 l=0.3u w=21.24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 30 0 1 {name=l5 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 180 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}

@@ -125,12 +125,12 @@ C {lab_pin.sym} 3380 30 0 1 {name=l85 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3340 0 0 0 {name=l86 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 3380 -30 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3380 0 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 0 0 0 {name=M240 l=1u w=4.86u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 0 0 0 {name=M240 l=1u w=6.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3540 -30 0 1 {name=l89 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} 3500 0 0 0 {name=l90 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3540 30 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3540 0 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3680 0 0 0 {name=M250 l=1u w=4.86u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3680 0 0 0 {name=M250 l=1u w=6.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3700 -30 0 1 {name=l93 sig_type=std_logic lab=n2b}
 C {lab_pin.sym} 3660 0 0 0 {name=l94 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3700 30 0 1 {name=l95 sig_type=std_logic lab=vss}
@@ -145,46 +145,46 @@ C {lab_pin.sym} 4020 -30 0 1 {name=l101 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 3980 0 0 0 {name=l102 sig_type=std_logic lab=isp}
 C {lab_pin.sym} 4020 30 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 0 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 4160 0 0 0 {name=R560 w=1u l=72u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4160 0 0 0 {name=R560 w=1u l=56.52u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 4160 -30 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4160 30 0 0 {name=l106 sig_type=std_logic lab=rp}
-C {sg13g2_pr/rppd.sym} 4320 0 0 0 {name=R561 w=1u l=72u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4320 0 0 0 {name=R561 w=1u l=56.52u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 4320 -30 0 0 {name=l107 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 4320 30 0 0 {name=l108 sig_type=std_logic lab=vsp}
-C {sg13g2_pr/rppd.sym} 4480 0 0 0 {name=R590 w=1u l=72u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4480 0 0 0 {name=R590 w=1u l=56.52u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 4480 -30 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4480 30 0 0 {name=l110 sig_type=std_logic lab=vsn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4640 0 0 0 {name=M530 l=4u w=18.24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 0 0 0 {name=M530 l=4u w=27.36u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4660 -30 0 1 {name=l111 sig_type=std_logic lab=cs5}
 C {lab_pin.sym} 4620 0 0 0 {name=l112 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 4660 30 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4660 0 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=M510 l=1u w=1.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=M510 l=1u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -30 0 1 {name=l115 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 4780 0 0 0 {name=l116 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 4820 30 0 1 {name=l117 sig_type=std_logic lab=cs5}
 C {lab_pin.sym} 4820 0 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4960 0 0 0 {name=M520 l=1u w=1.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 0 0 0 {name=M520 l=1u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4980 -30 0 1 {name=l119 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 4940 0 0 0 {name=l120 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 4980 30 0 1 {name=l121 sig_type=std_logic lab=cs5}
 C {lab_pin.sym} 4980 0 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5120 0 0 0 {name=M500 l=1u w=1.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5120 0 0 0 {name=M500 l=1u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5140 -30 0 1 {name=l123 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 5100 0 0 0 {name=l124 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 5140 30 0 1 {name=l125 sig_type=std_logic lab=cs5}
 C {lab_pin.sym} 5140 0 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5280 0 0 0 {name=M501 l=1u w=1.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5280 0 0 0 {name=M501 l=1u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5300 -30 0 1 {name=l127 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 5260 0 0 0 {name=l128 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 5300 30 0 1 {name=l129 sig_type=std_logic lab=cs5}
 C {lab_pin.sym} 5300 0 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5440 0 0 0 {name=M503 l=0.3u w=14.16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5440 0 0 0 {name=M503 l=0.3u w=21.24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5460 30 0 1 {name=l131 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 5420 0 0 0 {name=l132 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 5460 -30 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5460 0 0 1 {name=l134 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 0 0 0 {name=M513 l=0.3u w=14.16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 0 0 0 {name=M513 l=0.3u w=21.24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 30 0 1 {name=l135 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 5580 0 0 0 {name=l136 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 5620 -30 0 1 {name=l137 sig_type=std_logic lab=vdd}
@@ -209,32 +209,32 @@ C {lab_pin.sym} 6260 30 0 1 {name=l151 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 6220 0 0 0 {name=l152 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 6260 -30 0 1 {name=l153 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6260 0 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 0 0 0 {name=M260 l=2u w=53.52u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 0 0 0 {name=M260 l=2u w=80.41u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6420 30 0 1 {name=l155 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} 6380 0 0 0 {name=l156 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 6420 -30 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6420 0 0 1 {name=l158 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6560 0 0 0 {name=M270 l=2u w=60.45u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6560 0 0 0 {name=M270 l=2u w=89.11u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6580 30 0 1 {name=l159 sig_type=std_logic lab=n2b}
 C {lab_pin.sym} 6540 0 0 0 {name=l160 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 6580 -30 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6580 0 0 1 {name=l162 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6720 0 0 0 {name=M601 l=4u w=1.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6720 0 0 0 {name=M601 l=4u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6740 -30 0 1 {name=l163 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 6700 0 0 0 {name=l164 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 6740 30 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6740 0 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6880 0 0 0 {name=M602 l=4u w=3.14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6880 0 0 0 {name=M602 l=4u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6900 -30 0 1 {name=l167 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 6860 0 0 0 {name=l168 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 6900 30 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6900 0 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7040 0 0 0 {name=M603 l=4u w=6.28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7040 0 0 0 {name=M603 l=4u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7060 -30 0 1 {name=l171 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 7020 0 0 0 {name=l172 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 7060 30 0 1 {name=l173 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7060 0 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 0 0 0 {name=M600 l=4u w=7.85u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 0 0 0 {name=M600 l=4u w=8u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 -30 0 1 {name=l175 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 7180 0 0 0 {name=l176 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 7220 30 0 1 {name=l177 sig_type=std_logic lab=vss}
@@ -254,28 +254,28 @@ C {lab_pin.sym} 7700 -30 0 1 {name=l187 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 7660 0 0 0 {name=l188 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 7700 30 0 1 {name=l189 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 7700 0 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 7840 0 0 0 {name=R500 w=1u l=72u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 7840 0 0 0 {name=R500 w=1u l=56.52u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 7840 -30 0 0 {name=l191 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 7840 30 0 0 {name=l192 sig_type=std_logic lab=rr}
-C {sg13g2_pr/rppd.sym} 8000 0 0 0 {name=R501 w=1u l=72u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 8000 0 0 0 {name=R501 w=1u l=56.52u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 8000 -30 0 0 {name=l193 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 8000 30 0 0 {name=l194 sig_type=std_logic lab=vref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8160 0 0 0 {name=M320 l=2u w=8.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8160 0 0 0 {name=M320 l=2u w=10.11u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8180 30 0 1 {name=l195 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 8140 0 0 0 {name=l196 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 8180 -30 0 1 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8180 0 0 1 {name=l198 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8320 0 0 0 {name=M300 l=0.3u w=0.73u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8320 0 0 0 {name=M300 l=0.3u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8340 -30 0 1 {name=l199 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 8300 0 0 0 {name=l200 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} 8340 30 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8340 0 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8480 0 0 0 {name=M310 l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8480 0 0 0 {name=M310 l=0.3u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8500 30 0 1 {name=l203 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 8460 0 0 0 {name=l204 sig_type=std_logic lab=n2b}
 C {lab_pin.sym} 8500 -30 0 1 {name=l205 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8500 0 0 1 {name=l206 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8640 0 0 0 {name=M330 l=4u w=18.96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8640 0 0 0 {name=M330 l=4u w=20.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8660 -30 0 1 {name=l207 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 8620 0 0 0 {name=l208 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 8660 30 0 1 {name=l209 sig_type=std_logic lab=vss}

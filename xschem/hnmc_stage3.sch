@@ -14,42 +14,42 @@ C {iopin.sym} -200 160 0 0 {name=p5 lab=n2a}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M310 l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M310 l=0.3u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=n2b}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M320 l=2u w=8.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M320 l=2u w=10.11u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 30 0 1 {name=l5 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 180 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M300 l=0.3u w=0.73u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M300 l=0.3u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l9 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 300 0 0 0 {name=l10 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} 340 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M330 l=4u w=18.96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M330 l=4u w=20.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l13 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 500 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MDPMOS1 l=2u w=4.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MDPMOS1 l=2u w=3.37u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MDPMOS2 l=2u w=4.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MDPMOS2 l=2u w=3.37u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MDNMOS1 l=4u w=2.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MDNMOS1 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 0 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 30 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=MDNMOS2 l=4u w=2.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=MDNMOS2 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -30 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 30 0 1 {name=l31 sig_type=std_logic lab=vss}

@@ -16,15 +16,17 @@ ibias           5e-6
 # ---------------------------------------------------------------------------
 # The unity-gain frequency sits at the bound of (6), the maximally flat
 # case, as in the paper's comparison with single Miller compensation. gm20
-# at 2.4 times the maximally flat value of (5) gives back the phase margin
-# that the bound takes, because M300 and M310 also carry the class-AB direct
-# feed. The network check holds the phase margin.
+# at 2.8 times the maximally flat value of (5) and gm30 at 4 times the bound
+# of (7) give back the phase margin that the bound and the wiring take: with
+# 2.4 and 3 times, the extracted netlist read 55 degrees at ff_cold, and a
+# resonance of stages 2 to 4 near 19 MHz touched 0 dB. The network check
+# holds the phase margin.
 
 dimensioning {
     ugf           4.9e6
     margin_6      1.0
-    factor_5      2.4
-    factor_7      3.0
+    factor_5      2.8
+    factor_7      4.0
     cm3_over_cm2  2.0
     cm1           2e-12
     wiring_out    300e-15
@@ -80,21 +82,33 @@ output_stage {
 # from the currents at their nodes with the minimum selector balanced, so
 # the class-AB loop sits at the middle of its range at idle. The sense and
 # reference voltages drop about sense_drop across rppd units of one value.
+# The trim legs carry reference_scale, which the sizer sets so that the idle
+# current predicted at tt with the middle code meets the target.
 # CAB, drawn as two capacitors, lies between n2a and n2b and loads only the
 # class-AB mode, which drives the two nodes apart, and leaves the main loop,
-# which moves them together, alone. The direct feeds M502 and M512 into gn
-# and gp take two units of the four-unit diodes: with more, the class-AB
-# loop crossed over above 20 MHz at ff_cold with under 45 degrees of margin.
+# which moves them together, alone. The class-AB loop crosses over where
+# the direct feeds M502 and M512 into gn and gp carry it, not where CAB
+# does, so its margin is set by their ratio to the diodes M503 and M513, by
+# the sense resistors and by the selector's tail. The feeds take two units
+# of the six-unit diodes and the sense voltage drops 0.22 V: with four-unit
+# diodes and 0.28 V the extracted netlist read -3 degrees at ff_cold at full
+# source current. At full source the loop gain there runs within 1 dB of
+# 0 dB from 12 to 19 MHz, and a drop of 0.25 V lifts a peak near 18 MHz
+# over it, where the margin reads 28 degrees; at 0.21 V the selector M510
+# keeps only 46 mV of VDS minus VDSAT at ss_hot. The tail M530 takes 12
+# units, which keeps the loop gain at 1 Hz above its row at ss_hot.
 # M300 and M310 are short and narrow, so n2a, n2b, gp and gn carry little of
 # their capacitance, and M320 gives M300 enough current that n2a holds
-# M240 in saturation at fs_hot.
+# M240 in saturation at fs_hot: 1.1 times that of M6, because at 0.88 times
+# the gm20 of factor_5 took M300 into weaker inversion and left M240 with
+# 36 mV of VDS minus VDSAT there.
 # M100 takes 13 units, because with 12 the pair ran 10 % under its current
 # at tt. The folding mirror M160 and M180 runs at L = 1 um, so its pole
 # lies well above the unity-gain frequency. The folding sinks M170 and M190
 # and their diode M172 run at L = 2 um, because at L = 1 um their mismatch
 # gave most of the input offset.
 
-sense_drop      0.28
+sense_drop      0.22
 
 amplifier {
     ports {vdd vss inp inn out ibias trim0 trim1 trim2}
@@ -128,13 +142,13 @@ amplifier {
         R561  {model rppd nets {p rp m vsp} body vss w 1 resistance {$sense_drop * $sense_ratio / $iq}}
         R590  {model rppd nets {p vdd m vsn} body vss w 1 resistance {$sense_drop * $sense_ratio / $iq}}
 
-        M530  {model sg13_lv_nmos nets {d cs5 g ibias s vss b vss} like M3 units 8 vds 0.54 role tail}
+        M530  {model sg13_lv_nmos nets {d cs5 g ibias s vss b vss} like M3 units 12 vds 0.54 role tail}
         M510  {model sg13_lv_nmos nets {d ds g vsp s cs5 b vss} current {$i_M530 / 4} gmid 13 l 1 vds 0.27 units 1 role selector}
         M520  {model sg13_lv_nmos nets {d ds g vsn s cs5 b vss} like M510 units 1 vds 0.27 role selector}
         M500  {model sg13_lv_nmos nets {d dr g vref s cs5 b vss} like M510 units 1 vds 0.27 role selector}
         M501  {model sg13_lv_nmos nets {d dr g vref s cs5 b vss} like M510 units 1 vds 0.27 role selector}
-        M503  {model sg13_lv_pmos nets {d ds g ds s vdd b vdd} current {$i_M530 / 2} gmid 22 l 0.3 vds 0.39 units 4 role classab}
-        M513  {model sg13_lv_pmos nets {d dr g dr s vdd b vdd} like M503 units 4 vds 0.39 role classab}
+        M503  {model sg13_lv_pmos nets {d ds g ds s vdd b vdd} current {$i_M530 / 2} gmid 22 l 0.3 vds 0.39 units 6 role classab}
+        M513  {model sg13_lv_pmos nets {d dr g dr s vdd b vdd} like M503 units 6 vds 0.39 role classab}
         M504  {model sg13_lv_pmos nets {d n2a g ds s vdd b vdd} like M503 units 11 vds 0.79 role classab}
         M514  {model sg13_lv_pmos nets {d n2b g dr s vdd b vdd} like M503 units 11 vds 0.56 role classab}
         M502  {model sg13_lv_pmos nets {d gn g ds s vdd b vdd} like M503 units 2 vds 0.80 role classab}
@@ -143,7 +157,7 @@ amplifier {
         M260  {model sg13_lv_pmos nets {d n2a g pb s vdd b vdd} current {$i_M240 - $i_M504} mirror M7 vds 0.79 role load}
         M270  {model sg13_lv_pmos nets {d n2b g pb s vdd b vdd} current {$i_M250 - $i_M514} mirror M7 vds 0.56 role load}
 
-        M601  {model sg13_lv_nmos nets {d t1 g ibias s vss b vss} current {0.12 * $iq / $sense_ratio / 2} mirror M3 vds 0.63 units 1 role trim}
+        M601  {model sg13_lv_nmos nets {d t1 g ibias s vss b vss} current {0.12 * $iq / $sense_ratio / 2 * $reference_scale} mirror M3 vds 0.63 units 1 role trim}
         M602  {model sg13_lv_nmos nets {d t2 g ibias s vss b vss} like M601 units 2 vds 0.59 role trim}
         M603  {model sg13_lv_nmos nets {d t3 g ibias s vss b vss} like M601 units 4 vds 0.71 role trim}
         M600  {model sg13_lv_nmos nets {d vref g ibias s vss b vss} like M601 units 5 vds 0.95 role trim}
@@ -153,7 +167,7 @@ amplifier {
         R500  {model rppd nets {p vdd m rr} body vss w 1 resistance {$sense_drop * $sense_ratio / $iq}}
         R501  {model rppd nets {p rr m vref} body vss w 1 resistance {$sense_drop * $sense_ratio / $iq}}
 
-        M320  {model sg13_lv_pmos nets {d gp g pb s vdd b vdd} current {0.88 * $i_M6} mirror M7 vds 0.49 role load}
+        M320  {model sg13_lv_pmos nets {d gp g pb s vdd b vdd} current {1.1 * $i_M6} mirror M7 vds 0.49 role load}
         M300  {model sg13_lv_nmos nets {d gp g n2a s vss b vss} current {$i_M320 + $i_M512}
                gmid {$gm20 / 2 / ($i_M320 + $i_M512)} l 0.3 vds 0.72 units 1 role stage3}
         M310  {model sg13_lv_pmos nets {d gn g n2b s vdd b vdd} current {$i_M300}

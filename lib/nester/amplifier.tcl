@@ -488,9 +488,30 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
     dict set values sense_ratio [dict get $spec output_stage sense_ratio]
     dict set values sense_drop [dict get $spec sense_drop]
     dict for {name device} $devices { dict set values i_$name [dict get $device id] }
-    dict for {name device} [size_devices [dict get $target devices] $values $corners] {
-        dict set devices $name $device
+
+    # The trim legs read reference_scale, which centres the reference on the
+    # target: the idle current predicted at tt with the middle code must lie
+    # within 1 % of the output stage's current, or the table is sized again
+    # with the reference scaled by the ratio
+    set first $devices
+    set tt [lsearch -inline -index 1 [lmap corner $corners { list $corner [dict get $corner name] }] tt]
+    dict set values reference_scale 1.0
+    for {set pass 1} {1} {incr pass} {
+        set devices $first
+        dict for {name device} [size_devices [dict get $target devices] $values $corners] {
+            dict set devices $name $device
+        }
+        if {![dict exists $devices M600] || $tt eq ""} break
+        set centre [expr {[dict get $values iq] / [idle_current $spec $devices [lindex $tt 0] \
+            [dict get $spec benches trim]]}]
+        if {abs($centre - 1) <= 0.01} break
+        if {$pass == 3} {
+            error "refused: the reference does not centre the idle current at tt, still\
+                [format %+.1f [expr {100 * (1 / $centre - 1)}]] % off after $pass passes"
+        }
+        dict set values reference_scale [expr {[dict get $values reference_scale] * $centre}]
     }
+    dict set dimensions reference_scale [dict get $values reference_scale]
     set devices [drawn $devices [expr {[dict exists $spec capacitor_arrays] ? \
         [dict get $spec capacitor_arrays] : {}}]]
 
@@ -567,11 +588,14 @@ proc nester::amplifier::gate_at {device corner id vds} {
 # The class-AB loop holds the smaller of the two sensed output currents at
 # the reference, less the selector's offset: Iq = N (2 Iref R - dv) / (kmin
 # R), where kp and kn are the sense paths' gains against their unit ratios
-# and dv is the sense voltage less vref. dv is what the selector needs to
-# split its tail into the correction currents that n2a and n2b draw, whose
-# difference is that of the stage-2 currents less their loads. Each current is read from the
-# tables at the corner's drain voltages, the output devices at VDD/2 and
-# the sense nodes sense_drop below VDD.
+# and dv is the sense voltage less vref. The PMOS path's current passes the
+# mirror M570 and M580 as drawn and drops across R560 and R561 in series,
+# so kp takes the mirror's current ratio and the two resistors against
+# R590. dv is what the selector needs to split its tail into the correction
+# currents that n2a and n2b draw, whose difference is that of the stage-2
+# currents less their loads. Each current is read from the tables at the
+# corner's drain voltages, the output devices at VDD/2 and the sense nodes
+# sense_drop below VDD.
 proc nester::amplifier::idle_current {spec devices corner code} {
     set vdd [dict get $corner vdd]
     set drop [dict get $spec sense_drop]
@@ -593,10 +617,9 @@ proc nester::amplifier::idle_current {spec devices corner code} {
     set vgs_s [gate_at [dict get $d M570] $corner [expr {$iq / $ratio}] [dict get $d M570 vds_table]]
     set k560 [expr {$ratio * [current_at [dict get $d M560] $corner $vgs_p [expr {$vdd - $vgs_s}]] /
         [current_at [dict get $d M400] $corner $vgs_p $half]}]
-    set mirror [expr {[dict get $d M570 units] / double([dict get $d M580 units])}]
-    set k580 [expr {$mirror * [current_at [dict get $d M580] $corner $vgs_s [expr {$vdd - $drop}]] /
+    set k580 [expr {[current_at [dict get $d M580] $corner $vgs_s [expr {$vdd - $drop}]] /
         [current_at [dict get $d M570] $corner $vgs_s $vgs_s]}]
-    set kp [expr {$k560 * $k580}]
+    set kp [expr {$k560 * $k580 * ([dict get $d R560 r] + [dict get $d R561 r]) / [dict get $d R590 r]}]
     set vgs_n [gate_at [dict get $d M410] $corner $iq $half]
     set kn [expr {$ratio * [current_at [dict get $d M590] $corner $vgs_n [expr {$vdd - $drop}]] /
         [current_at [dict get $d M410] $corner $vgs_n $half]}]
@@ -625,12 +648,38 @@ proc nester::amplifier::idle_current {spec devices corner code} {
     set selected [expr {min(max($selected, $low), $tail - $low)}]
     set rejected [expr {min(max($rejected, $low), $tail - $low)}]
 
-    # Selector offset: two devices a side on one source node
-    set vsel [gate_at [dict get $d M510] $corner [expr {$selected / 2}] [dict get $d M510 vds_table]]
+    # Selector offset. The reference side's two devices share its current.
+    # On the selector side the gate of the weaker sense path lies higher by
+    # the difference of the two sense drops, so both devices conduct and
+    # share the selected current unequally, which is solved with the idle
+    # current that sets that difference.
     set vref [gate_at [dict get $d M500] $corner [expr {$rejected / 2}] [dict get $d M500 vds_table]]
-    set offset [expr {$vsel - $vref}]
     set unit [dict get $d R590 r]
-    return [expr {$ratio * (2 * $reference * $unit - $offset) / (min($kp, $kn) * $unit)}]
+    set weak [expr {min($kp, $kn)}]
+    set strong [expr {max($kp, $kn)}]
+    set idle [expr {[dict get $d M400 id]}]
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set delta [expr {($strong - $weak) * $unit * $idle / $ratio}]
+        set vsel [shared_gate [dict get $d M510] $corner $selected $delta]
+        set idle [expr {$ratio * (2 * $reference * $unit - ($vsel - $vref)) / ($weak * $unit)}]
+    }
+    return $idle
+}
+
+# Gate voltage of the higher of two equal devices on one source node whose
+# gates lie DELTA apart and whose currents add up to TOTAL
+proc nester::amplifier::shared_gate {device corner total delta} {
+    set vds [dict get $device vds_table]
+    set low [gate_at $device $corner [expr {$total / 2}] $vds]
+    set high [gate_at $device $corner $total $vds]
+    if {$delta <= 0} { return $low }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        set sum [expr {[current_at $device $corner $middle $vds] +
+            [current_at $device $corner [expr {$middle - $delta}] $vds]}]
+        if {$sum > $total} { set high $middle } else { set low $middle }
+    }
+    return [expr {($low + $high) / 2}]
 }
 
 # Tail current at a corner along its mirror chain: M3 sets the NMOS gate,

@@ -109,7 +109,10 @@ proc nester::classab::deck {cell header netlist settings tail} {
     lassign [dict get $settings classab_nets] selected reference
     set selected [string tolower $selected]
     set reference [string tolower $reference]
-    set lines [list "* class-AB loop gain of $cell" {*}$header ".include $netlist"]
+    # A reversed loop rests on a railed root, whose operating point the
+    # steppings miss at ss_cold without a shunt of 10 GOhm on every node;
+    # the sound loop reads the same with it
+    set lines [list "* class-AB loop gain of $cell" ".option rshunt=1e10" {*}$header ".include $netlist"]
     lappend lines {*}[nester::simulate::follower $settings [dict get $settings trim]] \
         "iload  out   cm    dc 0" \
         "iins   0     x1.$selected  dc 0 ac 1" \
@@ -118,12 +121,14 @@ proc nester::classab::deck {cell header netlist settings tail} {
     set drive [dict get $settings drive]
     set vdsat "@n.x1.[string tolower $tail].nsg13_lv_nmos\[vdss\]"
     set tailnet [string tolower [dict get $settings selector_source]]
+    # The tail is read at idle only, from an operating point of its own; each
+    # ac analysis finds its own
+    lappend lines "alter iload dc=0" op \
+        "let tail_idle = 1000 * (v(x1.$tailnet) - abs($vdsat))" \
+        "print tail_idle"
     foreach {condition load} [list idle 0 source $drive sink -$drive] {
         lappend lines \
             "alter iload dc=$load" \
-            op \
-            "let tail_$condition = 1000 * (v(x1.$tailnet) - abs($vdsat))" \
-            "print tail_$condition" \
             "ac dec $points $start $stop" \
             "let is = i(v.x1.v_$selected)" \
             "let ir = i(v.x1.v_$reference)" \
@@ -150,8 +155,9 @@ proc nester::classab::deck {cell header netlist settings tail} {
 proc nester::classab::printed {} {
     variable conditions
     set names {}
+    set names tail_idle
     foreach condition $conditions {
-        lappend names tail_$condition ph0_$condition gain0_$condition
+        lappend names ph0_$condition gain0_$condition
     }
     return $names
 }

@@ -349,8 +349,11 @@ proc nester::cmd_report {args} {
     lappend lines {*}[report::mismatch [dict get $sizing mismatch]] ""
 
     lappend lines {*}[report::title "7. Trim" =] ""
+    if {![dict exists $dims reference_scale]} { error "the sizing has no reference_scale" }
     lappend lines "The calibration picks the code at every corner. The untrimmed current" \
-        "is that of the middle code." ""
+        "is that of the middle code. The sizer scales the reference legs by" \
+        [format "%.3f, which puts the idle current that it predicts at tt with the" [dict get $dims reference_scale]] \
+        "middle code on the target." ""
     lappend lines {*}[report::trim [dict get $documents trim]] ""
 
     lappend lines {*}[report::title "8. Operating-point margins" =] ""

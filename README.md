@@ -1,12 +1,12 @@
 # laz-nester
 
-hnmc_opamp is a four-stage, cascode-free operational amplifier for IHP SG13G2 at 1.2 V. Its push-pull output stage is biased in class AB by a feedback loop with a minimum selector, and its four inverting stages are compensated by hybrid nested Miller compensation (HNMC). The amplifier drives 10 kOhm in parallel with 10 pF and aims at 4.9 MHz of unity-gain frequency at the typical corner, the bound of the dimensioning rule (6); the simulate step of `make` reads 5.0 MHz from 260 uA there. Its specification, with six locked corners from ss at 1.08 V and -40 C to fs at 1.32 V and 125 C, is signoff/hnmc_opamp.limits.toml.
+hnmc_opamp is a four-stage, cascode-free operational amplifier for IHP SG13G2 at 1.2 V. Its push-pull output stage is biased in class AB by a feedback loop with a minimum selector, and its four inverting stages are compensated by hybrid nested Miller compensation (HNMC). The amplifier drives 10 kOhm in parallel with 10 pF and aims at 4.9 MHz of unity-gain frequency at the typical corner, the bound of the dimensioning rule (6); the simulate step of `make` reads 5.0 MHz from 302 uA there. Its specification, with six locked corners from ss at 1.08 V and -40 C to fs at 1.32 V and 125 C, is signoff/hnmc_opamp.limits.toml.
 
 laz-nester is the Tcl tool that designs it. It builds gm/ID tables from the kit's models, sizes the devices from them, and writes the xschem schematics and the Magic layouts. It runs under tclsh and can be loaded into xschem and Magic (`package require nester` with lib/ on auto_path).
 
 ## 1. State
 
-The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the Monte Carlo characterisation of the offset and the trimmed idle current, the hand-analysis report and the layouts of thirteen sub-cells are built. The ngspice runner judges each analysis of a run on its own, so an operating point that only source stepping reaches is kept, and an analysis that ends on a failed stepping voids the run. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and the three own rows of the class-AB loop (its phase margin, its loop gain and the selector's tail margin) are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off, and so are three cuts of the whole amplifier's device table that designs/hnmc_opamp/spec.tcl names under layout_cells: the minimum selector with the sense mirror hnmc_selector, the class-AB mirrors hnmc_classab_mirror and the second stage with its loads hnmc_stage2. Four more cuts, the folded-cascode stage hnmc_folding, the third stage hnmc_stage3, the trim legs with their switches hnmc_trim and the bias hnmc_bias, are carried through layout to sign-off in the same way. The passives are too: the five sense and reference resistors as one matched row of equal rppd units with a dummy at each end (hnmc_resistors), and the seven MIM capacitors as three arrays of equal cap_cmim units, one unit for Cm3, Cm2a and Cm2b (hnmc_cap_miller), one for Cm1a and Cm1b (hnmc_cap_output) and one for the class-AB capacitors (hnmc_cap_classab). The sizer picks each array's unit and counts, and the network check and the predictions take the drawn values. Every device of the amplifier now lies in a laid-out cell, and `laz-nester layout` prints the area of each cell against the budget of its kind. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The layout of the whole amplifier and the hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
+The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the Monte Carlo characterisation of the offset and the trimmed idle current, the hand-analysis report and the layouts of thirteen sub-cells are built. The ngspice runner judges each analysis of a run on its own, so an operating point that only source stepping reaches is kept, and an analysis that ends on a failed stepping voids the run. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. Every binding row of the specification and the three own rows of the class-AB loop (its phase margin, its loop gain and the selector's tail margin) are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off, and so are three cuts of the whole amplifier's device table that designs/hnmc_opamp/spec.tcl names under layout_cells: the minimum selector with the sense mirror hnmc_selector, the class-AB mirrors hnmc_classab_mirror and the second stage with its loads hnmc_stage2. Four more cuts, the folded-cascode stage hnmc_folding, the third stage hnmc_stage3, the trim legs with their switches hnmc_trim and the bias hnmc_bias, are carried through layout to sign-off in the same way. The passives are too: the five sense and reference resistors as one matched row of equal rppd units with a dummy at each end (hnmc_resistors), and the seven MIM capacitors as three arrays of equal cap_cmim units, one unit for Cm3, Cm2a and Cm2b (hnmc_cap_miller), one for Cm1a and Cm1b (hnmc_cap_output) and one for the class-AB capacitors (hnmc_cap_classab). The sizer picks each array's unit and counts, and the network check and the predictions take the drawn values. Every device of the amplifier lies in a laid-out cell. The top cell hnmc_opamp places them by Tcl in Magic from the floorplan of designs/hnmc_opamp/spec.tcl, in two rows about one routing channel: stage 1 on the left of the lower row, stages 2 and 3 in the middle and the output stage on the right, with the capacitors along the upper row and the class-AB capacitors over the bias and the trim legs. Every port reaches its own Metal2 track in the channel by a Metal3 column, the capacitor plates come down from Metal5 and TopMetal1, and the supplies are Metal4 straps. The pins and the inner nets that benches probe are labelled in the top cell. The whole amplifier passes sign-off's DRC, LVS and extraction, and every binding and own row is met on its extracted netlist at the six locked corners and on 30 mismatch samples; the last line of `signoff run signoff/hnmc_opamp.toml` is SIGNOFF PASS, while the stretch rows of settling, supply rejection and the offset on 200 samples stand in signoff/pending. `laz-nester layout` prints the area of each cell against the budget of its kind and of the top cell with its routing. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The hand-over views are not built yet, and everything not built or not met is listed in signoff/pending with its reason.
 
 ## 2. Commands
 
@@ -14,10 +14,10 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | gm/ID tables, sizing, schematics, testbenches, netlists, simulations and trim at every corner, the hand-analysis report, the layouts of every cell built so far and the two-stage Miller reference, into build/ |
-| `make test` | the test suites, `make`, the operating-point and prediction checks, the guard-ring check, `signoff run signoff/hnmc_opamp.toml`, then the open list |
+| `make` | gm/ID tables, sizing, schematics, testbenches, netlists, simulations and trim at every corner, the hand-analysis report, the layouts of every cell and of the top cell, and the two-stage Miller reference, into build/ |
+| `make test` | the test suites, `make`, the operating-point and prediction checks, the guard-ring and label checks, the picture of the top cell, `signoff run signoff/hnmc_opamp.toml`, then the open list |
 
-.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `trim`, `report`, `layout` and `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp), and the checks `margins`, `predict`, `factor`, `check-rings` and `signoff`. Each fails when the output of the step before it is missing. `make mc` draws 200 mismatch samples of the offset and the trimmed idle current at tt (`make mc SAMPLES=N FIRST=M` draws another count from another first seed). It takes minutes, so neither `make` nor `make test` runs it.
+.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `trim`, `report`, `layout`, `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp) and `picture` (build/doc/hnmc_opamp.png, the top cell drawn by KLayout) and the checks `margins`, `predict`, `factor`, `check-rings`, `check-labels` and `signoff`. Each fails when the output of the step before it is missing. `make mc` draws 200 mismatch samples of the offset and the trimmed idle current at tt (`make mc SAMPLES=N FIRST=M` draws another count from another first seed). It takes minutes, so neither `make` nor `make test` runs it.
 
 The steps of the tool are the subcommands of bin/laz-nester.
 
@@ -34,7 +34,7 @@ The steps of the tool are the subcommands of bin/laz-nester.
 | `mc DESIGN ?-samples N? ?-first SEED? ?-out FILE?` | sizing, netlist, build/benches/tb_offset.spice, limits | build/mc/DESIGN.json: the offset and the trimmed idle current of N mismatch samples (200 unless set) with seeds from SEED (1 unless set) at tt, with their mean, standard deviation, least and greatest value, the count outside the rows offset and trimmed_iq_mismatch, and the offset's mean minus and plus three sigma against its row |
 | `report DESIGN` | sizing, build/sim, build/trim | build/doc/hand_analysis_DESIGN.rst, committed as doc/hand_analysis_DESIGN.rst |
 | `factor HNMC MILLER -benches {...}` | both sizings, their openloop and loop benches | gain, UGF, phase margin and gain-bandwidth of each and their ratio; fails outside 1.6 to 2.5, on margins more than 3 degrees apart, gm10 more than 5 % apart or another load |
-| `layout DESIGN` | sizing | build/gds, with EXTBlock added to the rppd rows by $PYTHON_EXE; prints every cell's area and the sum of each kind against the spec's area_budget |
+| `layout DESIGN` | sizing | build/gds, every cell and the top cell DESIGN with its groups file, with EXTBlock added to the rppd rows by $PYTHON_EXE; prints every cell's area, the sum of each kind and the top cell's routing against the spec's area_budget |
 
 ## 3. Tools
 
@@ -45,12 +45,12 @@ The flow needs tclsh 8.6 with tcllib, ngspice, Magic, Netgen, KLayout with its P
 | folder | contents |
 |---|---|
 | bin/ | laz-nester, the command |
-| lib/nester/ | the package: runner, tables, sizing, small-signal network, xschem and testbench writers, simulation, prediction, class-AB bench, layout in Magic (transistor groups, rppd rows, MIM arrays) and the EXTBlock step in KLayout Python |
+| lib/nester/ | the package: runner, tables, sizing, small-signal network, xschem and testbench writers, simulation, prediction, class-AB bench, layout in Magic (transistor groups, rppd rows, MIM arrays, the top cell's placement and channel routing), the EXTBlock step and the picture in KLayout Python |
 | designs/hnmc_opamp/ | spec.tcl, the design targets and the device table; studies/, the hand-sized study and its benches |
 | designs/miller_opamp/ | spec.tcl of the two-stage Miller reference |
 | xschem/ | generated schematics, symbols and testbenches, rebuilt and compared in sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
-| checks/ | the project's own layout checks in KLayout Python |
+| checks/ | the project's own layout checks in KLayout Python: guard rings, and the labels of the top cell |
 | doc/ | design review and the hand-analysis report |
 | tests/ | tcltest suites, cases, fixtures and planted faults |
 
