@@ -14,7 +14,7 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size schematic netlist simulate trim report mc margins predict miller factor layout picture check-rings check-labels signoff test unit clean
+.PHONY: all tables size schematic netlist simulate trim report mc margins predict predict-extracted miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
 
 all:
 	$(MAKE) tables
@@ -98,6 +98,11 @@ margins:
 predict:
 	$(NESTER) predict $(DESIGN)
 
+# The predictions against the figures of the last sign-off run, measured on
+# the extracted netlist
+predict-extracted:
+	$(NESTER) predict $(DESIGN) -extracted
+
 # miller_opamp reads the sizing and tt simulation of hnmc_opamp. Its views get
 # their own folder, because the schematic step replaces its output folder.
 MILLER_DIR := build/miller_opamp
@@ -130,6 +135,20 @@ check-labels:
 		{ echo "check-labels: no build/gds/$(DESIGN).gds (run make layout)" >&2; exit 1; }
 	$(PYTHON) checks/labels.py build/gds/$(DESIGN).gds $(PINS) $(PROBED)
 
+check-latchup:
+	@test -n "$(wildcard build/gds/*.gds)" || \
+		{ echo "check-latchup: no GDS in build/gds (run make layout)" >&2; exit 1; }
+	status=0; for gds in build/gds/*.gds; do \
+		$(PYTHON) checks/latchup.py $$gds || status=1; \
+	done; exit $$status
+
+check-wide-metal:
+	@test -n "$(wildcard build/gds/*.gds)" || \
+		{ echo "check-wide-metal: no GDS in build/gds (run make layout)" >&2; exit 1; }
+	status=0; for gds in build/gds/*.gds; do \
+		$(PYTHON) checks/wide_metal.py $$gds || status=1; \
+	done; exit $$status
+
 check-rings:
 	@test -n "$(wildcard build/gds/*.groups)" || \
 		{ echo "check-rings: no groups file in build/gds (run make layout)" >&2; exit 1; }
@@ -152,6 +171,8 @@ test:
 	$(MAKE) predict || status=1; \
 	$(MAKE) factor || status=1; \
 	$(MAKE) check-rings || status=1; \
+	$(MAKE) check-latchup || status=1; \
+	$(MAKE) check-wide-metal || status=1; \
 	$(MAKE) check-labels || status=1; \
 	$(MAKE) picture || status=1; \
 	$(MAKE) signoff || status=1; \

@@ -1198,3 +1198,89 @@ same trim figure on the 30 mismatch samples at tt, and the class-AB bench
 puts a shunt of 10 GOhm on every node, with which the railed root converges
 (-23.6 dB of loop gain at ss_cold) and the sound loop reads the same to
 0.002 dB and 0.01 degrees at tt (tests/classab.test).
+
+11.6 Predictions after extraction
+---------------------------------
+
+`make predict-extracted` holds the sizer's predictions against the sign-off
+run of the extracted netlist, with the tolerances used on the schematic.
+report.json keeps the worst figure of each row only, so the figures at every
+corner are read from the run's spec/values.csv, which names the netlist that
+each came from, and the two figures that no row reads (the mid-band gain of
+the pole bench and the untrimmed idle current of the trim bench) from the
+benches' own output in the run folder. The pole bench has an own row, pole,
+at 21 MHz, above the 20.6 MHz of rule (7) at tt, so that sign-off runs it on
+the extracted netlist. The table gives three corners of the sign-off run
+`signoff run signoff/hnmc_opamp.toml --only drc,lvs,pex,spec` on this
+design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt predicted / extracted
+     - ss_hot predicted / extracted
+     - ff_cold predicted / extracted
+   * - DC gain (dB)
+     - 119.6 / 120.5
+     - 113.2 / 112.2
+     - 123.2 / 126.4
+   * - UGF (MHz)
+     - 5.25 / 5.04
+     - 3.44 / 3.24
+     - 7.89 / 7.84
+   * - Phase margin (deg)
+     - 75.0 / 62.4
+     - 76.1 / 65.8
+     - 72.6 / 56.7
+   * - Pole gm30/Cm3 (MHz)
+     - 79.9 / 48.6
+     - 53.7 / 34.6
+     - 111.1 / 64.3
+   * - Mid-band (dB)
+     - 4.75 / 3.95
+     - 4.51 / 3.88
+     - 4.83 / 3.91
+   * - Idle current (uA)
+     - 59.9 / 58.5
+     - 53.7 / 53.4
+     - 64.1 / 64.6
+
+The gain, the unity-gain frequency, the mid-band gain and the idle current
+hold. The phase margin misses by 10 to 16 degrees and the pole by 55 to
+73 % at every corner, where the schematic holds both (69.2 degrees and
+83.1 MHz at tt). The pole bench reads v(n1)/v(out), and n1 is held low by
+stage 2 through Cm2a and Cm2b. Extraction puts about 190 fF to ground on n2a
+and 340 fF on n2b (section 11.2), against 0.46 pF of Cm2a and of Cm2b, so
+that feedback falls to about 0.6 of its value and the pole with it: 79.9 MHz
+times 0.6 is 48 MHz against the 48.6 MHz read. The sizer's network takes
+150 fF on each node and its pole is gm30/Cm3 alone, so both predictions
+stay high. The comparison is therefore not run in `make test`, and stands
+in signoff/pending, until the sizer takes the wiring that extraction finds.
+
+11.7 Latch-up and spacing beside wide metal
+-------------------------------------------
+
+checks/latchup.py measures LU.b: every part of N+ in the substrate lies
+within 20 um of a substrate tie, with the kit's layers (N+ is Activ outside
+pSD and nSD:block, a tie is pSD Activ in PWell) and the kit's way of growing
+the ties in 0.5 um octagon steps. It follows the rule's text, which asks it
+of every part of N+, where the kit's deck flags a piece of N+ only when no
+part of it comes near a tie, so a long strip that reaches past 20 um fails
+the script and passes the deck (tests/rules.test, case rules-lu-strip).
+checks/wide_metal.py measures M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
+TM2.bR: 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on
+Metal2 to Metal5 beside one wider than 0.39 um, over a run above 1 um,
+0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside a line
+wider than 5 um over a run above 50 um. It also catches two wide lines too
+close to each other, which the kit's deck passes (case rules-m2-two-wide).
+Both run on every laid-out cell and the top cell in `make test`, and all
+fourteen layouts are clean under both.
+
+Each script's verdict was compared once with the kit's deck on the same
+file, run as `run_drc.py --path=CASE.gds --table=latchup` (and
+`--table=metal1 --table=metaln --table=topmetal2` for the metal case) with
+one process. On the LU.b case both flag the same two squares of N+, and on
+the wide-metal case the deck reports M1.e and M2.e to M5.e once each at the
+gaps that the script reports. The deck also passes hnmc_opamp on the
+latch-up and metal rules.

@@ -157,4 +157,89 @@ test predict-command-corner-missing {} -body {
     command_in $out/corner "design hnmc_opamp predicted {tt {gain_db 1}}" "\{\"corners\": \{\}\}"
 } -returnCodes error -result {no simulated openloop.gain_db at tt}
 
+# ---------------------------------------------------------------------------
+# Figures of a sign-off run
+# ---------------------------------------------------------------------------
+
+# A run folder for two corners: every row measured on the layout, the pole
+# bench's log and the trim command's log at each corner
+proc signoff_run {folder args} {
+    set options [dict merge {-netlist layout -skip {} -log midband_db} $args]
+    file delete -force $folder
+    file mkdir $folder/spec
+    nester::util::write_file $folder/report.json {{"verdict": "PASS", "checks": {"spec": {"items": []}}}}
+    set lines {row,where,value,unit,netlist}
+    foreach {row values} {dc_gain {120 112} ugf {5.0e6 3.2e6} phase_margin {62 66} pole {48e6 35e6}} {
+        foreach corner {tt ss_hot} value $values {
+            if {"$row/$corner" in [dict get $options -skip]} continue
+            lappend lines "$row,$corner,$value,-,[dict get $options -netlist]"
+        }
+    }
+    lappend lines {offset,"tt, 3sigma of 30 samples",-6.7,mV,layout}
+    nester::util::write_file $folder/spec/values.csv [join $lines \n]\n
+    foreach corner {tt ss_hot} {
+        file mkdir $folder/spec/pole/$corner $folder/spec/trim/$corner
+        nester::util::write_file $folder/spec/pole/$corner/run.log \
+            "pole_hz             =  4.8e+07\n[dict get $options -log]          =  3.95e+00\n"
+        nester::util::write_file $folder/spec/trim/$corner/command.log "iq_untrimmed_ua = 58.5\n"
+    }
+    return $folder
+}
+
+test predict-signoff-figures {} -body {
+    set figures [nester::predict::signoff_figures [signoff_run $out/run] {tt ss_hot}]
+    list [dict get $figures ss_hot openloop ugf_hz] [dict get $figures tt loop phase_margin_deg] \
+        [dict get $figures tt pole midband_db] [dict get $figures ss_hot op iq_a]
+} -result {3.2e6 62 3.95 5.85e-5}
+
+test predict-signoff-corner-missing {} -body {
+    nester::predict::signoff_figures [signoff_run $out/run -skip pole/ss_hot] {tt ss_hot}
+} -returnCodes error -result {the sign-off run has no pole at ss_hot}
+
+test predict-signoff-row-missing {} -body {
+    nester::predict::signoff_figures [signoff_run $out/run -skip {ugf/tt ugf/ss_hot}] {tt ss_hot}
+} -returnCodes error -result {the sign-off run has no row ugf}
+
+test predict-signoff-schematic {} -body {
+    nester::predict::signoff_figures [signoff_run $out/run -netlist schematic] {tt ss_hot}
+} -returnCodes error -result {the sign-off run measured dc_gain at tt on the schematic, not the layout}
+
+test predict-signoff-log-figure-missing {} -body {
+    nester::predict::signoff_figures [signoff_run $out/run -log midband] {tt ss_hot}
+} -returnCodes error -match glob -result {*/spec/pole/tt/run.log prints no midband_db}
+
+test predict-signoff-no-report {} -body {
+    set folder [signoff_run $out/run]
+    file delete $folder/report.json
+    nester::predict::signoff_figures $folder {tt}
+} -returnCodes error -match glob -result {*/report.json is missing (run make signoff)}
+
+test predict-signoff-garbled-csv {} -body {
+    nester::predict::values_csv "row,where,value,unit,netlist\ndc_gain;tt;120"
+} -returnCodes error -result {values.csv: cannot read 'dc_gain;tt;120'}
+
+test predict-signoff-no-header {} -body {
+    nester::predict::values_csv "dc_gain,tt,120,dB,layout"
+} -returnCodes error -result {values.csv begins with 'dc_gain,tt,120,dB,layout', not its header}
+
+# A figure just past the tolerance, read from the run, misses: 30 % above
+# 48 MHz measured is 62.4 MHz
+test predict-signoff-just-past {} -body {
+    set measured [nester::predict::signoff_figures [signoff_run $out/run] {tt ss_hot}]
+    set predicted {}
+    foreach corner {tt ss_hot} {
+        dict set predicted $corner [dict create \
+            gain_db [dict get $measured $corner openloop gain_db] \
+            ugf_hz [dict get $measured $corner openloop ugf_hz] \
+            phase_margin_deg [dict get $measured $corner loop phase_margin_deg] \
+            pole_hz [expr {1.3 * [dict get $measured $corner pole pole_hz]}] \
+            midband_db 3.95 iq_a 5.85e-05]
+    }
+    dict set predicted tt pole_hz 62.3e6
+    set inside [lindex [nester::predict::judge {tt} $predicted $measured] 1]
+    dict set predicted tt pole_hz 62.5e6
+    set past [lindex [nester::predict::judge {tt} $predicted $measured] 1]
+    list $inside $past
+} -result {{} {{pole_hz at tt}}}
+
 cleanupTests

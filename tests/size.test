@@ -187,6 +187,18 @@ test size-reference-centred {} -body {
     list [expr {abs($predicted / $iq - 1) <= 0.0101}] [expr {$scale > 0}]
 } -result {1 1}
 
+# The own row of the pole bench lies at or above the bound of rule (7),
+# gm10/cl, in Hz, and within 1 MHz of it
+test size-pole-row-at-rule-7 {} -body {
+    set bound [expr {[dict get $sizing rules rule7_bound] / (2 * acos(-1))}]
+    set row [lsearch -inline -index 0 [lmap row [nester::util::tables signoff/hnmc_opamp.toml spec] {
+        list [dict get $row name] [dict get $row min]
+    }] pole]
+    set least [lindex $row 1]
+    puts [format "size rule (7): bound %.3f MHz, row %.3f MHz" [expr {$bound / 1e6}] [expr {$least / 1e6}]]
+    list [expr {$least >= $bound}] [expr {$least - $bound < 1e6}]
+} -result {1 1}
+
 # The whole amplifier comes last, as the top cell that places the others
 test size-cut-drawn {every cell is drawn, the whole amplifier last} -body {
     list [expr {[dict get $sizing drawn_cells] eq [dict keys [dict get $sizing cells]]}] \

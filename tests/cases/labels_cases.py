@@ -10,6 +10,8 @@ import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
+from rings_cases import LAYER_FILE, Drawing as RingDrawing, shifted
+
 # ---------------------------------------------------------------------------
 # Layers and geometry (um)
 # ---------------------------------------------------------------------------
@@ -37,40 +39,17 @@ KIT_PURPOSES = {"drawing": 0, "pin": 2, "text": 25}
 STRIP  = (0.0, 0.0, 10.0, 0.5)
 LABEL  = (5.0, 0.25)
 
-LAYER_FILE = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-
-
-def box(x0, y0, x1, y1):
-    return db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
-
-
-def shifted(rect, dx, dy):
-    x0, y0, x1, y1 = rect
-    return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-
-
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
 
-class Drawing:
+class Drawing(RingDrawing):
     def __init__(self, name="labels"):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-
-    def cell(self, name):
-        return self.layout.create_cell(name)
-
-    def put(self, cell, layer, rect):
-        cell.shapes(self.layout.layer(*layer)).insert(box(*rect))
+        super().__init__(name)
 
     def label(self, cell, layer, text, x, y):
         where = db.Trans(db.Vector(round(x * 1000), round(y * 1000)))
         cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, where))
-
-    def write(self, path):
-        self.layout.write(path)
 
 
 def single(directory, name, x, y, metal=METAL2, text=METAL2_TEXT):

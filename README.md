@@ -15,9 +15,9 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | gm/ID tables, sizing, schematics, testbenches, netlists, simulations and trim at every corner, the hand-analysis report, the layouts of every cell and of the top cell, and the two-stage Miller reference, into build/ |
-| `make test` | the test suites, `make`, the operating-point and prediction checks, the guard-ring and label checks, the picture of the top cell, `signoff run signoff/hnmc_opamp.toml`, then the open list |
+| `make test` | the test suites, `make`, the operating-point and prediction checks, the guard-ring, latch-up, wide-metal and label checks, the picture of the top cell, `signoff run signoff/hnmc_opamp.toml`, then the open list |
 
-.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `trim`, `report`, `layout`, `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp) and `picture` (build/doc/hnmc_opamp.png, the top cell drawn by KLayout) and the checks `margins`, `predict`, `factor`, `check-rings`, `check-labels` and `signoff`. Each fails when the output of the step before it is missing. `make mc` draws 200 mismatch samples of the offset and the trimmed idle current at tt (`make mc SAMPLES=N FIRST=M` draws another count from another first seed). It takes minutes, so neither `make` nor `make test` runs it.
+.ci/run checks the tools, installs what it can from Debian, runs `make test` with an empty HOME and prints signoff/pending. The single steps are `make tables`, `size`, `schematic`, `netlist`, `simulate`, `trim`, `report`, `layout`, `miller` (the two-stage Miller reference miller_opamp, into build/miller_opamp) and `picture` (build/doc/hnmc_opamp.png, the top cell drawn by KLayout) and the checks `margins`, `predict`, `factor`, `check-rings`, `check-latchup`, `check-wide-metal`, `check-labels` and `signoff`. `make predict-extracted` holds the predictions against the last sign-off run instead of the schematic. Each fails when the output of the step before it is missing. `make mc` draws 200 mismatch samples of the offset and the trimmed idle current at tt (`make mc SAMPLES=N FIRST=M` draws another count from another first seed). It takes minutes, so neither `make` nor `make test` runs it.
 
 The steps of the tool are the subcommands of bin/laz-nester.
 
@@ -28,7 +28,7 @@ The steps of the tool are the subcommands of bin/laz-nester.
 | `schematic DESIGN` | sizing | build/xschem: schematics, symbols and testbenches |
 | `simulate DESIGN` | netlists | build/sim/DESIGN.json: bench figures and operating-point margins at every corner |
 | `margins DESIGN` | build/sim | fails below 50 mV of VDS minus VDSAT on a device whose drain is not tied to its gate, or with the input-pair tail under 90 % at ss_cold; prints the least figure of the diodes and the trim switches apart |
-| `predict DESIGN` | sizing, build/sim | build/sim/DESIGN.prediction.txt, fails outside the tolerances |
+| `predict DESIGN ?-extracted?` | sizing, build/sim, or with -extracted the sign-off run in build/signoff/DESIGN | build/sim/DESIGN.prediction.txt or DESIGN.extracted.txt, fails outside the tolerances |
 | `classab DESIGN` | the netlist that sign-off hands it | the class-AB loop's phase margin (where its gain crosses 0 dB), its loop gain at 1 Hz and the selector's tail margin |
 | `trim DESIGN ?-bench?` | sizing, netlist (or the netlist that sign-off hands it) | build/trim/DESIGN.json: the code picked from the supply current at every corner, the idle current before and after |
 | `mc DESIGN ?-samples N? ?-first SEED? ?-out FILE?` | sizing, netlist, build/benches/tb_offset.spice, limits | build/mc/DESIGN.json: the offset and the trimmed idle current of N mismatch samples (200 unless set) with seeds from SEED (1 unless set) at tt, with their mean, standard deviation, least and greatest value, the count outside the rows offset and trimmed_iq_mismatch, and the offset's mean minus and plus three sigma against its row |
@@ -50,7 +50,7 @@ The flow needs tclsh 8.6 with tcllib, ngspice, Magic, Netgen, KLayout with its P
 | designs/miller_opamp/ | spec.tcl of the two-stage Miller reference |
 | xschem/ | generated schematics, symbols and testbenches, rebuilt and compared in sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
-| checks/ | the project's own layout checks in KLayout Python: guard rings, and the labels of the top cell |
+| checks/ | the project's own layout checks in KLayout Python: guard rings, latch-up (LU.b), spacing beside wide metal, and the labels of the top cell |
 | doc/ | design review and the hand-analysis report |
 | tests/ | tcltest suites, cases, fixtures and planted faults |
 
