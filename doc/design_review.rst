@@ -1167,6 +1167,15 @@ change that lifts the loop there by 1 dB moves the crossover to the peak
 near 18 MHz, as the drop of 0.25 V shows. That flat stretch is the loop's
 weakness and is not mended here.
 
+`make mc` on the design (200 samples at tt, seeds 1 to 200, on the
+schematic) reads the offset at -8.07 to 5.45 mV about its mean, as before
+the change, and the trimmed idle current within 15 % of the target on 199
+samples. Seed 184 stays 15.8 % low: its untrimmed current is 50.5 uA, and
+the calibration, which estimates the die from the slope of its supply
+current over the codes, keeps the middle code. Before the change the worst
+of the same seeds was 13.2 %. The 30 samples of sign-off read at most
+10.2 % after extraction.
+
 11.4 The idle-current model
 ---------------------------
 
