@@ -603,8 +603,119 @@ design, M172 at gm/ID 11 took the sinks M170 and M190, which share its gate
 voltage, to 41.5 mV at ff_cold, and raising the cascode bias to give them room
 took the cascode M130 to -49 mV at fs_hot.
 
-The crossings are run again on the extracted netlist once the layout of the
-whole amplifier exists.
+6.1 Crossings after the top cell
+--------------------------------
+
+The crossings were run again on the design of section 11, on the schematic
+(`tclsh designs/hnmc_opamp/studies/run_crossings.tcl`) and on the netlist
+that sign-off extracts from the top cell (`signoff extract
+signoff/hnmc_opamp.toml hnmc_opamp`, then the same script with the argument
+extracted). The extracted netlist renumbers the devices, so the
+operating-point margins are read on the schematic only. The idle current is
+that of the middle code, from the trim routine. The table gives the
+extracted figures, with the schematic's phase margins, class-AB margins and
+held margins in the last columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - UGF (MHz)
+     - PM (deg)
+     - IDD (uA)
+     - Class-AB (deg)
+     - Class-AB gain (dB)
+     - Trimmed (%)
+     - Schematic PM, class-AB (deg)
+     - Least held (mV), schematic
+   * - ff 1.08 V 125 C
+     - 113.0
+     - 3.72
+     - 65.2
+     - 311.7
+     - 58.8
+     - 40.5
+     - +7.1
+     - 70.9, 66.2
+     - 52.9 (M240)
+   * - tt, passives bcs
+     - 120.5
+     - 5.64
+     - 60.5
+     - 301.9
+     - 57.9
+     - 44.6
+     - -3.2
+     - 68.1, 66.6
+     - 66.5 (M510)
+   * - tt, passives wcs
+     - 120.5
+     - 4.56
+     - 64.0
+     - 302.6
+     - 60.1
+     - 46.0
+     - -1.5
+     - 70.1, 69.2
+     - 81.9 (M170)
+   * - ss 1.08 V 125 C bcs
+     - 112.1
+     - 4.01
+     - 62.6
+     - 282.3
+     - 56.8
+     - 39.6
+     - -1.0
+     - 69.6, 63.6
+     - 19.0 (M510)
+   * - ss 1.08 V -40 C bcs
+     - 120.2
+     - 6.86
+     - 56.4
+     - 269.1
+     - 58.1
+     - 45.5
+     - -10.1
+     - 65.2, 67.1
+     - 26.2 (M510)
+   * - ff 1.32 V -40 C wcs
+     - 126.4
+     - 6.31
+     - 60.7
+     - 323.5
+     - 59.1
+     - 48.4
+     - +7.8
+     - 67.5, 70.6
+     - 64.1 (M170)
+   * - ff 1.32 V 125 C wcs
+     - 116.9
+     - 3.54
+     - 66.5
+     - 330.8
+     - 59.4
+     - 42.8
+     - +1.3
+     - 71.8, 67.4
+     - 49.0 (M240)
+
+Every binding row holds at every crossing after extraction, and so do
+classab_pm and selector_tail_margin. Three crossings miss:
+
+- The class-AB loop gain reads 39.6 dB at ss, 1.08 V, 125 C with the
+  passives at bcs, under its row of 40 dB.
+- At ss with the passives at bcs, at 1.08 V, the selector M510 keeps only
+  19.0 mV (125 C) and 26.2 mV (-40 C) of VDS minus VDSAT. The lower rppd
+  sheet resistance drops less across the sense resistors, which raises vsp
+  and the selector's source cs5 towards its drain ds.
+- At ff, 1.32 V, 125 C with the passives at wcs, M240 keeps 49.0 mV.
+
+Before the class-AB changes of section 11 every crossing held (the table
+above this section). The sense drop of 0.22 V, taken down from 0.28 V for
+the class-AB margin after extraction, costs the selector its headroom at
+bcs, and the crossings stand in signoff/pending until the selector and the
+sense drop are balanced again.
 
 7. Trim and mismatch
 ====================
