@@ -189,6 +189,32 @@ def read_cell(path, name):
     return layout, tops[0]
 
 
+def has_shapes(layout, cell):
+    for index in layout.layer_indexes():
+        if not cell.begin_shapes_rec(index).at_end():
+            return True
+    return False
+
+
+def cell_count(cell):
+    return len(cell.called_cells()) + 1
+
+
+# The arguments GDS and --cell of a layout check, its layers and its cell,
+# which must hold shapes
+def read_layout(argv, prog, description, names):
+    parser = argparse.ArgumentParser(prog=prog, allow_abbrev=False,
+                                     description=description)
+    parser.add_argument("gds")
+    parser.add_argument("--cell")
+    arguments = parser.parse_args(argv)
+    layers = read_layers(names)
+    layout, cell = read_cell(arguments.gds, arguments.cell)
+    if not has_shapes(layout, cell):
+        raise InputError(f"cell {cell.name} of GDS {arguments.gds} has no shapes")
+    return layers, layout, cell
+
+
 # ---------------------------------------------------------------------------
 # Layer regions
 # ---------------------------------------------------------------------------

@@ -3,12 +3,9 @@
 # latchup.py    substrate tie reach of N+ outside NWell
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 
-import klayout.db as db
-
-from guard_rings import InputError, load_layers, read_cell, read_layers
+from guard_rings import InputError, cell_count, load_layers, read_layout
 
 # ---------------------------------------------------------------------------
 # Layers and limits
@@ -80,37 +77,14 @@ def far_parts(nplus, ties, grid):
 
 
 # ---------------------------------------------------------------------------
-# Cells
-# ---------------------------------------------------------------------------
-
-def cell_count(cell):
-    return len(cell.called_cells()) + 1
-
-
-def has_shapes(layout, cell):
-    for index in layout.layer_indexes():
-        if not cell.begin_shapes_rec(index).at_end():
-            return True
-    return False
-
-
-# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
 def main(argv):
-    parser = argparse.ArgumentParser(
-        prog="latchup.py", allow_abbrev=False,
-        description="Check LU.b, the reach of substrate ties to N+ in PWell.")
-    parser.add_argument("gds")
-    parser.add_argument("--cell")
-    arguments = parser.parse_args(argv)
     try:
-        layers = read_layers(LAYER_NAMES)
-        layout, cell = read_cell(arguments.gds, arguments.cell)
-        if not has_shapes(layout, cell):
-            raise InputError(f"cell {cell.name} of GDS {arguments.gds} "
-                             f"has no shapes")
+        layers, layout, cell = read_layout(
+            argv, "latchup.py",
+            "Check LU.b, the reach of substrate ties to N+ in PWell.", LAYER_NAMES)
     except InputError as error:
         print(f"latchup: error: {error}")
         return 2

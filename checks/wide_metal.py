@@ -3,13 +3,11 @@
 # wide_metal.py    metal spacing beside wide lines
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 
 import klayout.db as db
 
-from guard_rings import InputError, load_layers, read_cell, read_layers
-from latchup import cell_count, has_shapes
+from guard_rings import InputError, cell_count, load_layers, read_layout
 
 # ---------------------------------------------------------------------------
 # Layers and rules
@@ -128,18 +126,10 @@ def violations(regions, grid):
 # ---------------------------------------------------------------------------
 
 def main(argv):
-    parser = argparse.ArgumentParser(
-        prog="wide_metal.py", allow_abbrev=False,
-        description="Check the spacing of metal beside wide lines.")
-    parser.add_argument("gds")
-    parser.add_argument("--cell")
-    arguments = parser.parse_args(argv)
     try:
-        layers = read_layers(LAYER_NAMES)
-        layout, cell = read_cell(arguments.gds, arguments.cell)
-        if not has_shapes(layout, cell):
-            raise InputError(f"cell {cell.name} of GDS {arguments.gds} "
-                             f"has no shapes")
+        layers, layout, cell = read_layout(
+            argv, "wide_metal.py",
+            "Check the spacing of metal beside wide lines.", LAYER_NAMES)
     except InputError as error:
         print(f"wide metal: error: {error}")
         return 2

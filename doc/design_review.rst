@@ -700,8 +700,8 @@ held margins in the last columns.
      - 71.8, 67.4
      - 49.0 (M240)
 
-Every binding row holds at every crossing after extraction, and so do
-classab_pm and selector_tail_margin. Three crossings miss:
+Every binding row that the crossings measure holds at every crossing after
+extraction, and so do classab_pm and selector_tail_margin. Three crossings miss:
 
 - The class-AB loop gain reads 39.6 dB at ss, 1.08 V, 125 C with the
   passives at bcs, under its row of 40 dB.
@@ -1203,8 +1203,8 @@ degrees. Two findings led the repair.
   -3.2 degrees.
 - The class-AB loop crosses over where the direct feeds M502 and M512 carry
   it, not where CAB does. Doubling CAB in the schematic left the crossover
-  at 18.5 MHz, and removing the extracted capacitance of any one of n2b,
-  gn, n2a, vsn or ds gained 15 to 30 degrees. The loop had too little margin
+  at 18.5 MHz, and on the first layout removing the extracted capacitance
+  of any one of n2b, gn, n2a, ds or vsn gained 16 to 47 degrees. The loop had too little margin
   at full source for any wiring.
 
 The design was mended in the device table and the dimensioning, each change
@@ -1370,8 +1370,9 @@ The gain, the unity-gain frequency, the mid-band gain and the idle current
 hold. The phase margin misses by 10 to 16 degrees and the pole by 55 to
 73 % at every corner, where the schematic holds both (69.2 degrees and
 83.1 MHz at tt). The pole bench reads v(n1)/v(out), and n1 is held low by
-stage 2 through Cm2a and Cm2b. Extraction puts about 190 fF to ground on n2a
-and 340 fF on n2b (section 11.2), against 0.46 pF of Cm2a and of Cm2b, so
+stage 2 through Cm2a and Cm2b. Extraction puts about 190 fF on n2a and
+340 fF on n2b to nets other than each other (section 11.2), most of them
+quiet, against 0.46 pF of Cm2a and of Cm2b, so
 that feedback falls to about 0.6 of its value and the pole with it: 79.9 MHz
 times 0.6 is 48 MHz against the 48.6 MHz read. The sizer's network takes
 150 fF on each node and its pole is gm30/Cm3 alone, so both predictions

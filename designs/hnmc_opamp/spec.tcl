@@ -233,8 +233,8 @@ benches {
 # is mirrored so that its ports face those of the folding stage, and the
 # resistor row is turned so that its ports face the channel. Tracks are
 # listed from the upper row down. Each of out, gp, gn, n2a and n2b has
-# quiet neighbours, because a coupling from out to n2b or gn, or between gp
-# and gn, took the class-AB loop of the extracted netlist from 58 to -9
+# quiet neighbours: on the first layout the couplings from out to n2b and
+# to gn cost the class-AB loop of the extracted netlist 15 and 7
 # degrees at full source current at ff_cold. n1 lies between cs1 and fb,
 # and inp and inn are a pair at the lower edge. drops names the place of
 # the unit that takes a plate down, along the edge next to the channel.

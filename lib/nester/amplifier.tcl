@@ -494,7 +494,10 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
     # within 1 % of the output stage's current, or the table is sized again
     # with the reference scaled by the ratio
     set first $devices
-    set tt [lsearch -inline -index 1 [lmap corner $corners { list $corner [dict get $corner name] }] tt]
+    set tt {}
+    foreach corner $corners {
+        if {[dict get $corner name] eq "tt"} { set tt $corner }
+    }
     dict set values reference_scale 1.0
     for {set pass 1} {1} {incr pass} {
         set devices $first
@@ -502,7 +505,7 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
             dict set devices $name $device
         }
         if {![dict exists $devices M600] || $tt eq ""} break
-        set centre [expr {[dict get $values iq] / [idle_current $spec $devices [lindex $tt 0] \
+        set centre [expr {[dict get $values iq] / [idle_current $spec $devices $tt \
             [dict get $spec benches trim]]}]
         if {abs($centre - 1) <= 0.01} break
         if {$pass == 3} {
@@ -657,7 +660,7 @@ proc nester::amplifier::idle_current {spec devices corner code} {
     set unit [dict get $d R590 r]
     set weak [expr {min($kp, $kn)}]
     set strong [expr {max($kp, $kn)}]
-    set idle [expr {[dict get $d M400 id]}]
+    set idle [dict get $d M400 id]
     for {set pass 0} {$pass < 6} {incr pass} {
         set delta [expr {($strong - $weak) * $unit * $idle / $ratio}]
         set vsel [shared_gate [dict get $d M510] $corner $selected $delta]

@@ -154,7 +154,6 @@ proc nester::classab::deck {cell header netlist settings tail} {
 # above 0 dB and fall under it prints no crossover and no margin.
 proc nester::classab::printed {} {
     variable conditions
-    set names {}
     set names tail_idle
     foreach condition $conditions {
         lappend names ph0_$condition gain0_$condition

@@ -175,7 +175,7 @@ proc nester::magic::port_net {nets cell port} {
 proc nester::magic::top_plan {design floorplan cells} {
     check_floorplan $design $floorplan $cells
     set plan [dict create design $design floorplan $floorplan cells $cells \
-        instances {} rects {} vias {} labels {} columns {} pins {} errors {}]
+        instances {} rects {} vias {} labels {} pins {} errors {}]
     foreach key {pitch clearance strip strap} {
         dict set plan $key [to_internal [dict get $floorplan $key]]
     }
@@ -210,7 +210,7 @@ proc nester::magic::top_plan {design floorplan cells} {
 }
 
 # A port that reaches the channel: net, the point where the column or the
-# stub starts, its side, the cell it belongs to, and the layer at the point
+# stub starts, its side and the cell it belongs to
 proc nester::magic::pin_entry {net x y side owner} {
     return [dict create net $net x $x y $y side $side owner $owner]
 }
@@ -264,7 +264,7 @@ proc nester::magic::place_row {plan row} {
         set cells_x $x
         foreach pin $stack_pins {
             if {[dict get $pin side] ne "left"} continue
-            lassign [free_column $plan $pin $column_x $row] column_x
+            set column_x [free_column $plan $pin $column_x]
             lappend lefts $column_x
             set cells_x [expr {$column_x + $width / 2 + $clearance}]
             set column_x [expr {$column_x + $pitch}]
@@ -290,7 +290,7 @@ proc nester::magic::place_row {plan row} {
         set last $cells_right
         foreach pin $stack_pins {
             if {[dict get $pin side] ne "right"} continue
-            lassign [free_column $plan $pin $column_x $row] column_x
+            set column_x [free_column $plan $pin $column_x]
             dict set pin column $column_x
             dict lappend plan pins $pin
             set last [expr {$column_x + $width / 2}]
@@ -379,28 +379,27 @@ proc nester::magic::world_box {instance box} {
 
 # The first column place at or after X that no column already in the plan
 # blocks over the span that PIN's column needs
-proc nester::magic::free_column {plan pin x row} {
+proc nester::magic::free_column {plan pin x} {
     set pitch [dict get $plan pitch]
+    set span [column_span $plan [dict get $pin net] [dict get $pin y]]
     while {1} {
-        set span [column_span $plan [dict get $pin net] [dict get $pin y] $row]
         set blocked 0
         foreach other [dict get $plan pins] {
             if {abs([dict get $other column] - $x) >= $pitch} continue
-            set other_row [expr {[dict get $other y] > [dict get $plan channel] / 2 ? "above" : "below"}]
-            set other_span [column_span $plan [dict get $other net] [dict get $other y] $other_row]
+            set other_span [column_span $plan [dict get $other net] [dict get $other y]]
             if {[lindex $span 0] < [lindex $other_span 1] + $pitch &&
                     [lindex $other_span 0] < [lindex $span 1] + $pitch} {
                 set blocked 1
                 break
             }
         }
-        if {!$blocked} { return [list $x] }
+        if {!$blocked} { return $x }
         set x [expr {$x + $pitch}]
     }
 }
 
 # Vertical extent of a column from a port at height Y to its net's level
-proc nester::magic::column_span {plan net y row} {
+proc nester::magic::column_span {plan net y} {
     set level [dict get $plan levels $net]
     return [list [expr {min($y, $level)}] [expr {max($y, $level)}]]
 }
@@ -412,9 +411,9 @@ proc nester::magic::column_span {plan net y row} {
 # the channel drops every net from a unit on its edge there where it can,
 # and otherwise from a unit on its right edge into the gap. CHOSEN may
 # name, for a net, the place of its unit along that edge counted from the
-# left or the bottom, or the last place. The drop of a bottom plate is a Metal5 tab, that of a
-# top plate a TopMetal1 tab onto an island of Metal5. Returns the plan and
-# the new ports.
+# left or the bottom, or the last place. The drop of a bottom plate is a
+# Metal5 tab, that of a top plate a TopMetal1 tab onto an island of Metal5.
+# Returns the plan and the new ports.
 
 proc nester::magic::drops {plan cell first toward chosen} {
     set info [dict get $plan cells $cell]
