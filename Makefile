@@ -14,7 +14,7 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size schematic netlist simulate trim report mc margins predict predict-extracted miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
+.PHONY: all tables size schematic netlist simulate trim report mc margins predict predict-extracted extracted-table miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
 
 all:
 	$(MAKE) tables
@@ -98,10 +98,16 @@ margins:
 predict:
 	$(NESTER) predict $(DESIGN)
 
-# The predictions against the figures of the last sign-off run, measured on
-# the extracted netlist
+# The predictions, moved by the wiring of the extracted netlist, against the
+# figures of the last sign-off run, measured on that netlist. The table is
+# committed as doc/$(DESIGN).extracted.txt, which the hand-analysis report
+# reads; make test fails when its own run's table differs from that copy.
 predict-extracted:
 	$(NESTER) predict $(DESIGN) -extracted
+
+extracted-table:
+	@cmp build/sim/$(DESIGN).extracted.txt doc/$(DESIGN).extracted.txt || \
+		{ echo "extracted-table: build/sim/$(DESIGN).extracted.txt differs from doc/$(DESIGN).extracted.txt" >&2; exit 1; }
 
 # miller_opamp reads the sizing and tt simulation of hnmc_opamp. Its views get
 # their own folder, because the schematic step replaces its output folder.
@@ -176,6 +182,8 @@ test:
 	$(MAKE) check-labels || status=1; \
 	$(MAKE) picture || status=1; \
 	$(MAKE) signoff || status=1; \
+	$(MAKE) predict-extracted || status=1; \
+	$(MAKE) extracted-table || status=1; \
 	echo "---- open items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status

@@ -1322,62 +1322,95 @@ puts a shunt of 10 GOhm on every node, with which the railed root converges
 11.6 Predictions after extraction
 ---------------------------------
 
-`make predict-extracted` holds the sizer's predictions against the sign-off
-run of the extracted netlist, with the tolerances used on the schematic.
-report.json keeps the worst figure of each row only, so the figures at every
-corner are read from the run's spec/values.csv, which names the netlist that
-each came from, and the two figures that no row reads (the mid-band gain of
-the pole bench and the untrimmed idle current of the trim bench) from the
-benches' own output in the run folder. The pole bench has an own row, pole,
-at 21 MHz, above the 20.6 MHz of rule (7) at tt, so that sign-off runs it on
-the extracted netlist. The table gives three corners of the sign-off run
-`signoff run signoff/hnmc_opamp.toml --only drc,lvs,pex,spec` on this
-design.
+The predictions are held against the extracted netlist by sign-off itself.
+The bench predict (`laz-nester predict hnmc_opamp -bench`) runs at every
+corner on the netlist that sign-off extracts: it reads the capacitance that
+extraction puts on each node of the sizer's network, runs that network
+bare and with it, moves each prediction of the sizer by the change (a
+frequency by the ratio, a gain or a phase by the difference), runs the
+flow's openloop, loop and pole benches on the same netlist and prints the
+error of each figure. Five own rows, prediction_gain, prediction_ugf,
+prediction_phase_margin, prediction_pole and prediction_midband, hold the
+errors within the tolerances that `make predict` uses on the schematic
+(6 dB, 30 %, 8 degrees, 30 % and 2 dB). The faults halved_gm30_extracted
+and doubled_ugf_extracted plant the two prediction faults in a copy that
+is laid out and extracted again, and must fail prediction_pole and
+prediction_ugf. `make predict-extracted` writes the whole table, with the
+idle current of the trim bench, from the sign-off run; its committed copy
+is the extracted column of the hand-analysis report (section 5.1), and
+`make test` fails when its own run's table differs from it.
+
+The first comparison, on the design of section 11.5, missed the phase
+margin by 10 to 16 degrees and the pole by 55 to 73 % at every corner. Two
+parts of the sizer's network were missing.
+
+- **Wiring on the nodes of stage 2.** The pole bench reads v(n1)/v(out),
+  and n1 is held low by stage 2 through Cm2a and Cm2b. Extraction puts
+  176 fF on n2a and 331 fF on n2b (without the 114 fF between them, which
+  carries no current there), against 0.46 pF of Cm2a and of Cm2b, and that
+  feedback falls with it. With the extracted capacitance of the stage-2
+  nodes removed from the netlist, the pole bench read 56.0 MHz (n2a) and
+  63.0 MHz (n2b) at tt against 48.6 MHz, and 79.7 MHz with every wiring
+  capacitance removed. The network driven at out, as the pole bench is,
+  reads 81.5 MHz without wiring and 45.9 MHz with the extracted wiring, so
+  the pole is now taken from it, where the sizer had taken gm30/Cm3 alone.
+- **The folded stage 1.** The network had stage 1 as one transconductor.
+  Removing the extracted capacitance of one net at a time from the loop
+  bench at tt gained at most 3.1 degrees (fb), 2.6 (fa) and 2.4 (dm), the
+  folding nodes and the mirror's diode node, and 6.6 degrees with every
+  wiring capacitance removed (69.1 against 62.4 degrees). The network now
+  has stage 1 as its two paths: half of gm40 into fa and through the
+  cascode M130 to n1, the other half into fb, through M150, the diode M160
+  and the mirror M180. A cascode's gate capacitance is counted on its
+  source node. Drain junctions are still not counted.
+
+The predictions for the schematic are now made without wiring, as the
+schematic has none, and the network check takes the 150 fF of wiring_node
+on every inner node, fa, fb and dm included. With stage 1 in the network
+that check reads 56.1 degrees at ff_cold, where the extracted netlist
+reads 56.7, so pm_min, set at 62 degrees to cover the network's lead over
+the schematic, is now the specification's 55 degrees.
+
+The table gives three corners of the sign-off run of this design
+(`signoff run signoff/hnmc_opamp.toml` on a copy of the tree of this
+change), each cell the prediction moved by the wiring against the figure of
+the extracted netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt predicted / extracted
-     - ss_hot predicted / extracted
-     - ff_cold predicted / extracted
+     - tt
+     - ss_hot
+     - ff_cold
    * - DC gain (dB)
-     - 119.6 / 120.5
-     - 113.2 / 112.2
-     - 123.2 / 126.4
+     - 119.7 / 120.5
+     - 113.3 / 112.2
+     - 123.3 / 126.4
    * - UGF (MHz)
-     - 5.25 / 5.04
-     - 3.44 / 3.24
-     - 7.89 / 7.84
+     - 5.27 / 5.04
+     - 3.46 / 3.24
+     - 7.88 / 7.84
    * - Phase margin (deg)
-     - 75.0 / 62.4
-     - 76.1 / 65.8
-     - 72.6 / 56.7
+     - 65.3 / 62.4
+     - 67.9 / 65.8
+     - 60.7 / 56.7
    * - Pole gm30/Cm3 (MHz)
-     - 79.9 / 48.6
-     - 53.7 / 34.6
-     - 111.1 / 64.3
+     - 45.9 / 48.6
+     - 33.3 / 34.6
+     - 59.7 / 64.3
    * - Mid-band (dB)
-     - 4.75 / 3.95
-     - 4.51 / 3.88
-     - 4.83 / 3.91
-   * - Idle current (uA)
-     - 59.9 / 58.5
-     - 53.7 / 53.4
-     - 64.1 / 64.6
+     - 4.74 / 3.95
+     - 4.49 / 3.88
+     - 4.82 / 3.91
 
-The gain, the unity-gain frequency, the mid-band gain and the idle current
-hold. The phase margin misses by 10 to 16 degrees and the pole by 55 to
-73 % at every corner, where the schematic holds both (69.2 degrees and
-83.1 MHz at tt). The pole bench reads v(n1)/v(out), and n1 is held low by
-stage 2 through Cm2a and Cm2b. Extraction puts about 190 fF on n2a and
-340 fF on n2b to nets other than each other (section 11.2), most of them
-quiet, against 0.46 pF of Cm2a and of Cm2b, so
-that feedback falls to about 0.6 of its value and the pole with it: 79.9 MHz
-times 0.6 is 48 MHz against the 48.6 MHz read. The sizer's network takes
-150 fF on each node and its pole is gm30/Cm3 alone, so both predictions
-stay high. The comparison is therefore not run in `make test`, and stands
-in signoff/pending, until the sizer takes the wiring that extraction finds.
+Over the six corners the largest errors are 3.1 dB of gain (ff_cold),
+15.0 % of unity-gain frequency (ss_cold), 4.0 degrees of phase margin
+(ff_cold), 7.5 % of the pole (fs_hot) and 0.91 dB of mid-band gain
+(ff_cold). The phase margin is predicted 2 to 4 degrees high at every
+corner. The network leaves the drain junctions out, and counting them
+would lower its margin; how much of the lead they account for was not
+measured.
 
 11.7 Latch-up and spacing beside wide metal
 -------------------------------------------

@@ -801,40 +801,103 @@ schematic at that corner, with the trim code of the benches.
      - sf_cold
      - fs_hot
    * - UGF (MHz)
-     - 5.25 / 5.00
-     - 3.44 / 3.21
-     - 6.28 / 5.44
-     - 7.89 / 7.76
-     - 6.95 / 6.21
-     - 3.79 / 3.82
+     - 5.16 / 5.00
+     - 3.40 / 3.21
+     - 6.15 / 5.44
+     - 7.63 / 7.76
+     - 6.77 / 6.21
+     - 3.75 / 3.82
    * - Phase margin (deg)
-     - 75.0 / 69.2
-     - 76.1 / 71.5
-     - 72.7 / 67.8
-     - 72.6 / 65.2
-     - 72.7 / 66.6
-     - 76.5 / 70.9
+     - 71.2 / 69.2
+     - 73.0 / 71.5
+     - 69.1 / 67.8
+     - 68.1 / 65.2
+     - 68.7 / 66.6
+     - 72.9 / 70.9
    * - DC gain (dB)
-     - 119.6 / 120.5
-     - 113.2 / 112.2
-     - 121.9 / 120.4
-     - 123.2 / 126.4
-     - 122.3 / 121.2
-     - 114.6 / 117.0
+     - 119.7 / 120.5
+     - 113.3 / 112.2
+     - 122.0 / 120.4
+     - 123.3 / 126.4
+     - 122.4 / 121.2
+     - 114.7 / 117.0
    * - Pole gm30/Cm3 (MHz)
-     - 79.9 / 83.1
-     - 53.7 / 57.1
-     - 87.6 / 87.9
-     - 111.1 / 114.5
-     - 97.2 / 97.5
-     - 60.4 / 65.8
+     - 86.7 / 83.1
+     - 60.1 / 57.1
+     - 94.9 / 87.9
+     - 118.6 / 114.5
+     - 104.8 / 97.5
+     - 66.9 / 65.8
    * - Mid-band (dB)
-     - 4.75 / 4.26
-     - 4.51 / 4.07
-     - 4.82 / 4.27
-     - 4.83 / 4.31
-     - 4.82 / 4.27
-     - 4.54 / 4.06
+     - 4.82 / 4.26
+     - 4.58 / 4.07
+     - 4.88 / 4.27
+     - 4.90 / 4.31
+     - 4.88 / 4.27
+     - 4.61 / 4.06
+   * - Idle current (uA)
+     - 59.9 / 58.5
+     - 53.7 / 53.4
+     - 56.5 / 48.9
+     - 64.1 / 64.6
+     - 58.6 / 52.2
+     - 62.1 / 65.9
+
+5.1 After extraction
+--------------------
+
+The table is the committed copy, doc/hnmc_opamp.extracted.txt, of the one that
+`make predict-extracted` writes from the sign-off run on the extracted
+netlist, and `make test` fails when the table of its own sign-off run
+differs from it. Each cell gives the prediction, moved by the wiring
+that extraction puts on the network's nodes, and the figure of the
+extracted netlist; the idle current is not moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - UGF (MHz)
+     - 5.27 / 5.04
+     - 3.46 / 3.24
+     - 6.31 / 5.49
+     - 7.88 / 7.84
+     - 6.97 / 6.27
+     - 3.81 / 3.85
+   * - Phase margin (deg)
+     - 65.3 / 62.4
+     - 67.9 / 65.8
+     - 63.1 / 60.7
+     - 60.7 / 56.7
+     - 62.2 / 59.0
+     - 67.4 / 64.9
+   * - DC gain (dB)
+     - 119.7 / 120.5
+     - 113.3 / 112.2
+     - 122.0 / 120.4
+     - 123.3 / 126.4
+     - 122.4 / 121.2
+     - 114.7 / 117.0
+   * - Pole gm30/Cm3 (MHz)
+     - 45.9 / 48.6
+     - 33.3 / 34.6
+     - 52.4 / 53.3
+     - 59.7 / 64.3
+     - 55.5 / 57.1
+     - 35.5 / 38.4
+   * - Mid-band (dB)
+     - 4.74 / 3.95
+     - 4.49 / 3.88
+     - 4.80 / 4.00
+     - 4.82 / 3.91
+     - 4.81 / 3.97
+     - 4.51 / 3.77
    * - Idle current (uA)
      - 59.9 / 58.5
      - 53.7 / 53.4

@@ -280,6 +280,54 @@ test network-midband-by-hand {} -body {
     expr {abs([dict get $pole midband_db] - 5.10) < 0.1}
 } -result 1
 
+# The folded stage 1 with its inner nodes much faster than the loop (gm of
+# 1 S at the cascodes and the diode, no capacitance there) gives the same
+# gain and unity-gain frequency as one transconductor gm40.
+test network-folded-fast-equals-single {} -body {
+    set single [network_case]
+    set folded [dict merge $single {gm130 1 gm150 1 gm160 1 gm180 1 cfa 0 cfb 0 cdm 0}]
+    set figures [nester::network::evaluate [dict create single $single folded $folded]]
+    list [expr {abs([dict get $figures folded gain_db] - [dict get $figures single gain_db]) < 0.01}] \
+        [near [dict get $figures folded ugf_hz] [dict get $figures single ugf_hz] 0.01] \
+        [expr {abs([dict get $figures folded phase_margin_deg] - [dict get $figures single phase_margin_deg]) < 0.2}]
+} -result {1 1 1}
+
+# 300 fF on fa and fb and 100 fF on dm at 50 uS: a pole at 26.5 MHz in the
+# direct path and two (26.5 and 79.6 MHz with gm160 at 50 uS) in the mirror
+# path. At the 3.5 MHz crossover the mean lag of the two paths is
+# (7.5 + 7.5 + 2.5) / 2, about 8.8 degrees, which the phase margin loses
+# within a few degrees (the crossover moves too).
+test network-folded-node-lag-by-hand {} -body {
+    set single [network_case]
+    set folded [dict merge $single {gm130 50e-6 gm150 50e-6 gm160 50e-6 gm180 50e-6 cfa 300e-15 cfb 300e-15 cdm 100e-15}]
+    set figures [nester::network::evaluate [dict create single $single folded $folded]]
+    set lost [expr {[dict get $figures single phase_margin_deg] - [dict get $figures folded phase_margin_deg]}]
+    puts "folded stage 1 by hand: [format %.2f $lost] degrees lost"
+    expr {$lost > 6 && $lost < 12}
+} -result 1
+
+test network-folded-key-missing {} -body {
+    nester::network::deck bad [dict merge [network_case] {gm130 50e-6 gm150 50e-6 gm160 50e-6 gm180 50e-6 cfa 0 cfb 0}]
+} -returnCodes error -result {network bad: no cdm}
+
+test network-node-capacitance-negative {} -body {
+    nester::network::deck bad [dict replace [network_case] c1 -1e-15]
+} -returnCodes error -result {network bad: c1 '-1e-15' is not a number of zero or more}
+
+test network-zero-miller-refused {} -body {
+    nester::network::deck bad [dict replace [network_case] cm2a 0]
+} -returnCodes error -result {network bad: cm2a '0' is not a positive number}
+
+# The cascode M1 puts its gate capacitance on its source fa, the input M2
+# only on its gate; drains add nothing
+test amplifier-node-capacitance-cascode-source {} -body {
+    set devices {M1 {d n1 g vcn s fa} M2 {d fa g inp s cs1}}
+    set figures {M1 {cgg 80e-15} M2 {cgg 90e-15}}
+    lmap node {fa inp n1} {
+        format %.3g [expr {1e15 * [nester::amplifier::node_capacitance $node $devices $figures 5e-15]}]
+    }
+} -result {85 95 5}
+
 test network-missing-key {} -body {
     set stage [network_case]
     dict unset stage go3n
@@ -309,7 +357,7 @@ test amplifier-margins-at-three-currents {} -body {
             set low [expr {min($low, [dict get $figures margins $scale])}]
         }
     }
-    expr {$low >= 62}
+    expr {$low >= [dict get $spec dimensioning pm_min]}
 } -result 1
 
 # Cm3 halved after sizing: the network check refuses the design and names

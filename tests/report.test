@@ -54,6 +54,20 @@ test report-prediction-missing {} -body {
     nester::report::predictions {tt {ugf_hz 1e6}} {tt {openloop {ugf_hz 1e6}}}
 } -returnCodes error -result {no predicted ugf_hz at ss_hot}
 
+# The extracted table of one corner gives a table of that corner alone
+test report-predictions-of-given-corners {} -body {
+    set table "corner   figure            predicted    extracted     error  verdict\n"
+    foreach {figure want got error} {gain_db 119.7 120.5 -0.81 ugf_hz 5.274e+06 5.039e+06 {+4.7 %}
+            phase_margin_deg 65.33 62.44 +2.89 pole_hz 4.591e+07 4.859e+07 {-5.5 %}
+            midband_db 4.735 3.953 +0.78 iq_a 5.985e-05 5.855e-05 {+2.2 %}} {
+        append table [format "%-8s %-17s %12s %12s %9s  %s\n" tt $figure $want $got $error pass]
+    }
+    lassign [nester::predict::read_table $table] corners moved measured
+    set lines [nester::report::predictions $moved $measured $corners]
+    list [lsearch -inline -glob $lines "*Figure*"] [lsearch -inline -glob $lines "*5.27 / 5.04*"] \
+        [llength [lsearch -all -glob $lines "*ss_hot*"]]
+} -result {{   * - Figure} {     - 5.27 / 5.04} 0}
+
 proc simulated_op {exempt margins} {
     set corners {}
     foreach corner {tt ss_hot ss_cold ff_cold sf_cold fs_hot} {
@@ -144,7 +158,8 @@ test report-loop-gain-row {} -body {
     set budget [dict get [nester::util::read_dict designs/hnmc_opamp/spec.tcl] classab_loop]
     set needed [dict get [nester::report::loop_gain_min $budget] db]
     set row [lsearch -inline -index 1 [lmap row [nester::util::tables signoff/hnmc_opamp.toml spec] {
-        list [dict get $row name] [dict get $row name] [dict get $row min]
+        list [dict get $row name] [dict get $row name] \
+            [expr {[dict exists $row min] ? [dict get $row min] : ""}]
     }] classab_loop_gain]
     expr {[lindex $row 2] == ceil($needed)}
 } -result 1

@@ -192,7 +192,7 @@ test size-reference-centred {} -body {
 test size-pole-row-at-rule-7 {} -body {
     set bound [expr {[dict get $sizing rules rule7_bound] / (2 * acos(-1))}]
     set row [lsearch -inline -index 0 [lmap row [nester::util::tables signoff/hnmc_opamp.toml spec] {
-        list [dict get $row name] [dict get $row min]
+        list [dict get $row name] [expr {[dict exists $row min] ? [dict get $row min] : ""}]
     }] pole]
     set least [lindex $row 1]
     puts [format "size rule (7): bound %.3f MHz, row %.3f MHz" [expr {$bound / 1e6}] [expr {$least / 1e6}]]

@@ -20,7 +20,10 @@ ibias           5e-6
 # of (7) give back the phase margin that the bound and the wiring take: with
 # 2.4 and 3 times, the extracted netlist read 55 degrees at ff_cold, and a
 # resonance of stages 2 to 4 near 19 MHz touched 0 dB. The network check
-# holds the phase margin.
+# holds the phase margin row's 55 degrees with wiring_node on every inner
+# node and wiring_out on out; its network has the folded stage 1 with its
+# folding and mirror nodes, and read 56.1 degrees at ff_cold where the
+# extracted netlist read 56.7.
 
 dimensioning {
     ugf           4.9e6
@@ -31,7 +34,7 @@ dimensioning {
     cm1           2e-12
     wiring_out    300e-15
     wiring_node   150e-15
-    pm_min        62
+    pm_min        55
     iq_scales     {0.85 1.0 1.15}
     stages {
         gm40   M110
@@ -41,6 +44,10 @@ dimensioning {
         gm310  M310
         gm400  M400
         gm410  M410
+        gm130  M130
+        gm150  M150
+        gm160  M160
+        gm180  M180
     }
     output_copies {M560 M590}
     pair_copies   {M120}

@@ -350,11 +350,15 @@ proc nester::amplifier::node_conductance {node devices figures} {
     return $total
 }
 
+# The capacitance on NODE: the gate capacitance of every device whose gate
+# is on it, and of every cascode whose source is on it (its gate held, its
+# cgs is most of its cgg), and WIRING. Drain junctions are not counted.
 proc nester::amplifier::node_capacitance {node devices figures wiring} {
     set total $wiring
     dict for {name device} $devices {
         if {![dict exists $figures $name]} continue
-        if {[dict get $device g] eq $node} {
+        if {[dict get $device g] eq $node ||
+                ([dict get $device s] eq $node && [dict get $device d] ne $node)} {
             set total [expr {$total + [dict get $figures $name cgg]}]
         }
     }
@@ -364,8 +368,9 @@ proc nester::amplifier::node_capacitance {node devices figures wiring} {
 # One stage dict of the network at a corner, with the output stage at SCALE
 # of its idle current there and the input pair at its tail current there,
 # both as fractions of the design current in CURRENTS. STAGES names the
-# device of each transconductance.
-proc nester::amplifier::network_stage {spec devices stages corner scale currents} {
+# device of each transconductance, and with gm130 the devices of the folded
+# stage 1. WIRING is {NODE OUT}: the wiring on each inner node and on out.
+proc nester::amplifier::network_stage {spec devices stages corner scale currents wiring} {
     set figures {}
     set output [list [dict get $stages gm400] [dict get $stages gm410] \
         {*}[dict get $spec dimensioning output_copies]]
@@ -378,7 +383,7 @@ proc nester::amplifier::network_stage {spec devices stages corner scale currents
         if {$name in $pair} { set factor [dict get $currents pair] }
         dict set figures $name [small_signal $device $corner $factor]
     }
-    set wiring [dict get $spec dimensioning wiring_node]
+    lassign $wiring on_node on_out
     set capscale [dict get {typ 1.0 wcs 1.1 bcs 0.9} \
         [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]]
 
@@ -389,10 +394,17 @@ proc nester::amplifier::network_stage {spec devices stages corner scale currents
     foreach {key node} {go1 n1 go2a n2a go2b n2b go3p gp go3n gn go4 out} {
         dict set stage $key [node_conductance $node $devices $figures]
     }
-    foreach {key node} {c1 n1 c2a n2a c2b n2b cgp gp cgn gn} {
-        dict set stage $key [node_capacitance $node $devices $figures $wiring]
+    set nodes {c1 n1 c2a n2a c2b n2b cgp gp cgn gn}
+    if {[dict exists $stages gm130]} {
+        foreach key {gm130 gm150 gm160 gm180} {
+            dict set stage $key [dict get $figures [dict get $stages $key] gm]
+        }
+        lappend nodes cfa fa cfb fb cdm dm
     }
-    dict set stage cout [dict get $spec dimensioning wiring_out]
+    foreach {key node} $nodes {
+        dict set stage $key [node_capacitance $node $devices $figures $on_node]
+    }
+    dict set stage cout $on_out
     foreach {key name} [dict get $spec dimensioning capacitors] {
         dict set stage $key [expr {$capscale * [dict get $devices $name c]}]
     }
@@ -401,32 +413,36 @@ proc nester::amplifier::network_stage {spec devices stages corner scale currents
     return $stage
 }
 
-# Network figures at every corner and idle-current scale. A design under
-# the spec's phase margin anywhere is refused, naming the corner.
+# Network figures at every corner and idle-current scale. The network check
+# takes the wiring that the spec assumes on every node, and a design under
+# pm_min anywhere is refused, naming the corner. The predictions are made
+# for the schematic, which has no wiring: the network without it at the
+# idle current, and the pole and the mid-band gain of the pole bench read
+# from the same network driven at out. Each corner's network goes into the
+# predictions, so that they can be made again with the wiring of a layout.
 proc nester::amplifier::evaluate {spec devices corners} {
     set stages [dict get $spec dimensioning stages]
     set scales [dict get $spec dimensioning iq_scales]
     set code [dict get $spec benches trim]
+    set assumed [list [dict get $spec dimensioning wiring_node] [dict get $spec dimensioning wiring_out]]
     set cases {}
+    set bare {}
     set idle {}
     foreach corner $corners {
+        set name [dict get $corner name]
         set iq [idle_current $spec $devices $corner $code]
-        dict set idle [dict get $corner name] $iq
+        dict set idle $name $iq
         set currents [dict create \
             output [expr {$iq / [dict get $devices [dict get $stages gm400] id]}] \
             pair   [expr {[tail_current $devices $corner] / [dict get $devices M100 id]}]]
         foreach scale $scales {
-            dict set cases [dict get $corner name]-$scale \
-                [network_stage $spec $devices $stages $corner $scale $currents]
+            dict set cases $name-$scale \
+                [network_stage $spec $devices $stages $corner $scale $currents $assumed]
         }
+        dict set bare $name [network_stage $spec $devices $stages $corner 1.0 $currents {0 0}]
     }
-    set figures [nester::network::evaluate $cases]
-    set nominal {}
-    foreach corner $corners {
-        set name [dict get $corner name]-1.0
-        dict set nominal $name [dict get $cases $name]
-    }
-    set poles [nester::network::poles $nominal]
+    set figures [nester::network::evaluate [dict merge $cases $bare]]
+    set poles [nester::network::poles $bare]
 
     set minimum [dict get $spec dimensioning pm_min]
     set low {}
@@ -440,19 +456,17 @@ proc nester::amplifier::evaluate {spec devices corners} {
                 lappend low "[format %.1f $margin] degrees at $name with the idle current at $scale"
             }
         }
-        set nominal [dict get $figures $name-1.0]
         foreach key {gain_db ugf_hz phase_margin_deg gain_margin_db} {
-            dict set predicted $name $key [nester::size::fmt [dict get $nominal $key]]
+            dict set predicted $name $key [nester::size::fmt [dict get $figures $name $key]]
         }
-        set stage [dict get $cases $name-1.0]
-        set gm30 [expr {[dict get $stage gm240] + [dict get $stage gm250]}]
-        dict set predicted $name pole_hz [nester::size::fmt [expr {$gm30 / (2 * acos(-1) * [dict get $stage cm3])}]]
-        dict set predicted $name midband_db [nester::size::fmt [dict get $poles $name-1.0 midband_db]]
+        foreach key {pole_hz midband_db} {
+            dict set predicted $name $key [nester::size::fmt [dict get $poles $name $key]]
+        }
         dict set predicted $name iq_a [nester::size::fmt [dict get $idle $name]]
+        dict set predicted $name network [dict map {key value} [dict get $bare $name] {
+            nester::size::fmt $value
+        }]
     }
-    dict set predicted tt network [dict map {key value} [dict get $cases tt-1.0] {
-        nester::size::fmt $value
-    }]
     return [list $predicted $low]
 }
 

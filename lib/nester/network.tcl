@@ -11,6 +11,9 @@ namespace eval nester::network {
         cm1a cm1b cm2a cm2b cm3
         rl cl
     }
+    # The folded stage 1, when a stage gives it: the folding nodes fa and fb
+    # at the cascodes' sources, and the mirror's diode node dm
+    variable folding {gm130 gm150 gm160 gm180 cfa cfb cdm}
     variable figures {gain_db ugf_hz phase_margin_deg gain_margin_db}
 }
 
@@ -20,20 +23,45 @@ namespace eval nester::network {
 
 # Every stage is an inverting transconductor into its output conductance and
 # node capacitance, so the four stages give a non-inverting gain and the open
-# loop gain equals the loop gain of the unity-gain follower.
+# loop gain equals the loop gain of the unity-gain follower. A stage that
+# holds the keys of the folded stage 1 gets its two paths: half of gm40
+# through the folding node fa and the cascode M130 into n1, the other half
+# through fb, the cascode M150 and the mirror M160 to M180. The cascodes
+# take the current at their sources by their gm, the diode by its gm. A
+# node capacitance may be zero, every other key must be positive.
 proc nester::network::deck {name stage} {
     variable keys
-    foreach key $keys {
+    variable folding
+    set need $keys
+    if {[dict exists $stage gm130]} { lappend need {*}$folding }
+    foreach key $need {
         if {![dict exists $stage $key]} { error "network $name: no $key" }
         set value [dict get $stage $key]
-        if {![nester::util::is_number $value] || $value <= 0} {
-            error "network $name: $key '$value' is not a positive number"
+        set node [expr {[string match c* $key] && $key ni {cm1a cm1b cm2a cm2b cm3 cl}}]
+        if {![nester::util::is_number $value] || $value < 0 || (!$node && $value == 0)} {
+            set what [expr {$node ? "a number of zero or more" : "a positive number"}]
+            error "network $name: $key '$value' is not $what"
         }
     }
     dict with stage {}
+    if {[dict exists $stage gm130]} {
+        set half [expr {$gm40 / 2.0}]
+        set first [list \
+            "gina   fa   0    inp 0  $half" \
+            "cfa    fa   0    $cfa" \
+            "g130   fa   n1   fa  0  $gm130" \
+            "ginb   fb   0    inp 0  -$half" \
+            "cfb    fb   0    $cfb" \
+            "g150   fb   dm   fb  0  $gm150" \
+            "r160   dm   0    [expr {1.0 / $gm160}]" \
+            "cdm    dm   0    $cdm" \
+            "g180   n1   0    dm  0  $gm180"]
+    } else {
+        set first [list "g40    n1   0    inp 0  $gm40"]
+    }
     set lines [list "* small-signal HNMC network $name" \
         "vin    inp  0    dc 0 ac 1" \
-        "g40    n1   0    inp 0  $gm40" \
+        {*}$first \
         "r1     n1   0    [expr {1.0 / $go1}]" \
         "c1     n1   0    $c1" \
         "g240   n2a  0    n1  0  $gm240" \
@@ -107,10 +135,10 @@ proc nester::network::evaluate {cases} {
 # The stage-2 voltage amplifier seen from out, read as the pole bench reads
 # it: out is forced, the corner of v(n1)/v(out) lies 3 dB below its plateau
 # at the top of the sweep, and the mid-band gain is the mean of v(n2a) and
-# v(n2b) over v(out) a decade below that corner. The sizer takes only the
-# mid-band gain from it and predicts the pole as gm30 / (2 pi Cm3), because
-# the network's plateau holds every node capacitance and pulls its corner
-# below that value.
+# v(n2b) over v(out) a decade below that corner. The sizer predicts the
+# pole and the mid-band gain from it, with the node capacitance of the
+# netlist it is compared with: the wiring on n2a and n2b takes current from
+# the feedback of Cm2a and Cm2b and lowers the pole.
 proc nester::network::pole_deck {name stage estimate} {
     set text [deck $name $stage]
     set lines [split [string trim $text] \n]

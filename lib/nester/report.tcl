@@ -108,8 +108,8 @@ proc nester::report::rules {rules dimensioning} {
     return [table {Rule Condition Reached Ratio} $rows]
 }
 
-proc nester::report::predictions {predicted simulated} {
-    variable corners
+proc nester::report::predictions {predicted simulated {corners {}}} {
+    if {![llength $corners]} { set corners $nester::report::corners }
     set rows {}
     foreach {figure bench name label scale format} {
         ugf_hz           openloop ugf_hz           {UGF (MHz)}            1e-6 %.2f
@@ -291,9 +291,9 @@ proc nester::report::row_max {path name} {
 proc nester::cmd_report {args} {
     package require json
     set design [lindex $args 0]
-    if {$design eq ""} { error "usage: laz-nester report DESIGN ?-out FILE?" }
+    if {$design eq ""} { error "usage: laz-nester report DESIGN ?-out FILE? ?-extracted TABLE?" }
     set options [dict merge [dict create -out build/doc/hand_analysis_$design.rst \
-        -limits signoff/$design.limits.toml] [lrange $args 1 end]]
+        -limits signoff/$design.limits.toml -extracted doc/$design.extracted.txt] [lrange $args 1 end]]
     set sizing [nester::util::read_dict build/size/$design.tcl]
     set documents {}
     foreach {key path} [list sim build/sim/$design.json trim build/trim/$design.json] {
@@ -342,6 +342,22 @@ proc nester::cmd_report {args} {
     lappend lines "Each cell gives the sizer's prediction and the simulated figure of the" \
         "schematic at that corner, with the trim code of the benches." ""
     lappend lines {*}[report::predictions $predicted [dict get $documents sim corners]] ""
+    lappend lines {*}[report::title "5.1 After extraction" -] ""
+    set extracted [dict get $options -extracted]
+    if {[file isfile $extracted]} {
+        lassign [nester::predict::read_table [nester::util::read_file $extracted]] \
+            corners moved measured
+        lappend lines "The table is the committed copy, $extracted, of the one that" \
+            "\`make predict-extracted\` writes from the sign-off run on the extracted" \
+            "netlist, and \`make test\` fails when the table of its own sign-off run" \
+            "differs from it. Each cell gives the prediction, moved by the wiring" \
+            "that extraction puts on the network's nodes, and the figure of the" \
+            "extracted netlist; the idle current is not moved." ""
+        lappend lines {*}[report::predictions $moved $measured $corners] ""
+    } else {
+        lappend lines "No table of a sign-off run ($extracted) is committed, so the" \
+            "predictions are not given against the extracted netlist here." ""
+    }
 
     lappend lines {*}[report::title "6. Mismatch budget of the idle current" =] ""
     lappend lines "The sigmas come from the kit's Pelgrom coefficients for the devices'" \
