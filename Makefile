@@ -14,7 +14,7 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size schematic netlist simulate trim report mc margins predict predict-extracted extracted-table miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
+.PHONY: all tables size sweep bench schematic netlist simulate trim report mc margins predict predict-extracted extracted-table miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
 
 all:
 	$(MAKE) tables
@@ -124,6 +124,16 @@ factor:
 layout:
 	$(NESTER) layout $(DESIGN)
 
+# Nearby specifications, each sized and, if taken, simulated at tt with its
+# predictions held (designs/$(DESIGN)/sweep.tcl), into build/sweep
+sweep:
+	$(NESTER) sweep $(DESIGN)
+
+# The tables step against the same decks run bare by ngspice, three paired
+# runs; a benchmark, not a test
+bench:
+	$(NESTER) tables -bench 3
+
 # A picture of the top cell for the datasheet
 picture:
 	@test -f build/gds/$(DESIGN).gds || \
@@ -175,6 +185,7 @@ test:
 	$(MAKE) all || status=1; \
 	$(MAKE) margins || status=1; \
 	$(MAKE) predict || status=1; \
+	$(MAKE) sweep || status=1; \
 	$(MAKE) factor || status=1; \
 	$(MAKE) check-rings || status=1; \
 	$(MAKE) check-latchup || status=1; \

@@ -251,8 +251,9 @@ sg13_lv_pmos changes little. Read from the tables alone, the sizing of
 of that device at the table's VGS drew 36 % less than the idle current. The
 sizer therefore simulates each output and input device at its chosen fingers,
 at the table's VGS and VDS at tt and 27 C, and scales the finger width until
-the current is within 1 % (at most six steps; a width over the 5 um finger
-limit is refused). The sense device takes its output device's finger width.
+the current is within 1 % (six proportional steps, then up to four more
+on the slope of log current over log width; section 12.1). A width over
+the 5 um finger limit asks for more fingers (section 12.1). The sense device takes its output device's finger width.
 
 .. list-table::
    :header-rows: 1
@@ -1438,3 +1439,193 @@ one process. On the LU.b case both flag the same two squares of N+, and on
 the wide-metal case the deck reports M1.e and M2.e to M5.e once each at the
 gaps that the script reports. The deck also passes hnmc_opamp on the
 latch-up and metal rules.
+
+12. Nearby specifications
+=========================
+
+The sizer was meant to design the loads and bandwidths that product teams
+ask for, but on the design of section 11 it sized one point: on a clean
+clone with one value of spec.tcl changed at a time, `make size` refused or
+failed at loads of 5, 20 and 50 pF, at unity-gain targets of 3, 4 and
+6 MHz, at a bias of 4 uA and at a load resistance of 2 kOhm.
+
+12.1 What changed in the sizer
+------------------------------
+
+- **Unit counts.** A device with its own current already takes as many
+  fingers as its width needs at the finger limit, with the table's count as
+  the least; a device 'like' another keeps a ratio of fingers, which sets
+  its current. The tail M100 was the one count tuned for one point: 13
+  fingers of M5, which fed the pair its current only at a bias of 5 uA. It
+  now takes the fingers of M5 that carry twice the pair's current, 13 at
+  5 uA, so the device table of hnmc_opamp is unchanged and a bias of
+  4 uA keeps the pair's current.
+- **Finger limit.** The output stage took its finger count from the table
+  alone, and the finger fit then needed 6.02 um on M410 at 20 pF. A fit
+  that ends past the limit now asks for as many fingers as the width that
+  it needed (output and sense fingers together, so the sense ratio holds),
+  up to four counts, and the last is a refusal that names the device, the
+  width and the count.
+- **Finger fit.** At a bias of 4 uA the fit of the cascode M130 went past
+  its target and back, from 0.51 of the current at 2.3 um to 1.30 at
+  4.54 um, and stopped 1.0 % off after six steps. After six proportional
+  steps it now takes up to four steps on the slope of log current over log
+  width between the last two, and a fit that still ends outside 1 % names
+  the device, the current, the best width and its error. The six
+  proportional steps come first so that every device of hnmc_opamp keeps
+  its width; with the slope from the second step the fitted widths moved
+  by up to 0.8 % (M570 and M580, 3.61 to 3.58 um).
+- **Phase margin.** A design that the network check refuses by at most
+  retry_under (5 degrees) is sized again with the margin of rule (6) at
+  1.1, 1.2 and 1.3 in turn: more gm10 for the same unity-gain frequency.
+  The sizing records the margin it used.
+- **Idle-current model.** At 50 pF the selector's weaker gate fell under
+  the table's lowest VGS and the model stopped on the table's range. Below
+  that VGS a device's current now falls from the current there by the
+  exponential whose slope is the gm/ID there.
+- **Reference centring.** The trim legs take whole fingers, so the idle
+  current can jump over the target as the reference scale moves; at 50 pF
+  it went from -1.1 % to +1.1 % and back. After six passes the pass
+  nearest the target is taken if it lies within 2 %, and the sizer says so.
+- **One value once.** The benches section gave the load, the bias and the
+  frequency hints a second time. The benches now take the load and the
+  bias of the design targets and the unity-gain frequency and the pole
+  that the sizer predicts at tt, and a benches section that gives one of
+  them is refused. The sweeps of the openloop, loop, pole and settle
+  benches moved with the hints (5.16 MHz and 86.7 MHz in place of 3.5 and
+  80 MHz). Against the sign-off run of section 11.6, every figure of the
+  extracted netlist moved by under 0.1 % but the settling time, by up to
+  0.7 % (431.8 to 428.8 ns at ff_cold), and the prediction errors, which
+  are differences of such figures, by up to 0.03 points
+  (`signoff run signoff/hnmc_opamp.toml` of this change).
+
+12.2 The sweep
+--------------
+
+`make sweep` sizes each specification of designs/hnmc_opamp/sweep.tcl in
+its own folder and, for each one that it sizes, simulates the schematic at
+tt and holds its predictions with the tolerances of `make predict`. It
+runs in `make test`. The table gives its lines (run of `make sweep` on
+this change; bias_4u from `laz-nester sweep hnmc_opamp -only bias_4u` after
+the change of M100). Each sized cell gives the predicted and simulated
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Specification
+     - Outcome
+     - UGF (MHz)
+     - Phase margin (deg)
+     - Supply current (uA)
+     - Device area (um2)
+     - margin_6
+   * - load 5 pF
+     - sized
+     - 5.17 / 5.00
+     - 70.6 / 68.8
+     - 262
+     - 12815
+     - 1.0
+   * - load 10 pF (hnmc_opamp)
+     - sized
+     - 5.16 / 5.00
+     - 71.2 / 69.2
+     - 302
+     - 12655
+     - 1.0
+   * - load 15 pF
+     - sized
+     - 5.17 / 5.01
+     - 71.4 / 69.3
+     - 343
+     - 12605
+     - 1.0
+   * - load 20 pF
+     - sized
+     - 5.17 / 5.02
+     - 71.5 / 69.4
+     - 386
+     - 12601
+     - 1.0
+   * - load 50 pF
+     - refused: trim reach, ff_cold 14.0 % high
+     -
+     -
+     -
+     -
+     -
+   * - UGF 2 MHz
+     - refused: trim reach, ss_hot 23.8 % low
+     -
+     -
+     -
+     -
+     -
+   * - UGF 3 MHz
+     - sized
+     - 3.13 / 3.02
+     - 74.2 / 73.5
+     - 271
+     - 13929
+     - 1.0
+   * - UGF 4 MHz
+     - sized
+     - 4.19 / 4.07
+     - 71.9 / 70.4
+     - 289
+     - 13120
+     - 1.0
+   * - UGF 5 MHz
+     - sized
+     - 5.28 / 5.12
+     - 71.0 / 69.0
+     - 305
+     - 12610
+     - 1.0
+   * - UGF 6 MHz
+     - sized
+     - 6.27 / 6.07
+     - 72.0 / 69.3
+     - 349
+     - 12325
+     - 1.1
+   * - bias 4 uA
+     - sized
+     - 5.05 / 5.04
+     - 74.3 / 71.0
+     - 339
+     - 12609
+     - 1.2
+   * - load 1 nF
+     - refused: M570 needs 5.01 um fingers at 178 fingers
+     -
+     -
+     -
+     -
+     -
+
+The device area is the sum of the gate, MIM and rppd areas, not of a
+layout; the top cell of hnmc_opamp takes 39,675 um2 for 12,655 um2 of
+devices. Where the HNMC rules stop in this sweep, the trim stops them: at
+50 pF the untrimmed idle current at ff_cold lies 14 % above the target,
+and at 2 MHz the idle-current model gives 5.9 uA at ss_hot, both past what
+the five fixed and seven switched reference units can move with 3.5 sigma
+of mismatch. The 1 nF load is refused by the finger limit of the sense
+diode M570. Only the schematic is simulated, at tt; the other corners of
+each sized specification are held by the sizer's network check and trim
+reach, not by a simulation.
+
+12.3 The tables step
+--------------------
+
+The tables step read every run's 26 sweep files after all 210 runs had
+ended, cell by cell, which took 8.1 s of the step's time on this machine.
+Each run's files are now read as soon as it ends, while the others run
+(the runner's -read option), and a row is read as a list whose cells
+string is double takes, once the text holds only the characters of plain
+numbers. The tables it writes are the same, byte for byte. `make bench`
+runs the step and the same decks bare by ngspice, eight at a time, three
+paired runs: the wall-time ratios were 1.90, 1.40 and 1.50 (median 1.50)
+and the CPU ratios 1.27, 1.06 and 1.20 (median 1.20). The bare runs took
+4.9 to 5.8 s.

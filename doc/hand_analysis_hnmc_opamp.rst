@@ -824,9 +824,9 @@ schematic at that corner, with the trim code of the benches.
    * - Pole gm30/Cm3 (MHz)
      - 86.7 / 83.1
      - 60.1 / 57.1
-     - 94.9 / 87.9
+     - 94.9 / 88.0
      - 118.6 / 114.5
-     - 104.8 / 97.5
+     - 104.8 / 97.6
      - 66.9 / 65.8
    * - Mid-band (dB)
      - 4.82 / 4.26
@@ -867,7 +867,7 @@ extracted netlist; the idle current is not moved.
      - 5.27 / 5.04
      - 3.46 / 3.24
      - 6.31 / 5.49
-     - 7.88 / 7.84
+     - 7.88 / 7.83
      - 6.97 / 6.27
      - 3.81 / 3.85
    * - Phase margin (deg)

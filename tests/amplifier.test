@@ -229,6 +229,18 @@ test amplifier-like-ratio-and-mirror {} -body {
         [dict get $devices M3 l] [near [dict get $devices M3 vgs] [dict get $devices M1 vgs] 0.01]
 } -match glob -result {4 * * 1 1 2 1}
 
+# A device like another with a current takes the partner's fingers that
+# carry it nearest: 3.1 uA from fingers of 0.5 uA is 6 of them, 0.1 uA one
+test amplifier-like-current {} -body {
+    set devices [nester::amplifier::size_devices {
+        M1 {model sg13_lv_nmos nets {d a g a s vss b vss} current 2e-6 gmid 15 l 2 vds 0.35 units 4}
+        M2 {model sg13_lv_nmos nets {d b g a s vss b vss} like M1 current {3.1e-6} vds 0.35}
+        M3 {model sg13_lv_nmos nets {d c g a s vss b vss} like M1 current {0.1e-6} vds 0.35}
+    } {} $corners]
+    list [dict get $devices M2 units] [dict get $devices M3 units] \
+        [expr {[dict get $devices M2 w] == [dict get $devices M1 w]}]
+} -result {6 1 1}
+
 test amplifier-like-ratio-fraction {} -body {
     nester::amplifier::size_devices {
         M1 {model sg13_lv_nmos nets {d a g a s vss b vss} current 2e-6 gmid 15 l 2 vds 0.35 units 2}
@@ -362,6 +374,43 @@ test amplifier-margins-at-three-currents {} -body {
 
 # Cm3 halved after sizing: the network check refuses the design and names
 # the corner
+# Below the table's lowest VGS (which the refusal names) the selector's
+# current falls from the current there by exp(gm/ID dV); 50 mV under it at
+# gm/ID g that is exp(-0.05 g) of it, and above the table's top it is
+# still refused
+test amplifier-current-below-table {} -body {
+    set device [dict get $devices M510]
+    set tt [lindex $corners 0]
+    set vds [dict get $device vds_table]
+    catch {nester::gmid::lookup sg13_lv_nmos tt 27 1 $vds vgs 0.001} message failure
+    set low [lindex [dict get $failure -errorcode] end]
+    set point [nester::gmid::lookup sg13_lv_nmos tt 27 1 $vds vgs $low]
+    set at_low [expr {[dict get $point idw] * [dict get $device table_w]}]
+    set below [nester::amplifier::current_at $device $tt [expr {$low - 0.05}] $vds]
+    set hand [expr {$at_low * exp(-0.05 * [dict get $point gmid])}]
+    list [near $below $hand 1e-9] [expr {$below < $at_low}] \
+        [catch {nester::amplifier::current_at $device $tt 1.5 $vds}]
+} -result {1 1 1}
+
+# The benches take the load and the bias of the targets and the frequency
+# hints of the predictions at tt; a benches section that gives one of them
+# is refused
+test amplifier-bench-settings {} -body {
+    set settings [nester::amplifier::bench_settings $spec {tt {ugf_hz 5.1e6 pole_hz 8.7e7}}]
+    list [dict get $settings load_c] [dict get $settings ibias] [dict get $settings ugf] \
+        [dict get $settings pole] [dict get $settings trim]
+} -result {10e-12 5e-6 5.1e+06 8.7e+07 3}
+
+test amplifier-bench-settings-twice {} -body {
+    set changed $spec
+    dict set changed benches load_c 5e-12
+    nester::amplifier::bench_settings $changed {tt {ugf_hz 5.1e6 pole_hz 8.7e7}}
+} -returnCodes error -result {spec benches gives load_c, which the benches take from the design targets and the sizing}
+
+test amplifier-bench-settings-no-prediction {} -body {
+    nester::amplifier::bench_settings $spec {ss_hot {ugf_hz 5.1e6 pole_hz 8.7e7}}
+} -returnCodes error -result {no ugf_hz predicted at tt for the benches}
+
 test amplifier-halved-cm3-refused {} -body {
     set changed $devices
     dict set changed CM3 c [expr {[dict get $devices CM3 c] / 2}]

@@ -256,7 +256,7 @@ test gmid-build-fails-writes-nothing {} -body {
 
 test gmid-tables-usage {} -body {
     nester::cmd_tables -jobs
-} -returnCodes error -result {usage: laz-nester tables ?-jobs N?}
+} -returnCodes error -result {usage: laz-nester tables ?-jobs N? ?-bench PAIRS?}
 
 # ---------------------------------------------------------------------------
 # Table edges
@@ -472,5 +472,88 @@ foreach device {nmos pmos} {
         op_against_table sg13_lv_$device 0.4 0.475 {gm/ID 0.03 ID/W 0.05 gds/W 0.10}
     } -result {}
 }
+
+# ---------------------------------------------------------------------------
+# Sweep files of the build
+# ---------------------------------------------------------------------------
+
+# A wrdata file of 133 points of sg13_lv_nmos, as ngspice writes it, with
+# line LINE (2 is the first row) replaced by TEXT when given
+proc sweep_file {name {line 0} {text {}}} {
+    set instance @n.xm1.nsg13_lv_nmos
+    set lines [list " v-sweep vds#branch $instance\[gm\] $instance\[gds\] $instance\[cgg\] $instance\[vdss\]"]
+    for {set index 0} {$index < 133} {incr index} {
+        set vgs [expr {0.01 * $index}]
+        lappend lines [format " %.8e %.8e %.8e %.8e %.8e %.8e " $vgs [expr {-1e-9 * exp(10 * $vgs)}] \
+            [expr {1e-8 * exp(10 * $vgs)}] 1e-9 1e-15 0.1]
+    }
+    if {$line} { lset lines [expr {$line - 1}] $text }
+    set path [file join $::out $name.txt]
+    nester::util::write_file $path [join $lines \n]\n
+    return $path
+}
+
+test gmid-sweep-read {} -body {
+    set rows [nester::gmid::read_sweep [sweep_file sweep_good] sg13_lv_nmos]
+    list [llength $rows] [format %.3g [lindex $rows 10 1]] [lindex $rows 10 5]
+} -result {133 2.72e-09 0.1}
+
+foreach {name cell} {nan nan infinite Inf hex 0x1p3 dotted 1.2.3 signs --1} {
+    test gmid-sweep-cell-$name {} -body [format {
+        nester::gmid::read_sweep [sweep_file sweep_%s 5 " 3.00000000e-02 %s 1e-8 1e-9 1e-15 0.1 "] sg13_lv_nmos
+    } $name $cell] -returnCodes error -match glob -result "*sweep_$name.txt line 5: '$cell' is not a number"
+}
+
+test gmid-sweep-five-cells {} -body {
+    nester::gmid::read_sweep [sweep_file sweep_five 7 " 5.00000000e-02 -1e-9 1e-8 1e-9 1e-15 "] sg13_lv_nmos
+} -returnCodes error -match glob -result {*sweep_five.txt line 7: 5 cells, not 6}
+
+test gmid-sweep-current-not-positive {} -body {
+    nester::gmid::read_sweep [sweep_file sweep_sign 4 " 2.00000000e-02 1e-9 1e-8 1e-9 1e-15 0.1 "] sg13_lv_nmos
+} -returnCodes error -match glob -result {*sweep_sign.txt line 4: drain current -1e-9 is not positive}
+
+test gmid-sweep-off-grid {} -body {
+    nester::gmid::read_sweep [sweep_file sweep_grid 4 " 2.50000000e-02 -1e-9 1e-8 1e-9 1e-15 0.1 "] sg13_lv_nmos
+} -returnCodes error -match glob -result {*sweep_grid.txt line 4: VGS 2.50000000e-02 is off the sweep grid}
+
+test gmid-sweep-header {} -body {
+    nester::gmid::read_sweep [sweep_file sweep_header 1 " v-sweep vds#branch"] sg13_lv_nmos
+} -returnCodes error -match glob -result {*sweep_header.txt: header is not *}
+
+test gmid-sweep-short {} -body {
+    set path [sweep_file sweep_short]
+    set lines [split [string trimright [nester::util::read_file $path] \n] \n]
+    nester::util::write_file $path [join [lrange $lines 0 end-1] \n]\n
+    nester::gmid::read_sweep $path sg13_lv_nmos
+} -returnCodes error -match glob -result {*sweep_short.txt: 132 points, not 133}
+
+test gmid-sweep-missing {} -body {
+    nester::gmid::read_sweep [file join $out no_sweep.txt] sg13_lv_nmos
+} -returnCodes error -match glob -result {missing file *no_sweep.txt}
+
+# The table lines of one run: L and VDS, then the table's columns
+test gmid-table-lines {} -body {
+    set folder [file join $out run_lines]
+    file mkdir $folder
+    set saved $nester::gmid::drains
+    set nester::gmid::drains {0.05}
+    try {
+        file copy -force [sweep_file sweep_lines] [file join $folder sweep1.txt]
+        set lines [nester::gmid::table_lines sg13_lv_nmos 0.5 $folder {rows1 133}]
+    } finally {
+        set nester::gmid::drains $saved
+    }
+    list [llength $lines] [lindex $lines 10]
+} -result [list 133 "0.5\t0.05\t0.10\t2.718282e-10\t10\t0.367879\t1.000000e-16\t0.1"]
+
+test gmid-table-lines-point-count {} -body {
+    set saved $nester::gmid::drains
+    set nester::gmid::drains {0.05}
+    try {
+        nester::gmid::table_lines sg13_lv_nmos 0.5 [file join $out run_lines] {rows1 120}
+    } finally {
+        set nester::gmid::drains $saved
+    }
+} -returnCodes error -result {sweep 1 has 120 points, not 133}
 
 cleanupTests

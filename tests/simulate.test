@@ -210,4 +210,18 @@ test simulate-margins-corner-without-op {} -body {
     margins_in noop {{"corners": {"tt": {"loop": {}}}, "tail": {}, "failures": []}}
 } -returnCodes error -result {build/sim/hnmc_opamp.json: corner tt has no operating-point margins}
 
+# A report of fewer corners than ss_cold has no tail check, and the margins
+# command, which holds the tail, fails on it
+test simulate-margins-no-tail {} -body {
+    margins_in notail {{"corners": {"tt": {"op": {"worst_device": "M1", "worst_margin_v": 0.07}}}, "failures": []}}
+} -returnCodes error -result {build/sim/hnmc_opamp.json has no tail}
+
+test simulate-unknown-corner {} -body {
+    nester::cmd_simulate hnmc_opamp -corners {tt nokit_corner}
+} -returnCodes error -result {corner nokit_corner is not a locked corner}
+
+test simulate-corners-usage {} -body {
+    nester::cmd_simulate hnmc_opamp -corners
+} -returnCodes error -result {usage: laz-nester simulate DESIGN ?-corners NAMES?}
+
 cleanupTests

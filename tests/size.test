@@ -127,7 +127,58 @@ test size-fit-step-count {} -body {
     } finally {
         set nester::size::fit_steps $saved
     }
-} -returnCodes error -match glob -result {*off after 1 steps}
+} -returnCodes error -match glob -result {fit-steps: the finger fit for * A stops after 1 steps at * um, * % off, outside 1.0 %}
+
+# The folding cascode M130 with the bias at 4 uA: three fingers of L = 2 um
+# for 1.309 uA at VGS 0.2058 V, from the table's 2.3 um. The current rises
+# faster than the width (0.51 of it at 2.3 um, 1.30 at 4.54 um), so the
+# proportional steps go past the target and back; the fit that stopped
+# 1.0 % off after six steps now ends within the tolerance.
+test size-fit-cascode-at-4ua {} -body {
+    set fit [nester::size::fit_finger fit-m130 sg13_lv_nmos 3 2.3 2 0.20582 0.31 1.309e-6 5.0]
+    set ratio [expr {[dict get $fit op id] / 1.309e-6}]
+    puts "fit of M130 at 4 uA: [dict get $fit w] um after [dict get $fit steps] steps, [format %+.2f [expr {100 * ($ratio - 1)}]] %"
+    expr {abs($ratio - 1) <= 0.01}
+} -result 1
+
+# With the slope taken from the second step, the same fit needs fewer steps
+# than with proportional steps alone
+test size-fit-cascode-slope-steps {} -body {
+    set saved $nester::size::proportional_steps
+    try {
+        set nester::size::proportional_steps 10
+        set plain [dict get [nester::size::fit_finger fit-m130-plain sg13_lv_nmos 3 2.3 2 0.20582 0.31 1.309e-6 5.0] steps]
+        set nester::size::proportional_steps 1
+        set slope [dict get [nester::size::fit_finger fit-m130-slope sg13_lv_nmos 3 2.3 2 0.20582 0.31 1.309e-6 5.0] steps]
+    } finally {
+        set nester::size::proportional_steps $saved
+    }
+    puts "fit of M130 at 4 uA: $plain proportional steps, $slope with the slope"
+    expr {$slope < $plain}
+} -result 1
+
+# More fingers after a fit at the limit: 4 fingers that needed 6.02 um at
+# a 5 um limit take ceil(4 * 6.02 / 5) = 5, one that needed 5.01 um takes
+# one more; another failure is raised as it was, and a fourth try refused.
+test size-more-units {} -body {
+    set limit [list -errorcode [list NESTER FINGER_LIMIT 6.02]]
+    set near [list -errorcode [list NESTER FINGER_LIMIT 5.01]]
+    set wide [list -errorcode [list NESTER FINGER_LIMIT 12.6]]
+    list [nester::size::more_units m $limit 4 4.8 5.0 1] [nester::size::more_units m $near 4 4.8 5.0 1] \
+        [nester::size::more_units m $wide 4 4.8 5.0 2] \
+        [catch {nester::size::more_units "other" {-code 1 -errorcode NONE} 4 4.8 5.0 1} a] $a \
+        [catch {nester::size::more_units "M1: over" $limit 9 4.8 5.0 4} b] $b
+} -result {5 5 11 1 other 1 {refused: M1: over, with 9 fingers after 4 unit counts}}
+
+test size-retry-keys-apart {} -body {
+    set spec [nester::util::read_dict designs/hnmc_opamp/spec.tcl]
+    dict unset spec dimensioning margin_6_retries
+    set path $out/retry-half.tcl
+    set handle [open $path w]
+    dict for {key value} $spec { puts $handle [list $key $value] }
+    close $handle
+    nester::cmd_size hnmc_opamp -spec $path -out $out/retry-half-size.tcl
+} -returnCodes error -result {spec dimensioning gives one of retry_under and margin_6_retries without the other}
 
 test size-fit-unknown-model {} -body {
     nester::size::finger_op fit-nokit nokit_nmos 1 1.0 0.3 0.5 0.6

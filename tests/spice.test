@@ -257,6 +257,24 @@ test spice-many-names-every-failure {} -body {
     list $status [lindex [split $message \n] 0] [file exists build/runs/test_spice_many_ok/run.log]
 } -result {1 {ngspice jobs failed: test_spice_many_error, test_spice_many_garbled} 1}
 
+# A job's -read command runs on its folder and figures once it has ended
+test spice-many-read-command {} -body {
+    proc read_mid {folder figures} {
+        return [list [file tail $folder] [dict get $figures mid] [file exists [file join $folder run.log]]]
+    }
+    set figures [nester::spice::run_many [list \
+        [list test_spice_read_a [deck spice_ok] {-expect mid -read read_mid}] \
+        [list test_spice_read_b [deck spice_ok] {-expect mid}]]]
+    list [dict get $figures test_spice_read_a read] [dict exists $figures test_spice_read_b read]
+} -result {{test_spice_read_a 8.000000e-01 1} 0}
+
+test spice-many-read-command-fails {} -body {
+    proc read_fails {folder figures} { error "no such sweep" }
+    set status [catch {nester::spice::run_many [list \
+        [list test_spice_read_c [deck spice_ok] {-expect mid -read read_fails}]]} message]
+    list $status [lindex [split $message \n] 1]
+} -match glob -result {1 {test_spice_read_c (*): reading its files: no such sweep}}
+
 test spice-folder-elsewhere {} -body {
     set dir [file join $root build test-spice elsewhere]
     file delete -force build/runs/test_spice_elsewhere

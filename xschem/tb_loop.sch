@@ -48,11 +48,11 @@ C {lab_pin.sym} 1440 -30 0 0 {name=l28 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1440 30 0 0 {name=l29 sig_type=std_logic lab=out}
 C {code_shown.sym} 0 200 0 0 {name=control only_toplevel=false value="
 .control
-ac dec 50 0.01 3.5e+09
+ac dec 50 0.01 5.164e+09
 set voltage_run = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1
-ac dec 50 0.01 3.5e+09
+ac dec 50 0.01 5.164e+09
 let vx = \{$voltage_run\}.v(out)
 let vy = \{$voltage_run\}.v(inn)
 let ip = i(vprobe)

@@ -51,7 +51,7 @@ C {lab_pin.sym} 1600 -30 0 0 {name=l30 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1600 30 0 0 {name=l31 sig_type=std_logic lab=cm}
 C {code_shown.sym} 0 200 0 0 {name=control only_toplevel=false value="
 .control
-ac dec 50 0.01 3.5e+09
+ac dec 50 0.01 5.164e+09
 let gain = db(v(out))
 meas ac gain_db find gain at=0.1
 meas ac ugf_hz when gain=0 fall=1

@@ -68,7 +68,7 @@ C {lab_pin.sym} 2400 -30 0 0 {name=l42 sig_type=std_logic lab=servo}
 C {lab_pin.sym} 2400 30 0 0 {name=l43 sig_type=std_logic lab=cm}
 C {code_shown.sym} 0 200 0 0 {name=control only_toplevel=false value="
 .control
-ac dec 50 800000 8e+09
+ac dec 50 867200 8.672e+09
 let h1 = db(v(x1.n1)/v(out))
 let h2 = db((v(x1.n2a) + v(x1.n2b))/2/v(out))
 * plateau at the top of the sweep, flat over its last decade

@@ -40,23 +40,23 @@ C {lab_pin.sym} 960 30 0 0 {name=l23 sig_type=std_logic lab=cm}
 C {capa.sym} 1120 0 0 0 {name=Cload value=1e-11}
 C {lab_pin.sym} 1120 -30 0 0 {name=l24 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1120 30 0 0 {name=l25 sig_type=std_logic lab=cm}
-C {vsource.sym} 1280 0 0 0 {name=Vinp value="pulse(-0.05 0.05 5.71429e-07 2.85714e-10 2.85714e-10 5.714e-06 2.51429e-05)"}
+C {vsource.sym} 1280 0 0 0 {name=Vinp value="pulse(-0.05 0.05 3.87297e-07 1.93648e-10 1.93648e-10 3.87277e-06 1.70411e-05)"}
 C {lab_pin.sym} 1280 -30 0 0 {name=l26 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1280 30 0 0 {name=l27 sig_type=std_logic lab=cm}
 C {code_shown.sym} 0 200 0 0 {name=control only_toplevel=false value="
 .control
-tran 2.85714e-09 1.25714e-05 0 2.85714e-09
+tran 1.93648e-09 8.52053e-06 0 1.93648e-09
 * final levels at the end of each window
-meas tran high_level find v(out) at=6.28571e-06 > /dev/null
-meas tran low_level find v(out) at=1.2e-05 > /dev/null
+meas tran high_level find v(out) at=4.26026e-06 > /dev/null
+meas tran low_level find v(out) at=8.13323e-06 > /dev/null
 let rise_error = abs(v(out) - high_level)
 let fall_error = abs(v(out) - low_level)
 * last entry into the band
-meas tran rise_settled when rise_error=0.001 fall=last from=5.71429e-07 to=6.28571e-06 > /dev/null
-meas tran fall_settled when fall_error=0.001 fall=last from=6.28571e-06 to=1.2e-05 > /dev/null
-let rise_ns = 1e9*(rise_settled - 5.71429e-07)
-let fall_ns = 1e9*(fall_settled - 6.28571e-06)
-if (rise_ns < 2857.14) & (fall_ns < 2857.14)
+meas tran rise_settled when rise_error=0.001 fall=last from=3.87297e-07 to=4.26026e-06 > /dev/null
+meas tran fall_settled when fall_error=0.001 fall=last from=4.26026e-06 to=8.13323e-06 > /dev/null
+let rise_ns = 1e9*(rise_settled - 3.87297e-07)
+let fall_ns = 1e9*(fall_settled - 4.26026e-06)
+if (rise_ns < 1936.48) & (fall_ns < 1936.48)
 if rise_ns > fall_ns
 let t_settle_ns = rise_ns
 else
@@ -64,7 +64,7 @@ let t_settle_ns = fall_ns
 end
 print t_settle_ns
 else
-echo \\"error: settle: the output is not settled within half of the 5714.29 ns window\\"
+echo \\"error: settle: the output is not settled within half of the 3872.97 ns window\\"
 end
 .endc
 "}

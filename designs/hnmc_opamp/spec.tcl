@@ -23,7 +23,9 @@ ibias           5e-6
 # holds the phase margin row's 55 degrees with wiring_node on every inner
 # node and wiring_out on out; its network has the folded stage 1 with its
 # folding and mirror nodes, and read 56.1 degrees at ff_cold where the
-# extracted netlist read 56.7.
+# extracted netlist read 56.7. A design that the check refuses by at most
+# retry_under degrees is sized again with the margin of (6) at each of
+# margin_6_retries in turn: more gm10 for the same unity-gain frequency.
 
 dimensioning {
     ugf           4.9e6
@@ -35,6 +37,8 @@ dimensioning {
     wiring_out    300e-15
     wiring_node   150e-15
     pm_min        55
+    retry_under   5
+    margin_6_retries {1.1 1.2 1.3}
     iq_scales     {0.85 1.0 1.15}
     stages {
         gm40   M110
@@ -109,9 +113,12 @@ output_stage {
 # M240 in saturation at fs_hot: 1.1 times that of M6, because at 0.88 times
 # the gm20 of factor_5 took M300 into weaker inversion and left M240 with
 # 36 mV of VDS minus VDSAT there.
-# M100 takes 13 units, because with 12 the pair ran 10 % under its current
-# at tt. The folding mirror M160 and M180 runs at L = 1 um, so its pole
-# lies well above the unity-gain frequency. The folding sinks M170 and M190
+# M100 takes the fingers of M5 that carry twice the pair's current (13 at
+# a bias of 5 uA), so the pair keeps its current when the bias moves; with
+# the fixed 13 of the first table, a bias of 4 uA gave a unity-gain
+# frequency 23 % under the prediction (make sweep). The folding mirror M160
+# and M180 runs at L = 1 um, so its pole lies well above the unity-gain
+# frequency. The folding sinks M170 and M190
 # and their diode M172 run at L = 2 um, because at L = 1 um their mismatch
 # gave most of the input offset.
 
@@ -132,7 +139,7 @@ amplifier {
         M171  {model sg13_lv_pmos nets {d nbs g pb s vdd b vdd} like M7 units 1 vds 0.88 role bias}
         M172  {model sg13_lv_nmos nets {d nbs g nbs s vss b vss} current {$i_M171} gmid 14 l 2 vds 0.32 units 1 role bias}
 
-        M100  {model sg13_lv_pmos nets {d cs1 g pbt s vdd b vdd} like M5 units 13 vds 0.31 role tail}
+        M100  {model sg13_lv_pmos nets {d cs1 g pbt s vdd b vdd} like M5 current {2 * $i_in} vds 0.31 role tail}
         M170  {model sg13_lv_nmos nets {d fa g nbs s vss b vss} like M172 units 3 vds 0.22 role sink}
         M190  {model sg13_lv_nmos nets {d fb g nbs s vss b vss} like M172 units 3 vds 0.23 role sink}
         M130  {model sg13_lv_nmos nets {d n1 g vcn s fa b vss} current {$i_M170 - $i_in} gmid 23.5 l 2 vds 0.31 units 2 role cascode}
@@ -209,17 +216,15 @@ capacitor_arrays {
 # ---------------------------------------------------------------------------
 # The trim code is held at 3 until the calibration exists. The fixed leg
 # is 5 units of 0.12 of the nominal reference, so code 3 gives 0.96 of it.
+# The benches take the load and the bias of the targets above, and their
+# frequency ranges from the unity-gain frequency and the pole that the
+# sizer predicts at tt.
 
 benches {
-    load_r           10e3
-    load_c           10e-12
-    ibias            5e-6
     trim             3
     n1               n1
     n2               {n2a n2b}
-    ugf              3.5e6
     gain_hz          0.1
-    pole             80e6
     drive            50e-6
     classab_nets     {ds dr}
     selector_source  cs5

@@ -199,7 +199,8 @@ proc nester::amplifier::value {name text values} {
 # Every transistor takes its gm/ID and L from its entry and its width from
 # the table at tt, and its current from 'current' or from 'gm' over gm/ID.
 # A device 'like' another takes its partner's L, finger width and table
-# point with 'units' fingers (or 'ratio' times its own), so mirrors, sense copies and pairs stay
+# point with 'units' fingers (or 'ratio' times its own, or as many as carry
+# its 'current' nearest), so mirrors, sense copies and pairs stay
 # unit-matched. A device 'mirror' of another takes its partner's L and VGS
 # at any width. A device with a fixed 'w' (a switch) is not fitted.
 proc nester::amplifier::size_devices {table values corners} {
@@ -252,6 +253,11 @@ proc nester::amplifier::size_devices {table values corners} {
                     error "$name: ratio [dict get $entry ratio] of $partner gives [format %g $units] fingers"
                 }
                 set units [expr {int(round($units))}]
+            } elseif {[dict exists $entry current]} {
+                # The fingers of the partner's that carry the current nearest
+                # to the target
+                set unit [expr {[dict get $other id_target] / double([dict get $other units])}]
+                set units [expr {max(1, int(round([value $name [dict get $entry current] $values] / $unit)))}]
             } else {
                 set units [dict get $entry units]
             }
@@ -288,15 +294,13 @@ proc nester::amplifier::size_devices {table values corners} {
         if {[dict exists $entry units]} { set units [expr {max($units, [dict get $entry units])}] }
 
         # A narrow NMOS finger can need more width than the table gives, so
-        # a finger is added when the fit runs past the limit.
-        set start $units
-        while 1 {
+        # fingers are added when the fit runs past the limit.
+        for {set try 1} {1} {incr try} {
             set w [nester::size::round_up [expr {max($width / $units, 0.3)}] $grid]
             set at [nester::gmid::lookup $model tt 27 $l $vds idw [expr {$id / ($units * $w)}]]
             if {![catch {nester::size::device $name $model $nets $units $w $l $id $at $role \
-                    $corners $vds $maximum} device]} break
-            if {![string match "*finger limit" $device] || $units >= $start + 2} { error $device }
-            incr units
+                    $corners $vds $maximum} device failure]} break
+            set units [nester::size::more_units $device $failure $units $w $maximum $try]
         }
         set point $at
         dict set device id_target [nester::size::fmt $id]
@@ -512,7 +516,11 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
     foreach corner $corners {
         if {[dict get $corner name] eq "tt"} { set tt $corner }
     }
+    # The finger counts of the legs are whole, so the idle current can jump
+    # over the target as the scale moves; after the last pass the pass
+    # nearest the target is taken if it lies within 2 %.
     dict set values reference_scale 1.0
+    set best {}
     for {set pass 1} {1} {incr pass} {
         set devices $first
         dict for {name device} [size_devices [dict get $target devices] $values $corners] {
@@ -522,9 +530,19 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
         set centre [expr {[dict get $values iq] / [idle_current $spec $devices $tt \
             [dict get $spec benches trim]]}]
         if {abs($centre - 1) <= 0.01} break
-        if {$pass == 3} {
-            error "refused: the reference does not centre the idle current at tt, still\
-                [format %+.1f [expr {100 * (1 / $centre - 1)}]] % off after $pass passes"
+        if {$best eq "" || abs($centre - 1) < abs([lindex $best 0] - 1)} {
+            set best [list $centre [dict get $values reference_scale] $devices]
+        }
+        if {$pass == 6} {
+            lassign $best centre scale devices
+            if {abs($centre - 1) > 0.02} {
+                error "refused: the reference does not centre the idle current at tt, still\
+                    [format %+.1f [expr {100 * (1 / $centre - 1)}]] % off at best after $pass passes"
+            }
+            dict set values reference_scale $scale
+            puts "laz-nester size: the reference centres the idle current at tt within\
+                [format %.1f [expr {100 * abs(1 / $centre - 1)}]] %, not 1 %, after $pass passes"
+            break
         }
         dict set values reference_scale [expr {[dict get $values reference_scale] * $centre}]
     }
@@ -552,7 +570,9 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
 
     lassign [evaluate $spec $devices $corners] predicted low
     if {[llength $low]} {
-        error "refused: phase margin under [dict get $spec dimensioning pm_min] degrees:\
+        set worst [tcl::mathfunc::min {*}[lmap item $low { lindex $item 0 }]]
+        return -code error -errorcode [list NESTER PHASE_MARGIN $worst] \
+            "refused: phase margin under [dict get $spec dimensioning pm_min] degrees:\
             [join $low {; }]"
     }
 
@@ -581,19 +601,52 @@ proc nester::amplifier::cell {spec corners dimensions pair output} {
         rules $rules \
         predicted $predicted \
         mismatch $mismatch \
-        benches [dict get $spec benches]]
+        benches [bench_settings $spec $predicted]]
+}
+
+# The settings of the benches: the spec's benches section, with the load
+# and the bias of the design targets and the frequency hints of the sizing
+# (the unity-gain frequency and the pole predicted at tt), so that each
+# value is written once. A benches section that gives one of them is
+# refused.
+proc nester::amplifier::bench_settings {spec predicted} {
+    set settings [dict get $spec benches]
+    foreach key {load_r load_c ibias ugf pole} {
+        if {[dict exists $settings $key]} {
+            error "spec benches gives $key, which the benches take from the design targets and the sizing"
+        }
+    }
+    foreach key {load_r load_c ibias} { dict set settings $key [dict get $spec $key] }
+    foreach {key figure} {ugf ugf_hz pole pole_hz} {
+        if {![dict exists $predicted tt $figure]} { error "no $figure predicted at tt for the benches" }
+        dict set settings $key [nester::size::fmt [dict get $predicted tt $figure]]
+    }
+    return $settings
 }
 
 # ---------------------------------------------------------------------------
 # Idle current at the corners
 # ---------------------------------------------------------------------------
 
-# Current of DEVICE at the corner with its gate at VGS and its drain at VDS,
-# from the table at its tt table width
+# The current of DEVICE at the corner with its gate at VGS and its drain at
+# VDS, from the table at its tt table width. Below the table's lowest VGS the
+# device is in weak inversion, and its current falls from the current there
+# by the exponential whose slope is the gm/ID there.
 proc nester::amplifier::current_at {device corner vgs vds} {
-    set point [nester::gmid::lookup [dict get $device model] [dict get $corner process] \
-        [dict get $corner temp] [dict get $device l] $vds vgs $vgs]
-    return [expr {[dict get $point idw] * [dict get $device table_w]}]
+    set at $vgs
+    for {set try 0} {$try < 3} {incr try} {
+        if {![catch {nester::gmid::lookup [dict get $device model] [dict get $corner process] \
+                [dict get $corner temp] [dict get $device l] $vds vgs $at} point failure]} {
+            set current [expr {[dict get $point idw] * [dict get $device table_w]}]
+            return [expr {$current * exp([dict get $point gmid] * min(0.0, $vgs - $at))}]
+        }
+        set code [dict get $failure -errorcode]
+        if {[lrange $code 0 3] ne {NESTER GMID REFUSED VGS_LOW} || [lindex $code 4] <= $at} {
+            return -options $failure $point
+        }
+        set at [lindex $code 4]
+    }
+    return -options $failure $point
 }
 
 proc nester::amplifier::gate_at {device corner id vds} {

@@ -104,25 +104,38 @@ proc nester::gmid::run_name {device process temp l} {
 # One wrdata file of a sweep, as rows {vgs id gm gds cgg vdsat}. The drain
 # current is the terminal current, leakage included. gm can be negative at
 # VGS = 0 in the cold tables, where leakage sets the current.
+# Each row is read as a list of six cells that string is double takes and
+# that hold only the characters of plain decimal numbers (no Inf, NaN or
+# hex), which is looked for once in the whole text and, if found, in each
+# row; a row that is not read so is read again cell by cell to name what is
+# wrong.
 proc nester::gmid::read_sweep {path device} {
     variable points
     variable vgs_step
     set instance @n.xm1.n$device
     set header [list v-sweep vds#branch $instance\[gm\] $instance\[gds\] \
         $instance\[cgg\] $instance\[vdss\]]
-    set lines [split [string trimright [nester::util::read_file $path] \n] \n]
+    set text [string trimright [nester::util::read_file $path] \n]
+    set lines [split $text \n]
     if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
         error "$path: header is not '[join $header { }]'"
     }
+    set plain [expr {![regexp {[^-+.0-9eE \t\r\n]} [string range $text [string length [lindex $lines 0]] end]]}]
 
     set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set line [regexp -all -inline {\S+} $line]
-        if {[llength $line] != 6} { error "$path line $number: [llength $line] cells, not 6" }
-        foreach cell $line {
-            if {![nester::util::is_number $cell]} { error "$path line $number: '$cell' is not a number" }
+        set good [expr {![catch {llength $line} count] && $count == 6 &&
+            ($plain || ![regexp {[^-+.0-9eE \t\r]} $line])}]
+        if {$good} {
+            foreach cell $line {
+                if {![string is double -strict $cell]} { set good 0; break }
+            }
+        }
+        if {!$good} {
+            cells $path $number $line
+            error "$path line $number: cannot read '$line'"
         }
         lassign $line vgs branch gm gds cgg vdss
         set id [expr {-$branch}]
@@ -136,9 +149,43 @@ proc nester::gmid::read_sweep {path device} {
     return $rows
 }
 
+# The cells of one line of a sweep file, each a plain decimal number, or
+# the error that names the first that is not
+proc nester::gmid::cells {path number line} {
+    set cells [regexp -all -inline {\S+} $line]
+    if {[llength $cells] != 6} { error "$path line $number: [llength $cells] cells, not 6" }
+    foreach cell $cells {
+        if {![nester::util::is_number $cell]} { error "$path line $number: '$cell' is not a number" }
+    }
+    return $cells
+}
+
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
+
+# The table lines of one run of DEVICE at L in FOLDER, whose printed
+# FIGURES give the point count of each sweep
+proc nester::gmid::table_lines {device l folder figures} {
+    variable drains
+    variable points
+    variable width
+    set lines {}
+    set index 0
+    foreach vds $drains {
+        incr index
+        set rows [dict get $figures rows$index]
+        if {$rows != $points} { error "sweep $index has $rows points, not $points" }
+        set prefix [format "%g\t%g\t" $l $vds]
+        foreach row [read_sweep [file join $folder sweep$index.txt] $device] {
+            lassign $row vgs id gm gds cgg vdsat
+            lappend lines $prefix[format "%.2f\t%.6e\t%.6g\t%.6g\t%.6e\t%.6g" \
+                $vgs [expr {$id / $width}] [expr {$gm / $id}] \
+                [expr {$gds / $id}] [expr {$cgg / $width}] $vdsat]
+        }
+    }
+    return $lines
+}
 
 # TABLES is a list of {DEVICE PROCESS TEMP}. Every table is written to a
 # partial name first and renamed only when all sweeps have been read.
@@ -151,6 +198,8 @@ proc nester::gmid::build {tables args} {
     variable points
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
 
+    # Each run's sweep files are read as soon as it ends, while the other
+    # runs go on
     set jobs {}
     set expect {}
     for {set index 1} {$index <= [llength $drains]} {incr index} { lappend expect rows$index }
@@ -158,7 +207,8 @@ proc nester::gmid::build {tables args} {
         lassign $table device process temp
         foreach l $lengths {
             lappend jobs [list [run_name $device $process $temp $l] \
-                [sweep_deck $device $process $temp $l] [list -expect $expect]]
+                [sweep_deck $device $process $temp $l] \
+                [list -expect $expect -read [list nester::gmid::table_lines $device $l]]]
         }
     }
     set figures [nester::spice::run_many $jobs {*}$args]
@@ -169,20 +219,7 @@ proc nester::gmid::build {tables args} {
         lassign $table device process temp
         set lines [list [join $columns \t]]
         foreach l $lengths {
-            set name [run_name $device $process $temp $l]
-            set folder [nester::spice::folder $name]
-            set index 0
-            foreach vds $drains {
-                incr index
-                set rows [dict get $figures $name rows$index]
-                if {$rows != $points} { error "run $name: sweep $index has $rows points, not $points" }
-                foreach row [read_sweep [file join $folder sweep$index.txt] $device] {
-                    lassign $row vgs id gm gds cgg vdsat
-                    lappend lines [format "%g\t%g\t%.2f\t%.6e\t%.6g\t%.6g\t%.6e\t%.6g" \
-                        $l $vds $vgs [expr {$id / $width}] [expr {$gm / $id}] \
-                        [expr {$gds / $id}] [expr {$cgg / $width}] $vdsat]
-                }
-            }
+            lappend lines {*}[dict get $figures [run_name $device $process $temp $l] read]
         }
         dict set texts [table_path $device $process $temp] [join $lines \n]\n
     }
@@ -228,14 +265,83 @@ proc nester::gmid::ensure {tables args} {
     return $missing
 }
 
-proc nester::cmd_tables {args} {
-    set usage "usage: laz-nester tables ?-jobs N?"
-    if {[llength $args] % 2} { error $usage }
-    set options {}
-    foreach {key value} $args {
-        if {$key ne "-jobs" || ![string is integer -strict $value] || $value < 1} { error $usage }
-        set options [list -jobs $value]
+# The CPU seconds of this process and of its waited-for children
+proc nester::gmid::cpu_seconds {} {
+    set text [nester::util::read_file /proc/self/stat]
+    set fields [string range $text [string last ")" $text]+2 end]
+    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
+# The benchmark of the tables step against the same decks run bare by
+# ngspice, JOBS at a time: PAIRS paired runs, each table step writing into a
+# scratch folder. Returns {WALL_RATIO CPU_RATIO LINES}, the medians.
+proc nester::gmid::benchmark {jobs pairs} {
+    set scratch [file join $nester::root build bench tables]
+    file delete -force $scratch
+    set decks [file join $scratch decks]
+    set names {}
+    foreach table [all_tables] {
+        lassign $table device process temp
+        foreach l $nester::gmid::lengths {
+            set name [run_name $device $process $temp $l]
+            nester::spice::prepare [file join $decks $name] [sweep_deck $device $process $temp $l] 1
+            lappend names $name
+        }
     }
+    set ngspice [nester::util::which ngspice]
+    if {$ngspice eq ""} { error "ngspice not found on PATH" }
+    set command "cd [list $decks] && ls | xargs -P $jobs -I@ sh -c 'cd @ && PDK=ihp-sg13g2 [list $ngspice] -b deck.sp -o run.log >/dev/null 2>&1'"
+    set lines {}
+    set walls {}
+    set cpus {}
+    for {set pair 1} {$pair <= $pairs} {incr pair} {
+        set cpu [cpu_seconds]
+        set start [clock milliseconds]
+        exec sh -c $command
+        set bare_wall [expr {([clock milliseconds] - $start) / 1000.0}]
+        set bare_cpu [expr {[cpu_seconds] - $cpu}]
+        foreach name $names {
+            if {![file isfile [file join $decks $name sweep1.txt]]} { error "bare run $name wrote no sweep" }
+        }
+
+        set saved $nester::gmid::dir
+        set nester::gmid::dir [file join $scratch gmid]
+        set cpu [cpu_seconds]
+        set start [clock milliseconds]
+        try {
+            build [all_tables] -jobs $jobs
+        } finally {
+            set nester::gmid::dir $saved
+        }
+        set step_wall [expr {([clock milliseconds] - $start) / 1000.0}]
+        set step_cpu [expr {[cpu_seconds] - $cpu}]
+        lappend walls [expr {$step_wall / $bare_wall}]
+        lappend cpus [expr {$step_cpu / $bare_cpu}]
+        lappend lines [format "pair %d: bare %.1f s wall, %.1f s CPU; tables step %.1f s wall, %.1f s CPU; ratios %.2f wall, %.2f CPU" \
+            $pair $bare_wall $bare_cpu $step_wall $step_cpu [lindex $walls end] [lindex $cpus end]]
+    }
+    set middle [expr {($pairs - 1) / 2}]
+    return [list [lindex [lsort -real $walls] $middle] [lindex [lsort -real $cpus] $middle] $lines]
+}
+
+proc nester::cmd_tables {args} {
+    set usage "usage: laz-nester tables ?-jobs N? ?-bench PAIRS?"
+    if {[llength $args] % 2} { error $usage }
+    set jobs {}
+    set pairs {}
+    foreach {key value} $args {
+        if {$key ni {-jobs -bench} || ![string is integer -strict $value] || $value < 1} { error $usage }
+        if {$key eq "-jobs"} { set jobs $value } else { set pairs $value }
+    }
+    if {$pairs ne ""} {
+        if {$jobs eq ""} { set jobs [nester::util::parallel_jobs] }
+        lassign [gmid::benchmark $jobs $pairs] wall cpu lines
+        foreach line $lines { puts "laz-nester tables: $line" }
+        puts [format "laz-nester tables: %d decks, %d at a time: median ratio to bare ngspice %.2f wall, %.2f CPU" \
+            [expr {[llength [gmid::all_tables]] * [llength $gmid::lengths]}] $jobs $wall $cpu]
+        return
+    }
+    set options [expr {$jobs eq "" ? {} : [list -jobs $jobs]}]
     set start [clock milliseconds]
     set paths [gmid::build [gmid::all_tables] {*}$options]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -396,8 +502,9 @@ proc nester::gmid::find {table l vds by value} {
             set sweep [dict get $table sweeps [key $gridl $gridv]]
             try {
                 set point [point $sweep $by $value]
-            } trap {NESTER GMID REFUSED} {message} {
-                refuse "[string range $message 9 end] at L $gridl um, VDS $gridv V"
+            } trap {NESTER GMID REFUSED} {message failure} {
+                return -code error -errorcode [dict get $failure -errorcode] \
+                    "refused: [string range $message 9 end] at L $gridl um, VDS $gridv V"
             }
             lappend byv $gridv $point
         }
@@ -450,7 +557,9 @@ proc nester::gmid::point {sweep by value} {
             set low [lindex $vgs 0]
             set high [lindex $vgs end]
             if {$value < $low || $value > $high} {
-                refuse "VGS $value V outside the kept range $low to $high V"
+                set code [expr {$value < $low ? [list VGS_LOW $low] : {}}]
+                return -code error -errorcode [list NESTER GMID REFUSED {*}$code] \
+                    "refused: VGS $value V outside the kept range $low to $high V"
             }
             set roots [crossings $vgs $value]
         }

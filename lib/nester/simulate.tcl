@@ -189,20 +189,36 @@ proc nester::cmd_simulate {args} {
     variable simulate::tail_fraction
     variable simulate::tail_offset
     variable simulate::tail_low
+    set usage "usage: laz-nester simulate DESIGN ?-corners NAMES?"
     set design [lindex $args 0]
-    if {$design eq ""} { error "usage: laz-nester simulate DESIGN" }
+    if {$design eq ""} { error $usage }
+    set options [nester::util::options [lrange $args 1 end] {-corners {}} $usage]
+    # With -corners only the named locked corners are run, and the tail
+    # check only if ss_cold is one of them; the report then has no tail.
+    set corners [nester::util::corners signoff/$design.limits.toml]
+    set names [dict get $options -corners]
+    if {[llength $names]} {
+        set known [lmap corner $corners { dict get $corner name }]
+        foreach name $names {
+            if {$name ni $known} { error "corner $name is not a locked corner" }
+        }
+        set kept {}
+        foreach corner $corners {
+            if {[dict get $corner name] in $names} { lappend kept $corner }
+        }
+        set corners $kept
+    }
     set sizing [nester::util::read_dict build/size/$design.tcl]
     set celldict [dict get $sizing cells $design]
     set settings [dict get $sizing benches]
     set netlist [file normalize build/spice/$design.spice]
     if {![file isfile $netlist]} { error "netlist $netlist is missing (run make netlist)" }
     set files [simulate::bench_files build/benches]
-    set corners [nester::util::corners signoff/$design.limits.toml]
     set tail_corner {}
     foreach corner $corners {
         if {[dict get $corner name] eq "ss_cold"} { set tail_corner $corner }
     }
-    if {$tail_corner eq ""} { error "no ss_cold corner for the input-pair tail check" }
+    if {$tail_corner eq "" && ![llength $names]} { error "no ss_cold corner for the input-pair tail check" }
 
     # The class-AB bench runs on an opened copy of the netlist
     lassign [nester::classab::opened [nester::util::read_file $netlist] $design \
@@ -225,9 +241,11 @@ proc nester::cmd_simulate {args} {
         set op [simulate::op_deck $design $celldict $netlist $settings 0]
         lappend jobs [list sim-$design-op-$name [simulate::at_corner $op $corner] {}]
     }
-    foreach {run offset} [list tail $tail_offset tail-low "{$tail_low - vdd/2}"] {
-        set op [simulate::op_deck $design $celldict $netlist $settings $offset]
-        lappend jobs [list sim-$design-$run [simulate::at_corner $op $tail_corner] {}]
+    if {$tail_corner ne ""} {
+        foreach {run offset} [list tail $tail_offset tail-low "{$tail_low - vdd/2}"] {
+            set op [simulate::op_deck $design $celldict $netlist $settings $offset]
+            lappend jobs [list sim-$design-$run [simulate::at_corner $op $tail_corner] {}]
+        }
     }
     set results [nester::spice::run_many $jobs]
 
@@ -257,6 +275,13 @@ proc nester::cmd_simulate {args} {
     # The tail is judged against its own current at ss_cold with the input
     # low, where it has all the headroom, so the corner's mirror error does
     # not count as lost headroom.
+    if {$tail_corner eq ""} {
+        dict set report tail {}
+        dict set report failures $failures
+        nester::util::write_file build/sim/$design.json [simulate::json $report]\n
+        foreach failure $failures { puts "laz-nester simulate: operating point: $failure" }
+        return
+    }
     set tail [string tolower [dict get $settings tail_device]]
     set current [dict get $results sim-$design-tail id_$tail]
     set nominal [dict get $results sim-$design-tail-low id_$tail]
@@ -344,6 +369,11 @@ proc nester::simulate::json {report} {
         lappend corners $name [json::write object {*}$benches]
     }
     set tail [dict get $report tail]
+    if {![dict size $tail]} {
+        return [json::write object \
+            corners [json::write object {*}$corners] \
+            failures [json::write array {*}[lmap f [dict get $report failures] {json::write string $f}]]]
+    }
     return [json::write object \
         corners [json::write object {*}$corners] \
         tail [json::write object \

@@ -47,7 +47,8 @@ proc nester::size::corner_figures {model id width l vds corners} {
 # at tt, 27 C, and the finger width is scaled until the current is within
 # 1 %, in at most a fixed number of steps.
 namespace eval nester::size {
-    variable fit_steps     6
+    variable proportional_steps 6
+    variable fit_steps     10
     variable fit_tolerance 0.01
 }
 
@@ -71,24 +72,65 @@ proc nester::size::finger_op {name model units w l vgs vds} {
         gds [dict get $figures fgds]]
 }
 
+# The finger width that draws ID at the table's VGS and VDS, within
+# fit_tolerance. A narrow or short finger draws more or less than in
+# proportion to its width: each step scales the width by the current's
+# error, and after proportional_steps, once a step has gone past the
+# target, by the slope of log current over log width between the last two
+# steps. Widths are on the grid.
+# A fit that stops outside the tolerance names the best width it reached.
 proc nester::size::fit_finger {name model units w l vgs vds id maximum} {
     variable grid
+    variable proportional_steps
     variable fit_steps
     variable fit_tolerance
+    set last {}
+    set best {}
     for {set step 1} {$step <= $fit_steps} {incr step} {
         set op [finger_op $name $model $units $w $l $vgs $vds]
         set ratio [expr {[dict get $op id] / $id}]
+        if {$best eq "" || abs($ratio - 1) < abs([lindex $best 1] - 1)} { set best [list $w $ratio] }
         if {abs($ratio - 1) <= $fit_tolerance} {
             return [dict create w $w op $op steps $step]
         }
-        set w [expr {$grid * round($w / $ratio / $grid)}]
+        set slope 1.0
+        if {$last ne "" && $step > $proportional_steps} {
+            lassign $last w0 ratio0
+            if {$w0 != $w && ($ratio0 - 1) * ($ratio - 1) < 0} {
+                set slope [expr {log($ratio / $ratio0) / log($w / $w0)}]
+                # A slope outside 0.5 to 2 is noise of the grid, not the device
+                set slope [expr {min(max($slope, 0.5), 2.0)}]
+            }
+        }
+        set last [list $w $ratio]
+        set next [expr {$grid * round($w * pow($ratio, -1.0 / $slope) / $grid)}]
+        if {$next == $w} { set next [expr {$w + ($ratio < 1 ? $grid : -$grid)}] }
+        set w $next
         if {$w > $maximum + 1e-9} {
-            error "$name: finger width [fmt $w] um needed for [fmt $id] A is over\
+            return -code error -errorcode [list NESTER FINGER_LIMIT $w] \
+                "$name: finger width [fmt $w] um needed for [fmt $id] A is over\
                 the $maximum um finger limit"
         }
     }
-    error "$name: finger current still [format %+.1f [expr {100 * ($ratio - 1)}]] %\
-        off after $fit_steps steps"
+    lassign $best w ratio
+    error "$name: the finger fit for [fmt $id] A stops after $fit_steps steps at\
+        [fmt $w] um, [format %+.1f [expr {100 * ($ratio - 1)}]] % off, outside\
+        [expr {100 * $fit_tolerance}] %"
+}
+
+# The unit count to try after a fit that stopped at the finger limit with
+# UNITS fingers of W: at least one more, and as many as the width that the
+# fit needed asks. Any other failure is raised again, and a fourth try at
+# the limit is a refusal.
+proc nester::size::more_units {message failure units w maximum try} {
+    set code [dict get $failure -errorcode]
+    if {[lrange $code 0 1] ne {NESTER FINGER_LIMIT}} {
+        return -options $failure $message
+    }
+    if {$try >= 4} {
+        error "refused: $message, with $units fingers after $try unit counts"
+    }
+    return [expr {max($units + 1, int(ceil($units * [lindex $code 2] / $maximum - 1e-9)))}]
 }
 
 # A device given its partner's finger width (maximum "") is only simulated,
@@ -185,12 +227,20 @@ proc nester::size::output_stage {spec corners iq} {
         set point [nester::gmid::lookup $model tt 27 $l $vds gmid $gmid]
         set width [expr {$iq / [dict get $point idw]}]
         set sense_units [expr {int(ceil($width / $ratio / $maximum))}]
-        set units [expr {$ratio * $sense_units}]
-        set w [round_up [expr {$width / $units}] $grid]
-        set point [nester::gmid::lookup $model tt 27 $l $vds idw [expr {$iq / ($units * $w)}]]
         set sense_net [expr {$rail eq "vdd" ? "sp" : "sn"}]
-        dict set devices $output [device $output $model [list d out g $gate s $rail b $rail] \
-            $units $w $l $iq $point output $corners $vds $maximum]
+        # A narrow finger can need more width than the table gives, so while
+        # the fit runs past the finger limit the sense copy and its ratio of
+        # output fingers are added to, as many as the width it needed asks
+        for {set try 1} {1} {incr try} {
+            set units [expr {$ratio * $sense_units}]
+            set w [round_up [expr {$width / $units}] $grid]
+            set at [nester::gmid::lookup $model tt 27 $l $vds idw [expr {$iq / ($units * $w)}]]
+            if {![catch {device $output $model [list d out g $gate s $rail b $rail] \
+                    $units $w $l $iq $at output $corners $vds $maximum} device failure]} break
+            set sense_units [more_units $device $failure $sense_units $w $maximum $try]
+        }
+        set point $at
+        dict set devices $output $device
         set w [dict get $devices $output w]
         dict set devices $sense [device $sense $model [list d $sense_net g $gate s $rail b $rail] \
             $sense_units $w $l [expr {$iq / $ratio}] $point sense $corners $vds ""]
@@ -406,19 +456,61 @@ proc nester::cmd_size {args} {
         return
     }
 
+    # A design that the network check refuses by at most retry_under degrees
+    # is offered again with the margin of (6) raised to each value of
+    # margin_6_retries in turn, before it is refused.
+    set dimensioning [dict get $spec dimensioning]
+    set retries {}
+    set under 0
+    if {[dict exists $dimensioning retry_under] != [dict exists $dimensioning margin_6_retries]} {
+        error "spec dimensioning gives one of retry_under and margin_6_retries without the other"
+    }
+    if {[dict exists $dimensioning retry_under]} {
+        set under [dict get $dimensioning retry_under]
+        set retries [dict get $dimensioning margin_6_retries]
+        foreach value [list $under {*}$retries] {
+            if {![nester::util::is_number $value] || $value <= 0} {
+                error "spec dimensioning: '$value' is not a positive number"
+            }
+        }
+    }
+    set minimum [dict get $dimensioning pm_min]
+    set offers [linsert $retries 0 [dict get $dimensioning margin_6]]
+    foreach margin $offers {
+        dict set spec dimensioning margin_6 $margin
+        if {![catch {size::hnmc $design $spec $corners} sizing failure]} {
+            dict set sizing dimensioning margin_6 $margin
+            break
+        }
+        set code [dict get $failure -errorcode]
+        if {[lindex $code 0] ne "NESTER" || [lindex $code 1] ne "PHASE_MARGIN" ||
+                $margin eq [lindex $offers end] || [lindex $code 2] < $minimum - $under} {
+            return -options $failure $sizing
+        }
+        puts "laz-nester size: with margin_6 at $margin the phase margin reads\
+            [lindex $code 2] degrees, under $minimum by at most $under, so it is sized again"
+    }
+    size::write [dict get $options -out] $design $sizing
+    return
+}
+
+# The sizing of an HNMC amplifier from SPEC: the input pair, the
+# dimensioning, the output stage, the whole amplifier, its layout cells and
+# its floorplan
+proc nester::size::hnmc {design spec corners} {
     # The output stage's idle current follows from gm10 of the dimensioning
-    set pair [size::input_pair $spec $corners]
-    set dimensions [amplifier::dimension $spec [dict get $pair devices M110 gm]]
+    set pair [input_pair $spec $corners]
+    set dimensions [::nester::amplifier::dimension $spec [dict get $pair devices M110 gm]]
     set iq [expr {[dict get $dimensions gm10] / (2.0 * [dict get $spec output_stage gmid])}]
-    set output [size::output_stage $spec $corners $iq]
-    set whole [amplifier::cell $spec $corners $dimensions $pair $output]
+    set output [output_stage $spec $corners $iq]
+    set whole [::nester::amplifier::cell $spec $corners $dimensions $pair $output]
 
     # Every cell but the whole amplifier has a layout
     set cells [dict create \
         hnmc_input_pair   $pair \
         hnmc_output_stage $output]
     if {[dict exists $spec layout_cells]} {
-        set cells [dict merge $cells [size::layout_cells $design \
+        set cells [dict merge $cells [layout_cells $design \
             [dict get $spec layout_cells] [dict get $whole cell] $cells]]
     }
     set drawn [dict keys $cells]
@@ -440,7 +532,5 @@ proc nester::cmd_size {args} {
         dict set sizing floorplan $floorplan
         dict lappend sizing drawn_cells $design
     }
-
-    size::write [dict get $options -out] $design $sizing
-    return
+    return $sizing
 }

@@ -161,14 +161,14 @@ proc nester::spice::parse_log {text expect} {
 
 proc nester::spice::options {name arguments} {
     variable timeout_count
-    set options [dict create -expect {} -seed 1 -timeout_count $timeout_count -dir {}]
+    set options [dict create -expect {} -seed 1 -timeout_count $timeout_count -dir {} -read {}]
     if {[llength $arguments] % 2} { error "job $name: odd option list '$arguments'" }
     foreach {key value} $arguments {
         if {![dict exists $options $key]} { error "job $name: unknown option $key" }
         if {$key eq "-dir" && $value ne "" && [file pathtype $value] ne "absolute"} {
             error "job $name: -dir needs an absolute path, not '$value'"
         }
-        if {$key ni {-expect -dir} && (![string is integer -strict $value] || $value < 1)} {
+        if {$key ni {-expect -dir -read} && (![string is integer -strict $value] || $value < 1)} {
             error "job $name: $key needs a positive integer, not '$value'"
         }
         dict set options $key $value
@@ -294,8 +294,14 @@ proc nester::spice::finish {name} {
     }
     set log [file join $dir run.log]
     if {![file isfile $log]} { error "ngspice wrote no run.log" }
-    return [parse_log "[dict get $job console]\n[nester::util::read_file $log]" \
+    set figures [parse_log "[dict get $job console]\n[nester::util::read_file $log]" \
         [dict get $job options -expect]]
+    set read [dict get $job options -read]
+    if {[llength $read]} {
+        if {[catch {{*}$read $dir $figures} result]} { error "reading its files: $result" }
+        dict set figures read $result
+    }
+    return $figures
 }
 
 # ---------------------------------------------------------------------------
@@ -354,8 +360,11 @@ proc nester::spice::run_many {joblist args} {
             }
         }
 
+        # A job is finished, its log read and its -read command run, as soon
+        # as it has ended, while the others still run.
         tick
         set waiting $queue
+        set started {}
         set running 0
         while {[llength $waiting] || $running > 0} {
             while {[llength $waiting] && $running < $limit} {
@@ -365,12 +374,25 @@ proc nester::spice::run_many {joblist args} {
                     dict set jobs($name) failure $message
                     continue
                 }
+                lappend started $name
                 incr running
             }
             if {$running > 0} { vwait ::nester::spice::events }
+            set still {}
+            foreach name $started {
+                if {[dict get $jobs($name) channel] ne ""} { lappend still $name; continue }
+                if {[catch {finish $name} message]} {
+                    lappend failures $name
+                    dict set reasons $name $message
+                } else {
+                    dict set results $name $message
+                }
+            }
+            set started $still
         }
 
         foreach name $queue {
+            if {[dict exists $results $name] || $name in $failures} continue
             if {[catch {finish $name} message]} {
                 lappend failures $name
                 dict set reasons $name $message
@@ -378,6 +400,11 @@ proc nester::spice::run_many {joblist args} {
                 dict set results $name $message
             }
         }
+        set ordered {}
+        foreach name $queue {
+            if {$name in $failures} { lappend ordered $name }
+        }
+        set failures $ordered
     } finally {
         variable ticker
         if {[info exists ticker]} { after cancel $ticker }
