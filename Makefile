@@ -14,13 +14,14 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size sweep bench schematic netlist simulate trim report mc margins predict predict-extracted extracted-table miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
+.PHONY: all tables size sweep bench svg schematic netlist simulate trim report mc margins predict predict-extracted extracted-table miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
 
 all:
 	$(MAKE) tables
 	$(MAKE) size
 	$(MAKE) schematic
 	$(MAKE) netlist
+	$(MAKE) svg
 	$(MAKE) simulate
 	$(MAKE) trim
 	$(MAKE) report
@@ -72,6 +73,22 @@ netlist:
 	@test -n "$(wildcard build/xschem/*.sch)" || \
 		{ echo "netlist: no schematic in build/xschem (run make schematic)" >&2; exit 1; }
 	$(call netlist_views,build/xschem,build)
+	$(NESTER) flatten $(DESIGN)
+
+# Every schematic drawn as SVG by xschem in batch, in the light colours, for
+# the datasheet; a schematic without its drawing fails the step
+svg:
+	@test -n "$(wildcard build/xschem/*.sch)" || \
+		{ echo "svg: no schematic in build/xschem (run make schematic)" >&2; exit 1; }
+	rm -rf build/svg.part && mkdir -p build/svg.part $(HOME)/.xschem
+	cd build/xschem && xschem -q -x -r --rcfile $(XSCHEMRC) --tcl "set dark_colorscheme 0" \
+		--command 'foreach f [lsort [glob *.sch]] { xschem load [file normalize $$f]; xschem zoom_full; xschem print svg $(CURDIR)/build/svg.part/[file rootname $$f].svg }; exit' \
+		$(DESIGN).sch > $(CURDIR)/build/svg.part/xschem.log 2>&1 || \
+		{ echo "svg: xschem failed (build/svg.part/xschem.log)" >&2; exit 1; }
+	@for sch in build/xschem/*.sch; do cell=$$(basename $$sch .sch); \
+		grep -q "</svg>" build/svg.part/$$cell.svg 2>/dev/null || \
+			{ echo "svg: no drawing of $$cell (build/svg.part/xschem.log)" >&2; exit 1; }; done
+	rm -rf build/svg && mv build/svg.part build/svg
 
 simulate:
 	$(NESTER) simulate $(DESIGN)

@@ -1629,3 +1629,116 @@ runs the step and the same decks bare by ngspice, eight at a time, three
 paired runs: the wall-time ratios were 1.90, 1.40 and 1.50 (median 1.50)
 and the CPU ratios 1.27, 1.06 and 1.20 (median 1.20). The bare runs took
 4.9 to 5.8 s.
+
+13. Readable schematics
+=======================
+
+The schematics that the tool wrote netlisted correctly but could not be
+read: hnmc_opamp.sch placed all 62 devices in one row with a label on
+every pin and not one wire, and the testbenches were drawn the same way.
+They are now drawn as a designer draws them; every netlist that they give
+was compared with the one before, device line by device line, and is the
+same.
+
+- **Cells.** Each layout cell is drawn with its PMOS in a row above and its
+  NMOS and passives in a row below, matched devices side by side in the
+  order of their layout group and the dummies at the right end, VDD as a
+  wire along the top and VSS along the bottom. Every other net is one wire
+  in the channel between the rows, and each pin reaches it by a wire of its
+  own in a column that no other pin uses, so that a wire ends only on a
+  pin or on its own net. The ports are pins at the left ends of their
+  wires; an inner net has one label on its wire, which keeps its name in
+  the netlist.
+- **Top cell.** hnmc_opamp.sch instantiates the symbols of the thirteen
+  layout cells: the signal path in one row from the input pair to the
+  output stage, with Cm3, Cm2a and Cm2b between the folding stage and
+  stage 2, CAB between stages 2 and 3 and Cm1a and Cm1b between stage 3
+  and the output stage, and the bias, the trim legs, the sense resistors,
+  the selector and the class-AB mirrors in a row below, the bias at the
+  left. The symbols have their wired ports on the edge that faces the
+  channel between the rows; the supplies, the bias lines and the trim code
+  stand as labels. The inputs enter at the left and the output leaves at
+  the right.
+- **Netlists.** The top netlist is hierarchical. `make netlist` flattens it
+  (`laz-nester flatten`): every instance expanded with the device and net
+  names kept, and the 46 dummies, whose terminals are all on one net, left
+  out. The flat devices are held against the sizing's device table, model,
+  nets, width, length and fingers, and a difference fails the step. The
+  tool's own benches (simulate, trim, mc, classab) read the flat netlist,
+  which is the same, line for line, as the flat netlist of the earlier top
+  schematic. Sign-off's LVS reads the hierarchical one and passes on all
+  fourteen cells (`signoff run signoff/hnmc_opamp.toml --only lvs`).
+- **Testbenches.** The amplifier's symbol stands at the left, the sources,
+  loads and probes in a row to its right, every net one named wire below,
+  and the control script in one code block.
+- **Drawings.** `make svg`, a step of `make`, draws every schematic as SVG
+  with xschem in batch into build/svg.
+
+The table gives the count of instances (devices and symbols), wires,
+labels and pins of each schematic, from the schematics of this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schematic
+     - Instances
+     - Wires
+     - Labels
+     - Pins
+   * - hnmc_opamp
+     - 13
+     - 66
+     - 43
+     - 9
+   * - hnmc_bias
+     - 19
+     - 120
+     - 1
+     - 8
+   * - hnmc_folding
+     - 14
+     - 98
+     - 1
+     - 7
+   * - hnmc_stage2
+     - 10
+     - 68
+     - 0
+     - 6
+   * - hnmc_selector
+     - 10
+     - 74
+     - 0
+     - 8
+   * - hnmc_trim
+     - 11
+     - 78
+     - 3
+     - 6
+   * - hnmc_resistors
+     - 7
+     - 35
+     - 2
+     - 5
+   * - hnmc_cap_classab
+     - 10
+     - 42
+     - 0
+     - 2
+   * - tb_pole
+     - 17
+     - 97
+     - 12
+     - 0
+   * - tb_loop
+     - 11
+     - 67
+     - 9
+     - 0
+
+The labels of the cells name inner nets (pbt in the bias, dm in the folding
+stage, t1 to t3 in the trim, rp and rr in the resistor row); those of the top cell are the
+supplies, the bias lines and the trim code at the symbols' pins, and one on
+each channel wire; those of the testbenches name each net's wire. The
+other cells have no label. miller_opamp is drawn by the same writer, as
+one cell.

@@ -175,7 +175,8 @@ exec env HOME=$out/home xschem -n -s -q -x \
     --rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
     --tcl {set top_is_subckt 1; set undo_type memory} -o $out -N hnmc_opamp.spice hnmc_opamp.sch
 cd $saved
-set netlist [nester::util::read_file $out/hnmc_opamp.spice]
+# The benches read the flat view of the hierarchical netlist
+set netlist [nester::netlist::flat_of [nester::util::read_file $out/hnmc_opamp.spice] hnmc_opamp $out/hnmc_opamp.spice]
 set settings [dict get [nester::util::read_dict $out/size.tcl] benches]
 set tt {name tt process tt vdd 1.20 temp 27}
 

@@ -218,7 +218,10 @@ foreach {cell top} {hnmc_opamp 1 tb_offset 0} {
         --tcl "set top_is_subckt $top; set undo_type memory" -o $out -N $cell.spice $cell.sch
 }
 cd $saved
-set netlist $out/hnmc_opamp.spice
+# The benches read the flat view of the hierarchical netlist
+nester::util::write_file $out/hnmc_opamp.flat.spice \
+    [nester::netlist::flat_of [nester::util::read_file $out/hnmc_opamp.spice] hnmc_opamp $out/hnmc_opamp.spice]
+set netlist $out/hnmc_opamp.flat.spice
 set inputs [list -size $out/size.tcl -netlist $netlist -offset $out/tb_offset.spice]
 
 test mc-missing-netlist {} -body {

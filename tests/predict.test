@@ -289,6 +289,18 @@ test predict-wiring-net-missing {} -body {
     nester::predict::wiring [wired_netlist C5 "C5 fb vss 1f"] amp
 } -returnCodes error -result {the netlist of amp has no net dm}
 
+# A hierarchical schematic names dm of the folding cell xfolding_dm after
+# extraction; two such names are ambiguous
+test predict-wiring-instance-prefix {} -body {
+    set text [string map {{fb dm} {fb xfolding_dm}} [wired_netlist]]
+    format %.3g [expr {1e15 * [dict get [nester::predict::wiring $text amp] dm]}]
+} -result 1
+
+test predict-wiring-instance-prefix-twice {} -body {
+    set text [string map {{fb dm 1f} "fb xfolding_dm 1f\nC6 fb xother_dm 1f"} [wired_netlist]]
+    nester::predict::wiring $text amp
+} -returnCodes error -result {the netlist of amp has no net dm}
+
 test predict-wiring-garbled-capacitor {} -body {
     nester::predict::wiring [wired_netlist C0 "C0 n1 vss ten"] amp
 } -returnCodes error -result {capacitor c0: 'ten' is not a capacitance}

@@ -308,7 +308,10 @@ exec env HOME=$out/home xschem -n -s -q -x \
     --rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
     --tcl {set top_is_subckt 1; set undo_type memory} -o $out -N hnmc_opamp.spice hnmc_opamp.sch
 cd $saved
-set netlist $out/hnmc_opamp.spice
+# The benches read the flat view of the hierarchical netlist
+nester::util::write_file $out/hnmc_opamp.flat.spice \
+    [nester::netlist::flat_of [nester::util::read_file $out/hnmc_opamp.spice] hnmc_opamp $out/hnmc_opamp.spice]
+set netlist $out/hnmc_opamp.flat.spice
 set sizing [nester::util::read_dict $out/size.tcl]
 set target_ua [expr {1e6 * [nester::trim::target $sizing hnmc_opamp]}]
 

@@ -9,33 +9,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -40 0 40 0 {}
-L 4 -40 180 40 180 {}
-L 4 -40 0 -40 180 {}
-L 4 40 0 40 180 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=cs1 dir=inout}
-L 4 -60 20 -40 20 {}
-T {cs1} -35 15 0 0 0.2 0.2 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=pb dir=inout}
-L 4 -60 40 -40 40 {}
-T {pb} -35 35 0 0 0.2 0.2 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=vcn dir=inout}
-L 4 -60 60 -40 60 {}
-T {vcn} -35 55 0 0 0.2 0.2 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=nbs dir=inout}
-L 4 -60 80 -40 80 {}
-T {nbs} -35 75 0 0 0.2 0.2 {}
-B 5 -62.5 97.5 -57.5 102.5 {name=ibias dir=inout}
-L 4 -60 100 -40 100 {}
-T {ibias} -35 95 0 0 0.2 0.2 {}
-B 5 -62.5 117.5 -57.5 122.5 {name=cs5 dir=inout}
-L 4 -60 120 -40 120 {}
-T {cs5} -35 115 0 0 0.2 0.2 {}
-B 5 -62.5 137.5 -57.5 142.5 {name=vdd dir=inout}
-L 4 -60 140 -40 140 {}
-T {vdd} -35 135 0 0 0.2 0.2 {}
-B 5 -62.5 157.5 -57.5 162.5 {name=vss dir=inout}
-L 4 -60 160 -40 160 {}
-T {vss} -35 155 0 0 0.2 0.2 {}
-T {@symname} -40 -15 0 0 0.2 0.2 {}
-T {@name} -40 185 0 0 0.2 0.2 {}
+L 4 0 0 140 0 {}
+L 4 0 80 140 80 {}
+L 4 0 0 0 80 {}
+L 4 140 0 140 80 {}
+B 5 17.5 -22.5 22.5 -17.5 {name=cs1 dir=inout}
+L 4 20 -20 20 0 {}
+T {cs1} 24 4 1 0 0.15 0.15 {}
+B 5 17.5 97.5 22.5 102.5 {name=pb dir=inout}
+L 4 20 80 20 100 {}
+T {pb} 24 76 3 0 0.15 0.15 {}
+B 5 37.5 97.5 42.5 102.5 {name=vcn dir=inout}
+L 4 40 80 40 100 {}
+T {vcn} 44 76 3 0 0.15 0.15 {}
+B 5 57.5 97.5 62.5 102.5 {name=nbs dir=inout}
+L 4 60 80 60 100 {}
+T {nbs} 64 76 3 0 0.15 0.15 {}
+B 5 77.5 97.5 82.5 102.5 {name=ibias dir=inout}
+L 4 80 80 80 100 {}
+T {ibias} 84 76 3 0 0.15 0.15 {}
+B 5 37.5 -22.5 42.5 -17.5 {name=cs5 dir=inout}
+L 4 40 -20 40 0 {}
+T {cs5} 44 4 1 0 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=vdd dir=inout}
+L 4 100 80 100 100 {}
+T {vdd} 104 76 3 0 0.15 0.15 {}
+B 5 117.5 97.5 122.5 102.5 {name=vss dir=inout}
+L 4 120 80 120 100 {}
+T {vss} 124 76 3 0 0.15 0.15 {}
+T {@symname} 4 104 0 0 0.2 0.2 {}
+T {@name} 4 -40 0 0 0.2 0.2 {}

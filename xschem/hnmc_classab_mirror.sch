@@ -6,50 +6,70 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=ds}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=dr}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=n2a}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=n2b}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=gn}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=gp}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
+T {hnmc_classab_mirror} -120 -160 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M503 l=0.3u w=21.24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ds}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ds}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M513 l=0.3u w=21.24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 30 0 1 {name=l5 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 180 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M504 l=0.3u w=38.94u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 30 0 1 {name=l9 sig_type=std_logic lab=n2a}
-C {lab_pin.sym} 300 0 0 0 {name=l10 sig_type=std_logic lab=ds}
-C {lab_pin.sym} 340 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=M514 l=0.3u w=38.94u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 30 0 1 {name=l13 sig_type=std_logic lab=n2b}
-C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 500 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M502 l=0.3u w=7.08u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 30 0 1 {name=l17 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=ds}
-C {lab_pin.sym} 660 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M512 l=0.3u w=7.08u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 1 {name=l21 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 820 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MDMIRROR1 l=0.3u w=3.54u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 30 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 0 0 0 {name=l26 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 -30 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=MDMIRROR2 l=0.3u w=3.54u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 30 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 0 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 -30 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
+N 20 30 20 100 {lab=ds}
+N -20 0 -20 100 {lab=ds}
+N 20 -30 20 -100 {lab=vdd}
+N 20 0 40 0 {lab=vdd}
+N 40 0 40 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 0 0 0 {name=M513 l=0.3u w=21.24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 160 30 160 120 {lab=dr}
+N 120 0 120 120 {lab=dr}
+N 160 -30 160 -100 {lab=vdd}
+N 160 0 180 0 {lab=vdd}
+N 180 0 180 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 0 0 0 {name=M504 l=0.3u w=38.94u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 300 30 300 140 {lab=n2a}
+N 260 0 260 100 {lab=ds}
+N 300 -30 300 -100 {lab=vdd}
+N 300 0 320 0 {lab=vdd}
+N 320 0 320 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=M514 l=0.3u w=38.94u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 440 30 440 160 {lab=n2b}
+N 400 0 400 120 {lab=dr}
+N 440 -30 440 -100 {lab=vdd}
+N 440 0 460 0 {lab=vdd}
+N 460 0 460 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=M502 l=0.3u w=7.08u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 580 30 580 180 {lab=gn}
+N 540 0 540 100 {lab=ds}
+N 580 -30 580 -100 {lab=vdd}
+N 580 0 600 0 {lab=vdd}
+N 600 0 600 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M512 l=0.3u w=7.08u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 720 30 720 200 {lab=gp}
+N 680 0 680 120 {lab=dr}
+N 720 -30 720 -100 {lab=vdd}
+N 720 0 740 0 {lab=vdd}
+N 740 0 740 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MDMIRROR1 l=0.3u w=3.54u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 860 30 860 40 {lab=vdd}
+N 860 40 920 40 {lab=vdd}
+N 920 40 920 -100 {lab=vdd}
+N 820 0 820 -100 {lab=vdd}
+N 860 -30 860 -100 {lab=vdd}
+N 860 0 880 0 {lab=vdd}
+N 880 0 880 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 0 0 0 {name=MDMIRROR2 l=0.3u w=3.54u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1000 30 1000 40 {lab=vdd}
+N 1000 40 1060 40 {lab=vdd}
+N 1060 40 1060 -100 {lab=vdd}
+N 960 0 960 -100 {lab=vdd}
+N 1000 -30 1000 -100 {lab=vdd}
+N 1000 0 1020 0 {lab=vdd}
+N 1020 0 1020 -100 {lab=vdd}
+N -120 -100 1060 -100 {lab=vdd}
+C {iopin.sym} -120 -100 0 1 {name=p7 lab=vdd}
+N -120 100 540 100 {lab=ds}
+C {iopin.sym} -120 100 0 1 {name=p1 lab=ds}
+N -120 120 680 120 {lab=dr}
+C {iopin.sym} -120 120 0 1 {name=p2 lab=dr}
+N -120 140 300 140 {lab=n2a}
+C {iopin.sym} -120 140 0 1 {name=p3 lab=n2a}
+N -120 160 440 160 {lab=n2b}
+C {iopin.sym} -120 160 0 1 {name=p4 lab=n2b}
+N -120 180 580 180 {lab=gn}
+C {iopin.sym} -120 180 0 1 {name=p5 lab=gn}
+N -120 200 720 200 {lab=gp}
+C {iopin.sym} -120 200 0 1 {name=p6 lab=gp}

@@ -9,30 +9,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -40 0 40 0 {}
-L 4 -40 160 40 160 {}
-L 4 -40 0 -40 160 {}
-L 4 40 0 40 160 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=ds dir=inout}
-L 4 -60 20 -40 20 {}
-T {ds} -35 15 0 0 0.2 0.2 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=dr dir=inout}
-L 4 -60 40 -40 40 {}
-T {dr} -35 35 0 0 0.2 0.2 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=n2a dir=inout}
-L 4 -60 60 -40 60 {}
-T {n2a} -35 55 0 0 0.2 0.2 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=n2b dir=inout}
-L 4 -60 80 -40 80 {}
-T {n2b} -35 75 0 0 0.2 0.2 {}
-B 5 -62.5 97.5 -57.5 102.5 {name=gn dir=inout}
-L 4 -60 100 -40 100 {}
-T {gn} -35 95 0 0 0.2 0.2 {}
-B 5 -62.5 117.5 -57.5 122.5 {name=gp dir=inout}
-L 4 -60 120 -40 120 {}
-T {gp} -35 115 0 0 0.2 0.2 {}
-B 5 -62.5 137.5 -57.5 142.5 {name=vdd dir=inout}
-L 4 -60 140 -40 140 {}
-T {vdd} -35 135 0 0 0.2 0.2 {}
-T {@symname} -40 -15 0 0 0.2 0.2 {}
-T {@name} -40 165 0 0 0.2 0.2 {}
+L 4 0 0 140 0 {}
+L 4 0 80 140 80 {}
+L 4 0 0 0 80 {}
+L 4 140 0 140 80 {}
+B 5 17.5 -22.5 22.5 -17.5 {name=ds dir=inout}
+L 4 20 -20 20 0 {}
+T {ds} 24 4 1 0 0.15 0.15 {}
+B 5 37.5 -22.5 42.5 -17.5 {name=dr dir=inout}
+L 4 40 -20 40 0 {}
+T {dr} 44 4 1 0 0.15 0.15 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=n2a dir=inout}
+L 4 60 -20 60 0 {}
+T {n2a} 64 4 1 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=n2b dir=inout}
+L 4 80 -20 80 0 {}
+T {n2b} 84 4 1 0 0.15 0.15 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=gn dir=inout}
+L 4 100 -20 100 0 {}
+T {gn} 104 4 1 0 0.15 0.15 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=gp dir=inout}
+L 4 120 -20 120 0 {}
+T {gp} 124 4 1 0 0.15 0.15 {}
+B 5 17.5 97.5 22.5 102.5 {name=vdd dir=inout}
+L 4 20 80 20 100 {}
+T {vdd} 24 76 3 0 0.15 0.15 {}
+T {@symname} 4 104 0 0 0.2 0.2 {}
+T {@name} 4 -40 0 0 0.2 0.2 {}

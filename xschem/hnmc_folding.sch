@@ -6,80 +6,124 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=n1}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=vcn}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=fa}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=fb}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=nbs}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=vss}
+T {hnmc_folding} -120 -160 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M160 l=1u w=4.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=dm}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M180 l=1u w=4.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 30 0 1 {name=l5 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 180 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M130 l=2u w=18.65u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l9 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 300 0 0 0 {name=l10 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 340 30 0 1 {name=l11 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 340 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M150 l=2u w=18.65u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 1 {name=l13 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 500 30 0 1 {name=l15 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 500 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M170 l=2u w=5.85u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l17 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=nbs}
-C {lab_pin.sym} 660 30 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M190 l=2u w=5.85u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l21 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=nbs}
-C {lab_pin.sym} 820 30 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MDMIRROR1 l=1u w=2.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 30 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 0 0 0 {name=l26 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 -30 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=MDMIRROR2 l=1u w=2.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 30 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 0 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 -30 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MDMIRROR3 l=1u w=2.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 30 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 -30 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MDMIRROR4 l=1u w=2.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 30 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 -30 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MDCASCODES1 l=2u w=3.73u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 0 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 30 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 0 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 0 0 0 {name=MDCASCODES2 l=2u w=3.73u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 -30 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 0 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 30 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 0 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MDSINKS1 l=2u w=1.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -30 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 0 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1940 30 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1940 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MDSINKS2 l=2u w=1.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2060 0 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 30 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 0 0 1 {name=l56 sig_type=std_logic lab=vss}
+N 20 30 20 100 {lab=dm}
+N -20 0 -20 100 {lab=dm}
+N 20 -30 20 -100 {lab=vdd}
+N 20 0 40 0 {lab=vdd}
+N 40 0 40 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 0 0 0 {name=M180 l=1u w=4.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 160 30 160 120 {lab=n1}
+N 120 0 120 100 {lab=dm}
+N 160 -30 160 -100 {lab=vdd}
+N 160 0 180 0 {lab=vdd}
+N 180 0 180 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 0 0 0 {name=MDMIRROR1 l=1u w=2.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 300 30 300 40 {lab=vdd}
+N 300 40 360 40 {lab=vdd}
+N 360 40 360 -100 {lab=vdd}
+N 260 0 260 -100 {lab=vdd}
+N 300 -30 300 -100 {lab=vdd}
+N 300 0 320 0 {lab=vdd}
+N 320 0 320 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MDMIRROR2 l=1u w=2.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 440 30 440 40 {lab=vdd}
+N 440 40 500 40 {lab=vdd}
+N 500 40 500 -100 {lab=vdd}
+N 400 0 400 -100 {lab=vdd}
+N 440 -30 440 -100 {lab=vdd}
+N 440 0 460 0 {lab=vdd}
+N 460 0 460 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MDMIRROR3 l=1u w=2.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 580 30 580 40 {lab=vdd}
+N 580 40 640 40 {lab=vdd}
+N 640 40 640 -100 {lab=vdd}
+N 540 0 540 -100 {lab=vdd}
+N 580 -30 580 -100 {lab=vdd}
+N 580 0 600 0 {lab=vdd}
+N 600 0 600 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MDMIRROR4 l=1u w=2.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 720 30 720 40 {lab=vdd}
+N 720 40 780 40 {lab=vdd}
+N 780 40 780 -100 {lab=vdd}
+N 680 0 680 -100 {lab=vdd}
+N 720 -30 720 -100 {lab=vdd}
+N 720 0 740 0 {lab=vdd}
+N 740 0 740 -100 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=M130 l=2u w=18.65u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 860 270 860 120 {lab=n1}
+N 820 300 820 140 {lab=vcn}
+N 860 330 860 340 {lab=fa}
+N 860 340 920 340 {lab=fa}
+N 920 340 920 160 {lab=fa}
+N 860 300 880 300 {lab=vss}
+N 880 300 880 400 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 300 0 0 {name=M150 l=2u w=18.65u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1000 270 1000 100 {lab=dm}
+N 960 300 960 140 {lab=vcn}
+N 1000 330 1000 340 {lab=fb}
+N 1000 340 1060 340 {lab=fb}
+N 1060 340 1060 180 {lab=fb}
+N 1000 300 1020 300 {lab=vss}
+N 1020 300 1020 400 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 300 0 0 {name=M170 l=2u w=5.85u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1140 270 1140 160 {lab=fa}
+N 1100 300 1100 200 {lab=nbs}
+N 1140 330 1140 400 {lab=vss}
+N 1140 300 1160 300 {lab=vss}
+N 1160 300 1160 400 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 300 0 0 {name=M190 l=2u w=5.85u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1280 270 1280 180 {lab=fb}
+N 1240 300 1240 200 {lab=nbs}
+N 1280 330 1280 400 {lab=vss}
+N 1280 300 1300 300 {lab=vss}
+N 1300 300 1300 400 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MDCASCODES1 l=2u w=3.73u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1420 270 1420 260 {lab=vss}
+N 1420 260 1460 260 {lab=vss}
+N 1460 260 1460 400 {lab=vss}
+N 1380 300 1380 400 {lab=vss}
+N 1420 330 1420 400 {lab=vss}
+N 1420 300 1440 300 {lab=vss}
+N 1440 300 1440 400 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 300 0 0 {name=MDCASCODES2 l=2u w=3.73u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1560 270 1560 260 {lab=vss}
+N 1560 260 1600 260 {lab=vss}
+N 1600 260 1600 400 {lab=vss}
+N 1520 300 1520 400 {lab=vss}
+N 1560 330 1560 400 {lab=vss}
+N 1560 300 1580 300 {lab=vss}
+N 1580 300 1580 400 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 300 0 0 {name=MDSINKS1 l=2u w=1.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1700 270 1700 260 {lab=vss}
+N 1700 260 1740 260 {lab=vss}
+N 1740 260 1740 400 {lab=vss}
+N 1660 300 1660 400 {lab=vss}
+N 1700 330 1700 400 {lab=vss}
+N 1700 300 1720 300 {lab=vss}
+N 1720 300 1720 400 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 300 0 0 {name=MDSINKS2 l=2u w=1.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1840 270 1840 260 {lab=vss}
+N 1840 260 1880 260 {lab=vss}
+N 1880 260 1880 400 {lab=vss}
+N 1800 300 1800 400 {lab=vss}
+N 1840 330 1840 400 {lab=vss}
+N 1840 300 1860 300 {lab=vss}
+N 1860 300 1860 400 {lab=vss}
+N -120 -100 780 -100 {lab=vdd}
+C {iopin.sym} -120 -100 0 1 {name=p6 lab=vdd}
+N -20 100 1000 100 {lab=dm}
+C {lab_wire.sym} -20 100 0 0 {name=l1 lab=dm}
+N -120 120 860 120 {lab=n1}
+C {iopin.sym} -120 120 0 1 {name=p1 lab=n1}
+N -120 140 960 140 {lab=vcn}
+C {iopin.sym} -120 140 0 1 {name=p2 lab=vcn}
+N -120 160 1140 160 {lab=fa}
+C {iopin.sym} -120 160 0 1 {name=p3 lab=fa}
+N -120 180 1280 180 {lab=fb}
+C {iopin.sym} -120 180 0 1 {name=p4 lab=fb}
+N -120 200 1240 200 {lab=nbs}
+C {iopin.sym} -120 200 0 1 {name=p5 lab=nbs}
+N -120 400 1880 400 {lab=vss}
+C {iopin.sym} -120 400 0 1 {name=p7 lab=vss}

@@ -9,24 +9,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -40 0 40 0 {}
-L 4 -40 120 40 120 {}
-L 4 -40 0 -40 120 {}
-L 4 40 0 40 120 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=vdd dir=inout}
-L 4 -60 20 -40 20 {}
-T {vdd} -35 15 0 0 0.2 0.2 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=vsp dir=inout}
-L 4 -60 40 -40 40 {}
-T {vsp} -35 35 0 0 0.2 0.2 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=vsn dir=inout}
-L 4 -60 60 -40 60 {}
-T {vsn} -35 55 0 0 0.2 0.2 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=vref dir=inout}
-L 4 -60 80 -40 80 {}
-T {vref} -35 75 0 0 0.2 0.2 {}
-B 5 -62.5 97.5 -57.5 102.5 {name=vss dir=inout}
-L 4 -60 100 -40 100 {}
-T {vss} -35 95 0 0 0.2 0.2 {}
-T {@symname} -40 -15 0 0 0.2 0.2 {}
-T {@name} -40 125 0 0 0.2 0.2 {}
+L 4 0 0 80 0 {}
+L 4 0 80 80 80 {}
+L 4 0 0 0 80 {}
+L 4 80 0 80 80 {}
+B 5 17.5 97.5 22.5 102.5 {name=vdd dir=inout}
+L 4 20 80 20 100 {}
+T {vdd} 24 76 3 0 0.15 0.15 {}
+B 5 17.5 -22.5 22.5 -17.5 {name=vsp dir=inout}
+L 4 20 -20 20 0 {}
+T {vsp} 24 4 1 0 0.15 0.15 {}
+B 5 37.5 -22.5 42.5 -17.5 {name=vsn dir=inout}
+L 4 40 -20 40 0 {}
+T {vsn} 44 4 1 0 0.15 0.15 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=vref dir=inout}
+L 4 60 -20 60 0 {}
+T {vref} 64 4 1 0 0.15 0.15 {}
+B 5 37.5 97.5 42.5 102.5 {name=vss dir=inout}
+L 4 40 80 40 100 {}
+T {vss} 44 76 3 0 0.15 0.15 {}
+T {@symname} 4 104 0 0 0.2 0.2 {}
+T {@name} 4 -40 0 0 0.2 0.2 {}

@@ -9,33 +9,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -40 0 40 0 {}
-L 4 -40 180 40 180 {}
-L 4 -40 0 -40 180 {}
-L 4 40 0 40 180 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=ds dir=inout}
-L 4 -60 20 -40 20 {}
-T {ds} -35 15 0 0 0.2 0.2 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=vsp dir=inout}
-L 4 -60 40 -40 40 {}
-T {vsp} -35 35 0 0 0.2 0.2 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=cs5 dir=inout}
-L 4 -60 60 -40 60 {}
-T {cs5} -35 55 0 0 0.2 0.2 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=vsn dir=inout}
-L 4 -60 80 -40 80 {}
-T {vsn} -35 75 0 0 0.2 0.2 {}
-B 5 -62.5 97.5 -57.5 102.5 {name=dr dir=inout}
-L 4 -60 100 -40 100 {}
-T {dr} -35 95 0 0 0.2 0.2 {}
-B 5 -62.5 117.5 -57.5 122.5 {name=vref dir=inout}
-L 4 -60 120 -40 120 {}
-T {vref} -35 115 0 0 0.2 0.2 {}
-B 5 -62.5 137.5 -57.5 142.5 {name=isp dir=inout}
-L 4 -60 140 -40 140 {}
-T {isp} -35 135 0 0 0.2 0.2 {}
-B 5 -62.5 157.5 -57.5 162.5 {name=vss dir=inout}
-L 4 -60 160 -40 160 {}
-T {vss} -35 155 0 0 0.2 0.2 {}
-T {@symname} -40 -15 0 0 0.2 0.2 {}
-T {@name} -40 185 0 0 0.2 0.2 {}
+L 4 0 0 160 0 {}
+L 4 0 80 160 80 {}
+L 4 0 0 0 80 {}
+L 4 160 0 160 80 {}
+B 5 17.5 -22.5 22.5 -17.5 {name=ds dir=inout}
+L 4 20 -20 20 0 {}
+T {ds} 24 4 1 0 0.15 0.15 {}
+B 5 37.5 -22.5 42.5 -17.5 {name=vsp dir=inout}
+L 4 40 -20 40 0 {}
+T {vsp} 44 4 1 0 0.15 0.15 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=cs5 dir=inout}
+L 4 60 -20 60 0 {}
+T {cs5} 64 4 1 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=vsn dir=inout}
+L 4 80 -20 80 0 {}
+T {vsn} 84 4 1 0 0.15 0.15 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=dr dir=inout}
+L 4 100 -20 100 0 {}
+T {dr} 104 4 1 0 0.15 0.15 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=vref dir=inout}
+L 4 120 -20 120 0 {}
+T {vref} 124 4 1 0 0.15 0.15 {}
+B 5 137.5 -22.5 142.5 -17.5 {name=isp dir=inout}
+L 4 140 -20 140 0 {}
+T {isp} 144 4 1 0 0.15 0.15 {}
+B 5 17.5 97.5 22.5 102.5 {name=vss dir=inout}
+L 4 20 80 20 100 {}
+T {vss} 24 76 3 0 0.15 0.15 {}
+T {@symname} 4 104 0 0 0.2 0.2 {}
+T {@name} 4 -40 0 0 0.2 0.2 {}

@@ -9,27 +9,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -40 0 40 0 {}
-L 4 -40 140 40 140 {}
-L 4 -40 0 -40 140 {}
-L 4 40 0 40 140 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=n2a dir=inout}
-L 4 -60 20 -40 20 {}
-T {n2a} -35 15 0 0 0.2 0.2 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=n1 dir=inout}
-L 4 -60 40 -40 40 {}
-T {n1} -35 35 0 0 0.2 0.2 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=n2b dir=inout}
-L 4 -60 60 -40 60 {}
-T {n2b} -35 55 0 0 0.2 0.2 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=pb dir=inout}
-L 4 -60 80 -40 80 {}
-T {pb} -35 75 0 0 0.2 0.2 {}
-B 5 -62.5 97.5 -57.5 102.5 {name=vdd dir=inout}
-L 4 -60 100 -40 100 {}
-T {vdd} -35 95 0 0 0.2 0.2 {}
-B 5 -62.5 117.5 -57.5 122.5 {name=vss dir=inout}
-L 4 -60 120 -40 120 {}
-T {vss} -35 115 0 0 0.2 0.2 {}
-T {@symname} -40 -15 0 0 0.2 0.2 {}
-T {@name} -40 145 0 0 0.2 0.2 {}
+L 4 0 0 80 0 {}
+L 4 0 80 80 80 {}
+L 4 0 0 0 80 {}
+L 4 80 0 80 80 {}
+B 5 17.5 97.5 22.5 102.5 {name=n2a dir=inout}
+L 4 20 80 20 100 {}
+T {n2a} 24 76 3 0 0.15 0.15 {}
+B 5 37.5 97.5 42.5 102.5 {name=n1 dir=inout}
+L 4 40 80 40 100 {}
+T {n1} 44 76 3 0 0.15 0.15 {}
+B 5 57.5 97.5 62.5 102.5 {name=n2b dir=inout}
+L 4 60 80 60 100 {}
+T {n2b} 64 76 3 0 0.15 0.15 {}
+B 5 17.5 -22.5 22.5 -17.5 {name=pb dir=inout}
+L 4 20 -20 20 0 {}
+T {pb} 24 4 1 0 0.15 0.15 {}
+B 5 37.5 -22.5 42.5 -17.5 {name=vdd dir=inout}
+L 4 40 -20 40 0 {}
+T {vdd} 44 4 1 0 0.15 0.15 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=vss dir=inout}
+L 4 60 -20 60 0 {}
+T {vss} 64 4 1 0 0.15 0.15 {}
+T {@symname} 4 104 0 0 0.2 0.2 {}
+T {@name} 4 -40 0 0 0.2 0.2 {}

@@ -9,27 +9,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -40 0 40 0 {}
-L 4 -40 140 40 140 {}
-L 4 -40 0 -40 140 {}
-L 4 40 0 40 140 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=vref dir=inout}
-L 4 -60 20 -40 20 {}
-T {vref} -35 15 0 0 0.2 0.2 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=ibias dir=inout}
-L 4 -60 40 -40 40 {}
-T {ibias} -35 35 0 0 0.2 0.2 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=trim0 dir=inout}
-L 4 -60 60 -40 60 {}
-T {trim0} -35 55 0 0 0.2 0.2 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=trim1 dir=inout}
-L 4 -60 80 -40 80 {}
-T {trim1} -35 75 0 0 0.2 0.2 {}
-B 5 -62.5 97.5 -57.5 102.5 {name=trim2 dir=inout}
-L 4 -60 100 -40 100 {}
-T {trim2} -35 95 0 0 0.2 0.2 {}
-B 5 -62.5 117.5 -57.5 122.5 {name=vss dir=inout}
-L 4 -60 120 -40 120 {}
-T {vss} -35 115 0 0 0.2 0.2 {}
-T {@symname} -40 -15 0 0 0.2 0.2 {}
-T {@name} -40 145 0 0 0.2 0.2 {}
+L 4 0 0 120 0 {}
+L 4 0 80 120 80 {}
+L 4 0 0 0 80 {}
+L 4 120 0 120 80 {}
+B 5 17.5 -22.5 22.5 -17.5 {name=vref dir=inout}
+L 4 20 -20 20 0 {}
+T {vref} 24 4 1 0 0.15 0.15 {}
+B 5 17.5 97.5 22.5 102.5 {name=ibias dir=inout}
+L 4 20 80 20 100 {}
+T {ibias} 24 76 3 0 0.15 0.15 {}
+B 5 37.5 97.5 42.5 102.5 {name=trim0 dir=inout}
+L 4 40 80 40 100 {}
+T {trim0} 44 76 3 0 0.15 0.15 {}
+B 5 57.5 97.5 62.5 102.5 {name=trim1 dir=inout}
+L 4 60 80 60 100 {}
+T {trim1} 64 76 3 0 0.15 0.15 {}
+B 5 77.5 97.5 82.5 102.5 {name=trim2 dir=inout}
+L 4 80 80 80 100 {}
+T {trim2} 84 76 3 0 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=vss dir=inout}
+L 4 100 80 100 100 {}
+T {vss} 104 76 3 0 0.15 0.15 {}
+T {@symname} 4 104 0 0 0.2 0.2 {}
+T {@name} 4 -40 0 0 0.2 0.2 {}

@@ -233,6 +233,23 @@ benches {
 }
 
 # ---------------------------------------------------------------------------
+# Schematic of the top cell
+# ---------------------------------------------------------------------------
+# The top schematic places the symbols of the layout cells: the signal path
+# from the input pair to the output stage in one row, each compensation
+# array between the stages whose nodes it joins (Cm3, Cm2a and Cm2b from n1
+# to out, n2a and n2b; CAB between n2a and n2b; Cm1a and Cm1b from gp and
+# gn to out), the control in a row below with the bias at the left. The
+# supplies, the bias lines and the trim code stand as labels.
+
+schematic {
+    signal  {hnmc_input_pair hnmc_folding hnmc_cap_miller hnmc_stage2 hnmc_cap_classab
+             hnmc_stage3 hnmc_cap_output hnmc_output_stage}
+    control {hnmc_bias hnmc_trim hnmc_resistors hnmc_selector hnmc_classab_mirror}
+    labels  {vdd vss ibias pb pbt vcn nbs trim0 trim1 trim2}
+}
+
+# ---------------------------------------------------------------------------
 # Floorplan of the top cell
 # ---------------------------------------------------------------------------
 # Stacks are placed left to right above and below one routing channel, the

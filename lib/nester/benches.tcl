@@ -167,7 +167,12 @@ proc nester::benches::dut_pins {cell pins} {
 }
 
 # PARTS is a list of {KIND NAME ATTRIBUTES CONNECTIONS}, with the amplifier
-# as kind dut and its connections given pin by pin.
+# as kind dut and its connections given pin by pin. The amplifier's symbol
+# stands at the left with its pins on its left edge, the sources, loads
+# and probes in a row to its right, and every net is one wire below them,
+# named by a label on it; each pin reaches its net's wire by a wire of its
+# own in a column that no other pin uses. The control script is one code
+# block under the drawing.
 proc nester::benches::schematic {bench cell parts code} {
     variable symbols
     variable instance
@@ -176,41 +181,88 @@ proc nester::benches::schematic {bench cell parts code} {
     lappend lines "v \{$nester::xschem::header" [nester::xschem::banner tb_$bench] "\}"
     lappend lines "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}"
 
-    set index 0
+    # Pins: {NET X Y PATH}, PATH the points from the pin to its column
+    set pins {}
     set x 0
     foreach part $parts {
         lassign $part kind name attributes connections
         if {$kind eq "dut"} {
             set origin_x -400
-            set origin_y 0
             set offsets [dut_pins $cell [dict keys $connections]]
-            lappend lines "C \{$cell.sym\} $origin_x $origin_y 0 0 \{name=$instance\}"
+            lappend lines "C \{$cell.sym\} $origin_x 0 0 0 \{name=$instance\}"
         } else {
             set symbol [dict get $symbols $kind]
             if {[string index $name 0] ne [dict get $symbol prefix]} {
                 error "bench part $name of kind $kind must start with [dict get $symbol prefix]"
             }
             set origin_x $x
-            set origin_y 0
             set offsets [dict get $symbol pins]
             set text [list name=$name]
             foreach {key value} $attributes { lappend text [attribute $key $value] }
-            lappend lines "C \{[dict get $symbol file]\} $origin_x $origin_y 0 0 \{[join $text]\}"
+            lappend lines "C \{[dict get $symbol file]\} $origin_x 0 0 0 \{[join $text]\}"
             incr x 160
         }
         if {[dict size $connections] != [dict size $offsets]} {
             error "bench part $name connects [dict keys $connections], not [dict keys $offsets]"
         }
+        set step 0
         dict for {pin offset} $offsets {
             lassign $offset dx dy
-            incr index
-            lappend lines [label [number [expr {$origin_x + $dx}]] \
-                [number [expr {$origin_y + $dy}]] [dict get $connections $pin] $index]
+            set px [expr {$origin_x + $dx}]
+            set py $dy
+            if {$kind eq "dut"} {
+                # left edge: out to a column of its own, further left the lower
+                set column [expr {$px - 20 - 20 * $step}]
+                incr step
+                set path [list [list $px $py] [list $column $py]]
+            } elseif {$dx < 0 && $dy < 0} {
+                set column [expr {$px - 20}]
+                set path [list [list $px $py] [list $column $py]]
+            } elseif {$dy < 0} {
+                set column [expr {$px + 30}]
+                set path [list [list $px $py] [list $px [expr {$py - 10}]] [list $column [expr {$py - 10}]]]
+            } else {
+                set column $px
+                set path [list [list $px $py]]
+            }
+            lappend pins [list [dict get $connections $pin] $column $path]
         }
     }
 
+    # Levels below the drawing, one a net in order of first use
+    set levels {}
+    set y 240
+    foreach pin $pins {
+        set net [lindex $pin 0]
+        if {![dict exists $levels $net]} {
+            dict set levels $net $y
+            incr y 20
+        }
+    }
+    set columns {}
+    foreach pin $pins {
+        lassign $pin net column path
+        lappend path [list $column [dict get $levels $net]]
+        for {set index 1} {$index < [llength $path]} {incr index} {
+            lassign [lindex $path $index-1] x1 y1
+            lassign [lindex $path $index] x2 y2
+            if {$x1 == $x2 && $y1 == $y2} continue
+            lappend lines "N [number $x1] [number $y1] [number $x2] [number $y2] \{lab=$net\}"
+        }
+        dict lappend columns $net $column
+    }
+    set index 0
+    dict for {net y} $levels {
+        set xs [dict get $columns $net]
+        set start [tcl::mathfunc::min {*}$xs]
+        set end [tcl::mathfunc::max {*}$xs]
+        if {$end == $start} { set end [expr {$start + 40}] }
+        lappend lines "N [number $start] $y [number $end] $y \{lab=$net\}"
+        lappend lines "C \{lab_wire.sym\} [number $end] $y 0 0 \{name=l[incr index] lab=$net\}"
+    }
+
     set script [attribute value "\n.control\n[join $code \n]\n.endc\n"]
-    lappend lines "C \{code_shown.sym\} 0 200 0 0 \{name=control only_toplevel=false $script\}"
+    lappend lines "C \{code_shown.sym\} -400 [expr {$y + 60}] 0 0 \{name=control only_toplevel=false $script\}"
     return [join $lines \n]\n
 }
 

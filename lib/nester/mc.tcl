@@ -220,7 +220,7 @@ proc nester::cmd_mc {args} {
         -samples   $mc::samples \
         -first     1 \
         -size      [file join $nester::root build size $design.tcl] \
-        -netlist   [file join $nester::root build spice $design.spice] \
+        -netlist   [file join $nester::root build spice flat $design.spice] \
         -offset    [file join $nester::root build benches tb_offset.spice] \
         -limits    [file join $nester::root signoff $design.limits.toml] \
         -out       [file join $nester::root build mc $design.json]]

@@ -7,7 +7,7 @@ namespace eval nester {
     variable root   [file dirname [file dirname $libdir]]
 }
 
-foreach part {util spice gmid network size amplifier xschem benches classab simulate trim mc predict report miller layout sweep} {
+foreach part {util spice gmid network size amplifier xschem benches classab simulate trim mc predict report miller layout sweep netlist} {
     set path [file join $nester::libdir $part.tcl]
     if {[file exists $path]} { source $path }
 }
@@ -17,12 +17,12 @@ foreach part {util spice gmid network size amplifier xschem benches classab simu
 # ---------------------------------------------------------------------------
 
 proc nester::usage {} {
-    return "usage: laz-nester tables|size|schematic|simulate|margins|predict|classab|trim|mc|report|factor|layout|sweep ARGS"
+    return "usage: laz-nester tables|size|schematic|simulate|margins|predict|classab|trim|mc|report|factor|layout|sweep|flatten ARGS"
 }
 
 proc nester::main {argv} {
     set argv [lassign $argv command]
-    set commands {tables size schematic simulate margins predict classab trim mc report factor layout sweep}
+    set commands {tables size schematic simulate margins predict classab trim mc report factor layout sweep flatten}
     if {$command ni $commands} {
         puts stderr [usage]
         return 2

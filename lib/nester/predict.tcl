@@ -200,34 +200,51 @@ proc nester::predict::spice_value {text} {
 
 # The capacitance on every net of WIRED in subcircuit CELL of netlist TEXT:
 # the sum of its capacitor lines to any other net, but those between two
-# nets that move together. A net of WIRED that no line of the cell names is
-# an error, and so is a capacitor line that cannot be read.
+# nets that move together. A net inside a layout cell of a hierarchical
+# schematic comes out of extraction with the instance's name before it
+# (xfolding_dm for dm), so a net of WIRED that the netlist does not name is
+# taken by the one name that ends in _NET after such a prefix. A net that
+# no line names, or that two such names could be, is an error, and so is a
+# capacitor line that cannot be read.
 proc nester::predict::wiring {text cell} {
     variable wired
     variable together
     lassign [nester::classab::subcircuit $text $cell] lines first last
     set nets [lmap {key net} $wired { set net }]
-    set totals {}
-    foreach net $nets { dict set totals $net 0.0 }
     set named {}
-    set pairs [lmap pair $together { lsort [string tolower $pair] }]
+    set rows {}
     for {set index [expr {$first + 1}]} {$index < $last} {incr index} {
         set words [regexp -all -inline {\S+} [string tolower [lindex $lines $index]]]
         if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
         foreach word [lrange $words 1 end] { dict set named $word 1 }
         if {[string index [lindex $words 0] 0] ne "c"} continue
         if {[llength $words] < 4} { error "capacitor line '[lindex $lines $index]' is short" }
+        lappend rows $words
+    }
+    set alias {}
+    foreach net $nets {
+        if {[dict exists $named $net]} {
+            dict set alias $net $net
+            continue
+        }
+        set found [lsearch -all -inline -regexp [dict keys $named] "^x\[a-z0-9_\]*_[string tolower $net]\$"]
+        if {[llength $found] != 1} { error "the netlist of $cell has no net $net" }
+        dict set alias [lindex $found 0] $net
+    }
+    set totals {}
+    foreach net $nets { dict set totals $net 0.0 }
+    set pairs [lmap pair $together { lsort [string tolower $pair] }]
+    foreach words $rows {
         lassign $words name a b value
         if {[catch {spice_value $value} farad] || $farad < 0} {
             error "capacitor $name: '$value' is not a capacitance"
         }
+        set a [expr {[dict exists $alias $a] ? [dict get $alias $a] : $a}]
+        set b [expr {[dict exists $alias $b] ? [dict get $alias $b] : $b}]
         if {[lsort [list $a $b]] in $pairs} continue
         foreach net [lsort -unique [list $a $b]] {
             if {$net in $nets} { dict set totals $net [expr {[dict get $totals $net] + $farad}] }
         }
-    }
-    foreach net $nets {
-        if {![dict exists $named $net]} { error "the netlist of $cell has no net $net" }
     }
     return $totals
 }

@@ -211,7 +211,7 @@ proc nester::cmd_simulate {args} {
     set sizing [nester::util::read_dict build/size/$design.tcl]
     set celldict [dict get $sizing cells $design]
     set settings [dict get $sizing benches]
-    set netlist [file normalize build/spice/$design.spice]
+    set netlist [file normalize build/spice/flat/$design.spice]
     if {![file isfile $netlist]} { error "netlist $netlist is missing (run make netlist)" }
     set files [simulate::bench_files build/benches]
     set tail_corner {}

@@ -415,7 +415,7 @@ proc nester::size::dict_text {value {indent ""}} {
 # Keys whose values are dicts of their own: sections, cells, devices and
 # the corners of the limits file
 namespace eval nester::size {
-    variable sections {cells devices groups corners dimensioning rules predicted mismatch benches margins network reach classab_loop area_budget}
+    variable sections {cells devices groups corners dimensioning rules predicted mismatch benches margins network reach classab_loop area_budget schematic}
     variable corner_names {}
 }
 
@@ -519,7 +519,7 @@ proc nester::size::hnmc {design spec corners} {
     foreach key {dimensioning rules predicted mismatch benches} {
         dict set sizing $key [dict get $whole $key]
     }
-    foreach key {area_budget classab_loop} {
+    foreach key {area_budget classab_loop schematic} {
         if {[dict exists $spec $key]} { dict set sizing $key [dict get $spec $key] }
     }
 

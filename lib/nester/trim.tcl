@@ -366,7 +366,7 @@ proc nester::cmd_trim {args} {
     }
     set defaults [dict create \
         -size      [file join $nester::root build size $design.tcl] \
-        -netlist   [file join $nester::root build spice $design.spice] \
+        -netlist   [file join $nester::root build spice flat $design.spice] \
         -limits    [file join $nester::root signoff $design.limits.toml] \
         -out       [file join $nester::root build trim $design.json]]
     set options [trim::options $design [lrange $args 1 end] $defaults]
