@@ -14,7 +14,7 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size sweep bench svg schematic netlist simulate trim report mc margins predict predict-extracted extracted-table miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
+.PHONY: all tables size sweep bench svg lef schematic netlist simulate trim report mc margins predict predict-extracted extracted-table miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
 
 all:
 	$(MAKE) tables
@@ -26,6 +26,7 @@ all:
 	$(MAKE) trim
 	$(MAKE) report
 	$(MAKE) layout
+	$(MAKE) lef
 	$(MAKE) miller
 
 # ---------------------------------------------------------------------------
@@ -140,6 +141,12 @@ factor:
 
 layout:
 	$(NESTER) layout $(DESIGN)
+
+# The LEF of the top cell, written by Magic from its GDS; committed as
+# views/lef/$(DESIGN).lef, which sign-off's lef check judges and its
+# rebuilt check holds equal to this one
+lef:
+	$(NESTER) lef $(DESIGN)
 
 # Nearby specifications, each sized and, if taken, simulated at tt with its
 # predictions held (designs/$(DESIGN)/sweep.tcl), into build/sweep

@@ -1742,3 +1742,17 @@ supplies, the bias lines and the trim code at the symbols' pins, and one on
 each channel wire; those of the testbenches name each net's wire. The
 other cells have no label. miller_opamp is drawn by the same writer, as
 one cell.
+
+14. LEF of the top cell
+=======================
+
+`make lef` (`laz-nester lef hnmc_opamp`, a step of `make`) has Magic read
+the top cell's GDS, make each of the nine ports a pin from its label in
+the order of the cell's ports, and write the abstract with every other
+shape as obstruction (`lef write -hide`); the labels of the probed inner
+nets are not made pins. The step fails unless the LEF's pins are the
+cell's ports. The LEF is committed as views/lef/hnmc_opamp.lef, named in
+the sign-off configuration, and held equal to the one just built. Sign-off's
+lef check passes on it (`signoff run signoff/hnmc_opamp.toml --only lef`:
+3 of 3 items). The block measures 339.16 um by 117.18 um. The Verilog-A
+model and the datasheet of the hand-over views are not built yet.

@@ -673,4 +673,31 @@ test layout-signoff {the small cell, the MIM arrays and the rppd row pass kit DR
          [regexp -line {^PASS\s+lvs\s+4 of 4} $output]
 } -result {1 1}
 
+# ---------------------------------------------------------------------------
+# LEF
+# ---------------------------------------------------------------------------
+
+test layout-lef-pins {} -body {
+    nester::layout::lef_pins "MACRO a\n  PIN vdd\n    USE POWER ;\n  END vdd\n  PIN out\n  END out\n  OBS\n  END\nEND a\n"
+} -result {vdd out}
+
+# Every port is made a pin from its label, in order, and the rest hidden
+test layout-lef-script {} -body {
+    set text [nester::layout::lef_script amp /g/amp.gds {vdd out} /l/amp.lef]
+    list [regexp {foreach name \{vdd out\}} $text] [regexp {port make \$index} $text] \
+        [regexp -line {^lef write /l/amp.lef -hide$} $text] [regexp -line {^puts "nester: done"$} $text]
+} -result {1 1 1 1}
+
+test layout-lef-no-gds {} -body {
+    set saved $::nester::root
+    set ::nester::root [file join $out lef-nogds]
+    file mkdir [file join $::nester::root build size]
+    nester::util::write_file [file join $::nester::root build size amp.tcl] "cells {amp {ports {vdd out}}}\n"
+    try {
+        nester::cmd_lef amp
+    } finally {
+        set ::nester::root $saved
+    }
+} -returnCodes error -match glob -result {*build/gds/amp.gds is missing (run make layout)}
+
 tcltest::cleanupTests

@@ -21,7 +21,7 @@ proc step {target} {
     global copy
     set status [catch {exec make -C $copy $target 2>@1} output]
     return [list $status [file exists $copy/build/[dict get {
-        schematic xschem netlist spice layout gds check-rings gds size size
+        schematic xschem netlist spice layout gds check-rings gds size size lef lef svg svg
         simulate sim predict sim/hnmc_opamp.prediction.txt
     } $target]]]
 }
@@ -36,6 +36,14 @@ test make-netlist-without-schematic {} -body {
 
 test make-layout-without-sizing {} -body {
     step layout
+} -result {1 0}
+
+test make-lef-without-layout {} -body {
+    step lef
+} -result {1 0}
+
+test make-svg-without-schematic {} -body {
+    step svg
 } -result {1 0}
 
 test make-check-rings-without-layout {} -body {

@@ -374,3 +374,58 @@ proc nester::layout::read_groups {path} {
     }
     return $groups
 }
+
+# ---------------------------------------------------------------------------
+# LEF
+# ---------------------------------------------------------------------------
+# The abstract of the top cell, written by Magic from its GDS: each port of
+# the cell made a pin from its label, in the order of the cell's ports,
+# and the rest of the metal written as obstruction (lef write -hide). The
+# labels of the inner nets that benches probe are not made pins.
+
+proc nester::layout::lef_script {design gds ports out} {
+    set lines [list \
+        "# Written by laz-nester lef; rerun the command rather than editing." \
+        "gds read [list $gds]" \
+        "load [list $design]" \
+        "select top cell" \
+        "set index 0" \
+        "foreach name [list $ports] \{" \
+        "    incr index" \
+        "    select clear" \
+        "    if \{\[catch \{findlabel \$name\} message\]\} \{ puts stderr \"nester: no label \$name: \$message\"; exit 1 \}" \
+        "    if \{\[catch \{port make \$index\} message\]\} \{ puts stderr \"nester: no port \$name: \$message\"; exit 1 \}" \
+        "\}" \
+        "lef write [list $out] -hide" \
+        "puts \"nester: done\"" \
+        "quit -noprompt"]
+    return [join $lines \n]\n
+}
+
+# The pins of a LEF text, in order
+proc nester::layout::lef_pins {text} {
+    return [lmap {match name} [regexp -all -inline -line {^\s*PIN\s+(\S+)\s*$} $text] { set name }]
+}
+
+proc nester::cmd_lef {args} {
+    set design [lindex $args 0]
+    if {$design eq "" || [llength $args] != 1} { error "usage: laz-nester lef DESIGN" }
+    set root $::nester::root
+    set sizing [util::read_dict [file join $root build size $design.tcl]]
+    if {![dict exists $sizing cells $design ports]} { error "build/size/$design.tcl has no ports of $design" }
+    set ports [dict get $sizing cells $design ports]
+    set gds [file join $root build gds $design.gds]
+    if {![file isfile $gds]} { error "$gds is missing (run make layout)" }
+    set rundir [file join $root build lef run]
+    set out [file join $root build lef $design.lef]
+    file delete -force $rundir $out
+    file mkdir $rundir
+    set script [file join $rundir lef.tcl]
+    util::write_file $script [layout::lef_script $design $gds $ports $out]
+    layout::run_magic [layout::magicrc] $script $rundir
+    if {![file isfile $out]} { error "Magic wrote no $out (log: [file join $rundir magic.log])" }
+    set pins [layout::lef_pins [util::read_file $out]]
+    if {$pins ne $ports} { error "$out has the pins {$pins}, not the ports {$ports}" }
+    puts "laz-nester lef: $out with the pins $pins"
+    return
+}

@@ -17,12 +17,12 @@ foreach part {util spice gmid network size amplifier xschem benches classab simu
 # ---------------------------------------------------------------------------
 
 proc nester::usage {} {
-    return "usage: laz-nester tables|size|schematic|simulate|margins|predict|classab|trim|mc|report|factor|layout|sweep|flatten ARGS"
+    return "usage: laz-nester tables|size|schematic|simulate|margins|predict|classab|trim|mc|report|factor|layout|lef|sweep|flatten ARGS"
 }
 
 proc nester::main {argv} {
     set argv [lassign $argv command]
-    set commands {tables size schematic simulate margins predict classab trim mc report factor layout sweep flatten}
+    set commands {tables size schematic simulate margins predict classab trim mc report factor layout lef sweep flatten}
     if {$command ni $commands} {
         puts stderr [usage]
         return 2
