@@ -314,7 +314,7 @@ test network-folded-node-lag-by-hand {} -body {
     set folded [dict merge $single {gm130 50e-6 gm150 50e-6 gm160 50e-6 gm180 50e-6 cfa 300e-15 cfb 300e-15 cdm 100e-15}]
     set figures [nester::network::evaluate [dict create single $single folded $folded]]
     set lost [expr {[dict get $figures single phase_margin_deg] - [dict get $figures folded phase_margin_deg]}]
-    puts "folded stage 1 by hand: [format %.2f $lost] degrees lost"
+    puts "folded stage 1: the network loses [format %.2f $lost] degrees, about 8.8 by the estimate above"
     expr {$lost > 6 && $lost < 12}
 } -result 1
 

@@ -372,6 +372,17 @@ test predict-bench-deck {} -body {
         [lindex [lsearch -all -inline -not -exact $deck {}] end]
 } -result {{{* bench} {.option seed=7} {.include /h.spice} {.include /n.spice}} -1 -1 .end}
 
+# A hierarchical bench drops the cells under the amplifier too
+test predict-bench-deck-hierarchical {} -body {
+    set text "* bench\nx1 a b amp\n.subckt amp a b\nxc a b cell\n.ends\n.subckt cell p m\nR1 p m 1k\n.ends\n.end\n"
+    set deck [nester::predict::bench_deck $text amp 7 /h.spice /n.spice]
+    list [regexp -all -line {^\.subckt} $deck] [regexp -line {^R1} $deck] [regexp -line {^x1 a b amp$} $deck]
+} -result {0 0 1}
+
+test predict-bench-deck-no-design {} -body {
+    nester::predict::bench_deck "* bench\n.subckt other a\n.ends\n.end\n" amp 7 h n
+} -returnCodes error -result {netlist has no subcircuit amp}
+
 test predict-bench-deck-no-end {} -body {
     nester::predict::bench_deck "* bench\n.subckt amp a b\n.ends\n" amp 7 h n
 } -returnCodes error -result {bench netlist has no .end line}

@@ -164,10 +164,10 @@ test size-more-units {} -body {
     set limit [list -errorcode [list NESTER FINGER_LIMIT 6.02]]
     set near [list -errorcode [list NESTER FINGER_LIMIT 5.01]]
     set wide [list -errorcode [list NESTER FINGER_LIMIT 12.6]]
-    list [nester::size::more_units m $limit 4 4.8 5.0 1] [nester::size::more_units m $near 4 4.8 5.0 1] \
-        [nester::size::more_units m $wide 4 4.8 5.0 2] \
-        [catch {nester::size::more_units "other" {-code 1 -errorcode NONE} 4 4.8 5.0 1} a] $a \
-        [catch {nester::size::more_units "M1: over" $limit 9 4.8 5.0 4} b] $b
+    list [nester::size::more_units m $limit 4 5.0 1] [nester::size::more_units m $near 4 5.0 1] \
+        [nester::size::more_units m $wide 4 5.0 2] \
+        [catch {nester::size::more_units "other" {-code 1 -errorcode NONE} 4 5.0 1} a] $a \
+        [catch {nester::size::more_units "M1: over" $limit 9 5.0 4} b] $b
 } -result {5 5 11 1 other 1 {refused: M1: over, with 9 fingers after 4 unit counts}}
 
 test size-retry-keys-apart {} -body {

@@ -300,7 +300,7 @@ proc nester::amplifier::size_devices {table values corners} {
             set at [nester::gmid::lookup $model tt 27 $l $vds idw [expr {$id / ($units * $w)}]]
             if {![catch {nester::size::device $name $model $nets $units $w $l $id $at $role \
                     $corners $vds $maximum} device failure]} break
-            set units [nester::size::more_units $device $failure $units $w $maximum $try]
+            set units [nester::size::more_units $device $failure $units $maximum $try]
         }
         set point $at
         dict set device id_target [nester::size::fmt $id]

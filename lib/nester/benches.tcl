@@ -247,7 +247,7 @@ proc nester::benches::schematic {bench cell parts code} {
             lassign [lindex $path $index-1] x1 y1
             lassign [lindex $path $index] x2 y2
             if {$x1 == $x2 && $y1 == $y2} continue
-            lappend lines "N [number $x1] [number $y1] [number $x2] [number $y2] \{lab=$net\}"
+            lappend lines [nester::xschem::wire [number $x1] [number $y1] [number $x2] [number $y2] $net]
         }
         dict lappend columns $net $column
     }
@@ -257,7 +257,7 @@ proc nester::benches::schematic {bench cell parts code} {
         set start [tcl::mathfunc::min {*}$xs]
         set end [tcl::mathfunc::max {*}$xs]
         if {$end == $start} { set end [expr {$start + 40}] }
-        lappend lines "N [number $start] $y [number $end] $y \{lab=$net\}"
+        lappend lines [nester::xschem::wire [number $start] $y [number $end] $y $net]
         lappend lines "C \{lab_wire.sym\} [number $end] $y 0 0 \{name=l[incr index] lab=$net\}"
     }
 

@@ -104,9 +104,9 @@ proc nester::netlist::expand {cells cell map depth} {
     return $devices
 }
 
-# The flat devices of CELL in TEXT, as {DEVICES DUMMIES}. A device whose
-# nets are all one net is a dummy. A name that two devices share is an
-# error, but among dummies.
+# The flat devices of CELL in TEXT and its ports, as {DEVICES DUMMIES
+# PORTS}. A device whose nets are all one net is a dummy. A name that two
+# devices share is an error, but among dummies.
 proc nester::netlist::flatten {text cell} {
     set cells [subcircuits $text]
     if {![dict exists $cells $cell]} { error "netlist has no subcircuit $cell" }
@@ -123,7 +123,7 @@ proc nester::netlist::flatten {text cell} {
         dict set names $name 1
         lappend devices $device
     }
-    return [list $devices $dummies]
+    return [list $devices $dummies [dict get $cells $cell ports]]
 }
 
 # The text of a flat subcircuit
@@ -142,8 +142,7 @@ proc nester::netlist::flat_text {cell ports devices source} {
 
 # The flat text of CELL in the hierarchical netlist TEXT, read from SOURCE
 proc nester::netlist::flat_of {text cell source} {
-    lassign [flatten $text $cell] devices
-    set ports [dict get [subcircuits $text] $cell ports]
+    lassign [flatten $text $cell] devices dummies ports
     return [flat_text $cell $ports $devices $source]
 }
 
@@ -241,12 +240,11 @@ proc nester::cmd_flatten {args} {
     set source build/spice/$design.spice
     set sizing [nester::util::read_dict build/size/$design.tcl]
     if {![dict exists $sizing cells $design]} { error "build/size/$design.tcl has no cell $design" }
-    lassign [netlist::flatten [nester::util::read_file $source] $design] devices dummies
+    lassign [netlist::flatten [nester::util::read_file $source] $design] devices dummies ports
     set differences [netlist::compare $devices [netlist::table_devices [dict get $sizing cells $design]]]
     if {[llength $differences]} {
         error "the flat $source differs from the sizing: [join $differences {; }]"
     }
-    set ports [dict get [netlist::subcircuits [nester::util::read_file $source]] $design ports]
     nester::util::write_file build/spice/flat/$design.spice [netlist::flat_text $design $ports $devices $source]
     puts "laz-nester flatten: $design: [llength $devices] devices as the sizing gives them,\
         [llength $dummies] dummies left out, into build/spice/flat/$design.spice"

@@ -286,13 +286,31 @@ proc nester::predict::moved_by_wiring {name figures stage wiring} {
 }
 
 # A bench netlist of the flow made to run on another netlist of DESIGN: its
-# own subcircuit DESIGN is dropped, and SEED, HEADER and NETLIST go after
-# the title line.
+# own copies of the cells (DESIGN and, in a hierarchical netlist, the
+# layout cells under it) are dropped, as sign-off drops them, and SEED,
+# HEADER and NETLIST go after the title line.
 proc nester::predict::bench_deck {text design seed header netlist} {
     if {![regexp -nocase -line {^\.end\s*$} $text]} { error "bench netlist has no .end line" }
-    lassign [nester::classab::subcircuit $text $design] lines first last
-    set lines [lreplace $lines $first $last]
-    return [join [linsert $lines 1 ".option seed=$seed" ".include $header" ".include $netlist"] \n]\n
+    set kept {}
+    set inside ""
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$inside eq "" && $keyword eq ".subckt"} {
+            set inside [lindex $words 1]
+            if {[string equal -nocase $inside $design]} { set found 1 }
+            continue
+        }
+        if {$inside ne ""} {
+            if {$keyword eq ".ends"} { set inside "" }
+            continue
+        }
+        lappend kept $line
+    }
+    if {$inside ne ""} { error "subcircuit $inside has no .ends" }
+    if {!$found} { error "netlist has no subcircuit $design" }
+    return [join [linsert $kept 1 ".option seed=$seed" ".include $header" ".include $netlist"] \n]\n
 }
 
 # Error of one figure as the bench prints it, as {NAME VALUE}: in % for a

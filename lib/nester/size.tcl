@@ -119,10 +119,10 @@ proc nester::size::fit_finger {name model units w l vgs vds id maximum} {
 }
 
 # The unit count to try after a fit that stopped at the finger limit with
-# UNITS fingers of W: at least one more, and as many as the width that the
+# UNITS fingers: at least one more, and as many as the width that the
 # fit needed asks. Any other failure is raised again, and a fourth try at
 # the limit is a refusal.
-proc nester::size::more_units {message failure units w maximum try} {
+proc nester::size::more_units {message failure units maximum try} {
     set code [dict get $failure -errorcode]
     if {[lrange $code 0 1] ne {NESTER FINGER_LIMIT}} {
         return -options $failure $message
@@ -237,7 +237,7 @@ proc nester::size::output_stage {spec corners iq} {
             set at [nester::gmid::lookup $model tt 27 $l $vds idw [expr {$iq / ($units * $w)}]]
             if {![catch {device $output $model [list d out g $gate s $rail b $rail] \
                     $units $w $l $iq $at output $corners $vds $maximum} device failure]} break
-            set sense_units [more_units $device $failure $sense_units $w $maximum $try]
+            set sense_units [more_units $device $failure $sense_units $maximum $try]
         }
         set point $at
         dict set devices $output $device

@@ -365,6 +365,7 @@ proc nester::spice::run_many {joblist args} {
         tick
         set waiting $queue
         set started {}
+        set outcomes {}
         set running 0
         while {[llength $waiting] || $running > 0} {
             while {[llength $waiting] && $running < $limit} {
@@ -381,30 +382,25 @@ proc nester::spice::run_many {joblist args} {
             set still {}
             foreach name $started {
                 if {[dict get $jobs($name) channel] ne ""} { lappend still $name; continue }
-                if {[catch {finish $name} message]} {
-                    lappend failures $name
-                    dict set reasons $name $message
-                } else {
-                    dict set results $name $message
-                }
+                dict set outcomes $name [list [catch {finish $name} message] $message]
             }
             set started $still
         }
 
+        # Jobs that never started are finished here, and every outcome is
+        # taken in the order of the queue
         foreach name $queue {
-            if {[dict exists $results $name] || $name in $failures} continue
-            if {[catch {finish $name} message]} {
+            if {![dict exists $outcomes $name]} {
+                dict set outcomes $name [list [catch {finish $name} message] $message]
+            }
+            lassign [dict get $outcomes $name] failed message
+            if {$failed} {
                 lappend failures $name
                 dict set reasons $name $message
             } else {
                 dict set results $name $message
             }
         }
-        set ordered {}
-        foreach name $queue {
-            if {$name in $failures} { lappend ordered $name }
-        }
-        set failures $ordered
     } finally {
         variable ticker
         if {[info exists ticker]} { after cancel $ticker }

@@ -161,24 +161,20 @@ proc nester::xschem::drawing_order {celldict list} {
 # and x + 60), so that the wires of one device cross only where neither
 # ends.
 proc nester::xschem::pin_path {model terminal x y toward} {
-    set passive [expr {$model in {rppd cap_cmim}}]
-    switch -- $model/$terminal {
-        sg13_lv_pmos/d - sg13_lv_nmos/s { set pin [list [expr {$x + 20}] [expr {$y + 30}]] }
-        sg13_lv_pmos/s - sg13_lv_nmos/d { set pin [list [expr {$x + 20}] [expr {$y - 30}]] }
-        sg13_lv_pmos/g - sg13_lv_nmos/g {
-            set column [expr {$x - 20}]
-            return [list [list [list $column $y]] $column]
-        }
-        sg13_lv_pmos/b - sg13_lv_nmos/b {
-            set column [expr {$x + 40}]
-            return [list [list [list [expr {$x + 20}] $y] [list $column $y]] $column]
-        }
-        rppd/p - cap_cmim/c0 { set pin [list $x [expr {$y - 30}]] }
-        rppd/m - cap_cmim/c1 { set pin [list $x [expr {$y + 30}]] }
-        default { error "no drawing of pin $terminal of $model" }
-    }
+    variable pins
+    if {![dict exists $pins $model $terminal]} { error "no drawing of pin $terminal of $model" }
     if {$toward ni {up down}} { error "a pin leaves up or down, not '$toward'" }
+    lassign [dict get $pins $model $terminal] dx dy
+    set pin [list [expr {$x + $dx}] [expr {$y + $dy}]]
     lassign $pin px py
+    switch -- $terminal {
+        g { return [list [list $pin] $px] }
+        b {
+            set column [expr {$x + 40}]
+            return [list [list $pin [list $column $py]] $column]
+        }
+    }
+    set passive [expr {$model in {rppd cap_cmim}}]
     set upper [expr {$py < $y}]
     if {$upper == ($toward eq "up")} { return [list [list $pin] $px] }
     if {$upper} {
