@@ -3,7 +3,7 @@
 # run_crossings.tcl    benches at the crossings left out of the corners
 # ---------------------------------------------------------------------------
 # tclsh run_crossings.tcl ?extracted?, from the repository's root after make
-# netlist; with extracted, on build/extracted/hnmc_opamp.spice, which
+# netlist, on the flat view of the schematic's netlist; with extracted, on build/extracted/hnmc_opamp.spice, which
 # `signoff extract signoff/hnmc_opamp.toml hnmc_opamp` writes. The extracted
 # netlist renumbers the devices, so its operating-point margins are not read.
 
@@ -26,7 +26,7 @@ set extracted [expr {[lindex $argv 0] eq "extracted"}]
 set sizing [nester::util::read_dict build/size/$design.tcl]
 set celldict [dict get $sizing cells $design]
 set settings [dict get $sizing benches]
-set netlist [file normalize [expr {$extracted ? "build/extracted/$design.spice" : "build/spice/$design.spice"}]]
+set netlist [file normalize [expr {$extracted ? "build/extracted/$design.spice" : "build/spice/flat/$design.spice"}]]
 if {![file isfile $netlist]} { error "$netlist is missing" }
 set files [nester::simulate::bench_files build/benches]
 
