@@ -102,9 +102,11 @@ report:
 
 # The Monte Carlo run takes minutes, so neither all nor test runs it.
 # SAMPLES sets another count than the command's 200, FIRST another first
-# seed than 1.
+# seed than 1. A run of the datasheet's 200 samples from seed 1 leaves its
+# summary in doc/$(DESIGN).mc.txt, which is committed.
 mc:
 	$(NESTER) mc $(DESIGN) $(if $(SAMPLES),-samples $(SAMPLES)) $(if $(FIRST),-first $(FIRST))
+	$(if $(SAMPLES)$(FIRST),,cp build/mc/$(DESIGN).txt doc/$(DESIGN).mc.txt)
 
 # ---------------------------------------------------------------------------
 # Checks

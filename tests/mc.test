@@ -339,4 +339,12 @@ test options-flag-is-no-key {} -body {
     nester::util::options {-bench 1} {-out a} "usage: x" -bench
 } -returnCodes error -result {usage: x}
 
+test mc-summary-text-names-commit {} -body {
+    nester::mc::summary_text {{hnmc_opamp at tt} {trim codes: 3 on 2}} "abc1234 with local changes"
+} -result "# written by laz-nester mc at commit abc1234 with local changes\nhnmc_opamp at tt\ntrim codes: 3 on 2\n"
+
+test mc-commit-of-checkout {} -body {
+    regexp {^[0-9a-f]{7}( with local changes)?$} [nester::mc::commit]
+} -result 1
+
 cleanupTests

@@ -275,8 +275,26 @@ proc nester::cmd_mc {args} {
         first_seed $first last_seed $last target_ua [expr {1e6 * $target}] figures $figures \
         codes [mc::codes $samples] samples $samples]
     nester::util::write_file $out [mc::json $report]\n
-    foreach line [mc::table $report] { puts $line }
+    set lines [mc::table $report]
+    nester::util::write_file [file rootname $out].txt [mc::summary_text $lines [mc::commit]]
+    foreach line $lines { puts $line }
     return
+}
+
+# The commit of the checkout, and whether its tracked files are changed
+proc nester::mc::commit {} {
+    if {[catch {exec git -C $nester::root rev-parse --short=7 HEAD} head]} {
+        error "cannot read the commit: $head"
+    }
+    if {[catch {exec git -C $nester::root status --porcelain --untracked-files=no} changes]} {
+        error "cannot read the checkout's changes: $changes"
+    }
+    return [expr {$changes eq "" ? $head : "$head with local changes"}]
+}
+
+# The short summary that is committed for the datasheet
+proc nester::mc::summary_text {lines commit} {
+    return [join [linsert $lines 0 "# written by laz-nester mc at commit $commit"] \n]\n
 }
 
 # ---------------------------------------------------------------------------
