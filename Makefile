@@ -14,7 +14,7 @@ NPROC    := $(shell nproc)
 export PDK  := ihp-sg13g2
 export HOME := $(CURDIR)/build/home
 
-.PHONY: all tables size sweep bench svg lef schematic netlist simulate trim report mc margins predict predict-extracted extracted-table miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
+.PHONY: all tables size sweep bench svg lef model views views-check schematic netlist simulate trim report mc margins predict predict-extracted extracted-table miller factor layout picture check-rings check-labels check-latchup check-wide-metal signoff test unit clean
 
 all:
 	$(MAKE) tables
@@ -27,6 +27,7 @@ all:
 	$(MAKE) report
 	$(MAKE) layout
 	$(MAKE) lef
+	$(MAKE) model
 	$(MAKE) miller
 
 # ---------------------------------------------------------------------------
@@ -150,6 +151,25 @@ layout:
 lef:
 	$(NESTER) lef $(DESIGN)
 
+# The committed Verilog-A model, compiled by OpenVAF for sign-off's model
+# bench
+model:
+	$(NESTER) model $(DESIGN)
+
+# The model and the datasheet from the last sign-off run's figures, into
+# build; make test holds them equal to the committed copies
+VIEWS := views/veriloga/$(DESIGN).va views/veriloga/$(DESIGN)_corners.spice \
+	doc/datasheet_$(DESIGN).rst doc/datasheet/bode.svg doc/datasheet/step.svg \
+	doc/datasheet/floorplan.svg doc/datasheet/schematic.svg
+
+views:
+	$(NESTER) views $(DESIGN)
+
+views-check:
+	@status=0; for view in $(VIEWS); do \
+		cmp build/$$view $$view || { echo "views-check: build/$$view is missing or differs from $$view" >&2; status=1; }; \
+	done; exit $$status
+
 # Nearby specifications, each sized and, if taken, simulated at tt with its
 # predictions held (designs/$(DESIGN)/sweep.tcl), into build/sweep
 sweep:
@@ -221,6 +241,8 @@ test:
 	$(MAKE) signoff || status=1; \
 	$(MAKE) predict-extracted || status=1; \
 	$(MAKE) extracted-table || status=1; \
+	$(MAKE) views || status=1; \
+	$(MAKE) views-check || status=1; \
 	echo "---- open items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status

@@ -822,8 +822,8 @@ single square, the trim run of seed 7058 reached its operating point at code
 draw. With the capacitors drawn as arrays the same die (61.27 uA at code 3)
 converges by dynamic gmin stepping at every code, and no seed of 7001 to
 7100 needs source stepping; the draw's figures are unchanged, because the
-capacitors play no part at DC. The missed offset stands in signoff/pending
-(laz-nester:stretch-rows).
+capacitors play no part at DC. A later draw on seeds 1 to 200 reads the
+offset inside its row (section 15.2).
 
 9. Findings of the review of the layout, extraction and views plan
 ===================================================================
@@ -905,8 +905,12 @@ on the landed design. The findings are numbered as in the review.
      - Phase margin within 8 degrees, supply current within 20 %, the swing
        as the distance from each rail within 20 mV, and the offset parameter
        seen at +1 and -1 mV.
-     - Not built. The comparison comes with the views step, and
-       laz-nester:verilog-a-check stands in signoff/pending.
+     - The model bench in sign-off, with the seven own rows model_gain to
+       model_offset (section 15). tests/views.test halves the second pole of
+       a compiled model, reads its UGF within the window and its phase
+       margin outside, and holds a case just past each tolerance in both
+       directions. The planted fault doubled_model_ugf is entered against
+       model_ugf.
    * - 19
      - The model and the datasheet read the figures of a sign-off run that
        the plan had not run yet, and `make mc` never runs in CI.
@@ -915,9 +919,11 @@ on the landed design. The findings are numbered as in the review.
        `signoff run`, and `make test` writes them again and compares them
        with the committed copies. The Monte Carlo figures come from a
        committed summary of `make mc` that names its seeds and commit.
-     - Not built. The views step stands in signoff/pending (laz-nester:views).
-       `laz-nester mc` already writes its first and last seed into its
-       report.
+     - `make test` runs `make views` after its sign-off run and `make
+       views-check`, which compares the model, its corner cards, the
+       datasheet and its drawings with the committed copies. `make mc`
+       leaves doc/hnmc_opamp.mc.txt, which names its seeds and commit and
+       which the datasheet quotes (section 15).
    * - 20
      - A reversed class-AB loop on its railed root has no crossover, so the
        classab bench measured no phase margin, the run ended on the failed
@@ -1755,4 +1761,135 @@ cell's ports. The LEF is committed as views/lef/hnmc_opamp.lef, named in
 the sign-off configuration, and held equal to the one just built. Sign-off's
 lef check passes on it (`signoff run signoff/hnmc_opamp.toml --only lef`:
 3 of 3 items). The block measures 339.16 um by 117.18 um. The Verilog-A
-model and the datasheet of the hand-over views are not built yet.
+model and the datasheet are in section 15.
+
+15. Behavioural model and datasheet
+===================================
+
+The Verilog-A model holds the small-signal behaviour and the large-signal
+limits that the extracted netlist shows, with values written by
+`laz-nester views` from a sign-off run's spec/values.csv. Its defaults are
+the figures at tt, and views/veriloga/hnmc_opamp_corners.spice holds a model
+card for each locked corner.
+
+- **Poles.** The model has three poles on unit conductances. The DC gain
+  is the dc_gain row's, and the third pole lies at ten times the UGF, so
+  that the loop phase reaches -180 degrees and the loop bench's gain margin
+  exists. The second pole is solved so that the phase at the UGF gives the
+  phase_margin row's figure, and the first so that the gain crosses unity
+  at the ugf row's figure (tests/views.test works both out by hand, and
+  ngspice reads them back from the compiled model to 1 %).
+- **Output.** The output follows the inner node through a 10 Ohm source,
+  limited by a tanh to the distance from each rail that the swing rows
+  give, with unity slope about mid-supply. The load current returns at vss.
+- **Supply and pins.** The model draws the supply_current row's figure less
+  the 5 uA reference from vdd to vss, sinks the reference at ibias through
+  100 kOhm and ties the trim pins to vss through 1 GOhm.
+- **Offset.** vos adds to the differential input, so a follower's output
+  moves by the parameter with its sign.
+
+The model bench (`laz-nester model hnmc_opamp -bench`) runs at every corner
+in sign-off. It runs the flow's openloop, loop, supply, swing and settle
+benches on the extracted netlist and on the model card of the corner, and
+the offset bench on the model with vos at +1 and -1 mV. Seven own rows hold
+the errors: gain (in V/V), UGF and supply current within 20 %, phase margin
+within 8 degrees, each swing distance within 20 mV and the offset seen
+within 0.1 mV of the parameter. The views step fails unless the model
+bench's own figures of the extracted netlist equal sign-off's at every
+corner to 1e-5, so that the two runs are known to have read the same
+netlist. A model with its second pole halved keeps its UGF within the
+window and is caught by the phase margin (tests/views.test, finding 18).
+The planted fault doubled_model_ugf doubles the model's dominant pole.
+
+15.1 Model against extraction
+-----------------------------
+
+The table gives the model against the extracted netlist at tt and at the
+worst corner of each row that the model carries, from the model bench of
+`signoff run signoff/hnmc_opamp.toml --only spec` on the change that adds
+the model (spec/values.csv with the SHA-256 c29ad782717e, which the
+committed model and datasheet name). Each cell is extracted / model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Worst corner
+     - At the worst corner
+     - Worst error
+   * - DC gain (dB)
+     - 120.51 / 120.53
+     - ss_hot
+     - 112.24 / 112.24
+     - 0.40 % (ff_cold)
+   * - UGF (MHz)
+     - 5.040 / 5.037
+     - ss_hot
+     - 3.240 / 3.237
+     - 0.087 % (ss_hot)
+   * - phase margin (deg)
+     - 62.43 / 62.27
+     - ff_cold
+     - 56.71 / 56.45
+     - 0.26 deg (ff_cold)
+   * - supply current (uA)
+     - 302.23 / 302.23
+     - ff_cold
+     - 324.46 / 324.47
+     - 0.0009 % (ss_hot)
+   * - lowest output above VSS (mV)
+     - 6.90 / 7.49
+     - ss_hot
+     - 11.20 / 11.73
+     - 0.65 mV (ff_cold)
+   * - highest output below VDD (mV)
+     - 11.12 / 11.71
+     - ss_hot
+     - 14.51 / 15.04
+     - 0.65 mV (ff_cold)
+
+The offset parameter at +1 and -1 mV reads +1.000 and -1.000 mV at the
+follower's output at every corner (the worst error 2.4 nV, ss_hot). The
+swing distances are 0.5 to 0.7 mV wider on the model, because the 10 Ohm
+output source drops the load current. The phase margin reads 0.1 to 0.3
+degrees low, because the first pole is solved for the gain at the UGF with
+the two upper poles, and the loop bench reads the crossover of the loop
+gain itself. The model settles in 109 to 191 ns, where the extracted netlist
+takes 270 to 429 ns. It has neither the slew limit nor the pole-zero
+doublets of the amplifier, which the datasheet states.
+
+15.2 Monte Carlo summary
+------------------------
+
+`make mc` now writes build/mc/hnmc_opamp.txt, the table that it prints with
+the commit of the checkout, and a run of the 200 samples from seed 1 copies
+it to doc/hnmc_opamp.mc.txt, which is committed and quoted by the
+datasheet. The run at 69ed78d (seeds 1 to 200, a clean checkout with the
+build of the design's tree) reads a mean offset of -1.389 mV and a sigma of
+2.188 mV, so -7.952 to 5.174 mV at three sigma about the mean, inside the
+offset row by 0.05 mV. The trimmed idle current lies within 12.15 % of
+target on every sample, and the trim picks code 3 on 194 samples and code
+4 on 6. The draw of section 8, -8.07 mV, was taken before the top netlist
+became hierarchical, and this one reads the flat view of the hierarchical
+netlist. The run did not establish why the two draws differ. The standard
+error of a three-sigma bound on 200 samples is about 0.33 mV, so the
+offset row is met on this draw by less than that error.
+
+15.3 Datasheet
+--------------
+
+doc/datasheet_hnmc_opamp.rst is written by `laz-nester views` from the same
+sign-off run and names it by the SHA-256 of its spec/values.csv. It holds
+the pin table, the locked corners, every locked row and every own row with
+its limit, its figure at tt and its worst figure with the corner or sample
+set, the trim table, the summary of `make mc`, the area, the views, the
+model's usage and the comparison of section 15.1 at every corner. Its drawings,
+in doc/datasheet, are the Bode plot of the open-loop gain and phase and the
+step response in unity-gain feedback, each of the extracted netlist at tt
+and at the worst corner of its row (ff_cold for both) with the model
+dashed, drawn by gnuplot from the model bench's curves; the floorplan of
+the top cell with its pins (lib/nester/floorplan.py in KLayout's Python);
+and xschem's drawing of the top schematic. `make test` writes all of them
+again after its sign-off run and compares them byte for byte with the
+committed copies.

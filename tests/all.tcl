@@ -27,6 +27,10 @@ set files [lsort [glob -nocomplain -directory $here *.test]]
 if {$only ne ""} {
     set files [lsearch -all -inline -glob $files *$only*]
 }
+if {![llength $files]} {
+    puts "no suite matches '$only'"
+    exit 1
+}
 
 set passed 0
 set failed 0

@@ -22,7 +22,7 @@ proc step {target} {
     set status [catch {exec make -C $copy $target 2>@1} output]
     return [list $status [file exists $copy/build/[dict get {
         schematic xschem netlist spice layout gds check-rings gds size size lef lef svg svg
-        simulate sim predict sim/hnmc_opamp.prediction.txt
+        simulate sim predict sim/hnmc_opamp.prediction.txt views views
     } $target]]]
 }
 
@@ -57,6 +57,14 @@ test make-simulate-without-netlist {} -body {
 test make-predict-without-simulation {} -body {
     step predict
 } -result {1 0}
+
+test make-views-without-signoff {} -body {
+    step views
+} -result {1 0}
+
+test make-views-check-without-views {} -body {
+    list [catch {exec make -C $copy views-check 2>@1} output] [string match "*views-check: build/*is missing or differs*" $output]
+} -result {1 1}
 
 test make-size-without-tables {} -body {
     set status [catch {exec make -C $copy size 2>@1} output]

@@ -7,7 +7,7 @@ namespace eval nester {
     variable root   [file dirname [file dirname $libdir]]
 }
 
-foreach part {util spice gmid network size amplifier xschem benches classab simulate trim mc predict report miller layout sweep netlist} {
+foreach part {util spice gmid network size amplifier xschem benches classab simulate trim mc predict report miller layout sweep netlist views} {
     set path [file join $nester::libdir $part.tcl]
     if {[file exists $path]} { source $path }
 }
@@ -17,12 +17,12 @@ foreach part {util spice gmid network size amplifier xschem benches classab simu
 # ---------------------------------------------------------------------------
 
 proc nester::usage {} {
-    return "usage: laz-nester tables|size|schematic|simulate|margins|predict|classab|trim|mc|report|factor|layout|lef|sweep|flatten ARGS"
+    return "usage: laz-nester tables|size|schematic|simulate|margins|predict|classab|trim|mc|report|factor|layout|lef|sweep|flatten|model|views ARGS"
 }
 
 proc nester::main {argv} {
     set argv [lassign $argv command]
-    set commands {tables size schematic simulate margins predict classab trim mc report factor layout lef sweep flatten}
+    set commands {tables size schematic simulate margins predict classab trim mc report factor layout lef sweep flatten model views}
     if {$command ni $commands} {
         puts stderr [usage]
         return 2

@@ -332,22 +332,16 @@ proc nester::predict::bench {design} {
     variable checks
     variable moved
     variable benches
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
-    }
-    set corner $::env(SIGNOFF_CORNER)
+    lassign [dict values [nester::util::signoff_settings {HEADER NETLIST DIR CORNER}]] header netlist dir corner
     set sizing [nester::util::read_dict [file join $nester::root build size $design.tcl]]
     if {![dict exists $sizing predicted $corner network]} {
         error "build/size/$design.tcl holds no network at $corner"
     }
     set written [dict get $sizing predicted $corner]
-    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-    set header [file normalize $::env(SIGNOFF_HEADER)]
     set wiring [wiring [nester::util::read_file $netlist] $design]
     set predicted [moved_by_wiring predict-$corner $written [dict get $written network] $wiring]
 
     set seed [nester::trim::bench_seed [split [nester::util::read_file $header] \n]]
-    set dir [file normalize $::env(SIGNOFF_DIR)]
     set jobs {}
     dict for {bench names} $benches {
         set path [file join $nester::root build benches tb_$bench.spice]

@@ -90,6 +90,20 @@ proc nester::util::corners {path} {
     return $corners
 }
 
+# The settings that sign-off gives an own bench, as {NAME VALUE} without
+# the SIGNOFF_ prefix; paths are made absolute
+proc nester::util::signoff_settings {names} {
+    set settings {}
+    foreach name $names {
+        set variable SIGNOFF_$name
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} { error "$variable is not set" }
+        set value $::env($variable)
+        if {$name in {HEADER NETLIST DIR}} { set value [file normalize $value] }
+        dict set settings $name $value
+    }
+    return $settings
+}
+
 # ---------------------------------------------------------------------------
 # Numbers and jobs
 # ---------------------------------------------------------------------------
