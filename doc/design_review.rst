@@ -489,6 +489,106 @@ above the simulated one, because the small-signal network holds the gate
 capacitances but neither the gate-drain capacitance of the output devices
 nor the drain junctions, and the unity-gain frequency 1 to 20 % above it.
 
+5.1 Candidates for supply rejection and offset
+----------------------------------------------
+
+A first pass of the study of architecture section 1.7 edits the flat view
+of the schematic's netlist at stage 1 and runs every bench of the flow, the
+class-AB bench and the operating point at the six locked corners, and the
+offset bench at tt without mismatch and on seeds 1 to 30
+(designs/hnmc_opamp/studies/run_psrr.tcl, build/study/psrr/table.txt, on
+the design of b7b3b11). It runs on the schematic, so its phase margins
+read above those after extraction (65.2 against 56.7 degrees for the base
+at ff_cold). The candidates are:
+
+- mirror_l2 and mirror_l4, the folding mirror M160 and M180 at L = 2 um and
+  4 um with W scaled to keep W/L;
+- mirror_cascode, a PMOS cascode (W = 8.52 um, L = 0.5 um) under each
+  mirror device, with its gate held at VDD minus 0.55 V by an ideal source.
+  This bounds what a cascode can give and is not a design;
+- sinks_l4, the folding sinks M170 and M190 at L = 4 um with W doubled.
+
+Each cell gives the worst figure over the six corners, and the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - PSRR VDD (dB)
+     - Phase margin (deg)
+     - DC gain (dB)
+     - Settling (ns)
+     - Least VDS minus VDSAT (mV)
+     - Offset without mismatch (mV)
+     - Offset on 30 seeds, 3 sigma (mV)
+   * - base
+     - 45.3 (ss_hot)
+     - 65.2 (ff_cold)
+     - 112.2 (ss_hot)
+     - 218.8 (ss_hot)
+     - 54.5 (ss_hot, M510)
+     - -1.19
+     - -7.94 to 4.66
+   * - mirror_l2
+     - 47.8 (ss_hot)
+     - 59.6 (ff_cold)
+     - 114.5 (ss_hot)
+     - 215.5 (ss_hot)
+     - 54.6 (ss_hot, M510)
+     - -0.89
+     - -7.26 to 4.57
+   * - mirror_l4
+     - 49.7 (ss_hot)
+     - 51.4 (ff_cold)
+     - 116.4 (ss_hot)
+     - 255.8 (ss_hot)
+     - 54.6 (ss_hot, M510)
+     - -0.69
+     - -6.98 to 4.68
+   * - mirror_cascode
+     - 53.5 (ss_hot)
+     - 65.1 (ff_cold)
+     - 120.0 (ss_hot)
+     - 219.5 (ss_hot)
+     - -38.5 (ss_cold, M180)
+     - -0.37
+     - -7.74 to 6.47
+   * - sinks_l4
+     - 42.9 (ss_hot)
+     - 66.1 (ff_cold)
+     - 109.9 (ss_hot)
+     - 217.0 (ss_hot)
+     - 46.7 (ff_cold, M170)
+     - -1.40
+     - -7.63 to 4.68
+
+PSRR on VSS follows PSRR on VDD within 0.1 dB in every candidate. The
+supply current, the swing, the pole gm30/Cm3 and the class-AB loop
+(41.4 dB and 66.2 to 66.3 degrees at ss_hot) are the same as the base's in every
+candidate, within 2.4 uA.
+
+- **Longer mirror.** L = 2 um gains 2.5 dB, and L = 4 um 4.4 dB. The larger gate
+  capacitance on dm lowers the mirror pole, so the phase margin falls by
+  5.6 degrees at L = 2 um and by 13.8 degrees at L = 4 um. L = 4 um misses
+  the binding phase-margin row on the schematic alone.
+- **Cascoded mirror.** Even with an ideal gate bias it gains only 8.2 dB,
+  where a mirror output conductance cut by the cascode's gain should give
+  more than 20 dB. At 1.08 V and -40 C the mirror device M180 falls out of
+  saturation (-38.5 mV), so a cascode does not fit the slow corner.
+- **Longer sinks.** They lower the rejection by 2.4 dB and barely move the
+  offset's sigma (2.05 against 2.10 mV on the same seeds), and M170 falls to
+  46.7 mV of margin at ff_cold.
+
+The supply rejection that the cascode leaves, and the loss with the longer
+sinks, show a second path besides gds180/gm40 of architecture section 1.7.
+The path through the sinks' bias is the likely one: the folding currents
+change with the supply in common mode, and the mirror cancels that change
+only as far as dm and n1 sit at the same drain voltage. No candidate of
+this pass reaches 60 dB. Not run yet: a larger gm40 with Cm3, Cm2 and Cm1
+scaled (the area row stands at 39675 of its 40000 um2), the mirror on the
+NMOS side under a cascoded PMOS source, and degenerated sinks. The study
+goes on under laz-nester:stretch-rows.
+
 6. Crossings outside the locked corners
 =======================================
 
