@@ -495,9 +495,9 @@ nor the drain junctions, and the unity-gain frequency 1 to 20 % above it.
 A first pass of the study of architecture section 1.7 edits the flat view
 of the schematic's netlist at stage 1 and runs every bench of the flow, the
 class-AB bench and the operating point at the six locked corners, and the
-offset bench at tt without mismatch and on seeds 1 to 30
-(designs/hnmc_opamp/studies/run_psrr.tcl, build/study/psrr/table.txt, on
-the design of b7b3b11). It runs on the schematic, so its phase margins
+offset bench at tt without mismatch and on seeds 1 to 30, and the supply
+rejection again with single nodes held (designs/hnmc_opamp/studies/run_psrr.tcl,
+build/study/psrr/table.txt, on the design of b7b3b11). It runs on the schematic, so its phase margins
 read above those after extraction (65.2 against 56.7 degrees for the base
 at ff_cold). The candidates are:
 
@@ -581,13 +581,17 @@ candidate, within 2.4 uA.
 
 The supply rejection that the cascode leaves, and the loss with the longer
 sinks, show a second path besides gds180/gm40 of architecture section 1.7.
-The path through the sinks' bias is the likely one: the folding currents
-change with the supply in common mode, and the mirror cancels that change
-only as far as dm and n1 sit at the same drain voltage. No candidate of
-this pass reaches 60 dB. Not run yet: a larger gm40 with Cm3, Cm2 and Cm1
-scaled (the area row stands at 39675 of its 40000 um2), the mirror on the
-NMOS side under a cascoded PMOS source, and degenerated sinks. The study
-goes on under laz-nester:stretch-rows.
+It is not the bias of stage 1. The study runs the supply rejection again
+with one node at a time held to its rail by 1 F, which keeps the operating
+point and stops the ripple on that node at 1 kHz. Holding nbs, vcn, pbt or
+pb moves the rejection by at most 0.8 dB (45.0 to 45.3 dB at ss_hot for the
+base, 53.2 to 53.5 dB with the cascode), while holding the mirror's diode
+node dm, as a check of the method, drops it to 32.9 and 30.6 dB. No
+candidate of this pass reaches 60 dB, and the second path is not found
+yet. Not run yet: a larger gm40 with Cm3, Cm2 and Cm1 scaled (the area row
+stands at 39675 of its 40000 um2), the mirror on the NMOS side under a
+cascoded PMOS source, and degenerated sinks. The study goes on under
+laz-nester:stretch-rows.
 
 6. Crossings outside the locked corners
 =======================================

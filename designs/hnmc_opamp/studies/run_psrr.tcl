@@ -6,7 +6,8 @@
 # after make netlist. Each candidate edits the flat view of the schematic's
 # netlist. Every bench of the flow, the class-AB bench and the operating
 # point run on it at the six locked corners, and the offset bench at tt
-# without mismatch and on seeds 1 to 30. Writes build/study/psrr/table.txt.
+# without mismatch and on seeds 1 to 30; the supply rejection runs again
+# with one node at a time held. Writes build/study/psrr/table.txt.
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. .. lib]
@@ -128,6 +129,29 @@ dict for {candidate edits} $candidates {
             [nester::predict::bench_deck $offset $design $seed $mismatch $netlist] [list -expect vos_mv]]
     }
 }
+# Supply rejection with one node at a time held to its rail by 1 F, which
+# leaves the operating point as it is and stops the ripple on that node at
+# 1 kHz: the four bias lines of stage 1, and the mirror's diode node dm,
+# which shows what a held node does to the rejection
+set held {
+    nbs vss
+    vcn vss
+    pbt vdd
+    pb  vdd
+    dm  vdd
+}
+foreach candidate {base mirror_cascode} {
+    set text [nester::util::read_file [file join $out $candidate.spice]]
+    foreach {node rail} $held {
+        set netlist [file join $out $candidate-held-$node.spice]
+        nester::util::write_file $netlist [string map [list "\n.ends" "\nCheld $node $rail 1\n.ends"] $text]
+        foreach name {tt ss_hot} {
+            lappend jobs [list psrr-$candidate-held-$node-$name [nester::predict::bench_deck \
+                [nester::util::read_file build/benches/tb_psrr.spice] $design 1 \
+                [file join $out header-$name.spice] $netlist] {-expect {vdd_db vss_db}}]
+        }
+    }
+}
 set results [nester::spice::run_many $jobs -jobs 4]
 
 # ---------------------------------------------------------------------------
@@ -199,6 +223,14 @@ dict for {candidate edits} $candidates {
         [dict get $statistics mean] [dict get $statistics sigma] $samples \
         [expr {[dict get $statistics mean] - 3 * [dict get $statistics sigma]}] \
         [expr {[dict get $statistics mean] + 3 * [dict get $statistics sigma]}]]
+}
+lappend lines "" [format "%-16s %-8s %s" candidate held "psrr_vdd_db at ss_hot and tt"]
+foreach candidate {base mirror_cascode} {
+    foreach {node rail} $held {
+        lappend lines [format "%-16s %-8s %.1f, %.1f" $candidate $node \
+            [dict get $results psrr-$candidate-held-$node-ss_hot vdd_db] \
+            [dict get $results psrr-$candidate-held-$node-tt vdd_db]]
+    }
 }
 nester::util::write_file [file join $out table.txt] [join $lines \n]\n
 puts [join $lines \n]
