@@ -495,9 +495,9 @@ nor the drain junctions, and the unity-gain frequency 1 to 20 % above it.
 A first pass of the study of architecture section 1.7 edits the flat view
 of the schematic's netlist at stage 1 and runs every bench of the flow, the
 class-AB bench and the operating point at the six locked corners, and the
-offset bench at tt without mismatch and on seeds 1 to 30, and the supply
-rejection again with single nodes held (designs/hnmc_opamp/studies/run_psrr.tcl,
-build/study/psrr/table.txt, on the design of b7b3b11). It runs on the schematic, so its phase margins
+offset bench at tt without mismatch and on seeds 1 to 30
+(designs/hnmc_opamp/studies/run_psrr.tcl, build/study/psrr/table.txt, on
+the design of b7b3b11). It runs on the schematic, so its phase margins
 read above those after extraction (65.2 against 56.7 degrees for the base
 at ff_cold). The candidates are:
 
@@ -579,19 +579,54 @@ candidate, within 2.4 uA.
   offset's sigma (2.05 against 2.10 mV on the same seeds), and M170 falls to
   46.7 mV of margin at ff_cold.
 
-The supply rejection that the cascode leaves, and the loss with the longer
-sinks, show a second path besides gds180/gm40 of architecture section 1.7.
-It is not the bias of stage 1. The study runs the supply rejection again
-with one node at a time held to its rail by 1 F, which keeps the operating
-point and stops the ripple on that node at 1 kHz. Holding nbs, vcn, pbt or
-pb moves the rejection by at most 0.8 dB (45.0 to 45.3 dB at ss_hot for the
-base, 53.2 to 53.5 dB with the cascode), while holding the mirror's diode
-node dm, as a check of the method, drops it to 32.9 and 30.6 dB. No
-candidate of this pass reaches 60 dB, and the second path is not found
-yet. Not run yet: a larger gm40 with Cm3, Cm2 and Cm1 scaled (the area row
+Two more runs locate the path at ss_hot. In the first, one node at a time
+is held to its rail by 1 F, which keeps the operating point and stops the
+ripple on that node at 1 kHz. Holding the bias lines nbs, vcn, pbt or pb
+moves the rejection by at most 0.8 dB (45.0 to 45.3 dB for the base, 53.2
+to 53.5 dB with the cascode), while holding the mirror's diode node dm, as
+a check of the method, drops it to 32.9 and 30.6 dB. In the second, one
+group of devices at a time takes its VDD through 1 GH and 1 F, so that its
+DC is VDD's and no ripple reaches it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group on a clean supply
+     - base (dB)
+     - mirror_cascode (dB)
+   * - none
+     - 45.3
+     - 53.5
+   * - mirror M160 and M180
+     - 70.2
+     - 67.1
+   * - every group but the mirror
+     - 44.9
+     - 53.1
+   * - tail M100
+     - 36.8
+     - 47.2
+   * - stage 2 loads M260 and M270
+     - 38.0
+     - 45.9
+   * - bias M5, M7, M8 and M171
+     - 39.7
+     - 50.7
+   * - stage 3, output stage, class-AB control
+     - 45.2 to 45.8
+     - 53.4 to 54.0
+
+The mirror's connection to VDD carries the whole rejection, as architecture
+section 1.7 gives it. The tail, the stage-2 loads and the bias carry
+shares of the opposite sign, which cancel each other: a clean supply on
+one of them alone lowers the rejection. With the cascode, a clean supply on
+the mirror devices still lifts the rejection from 53.5 to 67.1 dB, so the
+mirror devices stay the path under their cascodes. This pass does not show
+why the cascode gains only 8.2 dB, nor why the longer sinks lose 2.4 dB. No candidate of this pass reaches 60
+dB. Not run yet: a larger gm40 with Cm3, Cm2 and Cm1 scaled (the area row
 stands at 39675 of its 40000 um2), the mirror on the NMOS side under a
-cascoded PMOS source, and degenerated sinks. The study goes on under
-laz-nester:stretch-rows.
+cascoded PMOS source, so that n1 sees no device referred to VDD, and
+degenerated sinks. The study goes on under laz-nester:stretch-rows.
 
 6. Crossings outside the locked corners
 =======================================
@@ -1881,8 +1916,9 @@ card for each locked corner.
   that the loop phase reaches -180 degrees and the loop bench's gain margin
   exists. The second pole is solved so that the phase at the UGF gives the
   phase_margin row's figure, and the first so that the gain crosses unity
-  at the ugf row's figure (tests/views.test works both out by hand, and
-  ngspice reads them back from the compiled model to 1 %).
+  at the ugf row's figure. tests/views.test recomputes both in closed
+  form, and ngspice reads the gain and the UGF back from the compiled
+  model to 1 % and the phase margin to 0.5 degrees.
 - **Output.** The output follows the inner node through a 10 Ohm source,
   limited by a tanh to the distance from each rail that the swing rows
   give, with unity slope about mid-supply. The load current returns at vss.

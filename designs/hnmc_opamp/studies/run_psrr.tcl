@@ -7,7 +7,8 @@
 # netlist. Every bench of the flow, the class-AB bench and the operating
 # point run on it at the six locked corners, and the offset bench at tt
 # without mismatch and on seeds 1 to 30; the supply rejection runs again
-# with one node at a time held. Writes build/study/psrr/table.txt.
+# with one node at a time held, and with one group of devices at a time on
+# a clean supply. Writes build/study/psrr/table.txt.
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. .. lib]
@@ -152,6 +153,41 @@ foreach candidate {base mirror_cascode} {
         }
     }
 }
+# Supply rejection with one group of devices at a time fed from a clean
+# copy of VDD, through 1 GH and held by 1 F, so that its DC is VDD's and
+# no ripple reaches that group at 1 kHz. Each group's own share shows by
+# what its clean supply changes.
+set groups {
+    mirror   {XM160 XM180}
+    tail     {XM100}
+    stage2   {XM260 XM270}
+    stage3   {XM310 XM320}
+    output   {XM400 XM560}
+    bias     {XM5 XM7 XM8 XM171}
+    classab  {XM502 XM503 XM504 XM512 XM513 XM514 XR500 XR560 XR590}
+}
+set clean $groups
+dict set clean all_but_mirror [concat {*}[dict values [dict remove $groups mirror]]]
+dict set clean all [concat {*}[dict values $groups]]
+foreach candidate {base mirror_cascode} {
+    set text [nester::util::read_file [file join $out $candidate.spice]]
+    dict for {group devices} $clean {
+        set lines {}
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[lindex $words 0] in $devices} {
+                set line [join [lmap word $words { expr {$word eq "vdd" ? "vdd_clean" : $word} }] " "]
+            }
+            if {[string match .ends* $line]} { lappend lines "Lclean vdd vdd_clean 1e9" "Cclean vdd_clean vss 1" }
+            lappend lines $line
+        }
+        set netlist [file join $out $candidate-clean-$group.spice]
+        nester::util::write_file $netlist [join $lines \n]
+        lappend jobs [list psrr-$candidate-clean-$group [nester::predict::bench_deck \
+            [nester::util::read_file build/benches/tb_psrr.spice] $design 1 \
+            [file join $out header-ss_hot.spice] $netlist] {-expect {vdd_db vss_db}}]
+    }
+}
 set results [nester::spice::run_many $jobs -jobs 4]
 
 # ---------------------------------------------------------------------------
@@ -230,6 +266,13 @@ foreach candidate {base mirror_cascode} {
         lappend lines [format "%-16s %-8s %.1f, %.1f" $candidate $node \
             [dict get $results psrr-$candidate-held-$node-ss_hot vdd_db] \
             [dict get $results psrr-$candidate-held-$node-tt vdd_db]]
+    }
+}
+lappend lines "" [format "%-16s %-15s %s" candidate "clean supply" "psrr_vdd_db at ss_hot"]
+foreach candidate {base mirror_cascode} {
+    dict for {group devices} $clean {
+        lappend lines [format "%-16s %-15s %.1f" $candidate $group \
+            [dict get $results psrr-$candidate-clean-$group vdd_db]]
     }
 }
 nester::util::write_file [file join $out table.txt] [join $lines \n]\n
