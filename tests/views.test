@@ -64,7 +64,7 @@ proc case_model {name parameters} {
     global out
     set dir [file join $out $name]
     file mkdir $dir
-    nester::util::write_file [file join $dir hnmc_opamp.va] [nester::views::model_text $parameters case]
+    nester::util::write_file [file join $dir hnmc_opamp.va] [nester::views::model_text hnmc_opamp $parameters case]
     nester::views::compile [file join $dir hnmc_opamp.va] [file join $dir hnmc_opamp.osdi]
     return $dir
 }
@@ -80,7 +80,7 @@ proc case_deck {dir deck card} {
 test views-model-second-simulation {} -body {
     set p [nester::views::parameters [figures] 5e-6]
     set dir [case_model second $p]
-    set card [lindex [split [nester::views::cards_text [list case $p] case] \n] end-1]
+    set card [lindex [split [nester::views::cards_text hnmc_opamp [list case $p] case] \n] end-1]
     set results [nester::spice::run views-model-second [case_deck $dir model_ac.sp $card] \
         -expect {gain_db ugf_hz phase_margin_deg idd_ua low_v high_v}]
     list [near [dict get $results gain_db] 100 0.001] [near [dict get $results ugf_hz] 4e6 0.01] \
@@ -96,7 +96,7 @@ test views-halved-second-pole-caught {} -body {
     set p [nester::views::parameters [figures] 5e-6]
     set dir [case_model halved $p]
     dict set p fp2 [expr {[dict get $p fp2] / 2}]
-    set card [lindex [split [nester::views::cards_text [list case $p] case] \n] end-1]
+    set card [lindex [split [nester::views::cards_text hnmc_opamp [list case $p] case] \n] end-1]
     set results [nester::spice::run views-model-halved [case_deck $dir model_ac.sp $card] \
         -expect {gain_db ugf_hz phase_margin_deg}]
     list [lindex [nester::views::compare ugf_hz [dict get $results ugf_hz] 4e6] 1] \
@@ -108,7 +108,7 @@ test views-offset-both-signs-at-follower {} -body {
     set dir [case_model follower $p]
     set seen {}
     foreach {name vos} {plus 1e-3 minus -1e-3} {
-        set card [nester::views::offset_card [nester::views::cards_text [list case $p] case] \
+        set card [nester::views::offset_card [nester::views::cards_text hnmc_opamp [list case $p] case] \
             hnmc_opamp_case hnmc_opamp_case $vos]
         set results [nester::spice::run views-follower-$name [case_deck $dir follower.sp $card] -expect vos_mv]
         lappend seen [format %.3f [dict get $results vos_mv]]
@@ -257,7 +257,7 @@ test views-printed-missing-name {} -body {
     set path [file join $out printed.log]
     nester::util::write_file $path "code = 3\niq_ua = 58.5\n"
     nester::views::printed $path {code iq_ua iq_error_pct}
-} -returnCodes error -match glob -result {*prints no iq_error_pct}
+} -returnCodes error -match glob -result {*iq_error_pct missing from output}
 
 proc model_log {run corner gain} {
     nester::util::write_file [file join $run spec model $corner command.log] [join [list \
@@ -300,14 +300,27 @@ proc bare_run {} {
 test views-datasheet-pin-without-words {} -body {
     set pins {}
     foreach pin {vdd vss inp inn out ibias trim0 trim1} { lappend pins $pin input words }
-    nester::views::datasheet hnmc_opamp [words $pins] [bare_run] 0 {} {} {} "" {1 1}
+    nester::views::datasheet hnmc_opamp [words $pins] [bare_run] {} 0 {} {} {} "" {1 1}
 } -returnCodes error -result {the datasheet's words have no pin trim2}
 
 test views-datasheet-words-of-unknown-pin {} -body {
     set pins {}
     foreach pin {vdd vss inp inn out ibias trim0 trim1 trim2 enable} { lappend pins $pin input words }
-    nester::views::datasheet hnmc_opamp [words $pins] [bare_run] 0 {} {} {} "" {1 1}
+    nester::views::datasheet hnmc_opamp [words $pins] [bare_run] {} 0 {} {} {} "" {1 1}
 } -returnCodes error -result {pin enable of the datasheet's words is not a pin of the model}
+
+test views-printed-garbled-value {} -body {
+    set path [file join $out garbled.log]
+    nester::util::write_file $path "code = 3\niq_ua = 5x.8\n"
+    nester::views::printed $path {code iq_ua}
+} -returnCodes error -match glob -result {*iq_ua is not a number: '5x.8'}
+
+test views-names-follow-design {} -body {
+    set p [nester::views::parameters [figures] 5e-6]
+    list [regexp -line {^module demo_amp_va\(} [nester::views::model_text demo_amp $p case]] \
+        [regexp -line {^\.model demo_amp_tt demo_amp_va a0=} [nester::views::cards_text demo_amp [list tt $p] case]] \
+        [lindex [split [nester::views::wrapper demo_amp demo_amp_tt] \n] 0]
+} -result {1 1 {.subckt demo_amp vdd vss inp inn out ibias trim0 trim1 trim2}}
 
 test views-offset-card-missing {} -body {
     nester::views::offset_card ".model hnmc_opamp_tt hnmc_opamp_va a0=1\n" hnmc_opamp_ss_hot x 1e-3

@@ -3,23 +3,16 @@
 # ---------------------------------------------------------------------------
 
 namespace eval nester::views {
-    # row             bench     figure
-    variable rows {
-        dc_gain         openloop  gain_db
-        ugf             openloop  ugf_hz
-        phase_margin    loop      phase_margin_deg
-        supply_current  supply    idd_ua
-        swing_low       swing     low_v
-        swing_high      swing     high_v
-    }
-    # figure            kind      tolerance  printed error
+    # Each figure that the model carries: the row of the specification
+    # that gives it, the bench that measures it and the check's tolerance
+    # row             bench     figure            kind     tolerance  printed error
     variable checks {
-        gain_db           ratio     0.20       gain_error_pct
-        ugf_hz            ratio     0.20       ugf_error_pct
-        phase_margin_deg  degrees   8.0        phase_margin_error_deg
-        idd_ua            ratio     0.20       idd_error_pct
-        low_v             volts     0.020      swing_low_error_mv
-        high_v            volts     0.020      swing_high_error_mv
+        dc_gain         openloop  gain_db           ratio    0.20       gain_error_pct
+        ugf             openloop  ugf_hz            ratio    0.20       ugf_error_pct
+        phase_margin    loop      phase_margin_deg  degrees  8.0        phase_margin_error_deg
+        supply_current  supply    idd_ua            ratio    0.20       idd_error_pct
+        swing_low       swing     low_v             volts    0.020      swing_low_error_mv
+        swing_high      swing     high_v            volts    0.020      swing_high_error_mv
     }
     # The offset parameter is set to each of these and read at a follower's
     # output, in mV.
@@ -28,7 +21,6 @@ namespace eval nester::views {
     # The third pole stands this many times above the unity-gain frequency,
     # so that the loop phase reaches -180 degrees and the gain margin exists.
     variable third_pole 10.0
-    variable module hnmc_opamp_va
     variable pins {vdd vss inp inn out ibias trim0 trim1 trim2}
 }
 
@@ -82,10 +74,9 @@ proc nester::views::parameters {figures ibias} {
 
 proc nester::views::value {number} { return [format %.6g $number] }
 
-# The Verilog-A module, with the parameters of DEFAULTS (the typical corner)
-# as its defaults. SOURCE names the run they come from.
-proc nester::views::model_text {defaults source} {
-    variable module
+# The Verilog-A module DESIGN_va, with the parameters of DEFAULTS (the
+# typical corner) as its defaults. SOURCE names the run they come from.
+proc nester::views::model_text {design defaults source} {
     variable pins
     set parameters {}
     foreach {group name meaning} {
@@ -117,18 +108,18 @@ proc nester::views::model_text {defaults source} {
         }
         lappend parameters [format "    parameter real %-5s = %-12s // %s" $name $number\; $meaning]
     }
-    return [string map [list @MODULE@ $module @PINS@ [join $pins {, }] @SOURCE@ $source \
+    return [string map [list @DESIGN@ $design @PINS@ [join $pins {, }] @SOURCE@ $source \
         @PARAMETERS@ [join $parameters \n]] {// ---------------------------------------------------------------------------
-// hnmc_opamp.va    behavioural model of hnmc_opamp
+// @DESIGN@.va    behavioural model of @DESIGN@
 // ---------------------------------------------------------------------------
 // Written by laz-nester views from @SOURCE@.
-// The defaults are the figures at tt. hnmc_opamp_corners.spice holds a
+// The defaults are the figures at tt. @DESIGN@_corners.spice holds a
 // model card for each corner.
 
 `include "disciplines.vams"
 `include "constants.vams"
 
-module @MODULE@(@PINS@);
+module @DESIGN@_va(@PINS@);
     inout @PINS@;
     electrical @PINS@;
     electrical n1, n2, n3;
@@ -161,15 +152,15 @@ endmodule
 }]
 }
 
-# One model card for each corner of CORNERS, a list of {NAME PARAMETERS}
-proc nester::views::cards_text {corners source} {
-    variable module
+# One model card DESIGN_CORNER for each corner of CORNERS, a list of
+# {NAME PARAMETERS}
+proc nester::views::cards_text {design corners source} {
     set lines [list \
         "* -------------------------------------------------------------------------" \
-        "* hnmc_opamp_corners.spice    model cards of hnmc_opamp for each corner" \
+        "* ${design}_corners.spice    model cards of $design for each corner" \
         "* -------------------------------------------------------------------------" \
         "* Written by laz-nester views from $source." \
-        "* Each card is hnmc_opamp_CORNER of the module $module in hnmc_opamp.va." \
+        "* Each card is ${design}_CORNER of the module ${design}_va in $design.va." \
         ""]
     foreach {corner parameters} $corners {
         set values {}
@@ -177,17 +168,17 @@ proc nester::views::cards_text {corners source} {
             if {![dict exists $parameters $name]} { error "no model parameter $name at $corner" }
             lappend values "$name=[value [dict get $parameters $name]]"
         }
-        lappend lines ".model hnmc_opamp_$corner $module [join $values { }]"
+        lappend lines ".model ${design}_$corner ${design}_va [join $values { }]"
     }
     return [join $lines \n]\n
 }
 
-# A subcircuit hnmc_opamp on the model card CARD, so that a bench of the
-# flow runs on the model as on the transistors
-proc nester::views::wrapper {card} {
+# A subcircuit DESIGN on the model card CARD, so that a bench of the flow
+# runs on the model as on the transistors
+proc nester::views::wrapper {design card} {
     variable pins
     return [join [list \
-        ".subckt hnmc_opamp [join $pins { }]" \
+        ".subckt $design [join $pins { }]" \
         "Nmodel [join $pins { }] $card" \
         ".ends"] \n]\n
 }
@@ -220,7 +211,7 @@ proc nester::views::compile {source osdi} {
 proc nester::views::compare {figure model extracted} {
     variable checks
     set kind ""
-    foreach {name how limit printed} $checks {
+    foreach {row bench name how limit printed} $checks {
         if {$name eq $figure} { lassign [list $how $limit] kind tolerance }
     }
     if {$kind eq ""} { error "no check of figure $figure" }
@@ -318,7 +309,7 @@ proc nester::views::bench {design} {
 
     # Both netlists on every bench
     set model [file join $dir model.spice]
-    nester::util::write_file $model "* hnmc_opamp on its model card $card\n.include $cards\n[wrapper $card]"
+    nester::util::write_file $model "* $design on its model card $card\n.include $cards\n[wrapper $design $card]"
     set jobs {}
     dict for {bench names} $benches {
         set path [file join $nester::root build benches tb_$bench.spice]
@@ -340,17 +331,16 @@ proc nester::views::bench {design} {
         set name [expr {$vos < 0 ? "minus" : "plus"}]
         set shifted [file join $dir model-offset-$name.spice]
         nester::util::write_file $shifted [join [list \
-            "* hnmc_opamp on its model card $card with an offset of $vos mV" \
+            "* $design on its model card $card with an offset of $vos mV" \
             [offset_card [nester::util::read_file $cards] $card ${card}_$name [expr {$vos / 1000.0}]] \
-            [wrapper ${card}_$name]] \n]
+            [wrapper $design ${card}_$name]] \n]
         set deck [osdi_deck [nester::predict::bench_deck $text $design $seed $header $shifted] $osdi]
         lappend jobs [list model-offset-$name $deck [list -expect vos_mv -dir [file join $dir model offset-$name]]]
     }
     set results [nester::spice::run_many $jobs -jobs 1]
 
     # Figures
-    foreach {figure kind tolerance printed} $checks {
-        set bench [bench_of $figure]
+    foreach {row bench figure kind tolerance printed} $checks {
         set extracted [dict get $results model-extracted-$bench $figure]
         set got [dict get $results model-model-$bench $figure]
         lassign [compare $figure $got $extracted] error
@@ -371,14 +361,6 @@ proc nester::views::bench {design} {
         puts "${kind}_t_settle_ns = [format %.6g [dict get $results model-$kind-settle t_settle_ns]]"
     }
     return
-}
-
-proc nester::views::bench_of {figure} {
-    variable benches
-    dict for {bench names} $benches {
-        if {$figure in $names} { return $bench }
-    }
-    error "no bench reads $figure"
 }
 
 # A deck that loads the compiled model before it reads the netlist
@@ -416,10 +398,10 @@ proc nester::views::run_values {run} {
 
 # The model's figures at each of CORNERS, as {CORNER {FIGURE VALUE}}
 proc nester::views::corner_figures {values corners} {
-    variable rows
+    variable checks
     set figures {}
     foreach corner $corners {
-        foreach {row bench figure} $rows {
+        foreach {row bench figure kind tolerance printed} $checks {
             if {![dict exists $values $row]} { error "the sign-off run has no row $row" }
             set found [lsearch -inline -index 0 -exact [dict get $values $row] $corner]
             if {$found eq ""} { error "the sign-off run has no $row at $corner" }
@@ -429,17 +411,14 @@ proc nester::views::corner_figures {values corners} {
     return $figures
 }
 
-# 'name = number' lines of a bench log, each NAME of NAMES required
+# The figures NAMES of a bench log in the sign-off run, read as the runner
+# reads an ngspice log
 proc nester::views::printed {path names} {
     if {![file isfile $path]} { error "$path is missing" }
-    set text [nester::util::read_file $path]
-    set figures {}
-    foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]} { error "$path prints no $name" }
-        if {![nester::util::is_number $value]} { error "$path prints $name = '$value', not a number" }
-        dict set figures $name $value
+    if {[catch {nester::spice::parse_log [nester::util::read_file $path] $names} figures]} {
+        error "$path: $figures"
     }
-    return $figures
+    return [dict filter $figures script {name value} { expr {$name in $names} }]
 }
 
 # ---------------------------------------------------------------------------
@@ -551,13 +530,13 @@ proc nester::views::curve {path columns {points 400}} {
     set lines {}
     foreach line $kept {
         set words [regexp -all -inline {\S+} $line]
-        set kept {}
+        set cells {}
         foreach column $columns {
             set word [lindex $words $column]
             if {![nester::util::is_number $word]} { error "$path: cannot read '$line'" }
-            lappend kept [format %.5g $word]
+            lappend cells [format %.5g $word]
         }
-        lappend lines [join $kept " "]
+        lappend lines [join $cells " "]
     }
     if {[llength $lines] < 2} { error "curve $path has fewer than two points" }
     return [join $lines \n]\n
@@ -605,6 +584,7 @@ proc nester::views::plots {run bode_worst step_worst out} {
     set gain [lmap curve $bode { lreplace $curve 1 1 1:2 }]
     set phase [lmap curve $bode { lreplace $curve 1 1 1:3 }]
     set script [join [list \
+        "cd \"[file normalize $out]\"" \
         "set terminal svg size 800,640 noenhanced font \"sans,12\" background rgb \"white\"" \
         "set output \"bode.svg\"" \
         "set multiplot layout 2,1" \
@@ -628,11 +608,7 @@ proc nester::views::plots {run bode_worst step_worst out} {
         "set output"] \n]\n
     nester::util::write_file [file join $out plots.gp] $script
     file delete -force [file join $out bode.svg] [file join $out step.svg]
-    set here [pwd]
-    cd $out
-    set failed [catch {exec gnuplot plots.gp 2>@1} message]
-    cd $here
-    if {$failed} { error "gnuplot failed: $message" }
+    if {[catch {exec gnuplot [file join $out plots.gp] 2>@1} message]} { error "gnuplot failed: $message" }
     foreach name {bode.svg step.svg} {
         if {![file isfile [file join $out $name]]} { error "gnuplot wrote no $name" }
     }
@@ -690,7 +666,7 @@ proc nester::views::trim_table {run corners} {
 proc nester::views::model_table {run corners} {
     variable checks
     set names {}
-    foreach {figure kind tolerance printed} $checks { lappend names extracted_$figure model_$figure $printed }
+    foreach {row bench figure kind tolerance printed} $checks { lappend names extracted_$figure model_$figure $printed }
     lappend names offset_plus_mv offset_minus_mv
     set body {}
     foreach corner $corners {
@@ -712,9 +688,9 @@ proc nester::views::model_table {run corners} {
 proc nester::views::same_netlist {run figures} {
     variable checks
     dict for {corner values} $figures {
-        set names [lmap {figure kind tolerance printed} $checks { string cat extracted_ $figure }]
+        set names [lmap {row bench figure kind tolerance printed} $checks { string cat extracted_ $figure }]
         set printed [printed [file join $run spec model $corner command.log] $names]
-        foreach {figure kind tolerance name} $checks {
+        foreach {row bench figure kind tolerance name} $checks {
             set own [dict get $values $figure]
             set again [dict get $printed extracted_$figure]
             if {abs($again - $own) > 1e-5 * max(abs($own), 1e-3)} {
@@ -732,11 +708,10 @@ proc nester::views::lef_size {path} {
 }
 
 # The datasheet from the words of WORDS, the sign-off run in RUN with its
-# FINGERPRINT, the rows of LOCKED and OWN, the corners, the Monte Carlo
-# summary MC and the LEF's size
-proc nester::views::datasheet {design words run fingerprint locked own corners mc size} {
+# VALUES and FINGERPRINT, the rows of LOCKED and OWN, the corners, the Monte
+# Carlo summary MC and the LEF's size
+proc nester::views::datasheet {design words run values fingerprint locked own corners mc size} {
     variable pins
-    set values [run_values $run]
     set names [lmap corner $corners { dict get $corner name }]
     set sections {}
 
@@ -893,15 +868,16 @@ proc nester::cmd_views {args} {
     # Model
     set sizing [nester::util::read_dict [file join $root build size $design.tcl]]
     if {![dict exists $sizing benches ibias]} { error "build/size/$design.tcl gives no bias current" }
-    set figures [views::corner_figures [views::run_values $run] $names]
+    set values [views::run_values $run]
+    set figures [views::corner_figures $values $names]
     set cards {}
     foreach corner $names {
         lappend cards $corner [views::parameters [dict get $figures $corner] [dict get $sizing benches ibias]]
     }
     views::same_netlist $run $figures
     set out [file join $root build views veriloga]
-    nester::util::write_file [file join $out $design.va] [views::model_text [dict get $cards tt] $source]
-    nester::util::write_file [file join $out ${design}_corners.spice] [views::cards_text $cards $source]
+    nester::util::write_file [file join $out $design.va] [views::model_text $design [dict get $cards tt] $source]
+    nester::util::write_file [file join $out ${design}_corners.spice] [views::cards_text $design $cards $source]
     views::compile [file join $out $design.va] [file join $out $design.osdi]
 
     # Drawings
@@ -910,7 +886,6 @@ proc nester::cmd_views {args} {
     file delete -force $drawings
     file mkdir $drawings
     set locked [nester::util::tables $limits spec]
-    set values [views::run_values $run]
     views::plots $run [views::worst_corner $locked $values phase_margin] \
         [views::worst_corner $locked $values settling] $drawings
     set gds [file join $root build gds $design.gds]
@@ -926,7 +901,7 @@ proc nester::cmd_views {args} {
     # Text
     set mc [file join $root doc $design.mc.txt]
     set words [nester::util::read_dict [file join $root designs $design datasheet.tcl]]
-    set text [views::datasheet $design $words $run $fingerprint $locked \
+    set text [views::datasheet $design $words $run $values $fingerprint $locked \
         [nester::util::tables $config spec] $corners [nester::util::read_file $mc] \
         [views::lef_size [file join $root views lef $design.lef]]]
     nester::util::write_file [file join $doc datasheet_$design.rst] $text
