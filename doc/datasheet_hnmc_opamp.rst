@@ -13,27 +13,27 @@ The figures of this datasheet were measured by the sign-off run (`signoff run si
 
 The pins are listed in the order of the symbol, the LEF and the model.
 
-+-------+-----------+--------------------------------------------------+
-| Pin   | Direction | Description                                      |
-+=======+===========+==================================================+
-| vdd   | supply    | positive supply, 1.08 to 1.32 V                  |
-+-------+-----------+--------------------------------------------------+
-| vss   | supply    | ground                                           |
-+-------+-----------+--------------------------------------------------+
-| inp   | input     | non-inverting input                              |
-+-------+-----------+--------------------------------------------------+
-| inn   | input     | inverting input                                  |
-+-------+-----------+--------------------------------------------------+
-| out   | output    | output, loaded by 10 kOhm in parallel with 10 pF |
-+-------+-----------+--------------------------------------------------+
-| ibias | input     | reference current of 5 uA, sunk by the block     |
-+-------+-----------+--------------------------------------------------+
-| trim0 | input     | idle-current trim code, least significant bit    |
-+-------+-----------+--------------------------------------------------+
-| trim1 | input     | idle-current trim code                           |
-+-------+-----------+--------------------------------------------------+
-| trim2 | input     | idle-current trim code, most significant bit     |
-+-------+-----------+--------------------------------------------------+
++-------+-----------+--------------------------------------------------------------------+
+| Pin   | Direction | Description                                                        |
++=======+===========+====================================================================+
+| vdd   | supply    | positive supply, 1.08 to 1.32 V                                    |
++-------+-----------+--------------------------------------------------------------------+
+| vss   | supply    | ground                                                             |
++-------+-----------+--------------------------------------------------------------------+
+| inp   | input     | non-inverting input                                                |
++-------+-----------+--------------------------------------------------------------------+
+| inn   | input     | inverting input                                                    |
++-------+-----------+--------------------------------------------------------------------+
+| out   | output    | output, loaded by 10 kOhm in parallel with 10 pF returned to VDD/2 |
++-------+-----------+--------------------------------------------------------------------+
+| ibias | input     | reference current of 5 uA, sunk by the block, no power-down        |
++-------+-----------+--------------------------------------------------------------------+
+| trim0 | input     | calibrated idle-current trim code, least significant bit           |
++-------+-----------+--------------------------------------------------------------------+
+| trim1 | input     | calibrated idle-current trim code                                  |
++-------+-----------+--------------------------------------------------------------------+
+| trim2 | input     | calibrated idle-current trim code, most significant bit            |
++-------+-----------+--------------------------------------------------------------------+
 
 2. Operating conditions
 -----------------------
@@ -55,6 +55,8 @@ Every figure holds at the corners below. The output is loaded by 10 kOhm in para
 +---------+---------+--------+-------------+------------------+
 | fs_hot  | fs      | 1.32 V | 125 C       | typical          |
 +---------+---------+--------+-------------+------------------+
+
+With the 10 kOhm returned to VSS instead, the phase margin misses its row at ff_cold. The block has no power-down. While ibias carries no current, it draws far more than its idle supply current, and it returns to idle when the reference current returns.
 
 3. Electrical characteristics
 -----------------------------
@@ -155,7 +157,11 @@ Figure 4.2 shows the output for a 100 mV input step in unity-gain feedback, risi
 5. Idle-current trim
 --------------------
 
-The calibration runs the amplifier at idle in unity-gain feedback at each of the eight codes and keeps the code whose idle current lies nearest the target. Table 5.1 gives the idle current of the output stage at the middle code and after trim.
+The calibration runs the amplifier at idle in unity-gain feedback at each of the eight codes and reads the supply current less the reference current. The least-squares slope of that current over the codes, divided by the slope of the simulated typical die at the same supply and temperature, scales the typical die's idle current at each code into an estimate of the block's, and the code whose estimate lies nearest the target is kept. The slope does not see an offset of the minimum selector, which stays in the trimmed current.
+
+The code on the trim pins is the one that the calibration picks at the supply and temperature where the block runs. A code picked at another supply or temperature is not covered by the trimmed_iq row and can miss it. At ff_cold, codes 0 to 2 miss the phase_margin row and the follower oscillates at code 0, so the trim pins must carry the calibrated code whenever the output is in use.
+
+Table 5.1 gives the idle current of the output stage at the middle code and after trim.
 
 **Table 5.1** Trim at each corner
 
@@ -241,7 +247,7 @@ views/veriloga/hnmc_opamp.va is a Verilog-A model of the block with three poles,
     Nmodel vdd vss inp inn out ibias trim0 trim1 trim2 hnmc_opamp_tt
     .ends
 
-The model draws its supply current from vdd to vss, returns the output current at vss and sinks the reference current at ibias through 100 kOhm. It has no slew limit, so it settles faster than the block. Table 9.1 compares it with the extracted netlist on the same benches, each cell extracted / model, and gives the output of a follower with vos at +1 and -1 mV.
+The model draws its supply current from vdd to vss, returns the output current at vss and sinks the reference current at ibias through 100 kOhm. It has no slew limit, so it settles faster than the block. Its three poles are real, so it leaves out the resonance of the inner stages above the unity-gain frequency and overstates the gain margin. A load other than that of section 2 must be checked on the extracted netlist. Table 9.1 compares it with the extracted netlist on the same benches, each cell extracted / model, and gives the output of a follower with vos at +1 and -1 mV.
 
 **Table 9.1** Model against the extracted netlist
 

@@ -309,6 +309,20 @@ test views-datasheet-words-of-unknown-pin {} -body {
     nester::views::datasheet hnmc_opamp [words $pins] [bare_run] {} 0 {} {} {} "" {1 1}
 } -returnCodes error -result {pin enable of the datasheet's words is not a pin of the model}
 
+test views-datasheet-without-conditions {} -body {
+    set pins {}
+    foreach pin {vdd vss inp inn out ibias trim0 trim1 trim2} { lappend pins $pin input words }
+    nester::views::datasheet hnmc_opamp [dict merge [words $pins] {trim "Code words."}] [bare_run] \
+        {} 0 {} {} {} "" {1 1}
+} -returnCodes error -result {the datasheet's words have no conditions}
+
+test views-datasheet-without-trim-words {} -body {
+    set pins {}
+    foreach pin {vdd vss inp inn out ibias trim0 trim1 trim2} { lappend pins $pin input words }
+    nester::views::datasheet hnmc_opamp [dict merge [words $pins] {conditions "Load words."}] \
+        [bare_run] {} 0 {} {} {} "" {1 1}
+} -returnCodes error -result {the datasheet's words have no trim}
+
 test views-printed-garbled-value {} -body {
     set path [file join $out garbled.log]
     nester::util::write_file $path "code = 3\niq_ua = 5x.8\n"

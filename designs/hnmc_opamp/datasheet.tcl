@@ -19,9 +19,25 @@ pins {
     vss     supply   {ground}
     inp     input    {non-inverting input}
     inn     input    {inverting input}
-    out     output   {output, loaded by 10 kOhm in parallel with 10 pF}
-    ibias   input    {reference current of 5 uA, sunk by the block}
-    trim0   input    {idle-current trim code, least significant bit}
-    trim1   input    {idle-current trim code}
-    trim2   input    {idle-current trim code, most significant bit}
+    out     output   {output, loaded by 10 kOhm in parallel with 10 pF returned to VDD/2}
+    ibias   input    {reference current of 5 uA, sunk by the block, no power-down}
+    trim0   input    {calibrated idle-current trim code, least significant bit}
+    trim1   input    {calibrated idle-current trim code}
+    trim2   input    {calibrated idle-current trim code, most significant bit}
+}
+
+conditions {
+With the 10 kOhm returned to VSS instead, the phase margin misses its row
+at ff_cold. The block has no power-down. While ibias carries no current,
+it draws far more than its idle supply current, and it returns to idle
+when the reference current returns.
+}
+
+trim {
+The code on the trim pins is the one that the calibration picks at the
+supply and temperature where the block runs. A code picked at another
+supply or temperature is not covered by the trimmed_iq row and can miss it.
+At ff_cold, codes 0 to 2 miss the phase_margin row and the follower
+oscillates at code 0, so the trim pins must carry the calibrated code
+whenever the output is in use.
 }

@@ -512,6 +512,12 @@ proc nester::views::paragraph {text} {
     return [string trim [regsub -all {\s+} $text " "]]
 }
 
+# A paragraph of the design's own words under KEY
+proc nester::views::design_words {words key} {
+    if {![dict exists $words $key]} { error "the datasheet's words have no $key" }
+    return [paragraph [dict get $words $key]]
+}
+
 # ---------------------------------------------------------------------------
 # Plots
 # ---------------------------------------------------------------------------
@@ -738,6 +744,8 @@ proc nester::views::datasheet {design words run values fingerprint locked own co
     lappend sections [heading "1. Pins" -] \
         "The pins are listed in the order of the symbol, the LEF and the model." \
         [grid {Pin Direction Description} $body]
+    set conditions [design_words $words conditions]
+    set trim [design_words $words trim]
 
     # Conditions
     set body {}
@@ -749,7 +757,8 @@ proc nester::views::datasheet {design words run values fingerprint locked own co
     lappend sections [heading "2. Operating conditions" -] \
         [paragraph "Every figure holds at the corners below. The output is loaded by 10 kOhm in parallel\
             with 10 pF returned to VDD/2, the input common mode is VDD/2, and ibias carries 5 uA."] \
-        [grid {Corner Process VDD Temperature Passives} $body]
+        [grid {Corner Process VDD Temperature Passives} $body] \
+        $conditions
 
     # Specification
     lappend sections [heading "3. Electrical characteristics" -] \
@@ -777,8 +786,14 @@ proc nester::views::datasheet {design words run values fingerprint locked own co
     # Trim
     lappend sections [heading "5. Idle-current trim" -] \
         [paragraph "The calibration runs the amplifier at idle in unity-gain feedback at each of the eight\
-            codes and keeps the code whose idle current lies nearest the target. Table 5.1 gives the idle\
-            current of the output stage at the middle code and after trim."] \
+            codes and reads the supply current less the reference current. The least-squares slope of\
+            that current over the codes, divided by the slope of the simulated typical die at the same\
+            supply and temperature, scales the typical die's idle current at each code into an estimate\
+            of the block's, and the code whose estimate lies nearest the target is kept. The slope does\
+            not see an offset of the minimum selector, which stays in the trimmed current."] \
+        $trim \
+        [paragraph "Table 5.1 gives the idle current of the output stage at the middle code and after\
+            trim."] \
         "**Table 5.1** Trim at each corner" \
         [trim_table $run $names]
 
@@ -826,9 +841,11 @@ proc nester::views::datasheet {design words run values fingerprint locked own co
         "::\n\n$usage" \
         [paragraph "The model draws its supply current from vdd to vss, returns the output current at\
             vss and sinks the reference current at ibias through 100 kOhm. It has no slew limit, so it\
-            settles faster than the block. Table 9.1 compares it with the extracted netlist on the same\
-            benches, each cell extracted / model, and gives the output of a follower with vos at +1 and\
-            -1 mV."] \
+            settles faster than the block. Its three poles are real, so it leaves out the resonance of\
+            the inner stages above the unity-gain frequency and overstates the gain margin. A load\
+            other than that of section 2 must be checked on the extracted netlist. Table 9.1 compares\
+            it with the extracted netlist on the same benches, each cell extracted / model, and gives\
+            the output of a follower with vos at +1 and -1 mV."] \
         "**Table 9.1** Model against the extracted netlist" \
         [model_table $run $names]
 

@@ -1,6 +1,6 @@
 # laz-nester
 
-hnmc_opamp is a four-stage, cascode-free operational amplifier for IHP SG13G2 at 1.2 V. Its push-pull output stage is biased in class AB by a feedback loop with a minimum selector, and its four inverting stages are compensated by hybrid nested Miller compensation (HNMC). The amplifier drives 10 kOhm in parallel with 10 pF and aims at 4.9 MHz of unity-gain frequency at the typical corner, the bound of the dimensioning rule (6); the simulate step of `make` reads 5.0 MHz from 302 uA there. Its specification, with six locked corners from ss at 1.08 V and -40 C to fs at 1.32 V and 125 C, is signoff/hnmc_opamp.limits.toml.
+hnmc_opamp is a four-stage, cascode-free operational amplifier for IHP SG13G2 at 1.2 V. Its push-pull output stage is biased in class AB by a feedback loop with a minimum selector, and its four inverting stages are compensated by hybrid nested Miller compensation (HNMC). The amplifier drives 10 kOhm in parallel with 10 pF returned to VDD/2 and aims at 4.9 MHz of unity-gain frequency at the typical corner, the bound of the dimensioning rule (6); the simulate step of `make` reads 5.0 MHz from 302 uA there. Its specification, with six locked corners from ss at 1.08 V and -40 C to fs at 1.32 V and 125 C, is signoff/hnmc_opamp.limits.toml.
 
 laz-nester is the Tcl tool that designs it. It builds gm/ID tables from the kit's models, sizes the devices from them, and writes the xschem schematics and the Magic layouts. It runs under tclsh and can be loaded into xschem and Magic (`package require nester` with lib/ on auto_path).
 
