@@ -288,7 +288,12 @@ test views-same-netlist-missing-log {} -body {
 } -returnCodes error -match glob -result {*command.log is missing}
 
 proc words {pins} {
-    return [dict create title "demo" summary "A demo." pins $pins]
+    return [dict create title "demo" summary "A demo." pins $pins conditions "Load words." \
+        trim "Code words."]
+}
+
+proc pin_words {names} {
+    return [concat {*}[lmap pin $names { list $pin input words }]]
 }
 
 proc bare_run {} {
@@ -298,29 +303,25 @@ proc bare_run {} {
 }
 
 test views-datasheet-pin-without-words {} -body {
-    set pins {}
-    foreach pin {vdd vss inp inn out ibias trim0 trim1} { lappend pins $pin input words }
+    set pins [pin_words {vdd vss inp inn out ibias trim0 trim1}]
     nester::views::datasheet hnmc_opamp [words $pins] [bare_run] {} 0 {} {} {} "" {1 1}
 } -returnCodes error -result {the datasheet's words have no pin trim2}
 
 test views-datasheet-words-of-unknown-pin {} -body {
-    set pins {}
-    foreach pin {vdd vss inp inn out ibias trim0 trim1 trim2 enable} { lappend pins $pin input words }
+    set pins [pin_words {vdd vss inp inn out ibias trim0 trim1 trim2 enable}]
     nester::views::datasheet hnmc_opamp [words $pins] [bare_run] {} 0 {} {} {} "" {1 1}
 } -returnCodes error -result {pin enable of the datasheet's words is not a pin of the model}
 
 test views-datasheet-without-conditions {} -body {
-    set pins {}
-    foreach pin {vdd vss inp inn out ibias trim0 trim1 trim2} { lappend pins $pin input words }
-    nester::views::datasheet hnmc_opamp [dict merge [words $pins] {trim "Code words."}] [bare_run] \
+    set pins [pin_words {vdd vss inp inn out ibias trim0 trim1 trim2}]
+    nester::views::datasheet hnmc_opamp [dict remove [words $pins] conditions] [bare_run] \
         {} 0 {} {} {} "" {1 1}
 } -returnCodes error -result {the datasheet's words have no conditions}
 
 test views-datasheet-without-trim-words {} -body {
-    set pins {}
-    foreach pin {vdd vss inp inn out ibias trim0 trim1 trim2} { lappend pins $pin input words }
-    nester::views::datasheet hnmc_opamp [dict merge [words $pins] {conditions "Load words."}] \
-        [bare_run] {} 0 {} {} {} "" {1 1}
+    set pins [pin_words {vdd vss inp inn out ibias trim0 trim1 trim2}]
+    nester::views::datasheet hnmc_opamp [dict remove [words $pins] trim] [bare_run] \
+        {} 0 {} {} {} "" {1 1}
 } -returnCodes error -result {the datasheet's words have no trim}
 
 test views-printed-garbled-value {} -body {

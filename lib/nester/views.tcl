@@ -744,6 +744,8 @@ proc nester::views::datasheet {design words run values fingerprint locked own co
     lappend sections [heading "1. Pins" -] \
         "The pins are listed in the order of the symbol, the LEF and the model." \
         [grid {Pin Direction Description} $body]
+
+    # Words of sections 2 and 5
     set conditions [design_words $words conditions]
     set trim [design_words $words trim]
 

@@ -6,7 +6,7 @@ laz-nester is the Tcl tool that designs it. It builds gm/ID tables from the kit'
 
 ## 1. State
 
-The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the Monte Carlo characterisation of the offset and the trimmed idle current, the hand-analysis report and the layouts of thirteen sub-cells are built. The ngspice runner judges each analysis of a run on its own, so an operating point that only source stepping reaches is kept, and an analysis that ends on a failed stepping voids the run. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. A design that the network check refuses by up to 5 degrees is offered again with the margin of rule (6) raised, and one that it cannot size is refused with the rule and the figure that stopped it. The sizer also sizes nearby specifications: `make sweep` sizes loads from 5 to 50 pF and unity-gain targets from 2 to 6 MHz and simulates each design that it takes. The schematics are drawn as a designer draws them: each cell with its PMOS above its NMOS and wires between the terminals, the top cell from the symbols of its layout cells in signal-flow order, and the testbenches with the amplifier's symbol wired to its sources; the top netlist is hierarchical, and its flat view is held device by device against the sizing. Every binding row of the specification and the three own rows of the class-AB loop (its phase margin, its loop gain and the selector's tail margin) are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off, and so are three cuts of the whole amplifier's device table that designs/hnmc_opamp/spec.tcl names under layout_cells: the minimum selector with the sense mirror hnmc_selector, the class-AB mirrors hnmc_classab_mirror and the second stage with its loads hnmc_stage2. Four more cuts, the folded-cascode stage hnmc_folding, the third stage hnmc_stage3, the trim legs with their switches hnmc_trim and the bias hnmc_bias, are carried through layout to sign-off in the same way. The passives are too: the five sense and reference resistors as one matched row of equal rppd units with a dummy at each end (hnmc_resistors), and the seven MIM capacitors as three arrays of equal cap_cmim units, one unit for Cm3, Cm2a and Cm2b (hnmc_cap_miller), one for Cm1a and Cm1b (hnmc_cap_output) and one for the class-AB capacitors (hnmc_cap_classab). The sizer picks each array's unit and counts, and the network check and the predictions take the drawn values. Every device of the amplifier lies in a laid-out cell. The top cell hnmc_opamp places them by Tcl in Magic from the floorplan of designs/hnmc_opamp/spec.tcl, in two rows about one routing channel: stage 1 on the left of the lower row, stages 2 and 3 in the middle and the output stage on the right, with the capacitors along the upper row and the class-AB capacitors over the bias and the trim legs. Every port reaches its own Metal2 track in the channel by a Metal3 column, the capacitor plates come down from Metal5 and TopMetal1, and the supplies are Metal4 straps. The pins and the inner nets that benches probe are labelled in the top cell, and the project's own checks of the guard rings, of latch-up (LU.b), of the spacing beside wide metal and of these labels run on every cell and on the top cell. The whole amplifier passes sign-off's DRC, LVS and extraction, and every binding and own row is met on its extracted netlist at the six locked corners and on 30 mismatch samples; the sizer's predictions of gain, unity-gain frequency, phase margin, the pole gm30/Cm3 and the mid-band gain, moved by the wiring that extraction finds on the nodes of its network, are held against the extracted netlist at every corner by five own rows; the last line of `signoff run signoff/hnmc_opamp.toml` is SIGNOFF PASS, while the stretch rows of settling, supply rejection and the offset on 200 samples stand in signoff/pending. `laz-nester layout` prints the area of each cell against the budget of its kind and of the top cell with its routing. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The hand-over views are built: the symbol, which a parent schematic netlists into a user's design, the LEF of the top cell, a Verilog-A model compiled by OpenVAF with a card for each corner, and the datasheet doc/datasheet_hnmc_opamp.rst. The model and the datasheet are written from a sign-off run's figures, and sign-off holds the model against the extracted netlist at every corner by seven own rows. Everything not built or not met is listed in signoff/pending with its reason.
+The gm/ID tables, the ngspice runner, the sizing of the whole amplifier, its schematic and testbenches, the trim calibration, the Monte Carlo characterisation of the offset and the trimmed idle current, the hand-analysis report and the layouts of thirteen sub-cells are built. The ngspice runner judges each analysis of a run on its own, so an operating point that only source stepping reaches is kept, and an analysis that ends on a failed stepping voids the run. The sizer solves the dimensioning rules of the hybrid nested Miller compensation, sizes every device of the four stages, the class-AB control, the trim legs and the bias from the tables, checks the small-signal network at every locked corner, budgets the mismatch of the idle current and checks the trim reach. A design that the network check refuses by up to 5 degrees is offered again with the margin of rule (6) raised, and one that it cannot size is refused with the rule and the figure that stopped it. The sizer also sizes nearby specifications: `make sweep` sizes loads from 5 to 50 pF and unity-gain targets from 2 to 6 MHz and simulates each design that it takes. The schematics are drawn as a designer draws them: each cell with its PMOS above its NMOS and wires between the terminals, the top cell from the symbols of its layout cells in signal-flow order, and the testbenches with the amplifier's symbol wired to its sources; the top netlist is hierarchical, and its flat view is held device by device against the sizing. Every binding row of the specification and the three own rows of the class-AB loop (its phase margin, its loop gain and the selector's tail margin) are held on the schematic at all six locked corners, and the trimmed idle current on 30 mismatch samples. The input pair hnmc_input_pair and the output stage hnmc_output_stage are carried through layout to sign-off, and so are three cuts of the whole amplifier's device table that designs/hnmc_opamp/spec.tcl names under layout_cells: the minimum selector with the sense mirror hnmc_selector, the class-AB mirrors hnmc_classab_mirror and the second stage with its loads hnmc_stage2. Four more cuts, the folded-cascode stage hnmc_folding, the third stage hnmc_stage3, the trim legs with their switches hnmc_trim and the bias hnmc_bias, are carried through layout to sign-off in the same way. The passives are too: the five sense and reference resistors as one matched row of equal rppd units with a dummy at each end (hnmc_resistors), and the seven MIM capacitors as three arrays of equal cap_cmim units, one unit for Cm3, Cm2a and Cm2b (hnmc_cap_miller), one for Cm1a and Cm1b (hnmc_cap_output) and one for the class-AB capacitors (hnmc_cap_classab). The sizer picks each array's unit and counts, and the network check and the predictions take the drawn values. Every device of the amplifier lies in a laid-out cell. The top cell hnmc_opamp places them by Tcl in Magic from the floorplan of designs/hnmc_opamp/spec.tcl, in two rows about one routing channel: stage 1 on the left of the lower row, stages 2 and 3 in the middle and the output stage on the right, with the capacitors along the upper row and the class-AB capacitors over the bias and the trim legs. Every port reaches its own Metal2 track in the channel by a Metal3 column, the capacitor plates come down from Metal5 and TopMetal1, and the supplies are Metal4 straps. The pins and the inner nets that benches probe are labelled in the top cell, and the project's own checks of the guard rings, of latch-up (LU.b), of the spacing beside wide metal and of these labels run on every cell and on the top cell. The whole amplifier passes sign-off's DRC, LVS and extraction, and every binding and own row is met on its extracted netlist at the six locked corners and on 30 mismatch samples; the sizer's predictions of gain, unity-gain frequency, phase margin, the pole gm30/Cm3 and the mid-band gain, moved by the wiring that extraction finds on the nodes of its network, are held against the extracted netlist at every corner by five own rows; the last line of `signoff run signoff/hnmc_opamp.toml` is SIGNOFF PASS, while the stretch rows of settling and supply rejection stand in signoff/pending. `laz-nester layout` prints the area of each cell against the budget of its kind and of the top cell with its routing. The two-stage Miller reference miller_opamp is sized and simulated for the factor-of-two check, which passes at tt. The hand-over views are built: the symbol, which a parent schematic netlists into a user's design, the LEF of the top cell, a Verilog-A model compiled by OpenVAF with a card for each corner, and the datasheet doc/datasheet_hnmc_opamp.rst. The model and the datasheet are written from a sign-off run's figures, and sign-off holds the model against the extracted netlist at every corner by seven own rows. Everything not built or not met is listed in signoff/pending with its reason.
 
 ## 2. Commands
 
